@@ -1,0 +1,166 @@
+import json
+import os
+import time
+from pathlib import Path
+
+from . import confirm, corners, liberty, netlist, recognise, tables
+from .flow import drive, gather
+
+CELLS = ["ala_inv_1", "ala_inv_4", "ala_nand3_1"]
+CORNERS = ["tt_027C_1v80", "ss_125C_1v60"]
+
+
+class BuildError(Exception):
+    pass
+
+
+def _grouped(items, key):
+    groups = {}
+    for item in items:
+        groups.setdefault(key(item), []).append(item)
+    return groups
+
+
+def _scaled(table, scale):
+    return [[value / scale for value in row] for row in table]
+
+
+def _slowest(tables_by_state, name):
+    states = list(tables_by_state.values())
+    return [[max(state[name][i][j] for state in states) for j in range(len(states[0][name][0]))]
+            for i in range(len(states[0][name]))]
+
+
+def area(cell):
+    """Gate area in square micrometres, as no layout exists yet."""
+    total = 0.0
+    for device in cell.subckt.devices:
+        total += device.params.get("w", 0.0) * device.params.get("l", 0.0) * device.params.get("m", 1.0)
+    return round(total, 4)
+
+
+def characterise(cell, corner, header, log=print):
+    thresholds = tables.Thresholds.from_header(header, corner.vdd)
+    time_scale, cap_scale = header["time_scale"], header["cap_scale"]
+    limit = float(header["default_max_transition"]) * time_scale
+
+    segments = yield from confirm.confirm(cell, corner)
+    log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {segments} segments")
+
+    setups = tables.setups(cell, corner, thresholds)
+    by_output = _grouped(setups, lambda setup: setup.arc.output)
+    searches = yield from gather(tables.load_search(group, limit) for group in by_output.values())
+    top_load = {output: found for output, (found, _) in zip(by_output, searches)}
+
+    slews = tables.first_slews(limit)
+    by_arc = _grouped(setups, lambda setup: (setup.arc.input, setup.arc.output, setup.arc.kind))
+    outcome = yield from gather(
+        [tables.arc_tables(group, slews, tables.first_loads(top_load[key[1]])) for key, group in by_arc.items()]
+        + [tables.input_capacitance(cell, corner, thresholds)])
+    arc_results, capacitance = outcome[:-1], outcome[-1]
+
+    report = {"confirm_segments": segments, "tables": [], "transients": 0,
+              "top_load": {output: load / cap_scale for output, load in top_load.items()}}
+    pins = []
+    for pin in cell.inputs:
+        rise = capacitance[pin]["rise"] / cap_scale
+        fall = capacitance[pin]["fall"] / cap_scale
+        pins.append({"name": pin, "direction": "input", "capacitance": max(rise, fall),
+                     "rise_capacitance": rise, "fall_capacitance": fall})
+    excluded = []
+    timing = {output: [] for output in cell.outputs}
+    for (key, group), result in zip(by_arc.items(), arc_results):
+        arc = group[0].arc
+        slews_lib = [value / time_scale for value in result["slews"]]
+        loads_lib = [value / cap_scale for value in result["loads"]]
+        by_state = {setup.label: {name: _scaled(table, time_scale)
+                                  for name, table in result["tables"][setup.label].items()}
+                    for setup in group}
+        names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+        entry = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
+                 "when": None, "sdf_cond": None, "index_1": slews_lib, "index_2": loads_lib}
+        entry.update({name: _slowest(by_state, name) for name in names})
+        timing[arc.output].append(entry)
+        if len(group) > 1:
+            for setup in group:
+                conditional = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
+                               "when": recognise.when(setup.state), "sdf_cond": recognise.sdf_cond(setup.state),
+                               "index_1": slews_lib, "index_2": loads_lib}
+                conditional.update(by_state[setup.label])
+                timing[arc.output].append(conditional)
+        worst = dict(result["worst"])
+        if "error" in worst:
+            worst["error"] /= time_scale
+            worst["value"] /= time_scale
+            worst["slew"] /= time_scale
+            worst["load"] /= cap_scale
+        line = {"arc": f"{arc.input}->{arc.output}", "states": len(group),
+                "index": [len(slews_lib), len(loads_lib)], "rounds": result["rounds"],
+                "transients": result["transients"], "worst": worst}
+        report["tables"].append(line)
+        report["transients"] += result["transients"]
+        if worst["ratio"] > 1.0:
+            excluded.append(f"{arc.input}->{arc.output} {worst['table']} misses the arc bound by "
+                            f"{worst['ratio']:.2f} times at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF")
+    for output in cell.outputs:
+        pins.append({"name": output, "direction": "output", "function": cell.functions[output],
+                     "three_state": cell.three_state.get(output), "capacitance": None,
+                     "max_capacitance": None, "max_transition": None, "timing": timing[output]})
+    return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
+            "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}
+
+
+def guarded(task):
+    try:
+        return (yield from task)
+    except (confirm.ConfirmError, tables.TablesError) as error:
+        return error
+
+
+def write_json(path, data):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}")
+    temporary.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+    os.replace(temporary, path)
+
+
+def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
+        log=print):
+    start = time.monotonic()
+    header = liberty.read_kit_header()
+    chosen = corners.load(limits, corner_names)
+    recognised = {}
+    for name in cell_names:
+        subckt = netlist.read(Path(cells_dir) / f"{name}.spice", cell=name)
+        recognised[name] = recognise.recognise(subckt)
+
+    pairs = [(recognised[name], corner) for corner in chosen for name in cell_names]
+    outcome = drive(pool, gather(guarded(characterise(cell, corner, header, log)) for cell, corner in pairs))
+
+    failures = []
+    for (cell, corner), result in zip(pairs, outcome):
+        target = Path(out) / "cells" / corner.name / f"{cell.name}.json"
+        if isinstance(result, Exception):
+            failures.append(f"{cell.name} {corner.name}: {result}")
+            if target.exists():
+                target.unlink()
+            continue
+        write_json(target, result)
+        for line in result["report"]["tables"]:
+            worst = line["worst"]
+            log(f"{cell.name} {corner.name} {line['arc']}: index {line['index'][0]}x{line['index'][1]}, "
+                f"{line['states']} states, {line['rounds']} rounds, {line['transients']} transients, "
+                f"worst {worst['ratio']:.2f} of the bound" + (f" ({worst['table']})" if "table" in worst else ""))
+        if result["excluded"]:
+            log(f"{cell.name} {corner.name}: left out of the library: {result['excluded']}")
+
+    for corner in chosen:
+        library = Path(out) / "lib" / corner.name / f"atlimitarcs__{corner.name}.lib"
+        written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, library, header)
+        log(f"{corner.name}: wrote {library} with {len(written)} cells"
+            + (f", left out {', '.join(left_out)}" if left_out else ""))
+
+    log(pool.report_line(f"lib {len(cell_names)} cells x {len(chosen)} corners"))
+    log(f"wall time {time.monotonic() - start:.1f} s")
+    if failures:
+        raise BuildError("\n".join(failures))

@@ -1,0 +1,12 @@
+* $title
+$models
+.temp $temp
+
+$netlist
+
+.param slew=1e-11 load=1e-15 t1=5e-11 t2=1e-9
+$supplies
+$sides
+vin_$input $input 0 pwl(0 $v0 't1' $v0 't1+slew/0.6' $v1 't2' $v1 't2+slew/0.6' $v0)
+xcell $ports $cell
+$loads

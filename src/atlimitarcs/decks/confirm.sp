@@ -1,0 +1,10 @@
+* $title
+$models
+.temp $temp
+
+$netlist
+
+$supplies
+$inputs
+xcell $ports $cell
+$loads

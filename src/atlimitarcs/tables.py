@@ -1,0 +1,382 @@
+import itertools
+import math
+from dataclasses import dataclass, field
+
+from . import decks
+from .interpolate import bilinear
+from .pool import Job, Point
+
+FIRST_SLEW = 0.01e-9
+FIRST_LOAD = 0.5e-15
+GEOMETRIC_POINTS = 6
+ROUNDS = 4
+MAX_POINTS = 25
+BOUND_FRACTION = 0.05
+BOUND_TIME = 2e-12
+SEARCH_STEPS = 8
+SEARCH_TOLERANCE = 0.002
+SETTLE_TOLERANCE = 0.01
+CAPACITANCE_SLEW = 0.1e-9
+CAPACITANCE_LOAD = 5e-15
+NAMES = ("delay_1", "slew_1", "delay_2", "slew_2", "settle_1", "settle_2")
+
+
+class TablesError(Exception):
+    pass
+
+
+@dataclass
+class Thresholds:
+    vdd: float
+    delay_input: float
+    delay_output: float
+    slew_lower: float
+    slew_upper: float
+    derate: float
+
+    @classmethod
+    def from_header(cls, header, vdd):
+        def fraction(name):
+            return float(header[name]) / 100.0
+
+        for edge in ("rise", "fall"):
+            if fraction(f"input_threshold_pct_{edge}") != fraction("input_threshold_pct_rise"):
+                raise TablesError("rise and fall input thresholds differ")
+        return cls(vdd, fraction("input_threshold_pct_rise"), fraction("output_threshold_pct_rise"),
+                   fraction("slew_lower_threshold_pct_rise"), fraction("slew_upper_threshold_pct_rise"),
+                   float(header["slew_derate_from_library"]))
+
+
+@dataclass
+class Setup:
+    """One arc in one side state, with the fixed part of its deck."""
+    cell: object
+    arc: object
+    state: dict
+    levels: tuple
+    corner: object
+    thresholds: Thresholds
+    fixed: str
+    includes: list
+    label: str
+    estimate: tuple = (0.1e-9, 0.0)
+    points: dict = field(default_factory=dict)
+
+    def edges(self):
+        """Output edge after the input rises, and after it falls."""
+        low, high = self.levels
+        if {low, high} != {"0", "1"}:
+            raise TablesError(f"{self.label}: levels {low}{high} are not a combinational arc")
+        after_rise = "rise" if high == "1" else "fall"
+        after_fall = "fall" if after_rise == "rise" else "rise"
+        return after_rise, after_fall
+
+    def transition(self, load):
+        intercept, slope = self.estimate
+        return max(intercept + slope * load, 5e-12)
+
+
+def fixed_deck(cell, input_pin, state, corner, loads, title):
+    models, includes = decks.models(corner)
+    vdd = corner.vdd
+    load_lines = "\n".join(f"cload_{pin} {pin} 0 'load'" for pin in loads)
+    text = decks.template("arc.sp").substitute(
+        title=title, models=models, temp=decks.number(corner.temp),
+        netlist=decks.netlist(cell.subckt), supplies=decks.supplies(cell.subckt, vdd),
+        sides=decks.statics(state, vdd), input=input_pin, v0="0", v1=decks.number(vdd),
+        ports=decks.ports(cell.subckt), cell=cell.subckt.name, loads=load_lines)
+    return text, includes + [cell.subckt.path]
+
+
+def setups(cell, corner, thresholds):
+    result = []
+    for arc in cell.arcs:
+        if arc.kind != "combinational":
+            raise TablesError(f"{cell.name}: {arc.kind} arcs are not characterised yet")
+        for state, levels in zip(arc.states, arc.levels):
+            label = f"{cell.name} {corner.name} {arc.input}->{arc.output}"
+            condition = " ".join(f"{pin}={value}" for pin, value in state.items())
+            if condition:
+                label += f" [{condition}]"
+            fixed, includes = fixed_deck(cell, arc.input, state, corner, [arc.output], label)
+            result.append(Setup(cell, arc, state, tuple(levels), corner, thresholds, fixed, includes, label))
+    return result
+
+
+def window(slew, estimate):
+    ramp = slew / 0.6
+    settle = 0.1e-9 + 6 * estimate
+    start = 0.05e-9
+    second = start + ramp + settle
+    stop = second + ramp + settle
+    step = max(0.2e-12, estimate / 25)
+    return ramp, start, second, stop, step
+
+
+def point(setup, slew, load, estimate=None):
+    estimate = setup.transition(load) if estimate is None else estimate
+    ramp, start, second, stop, step = window(slew, estimate)
+    levels = setup.thresholds
+    vdd = levels.vdd
+    first_edge, second_edge = setup.edges()
+    input_pin, output_pin = setup.arc.input, setup.arc.output
+    lines = [
+        f"alterparam slew = {decks.number(slew)}",
+        f"alterparam load = {decks.number(load)}",
+        f"alterparam t1 = {decks.number(start)}",
+        f"alterparam t2 = {decks.number(second)}",
+        "reset",
+        f"tran {decks.number(step)} {decks.number(stop)}",
+    ]
+    for number, (input_edge, output_edge, at) in enumerate(
+            (("rise", first_edge, second), ("fall", second_edge, stop - step)), start=1):
+        if output_edge == "rise":
+            first, last = levels.slew_lower, levels.slew_upper
+        else:
+            first, last = levels.slew_upper, levels.slew_lower
+        lines += [
+            f"meas tran delay_{number} trig v({input_pin}) val={decks.number(levels.delay_input * vdd)} "
+            f"{input_edge}=1 targ v({output_pin}) val={decks.number(levels.delay_output * vdd)} {output_edge}=1",
+            f"meas tran slew_{number} trig v({output_pin}) val={decks.number(first * vdd)} {output_edge}=1 "
+            f"targ v({output_pin}) val={decks.number(last * vdd)} {output_edge}=1",
+            f"meas tran settle_{number} find v({output_pin}) at={decks.number(at)}",
+        ]
+    lines += [f'echo "{name} = $&{name}"' for name in NAMES]
+    lines.append("destroy all")
+    return Point("\n".join(lines), list(NAMES))
+
+
+def assign(setup, values):
+    """Sort one point's measurements into the four tables of its arc and state."""
+    vdd = setup.thresholds.vdd
+    first_edge, second_edge = setup.edges()
+    for number, edge in ((1, first_edge), (2, second_edge)):
+        rail = vdd if edge == "rise" else 0.0
+        if abs(values[f"settle_{number}"] - rail) > SETTLE_TOLERANCE * vdd:
+            raise TablesError(f"{setup.label}: output did not settle after edge {number} "
+                              f"({values[f'settle_{number}']:.4g} V)")
+    derate = setup.thresholds.derate
+    return {
+        f"cell_{first_edge}": values["delay_1"],
+        f"{first_edge}_transition": values["slew_1"] * derate,
+        f"cell_{second_edge}": values["delay_2"],
+        f"{second_edge}_transition": values["slew_2"] * derate,
+    }
+
+
+def job(setup, keys, estimate=None):
+    return Job(setup.fixed, [point(setup, slew, load, estimate) for slew, load in keys],
+               setup.includes, setup.label)
+
+
+def geometric(low, high, count):
+    ratio = (high / low) ** (1.0 / (count - 1))
+    values = [low * ratio ** k for k in range(count)]
+    values[-1] = high
+    return values
+
+
+def halve(values, intervals):
+    """Insert the geometric midpoint into each interval whose number is given."""
+    result = []
+    for k, value in enumerate(values):
+        result.append(value)
+        if k in intervals and k + 1 < len(values):
+            result.append(math.sqrt(value * values[k + 1]))
+    return result
+
+
+def first_slews(high):
+    values = geometric(FIRST_SLEW, high, GEOMETRIC_POINTS)
+    return halve(values, {GEOMETRIC_POINTS - 3, GEOMETRIC_POINTS - 2})
+
+
+def first_loads(high):
+    values = geometric(FIRST_LOAD, high, GEOMETRIC_POINTS)
+    return halve(values, {0, 1})
+
+
+def midpoints(values):
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def load_search(group, limit):
+    """Load at which the slower output edge reaches the transition limit, at the first slew."""
+    probes = (1e-15, 30e-15)
+    guesses = (0.1e-9, 1.0e-9)
+    results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, guess)
+                                       for load, guess in zip(probes, guesses)],
+                         setup.includes, setup.label) for setup in group]
+    history = {}
+    for setup, measured in zip(group, results):
+        worst = [max(_transitions(setup, values)) for values in measured]
+        history[setup.label] = list(zip(probes, worst))
+        slope = (worst[1] - worst[0]) / (probes[1] - probes[0])
+        if slope <= 0:
+            raise TablesError(f"{setup.label}: output transition does not grow with load")
+        setup.estimate = (worst[0] - slope * probes[0], slope)
+
+    found = {}
+    active = list(group)
+    for step in range(SEARCH_STEPS):
+        asked = []
+        for setup in active:
+            (load_a, trans_a), (load_b, trans_b) = history[setup.label][-2:]
+            slope = (trans_b - trans_a) / (load_b - load_a)
+            if slope <= 0:
+                raise TablesError(f"{setup.label}: output transition does not grow with load")
+            target = load_b + (limit - trans_b) / slope
+            if target <= 0:
+                raise TablesError(f"{setup.label}: no positive load reaches {limit:.3g} s")
+            asked.append((setup, target))
+        results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, 1.2 * limit)],
+                             setup.includes, setup.label) for setup, load in asked]
+        following = []
+        for (setup, load), measured in zip(asked, results):
+            worst = max(_transitions(setup, measured[0]))
+            history[setup.label].append((load, worst))
+            if abs(worst - limit) <= SEARCH_TOLERANCE * limit:
+                found[setup.label] = load
+                small_load, small_trans = history[setup.label][0]
+                slope = (worst - small_trans) / (load - small_load)
+                setup.estimate = (small_trans - slope * small_load, slope)
+            else:
+                following.append(setup)
+        active = following
+        if not active:
+            break
+    if active:
+        raise TablesError(f"{active[0].label}: load search did not reach {limit:.3g} s "
+                          f"in {SEARCH_STEPS} steps")
+    return min(found.values()), history
+
+
+def _transitions(setup, values):
+    tables = assign(setup, values)
+    return tables["rise_transition"], tables["fall_transition"]
+
+
+def arc_tables(group, slews, loads):
+    """Refine one arc's index over all its states and both edges; returns tables and the judgement."""
+    slews, loads = list(slews), list(loads)
+    measured = {setup.label: {} for setup in group}
+    rounds = 0
+    while True:
+        grid_slews = sorted(set(slews) | set(midpoints(slews)))
+        grid_loads = sorted(set(loads) | set(midpoints(loads)))
+        asked = []
+        for setup in group:
+            keys = [(s, c) for s in grid_slews for c in grid_loads if (s, c) not in measured[setup.label]]
+            if keys:
+                asked.append((setup, keys))
+        if asked:
+            results = yield [job(setup, keys) for setup, keys in asked]
+            for (setup, keys), values in zip(asked, results):
+                for key, value in zip(keys, values):
+                    measured[setup.label][key] = assign(setup, value)
+
+        worst, insert_slews, insert_loads = judge(group, measured, slews, loads)
+        if rounds >= ROUNDS or not (insert_slews or insert_loads):
+            break
+        new_slews = sorted(set(slews) | insert_slews)
+        new_loads = sorted(set(loads) | insert_loads)
+        if len(new_slews) > MAX_POINTS or len(new_loads) > MAX_POINTS:
+            break
+        slews, loads = new_slews, new_loads
+        rounds += 1
+
+    tables = {}
+    for setup in group:
+        tables[setup.label] = {
+            name: [[measured[setup.label][(s, c)][name] for c in loads] for s in slews]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    transients = sum(len(values) for values in measured.values())
+    return {"slews": slews, "loads": loads, "tables": tables, "worst": worst,
+            "rounds": rounds, "transients": transients}
+
+
+def judge(group, measured, slews, loads):
+    """Worst midpoint error over the full bound, and the points that miss half of it."""
+    worst = {"ratio": 0.0}
+    insert_slews, insert_loads = set(), set()
+    mid_slews, mid_loads = midpoints(slews), midpoints(loads)
+    checks = ([(s, c, True, False) for s in mid_slews for c in loads]
+              + [(s, c, False, True) for s in slews for c in mid_loads]
+              + [(s, c, True, True) for s in mid_slews for c in mid_loads])
+    for setup in group:
+        points = measured[setup.label]
+        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            table = [[points[(s, c)][name] for c in loads] for s in slews]
+            for slew, load, on_slew, on_load in checks:
+                actual = points[(slew, load)][name]
+                error = abs(bilinear(slews, loads, table, slew, load) - actual)
+                bound = max(BOUND_FRACTION * abs(actual), BOUND_TIME)
+                ratio = error / bound
+                if ratio > worst["ratio"]:
+                    worst = {"ratio": ratio, "table": name, "state": setup.label,
+                             "slew": slew, "load": load, "error": error, "value": actual}
+                if ratio > 0.5:
+                    if on_slew:
+                        insert_slews.add(slew)
+                    if on_load:
+                        insert_loads.add(load)
+    return worst, insert_slews, insert_loads
+
+
+def capacitance_point(cell, pin, corner, thresholds):
+    ramp, start, second, stop, step = window(CAPACITANCE_SLEW, 0.1e-9)
+    vdd = thresholds.vdd
+    source = f"vin_{pin}"
+    lines = [
+        f"alterparam slew = {decks.number(CAPACITANCE_SLEW)}",
+        f"alterparam load = {decks.number(CAPACITANCE_LOAD)}",
+        f"alterparam t1 = {decks.number(start)}",
+        f"alterparam t2 = {decks.number(second)}",
+        "reset",
+        f"tran {decks.number(step)} {decks.number(stop)}",
+        f"meas tran charge_rise integ i({source}) from={decks.number(start)} to={decks.number(second)}",
+        f"meas tran charge_fall integ i({source}) from={decks.number(second)} to={decks.number(stop)}",
+    ]
+    names = ["charge_rise", "charge_fall"]
+    for number, at in ((1, second), (2, stop - step)):
+        for output in cell.outputs:
+            name = f"settle_{number}_{output}"
+            lines.append(f"meas tran {name} find v({output}) at={decks.number(at)}")
+            names.append(name)
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines.append("destroy all")
+    return Point("\n".join(lines), names)
+
+
+def input_capacitance(cell, corner, thresholds):
+    """Charge drawn from each input's source over an edge, over VDD, the largest over side states."""
+    asked = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, values))
+            label = f"{cell.name} {corner.name} capacitance {pin}"
+            fixed, includes = fixed_deck(cell, pin, state, corner, cell.outputs, label)
+            asked.append((pin, Job(fixed, [capacitance_point(cell, pin, corner, thresholds)],
+                                   includes, label)))
+    results = yield [job for _, job in asked]
+    measured = []
+    for (pin, job_), values in zip(asked, results):
+        values = values[0]
+        rise = -values["charge_rise"] / thresholds.vdd
+        fall = values["charge_fall"] / thresholds.vdd
+        if rise <= 0 or fall <= 0:
+            raise TablesError(f"{job_.label}: input charge has the wrong sign "
+                              f"(rise {rise:.4g} F, fall {fall:.4g} F)")
+        measured.append((pin, rise, fall))
+    return largest(measured)
+
+
+def largest(measured):
+    """Largest rise and fall capacitance of each pin over its side states."""
+    result = {}
+    for pin, rise, fall in measured:
+        entry = result.setdefault(pin, {"rise": rise, "fall": fall})
+        entry["rise"] = max(entry["rise"], rise)
+        entry["fall"] = max(entry["fall"], fall)
+    return result

@@ -1,0 +1,7 @@
+kind = "models"
+kit = "sky130"
+
+[[corner]]
+name = "tt_027C_1v80"
+process = "tt"
+temp = 27

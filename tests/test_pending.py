@@ -1,0 +1,60 @@
+import re
+from pathlib import Path
+
+import pytest
+
+PENDING = Path(__file__).parents[1] / "signoff" / "pending"
+# accuracy gates of the sign-off: signoff's own arcs and reference checks and the project's spec rows
+ACCURACY = re.compile(r":(arcs|reference)\b|\b(fit_unseen|playback|limits_confirmed|paths|kit_median)",
+                      re.IGNORECASE)
+
+
+def rows(text):
+    result = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not parts[1].strip():
+            raise ValueError(f"pending line {number} has no reason: {line!r}")
+        if ":" not in parts[0]:
+            raise ValueError(f"pending line {number} has no NAME:CHECK key: {line!r}")
+        result.append((number, parts[0], parts[1].strip()))
+    return result
+
+
+def accuracy_rows(text):
+    return [(number, key) for number, key, reason in rows(text) if ACCURACY.search(f"{key} {reason}")]
+
+
+def test_pending_names_no_accuracy_figure():
+    assert accuracy_rows(PENDING.read_text()) == []
+
+
+def test_tool_rows_say_what_was_seen():
+    for number, key, reason in rows(PENDING.read_text()):
+        if reason.startswith("tool:"):
+            assert len(reason) > len("tool:") + 20, f"line {number}"
+
+
+@pytest.mark.parametrize("row", [
+    "atlimitarcs:arcs:ala_inv_1/tt_027C_1v80   3% over",
+    "atlimitarcs:spec:playback   1.4 times the bound",
+    "plan:fit   fit_unseen 1.2",
+    "kitref:reference:tt_027C_1v80   median 12%",
+    "plan:adder   paths 14% off ngspice",
+])
+def test_accuracy_rows_are_found(row):
+    assert accuracy_rows(row + "\n") == [(1, row.split()[0])]
+
+
+def test_ordinary_rows_pass():
+    text = "atlimitarcs:liberty:ss_027C_1v60/present   not built yet\nplan:cell:ala_mux2_1   not built yet\n"
+    assert accuracy_rows(text) == []
+
+
+def test_garbled_rows_fail():
+    with pytest.raises(ValueError, match="no reason"):
+        rows("plan:cell:ala_mux2_1\n")
+    with pytest.raises(ValueError, match="key"):
+        rows("mux not built yet\n")
