@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, corners, liberty, netlist, recognise
+from . import arcs_command, build, corners, liberty, netlist, recognise
 from .pool import Pool, SimulationError
 
 
@@ -31,12 +31,7 @@ def lib(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"lib": lib}
-    try:
-        from . import arcs_command
-        commands["arcs"] = arcs_command.run
-    except ImportError:
-        pass
+    commands = {"lib": lib, "arcs": arcs_command.run}
     if not argv or argv[0] not in commands:
         print(f"usage: atlimitarcs {{{','.join(sorted(commands))}}} ...", file=sys.stderr)
         return 2

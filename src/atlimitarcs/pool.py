@@ -1,0 +1,384 @@
+import fcntl
+import functools
+import hashlib
+import json
+import math
+import os
+import queue
+import re
+import subprocess
+import tempfile
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
+from pathlib import Path
+
+PARSER_VERSION = "1"
+CHUNK = 32
+LOG_LINES = 20
+
+MARKER = re.compile(r"^\s*@@point\s+(\d+)\s*$")
+PROGRESS = re.compile(r"^\s*Reference value")
+RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+ERROR = re.compile(r"Error|ERROR|error:|not a valid .* line")
+ERROR_ANY_CASE = re.compile(
+    r"no such vector|no such command|simulation\(s\) aborted|timestep too small|^\s*meas\b.*\bfailed",
+    re.IGNORECASE,
+)
+
+
+class PoolError(Exception):
+    pass
+
+
+class SimulationError(Exception):
+    def __init__(self, label, point, reason, log, head=""):
+        self.label = label
+        self.point = point
+        self.reason = reason
+        self.log = list(log)
+        where = f"point {point} ({head})" if head else f"point {point}"
+        tail = "\n".join("  " + line for line in self.log)
+        super().__init__(f"{label}: {where}: {reason}\n{tail}")
+
+
+@dataclass
+class Point:
+    lines: str
+    names: list[str]
+
+
+@dataclass
+class Job:
+    fixed: str
+    points: list[Point]
+    includes: list[Path]
+    label: str
+
+
+@dataclass
+class Deck:
+    job: int
+    indices: list[int]
+
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise PoolError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "spinit"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise PoolError(f"{path}: no such file")
+    if not text.endswith("\n"):
+        text += "\n"
+    return text + "set num_threads=1\n"
+
+
+@functools.cache
+def ngspice_version():
+    output = subprocess.run(["ngspice", "-v"], stdin=subprocess.DEVNULL, capture_output=True,
+                            text=True, errors="replace")
+    for line in output.stdout.splitlines():
+        if re.search(r"ngspice-\S+", line):
+            return line.strip()
+    raise PoolError("ngspice -v printed no version line")
+
+
+@functools.cache
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def render(job, indices):
+    lines = [job.fixed.rstrip("\n"), ".control"]
+    for index in indices:
+        lines.append(f'echo "@@point {index}"')
+        lines.append(job.points[index].lines.rstrip("\n"))
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def split(missing, workers, chunk=CHUNK):
+    """Cut the missing points, given as (job, indices) pairs, into decks."""
+    total = sum(len(indices) for _, indices in missing)
+    size = max(1, min(chunk, total // max(1, workers)))
+    decks = []
+    for job, indices in missing:
+        count = math.ceil(len(indices) / size)
+        for part in range(count):
+            start = part * len(indices) // count
+            stop = (part + 1) * len(indices) // count
+            decks.append(Deck(job, indices[start:stop]))
+    return decks
+
+
+def parse(stdout, indices):
+    results = {index: {} for index in indices}
+    sections = {index: [] for index in indices}
+    current = None
+    for line in stdout.splitlines():
+        marker = MARKER.match(line)
+        if marker:
+            current = int(marker.group(1))
+            continue
+        if current not in results:
+            continue
+        if line.strip():
+            sections[current].append(line.rstrip())
+        match = RESULT.match(line)
+        if match:
+            try:
+                results[current][match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return results, sections
+
+
+def error_line(line):
+    return bool(ERROR.search(line) or ERROR_ANY_CASE.search(line))
+
+
+def run_deck(folder, text):
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                             stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    return process.returncode, process.stdout, process.stderr, time.monotonic() - start
+
+
+def failure(job, index, reason, log):
+    lines = job.points[index].lines.strip().splitlines()
+    return SimulationError(job.label, index, reason, log, lines[0].strip() if lines else "")
+
+
+def check(job, indices, returncode, stdout, stderr):
+    """Return the results and log tail of every point of a deck, or raise SimulationError."""
+    results, sections = parse(stdout, indices)
+    output = [line.rstrip() for line in (stdout + "\n" + stderr).splitlines() if line.strip()]
+
+    # ngspice -b prints transient progress on stderr, which would push the error out of the tail
+    log = [line for line in output if not PROGRESS.match(line)][-LOG_LINES:]
+
+    # error lines, attributed to a point where stdout allows
+    for index in indices:
+        for line in sections[index]:
+            if error_line(line):
+                raise failure(job, index, f"ngspice error: {line.strip()}", log)
+    for line in output:
+        if error_line(line):
+            raise failure(job, first_incomplete(job, indices, results), f"ngspice error: {line.strip()}", log)
+    if returncode != 0:
+        raise failure(job, first_incomplete(job, indices, results), f"ngspice exit status {returncode}", log)
+
+    # every expected name, finite
+    for index in indices:
+        for name in job.points[index].names:
+            if name not in results[index]:
+                raise failure(job, index, f"no result {name}", log)
+            if not math.isfinite(results[index][name]):
+                raise failure(job, index, f"result {name} = {results[index][name]} is not finite", log)
+    return results, {index: sections[index][-LOG_LINES:] for index in indices}
+
+
+def first_incomplete(job, indices, results):
+    for index in indices:
+        if any(not math.isfinite(results[index].get(name, math.nan)) for name in job.points[index].names):
+            return index
+    return indices[0]
+
+
+class Pool:
+    def __init__(self, jobs=None, cache=None, run_root=None, spiceinit=None):
+        if jobs is None:
+            jobs = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+        if jobs < 1:
+            raise PoolError(f"jobs must be at least 1, not {jobs}")
+        self.workers = jobs
+        self.cache = Path(cache or os.environ.get("ATLIMITARCS_CACHE") or "build/cache")
+        self.run_root = Path(run_root or "build/run")
+        self.spiceinit = kit_spiceinit() if spiceinit is None else spiceinit
+        self.stats = {"decks": 0, "transients": 0, "cache_hits": 0, "ngspice_seconds": 0.0, "wall_seconds": 0.0}
+
+    def key(self, job, point):
+        digest = hashlib.sha256()
+        parts = [PARSER_VERSION, ngspice_version(), self.spiceinit, job.fixed, point.lines]
+        parts += [file_digest(Path(path).resolve()) for path in job.includes]
+        for part in parts:
+            data = part.encode()
+            digest.update(len(data).to_bytes(8, "little"))
+            digest.update(data)
+        return digest.hexdigest()
+
+    def report_line(self, label):
+        stats = self.stats
+        return (f"{label}: wall {stats['wall_seconds']:.1f} s, ngspice {stats['ngspice_seconds']:.1f} s, "
+                f"{stats['decks']} decks, {stats['transients']} transients, {stats['cache_hits']} cache hits")
+
+    # cache entries
+
+    def entry_path(self, key):
+        return self.cache / key[:2] / f"{key}.json"
+
+    def _load(self, key, names):
+        path = self.entry_path(key)
+        try:
+            text = path.read_text()
+        except FileNotFoundError:
+            return None
+        try:
+            entry = json.loads(text)
+            results = entry["results"]
+            valid = (entry["key"] == key and isinstance(results, dict)
+                     and all(isinstance(value, (int, float)) and math.isfinite(value) for value in results.values()))
+        except (ValueError, KeyError, TypeError):
+            valid = False
+        if not valid:
+            path.unlink(missing_ok=True)
+            return None
+        if any(name not in results for name in names):
+            return None
+        return {name: float(value) for name, value in results.items()}
+
+    def _store(self, key, results, log):
+        path = self.entry_path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+
+        # temporaries start with a dot and end in .tmp, so no reader takes one for an entry
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
+        try:
+            with os.fdopen(handle, "w") as stream:
+                json.dump({"key": key, "results": results, "log": log}, stream, indent=1)
+            os.replace(temporary, path)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+
+    # run folders
+
+    def _claim_folders(self):
+        """Lock one free run folder per worker, so two processes can share run_root."""
+        self.run_root.mkdir(parents=True, exist_ok=True)
+        claimed = []
+        index = 0
+        while len(claimed) < self.workers:
+            folder = self.run_root / f"w{index}"
+            folder.mkdir(exist_ok=True)
+            lock = open(folder / ".lock", "w")
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                lock.close()
+            else:
+                spiceinit = folder / ".spiceinit"
+                if not spiceinit.exists() or spiceinit.read_text() != self.spiceinit:
+                    spiceinit.write_text(self.spiceinit)
+                claimed.append((folder, lock))
+            index += 1
+        return claimed
+
+    # run
+
+    def run(self, jobs):
+        start = time.monotonic()
+        try:
+            return self._run_jobs(jobs)
+        finally:
+            self.stats["wall_seconds"] += time.monotonic() - start
+
+    def _run_jobs(self, jobs):
+        results = [[None] * len(job.points) for job in jobs]
+        keys = [[self.key(job, point) for point in job.points] for job in jobs]
+
+        # cache lookup, each key simulated once per call
+        owners = {}
+        missing = []
+        for job_index, job in enumerate(jobs):
+            indices = []
+            for index, point in enumerate(job.points):
+                key = keys[job_index][index]
+                if key in owners:
+                    self.stats["cache_hits"] += 1
+                    continue
+                cached = self._load(key, point.names)
+                if cached is None:
+                    owners[key] = (job_index, index)
+                    indices.append(index)
+                else:
+                    results[job_index][index] = cached
+                    self.stats["cache_hits"] += 1
+            if indices:
+                missing.append((job_index, indices))
+
+        decks = split(missing, self.workers)
+        if decks:
+            self._simulate(jobs, keys, decks, results)
+
+        # duplicates take the result of their first occurrence
+        for job_index, job in enumerate(jobs):
+            for index in range(len(job.points)):
+                if results[job_index][index] is None:
+                    owner_job, owner_index = owners[keys[job_index][index]]
+                    values = results[owner_job][owner_index]
+                    for name in job.points[index].names:
+                        if name not in values:
+                            raise failure(job, index, f"no result {name}", [])
+                    results[job_index][index] = dict(values)
+        return results
+
+    def _simulate(self, jobs, keys, decks, results):
+        claimed = self._claim_folders()
+        folders = queue.SimpleQueue()
+        for folder, _ in claimed:
+            folders.put(folder)
+
+        def work(deck):
+            job = jobs[deck.job]
+            folder = folders.get()
+            try:
+                returncode, stdout, stderr, seconds = run_deck(folder, render(job, deck.indices))
+            finally:
+                folders.put(folder)
+            try:
+                return seconds, check(job, deck.indices, returncode, stdout, stderr), None
+            except SimulationError as error:
+                return seconds, None, error
+
+        failures = []
+        try:
+            with ThreadPoolExecutor(max_workers=self.workers) as executor:
+                futures = {executor.submit(work, deck): number for number, deck in enumerate(decks)}
+                pending = set(futures)
+                try:
+                    while pending:
+                        done, pending = wait(pending, return_when=FIRST_COMPLETED)
+                        for future in done:
+                            if future.cancelled():
+                                continue
+                            deck = decks[futures[future]]
+                            seconds, outcome, error = future.result()
+                            self.stats["decks"] += 1
+                            self.stats["transients"] += len(deck.indices)
+                            self.stats["ngspice_seconds"] += seconds
+                            if error is not None:
+                                failures.append((futures[future], error))
+                                for other in pending:
+                                    other.cancel()
+                                continue
+                            values, logs = outcome
+                            for index in deck.indices:
+                                self._store(keys[deck.job][index], values[index], logs[index])
+                                results[deck.job][index] = values[index]
+                except BaseException:
+                    for other in pending:
+                        other.cancel()
+                    raise
+        finally:
+            for _, lock in claimed:
+                lock.close()
+
+        # the earliest failed deck, whatever order the workers finished in
+        if failures:
+            raise min(failures, key=lambda item: item[0])[1]

@@ -1,0 +1,7 @@
+* two inverters driving one output, which fights whenever A and B differ
+.subckt contention A B VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+X2 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

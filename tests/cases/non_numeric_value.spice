@@ -1,0 +1,5 @@
+* a width that is neither a number nor a .param
+.subckt non_numeric_value A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=wide l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

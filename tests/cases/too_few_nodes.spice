@@ -1,0 +1,5 @@
+* a MOSFET line with three nodes
+.subckt too_few_nodes A VGND VNB VPB VPWR Y
+X0 Y A VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends

@@ -1,0 +1,185 @@
+import os
+from pathlib import Path
+
+import pytest
+import sympy
+
+from atlimitarcs import netlist
+from atlimitarcs.recognise import RecognitionError, format_cell, recognise, sdf_cond, when
+
+CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parent.parent / "cells"
+
+
+@pytest.fixture
+def kit_spice():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the sky130 kit"
+    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def case(name):
+    return recognise(netlist.read(CASES / f"{name}.spice"))
+
+
+def kit(path, name):
+    return recognise(netlist.read(path, cell=f"sky130_fd_sc_hd__{name}"))
+
+
+def equivalent(function, expected, names):
+    symbols = {name: sympy.Symbol(name) for name in names}
+
+    def parse(text):
+        return sympy.sympify(text.replace("!", "~"), locals=symbols)
+
+    return sympy.simplify_logic(sympy.Xor(parse(function), parse(expected))) == sympy.false
+
+
+def arcs(cell, name, kind="combinational"):
+    return [arc for arc in cell.arcs if arc.input == name and arc.kind == kind]
+
+
+@pytest.mark.parametrize("name", ["mux2_tg_data_on_channels", "mux2_tg_buffered_data"])
+def test_mux_topologies(name):
+    cell = case(name)
+    assert cell.inputs == ["A0", "A1", "S"] and cell.outputs == ["X"]
+    assert equivalent(cell.functions["X"], "(A0&!S) | (A1&S)", cell.inputs)
+    assert cell.three_state["X"] is None
+    [select] = arcs(cell, "S")
+    assert select.sense == "non_unate"
+    assert select.states == [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}]
+    assert select.levels == [("0", "1"), ("1", "0")]
+    assert [arc.sense for arc in arcs(cell, "A0") + arcs(cell, "A1")] == ["positive_unate"] * 2
+
+
+def test_contention_names_the_vector():
+    with pytest.raises(RecognitionError, match=r"vector A=0 B=1: node Y is driven to both"):
+        case("contention")
+
+
+def test_floating_node_at_a_gate():
+    with pytest.raises(RecognitionError, match=r"vector D=0 S=0: node mid floats"):
+        case("floating_gate_node")
+
+
+def test_storage_is_refused():
+    with pytest.raises(RecognitionError, match="sequential cells are not supported yet"):
+        case("sr_latch")
+
+
+def test_eleven_inputs_refused():
+    with pytest.raises(RecognitionError, match="11 inputs"):
+        case("nor11")
+
+
+def test_ten_inputs_accepted():
+    cell = case("nor10")
+    assert len(cell.truth["Y"]) == 1024
+    assert cell.truth["Y"].count("1") == 1 and cell.truth["Y"][0] == "1"
+    assert cell.functions["Y"] == "(" + "&".join(f"!I{index}" for index in range(10)) + ")"
+
+
+def test_side_states_in_vector_order():
+    cell = case("a21oi_pins_in_order")
+    assert cell.inputs == ["A1", "A2", "B1"]
+    [b1] = arcs(cell, "B1")
+    assert b1.states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    [a1] = arcs(cell, "A1")
+    assert a1.states == [{"A2": 1, "B1": 0}]
+    assert (a1.sense, b1.sense) == ("negative_unate", "negative_unate")
+
+
+def test_side_states_follow_the_pin_order():
+    cell = case("a21oi_pins_scrambled")
+    assert cell.inputs == ["B1", "A2", "A1"]
+    [b1] = arcs(cell, "B1")
+    assert b1.states == [{"A2": 0, "A1": 0}, {"A2": 0, "A1": 1}, {"A2": 1, "A1": 0}]
+    [a1] = arcs(cell, "A1")
+    assert a1.states == [{"B1": 0, "A2": 1}]
+    assert equivalent(cell.functions["Y"], "!((A1&A2) | B1)", cell.inputs)
+
+
+def test_when_and_sdf_cond():
+    assert when({"A1": 0, "A2": 1}) == "!A1&A2"
+    assert sdf_cond({"A1": 0, "A2": 1}) == "A1 == 1'b0 && A2 == 1'b1"
+    assert when({}) == "" and sdf_cond({}) == ""
+
+
+def test_resistor_is_a_wire():
+    cell = case("resistor_wire")
+    assert cell.outputs == ["X"] and cell.functions["X"] == "A"
+
+
+@pytest.mark.parametrize("name", ["ala_inv_1", "ala_inv_4"])
+def test_own_inverters(name):
+    cell = recognise(netlist.read(CELLS / f"{name}.spice"))
+    assert (cell.inputs, cell.outputs, cell.functions["Y"]) == (["A"], ["Y"], "!A")
+    [arc] = cell.arcs
+    assert (arc.sense, arc.states, arc.levels) == ("negative_unate", [{}], [("1", "0")])
+
+
+def test_own_nand3():
+    cell = recognise(netlist.read(CELLS / "ala_nand3_1.spice"))
+    assert cell.inputs == ["A", "B", "C"]
+    assert equivalent(cell.functions["Y"], "!A | !B | !C", cell.inputs)
+    assert [(arc.input, arc.sense, len(arc.states)) for arc in cell.arcs] == [
+        ("A", "negative_unate", 1),
+        ("B", "negative_unate", 1),
+        ("C", "negative_unate", 1),
+    ]
+    assert "negative_unate" in format_cell(cell)
+
+
+def test_kit_inv_1(kit_spice):
+    cell = kit(kit_spice, "inv_1")
+    assert cell.functions == {"Y": "!A"} and cell.arcs[0].sense == "negative_unate"
+
+
+def test_kit_nand3_1(kit_spice):
+    cell = kit(kit_spice, "nand3_1")
+    assert equivalent(cell.functions["Y"], "!(A&B&C)", cell.inputs)
+
+
+def test_kit_a21oi_1(kit_spice):
+    cell = kit(kit_spice, "a21oi_1")
+    assert equivalent(cell.functions["Y"], "!((A1&A2) | B1)", cell.inputs)
+    assert [len(arcs(cell, name)[0].states) for name in ("A1", "A2", "B1")] == [1, 1, 3]
+
+
+def test_kit_mux2_1(kit_spice):
+    cell = kit(kit_spice, "mux2_1")
+    assert equivalent(cell.functions["X"], "(A0&!S) | (A1&S)", cell.inputs)
+    assert arcs(cell, "S")[0].sense == "non_unate"
+
+
+def test_kit_ebufn_1(kit_spice):
+    cell = kit(kit_spice, "ebufn_1")
+    assert cell.functions["Z"] == "A" and cell.three_state["Z"] == "TE_B"
+    assert [arc.sense for arc in arcs(cell, "A")] == ["positive_unate"]
+    [enable] = arcs(cell, "TE_B", "three_state_enable")
+    [disable] = arcs(cell, "TE_B", "three_state_disable")
+    assert (enable.sense, disable.sense) == ("negative_unate", "positive_unate")
+    assert enable.states == [{"A": 0}, {"A": 1}]
+    assert enable.levels == [("0", "Z"), ("1", "Z")]
+    assert not arcs(cell, "TE_B")
+
+
+def test_split_arc_kinds():
+    cell = case("split_arc")
+    assert cell.truth["Z"] == ["0", "0", "Z", "1"]
+    assert (cell.functions["Z"], cell.three_state["Z"]) == ("A", "(A&!E)")
+    [driven] = arcs(cell, "A")
+    assert (driven.states, driven.levels, driven.sense) == ([{"E": 1}], [("0", "1")], "positive_unate")
+    [enable] = arcs(cell, "A", "three_state_enable")
+    [disable] = arcs(cell, "A", "three_state_disable")
+    assert (enable.states, enable.levels) == ([{"E": 0}], [("0", "Z")])
+    assert (enable.sense, disable.sense) == ("negative_unate", "positive_unate")
+    [enable] = arcs(cell, "E", "three_state_enable")
+    [disable] = arcs(cell, "E", "three_state_disable")
+    assert (enable.states, enable.levels) == ([{"A": 1}], [("Z", "1")])
+    assert (enable.sense, disable.sense) == ("positive_unate", "negative_unate")
+    assert not arcs(cell, "E")
+
+
+def test_output_reaching_an_input_through_channels_is_refused():
+    with pytest.raises(RecognitionError, match="output X reaches input A1"):
+        case("mux2_tg_unbuffered_output")
