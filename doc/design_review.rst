@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The plan was reviewed before it was built, and the findings R1 to R10 below come from that review. The cases S1 to S4 come from a second reading of the plan. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Where a later part of the plan covers a finding, the row names that part and its row of ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Extracted netlists carry C lines and bare micrometre sizes, which a reader of X and M lines refuses, while dropping the C lines characterises a different circuit.
+     - high
+     - The reader accepts C and R elements, SI suffixes and bare micrometres. Recognition ignores C and treats R as a wire, and the deck writer (``decks.netlist``) places every element of the subcircuit unchanged.
+     - ``tests/test_netlist.py`` (extracted form with C lines, the kit's scaled units, a garbled line, an unknown model, a missing include) and ``tests/test_recognise.py`` (a resistor as a wire). Extraction of the kit cells comes with the kit reference library (``plan:kitref``).
+   * - R2
+     - A transmission-gate mux with its data pins on the channels floated for every vector, and enumerating groups alone tried S and its inverse at the same level.
+     - high
+     - An input pin on a channel is a source at its vector value, and the whole cell is evaluated once for every input vector.
+     - ``tests/test_recognise.py``: both mux topologies in ``tests/cases/``, contention, a floating node at a gate, the kit's mux2_1.
+   * - R3
+     - ngspice started without the kit's ``spinit`` gives devices with nf above 1 other diffusion sizes, 9% on an nf = 4 inverter.
+     - high
+     - Every run folder holds a ``.spiceinit`` made of the kit's ``libs.tech/combined/spinit`` and ``set num_threads=1``, and its text is part of every cache key.
+     - ``tests/test_spiceinit.py``: an nf = 2 inverter falls in 11.12 ps with the kit's file and 11.37 ps without it at tt_027C_1v80, 1 fF. ``tests/test_pool.py`` shows that another start-up text gives another key.
+   * - R4
+     - Deleting a series n device of ala_nand3_1 leaves Y floating at A=B=C=1, so a rebuild stops and a fault whose build fails catches nothing.
+     - high
+     - The netlist fault has no build and is judged by signoff's logic check. A second entry runs ``atlimitarcs arcs --expect``.
+     - ``tests/test_arcs_command.py`` prints "function differs" on the patched netlist. The ``[[fault]]`` entries come with the faults (``plan:fault:*``).
+   * - R5
+     - The equation (3) fit at a 0.1 ns input slew from 0.5 fF missed held-out loads by 3.6 to 5.7 times the bound.
+     - high
+     - Fit and playback at the first index slew over max_capacitance / 20 to max_capacitance.
+     - Not built yet (``plan:driver_fit``, ``plan:verify_bench``).
+   * - R6
+     - The RMS current of the second period ran 31 to 50% above the settled value near the limit.
+     - high
+     - One input edge a period, settled pairs of periods, a scan before bisection and a light-load hand value.
+     - Not built yet (``plan:max_capacitance``).
+   * - R7
+     - Refinement re-ran whole tables under new deck hashes, 694 and 1,585 transients for one inverter's tables.
+     - high
+     - The cache holds one entry a point, so a round simulates only its new points. Both output edges are measured in one transient, the first axes are dense at large slews and small loads, and one index serves every edge and state of an arc. Each run reports transients per table and per run.
+     - ``tests/test_pool.py`` (hits, corrupt entries, failed runs, two processes on one cache) and the ``make lib`` report.
+   * - R8
+     - A table judged at half the bound after the cap on points was left out although it met the full bound.
+     - high
+     - Midpoints join the index where they miss half the bound (2.5% or 1 ps), at most four rounds and 25 points an axis, and the final table is judged at every midpoint against the full bound (5% or 2 ps).
+     - ``tests/test_tables.py`` (insertion just below and just above half the bound, the time bound at small values, the worst state in both orders). Each run prints every arc's worst ratio.
+   * - R9
+     - ``abc -liberty`` fails on the six-cell set, which has no buffer and no two-input NAND.
+     - high
+     - ``abc -g NAND,AOI3,MUX`` and a techmap written from the recognised functions.
+     - Not built yet (``plan:adder_bus``).
+   * - R10
+     - A long period lets max_capacitance reach output transitions far beyond the slew index.
+     - medium
+     - Slew index and max_transition up to the largest output transition at max_capacitance.
+     - Not built yet (``plan:max_capacitance``). Until then the load index ends where the slower output edge reaches the kit header's default_max_transition at the first index slew.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - One Rout per output and edge says neither input nor side state. On ala_a21oi_1 the pull-up through B1 is 1.5 Rp with A1=A2=0 and 2 Rp with A1=0, A2=1, so a time limit fitted in the first state is exceeded in the second, while the current limit must come from the strongest state.
+     - high
+     - Every arc and side state is fitted. C_time comes from the slowest state and the current limit from the state with the largest RMS current, and the confirming runs at max_capacitance cover every state.
+     - Not built yet. The rule stands in the ``plan:driver_fit`` and ``plan:max_capacitance`` rows.
+   * - S2
+     - An output joined to an input pin through channels loads that input with the output's net, which Liberty cannot express as one pin capacitance.
+     - high
+     - Recognition refuses any output that reaches an input pin through channels and names both pins, so a pass-gate output must be restored by an inverting or buffering stage.
+     - ``tests/test_recognise.py``: ``tests/cases/mux2_tg_unbuffered_output.spice`` is refused naming X and A1.
+   * - S3
+     - A two-input NAND made from ala_nand3_1 by doubling an input switches two devices where the tables time one. With A and B tied, C=1, 0.1 ns input slew and 50 fF at tt_027C_1v80, the rise delay was 245 ps against 437 ps for the A arc, and the fall delay 456 ps against 438 ps.
+     - high
+     - The techmap ties the spare input to logic 1, and the ngspice path netlist ties it to VPWR, so that one input switches as characterised.
+     - ``tests/test_doubled_input.py`` repeats the simulation. The techmap is not built yet, and the rule stands in the ``plan:adder_bus`` row.
+   * - S4
+     - With midpoints in both axes a 10 by 10 index costs 361 transients, not 180, and a sample fallback would leave cells and corners unsigned in CI.
+     - medium
+     - Both output edges are measured in one transient, every transient is counted in the run report, and CI builds and signs off every built cell and corner with no sample.
+     - The ``make check`` run in CI, whose transient count and wall time are given in the closing notes of the issues.
