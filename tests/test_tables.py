@@ -98,3 +98,111 @@ def test_missing_point_fails():
     del measured["a"][(SLEWS[1], tables.midpoints(LOADS)[0])]
     with pytest.raises(KeyError):
         tables.judge(_group("a"), measured, SLEWS, LOADS)
+
+
+# a stand-in for ngspice: each point's figures come from a formula of its slew and load
+import re
+
+from atlimitarcs import corners, liberty, netlist
+
+ROOT = __import__("pathlib").Path(__file__).parents[1]
+LIMIT = 1.5e-9
+
+
+def _setup():
+    subckt = netlist.read(ROOT / "tests" / "cases" / "measure" / "rc.spice")
+    cell = SimpleNamespace(name="rc", subckt=subckt, outputs=["Y"])
+    corner = corners.load(ROOT / "signoff" / "atlimitarcs.limits.toml", ["tt_027C_1v80"])[0]
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    arc = SimpleNamespace(input="A", output="Y")
+    fixed, includes = tables.fixed_deck(cell, "A", {}, corner, ["Y"], "stand-in")
+    return tables.Setup(cell, arc, {}, ("0", "1"), corner, thresholds, fixed, includes, "stand-in")
+
+
+def _simulate(task, model):
+    counts = []
+    try:
+        jobs = task.send(None)
+        while True:
+            counts.append(sum(len(job.points) for job in jobs))
+            results = []
+            for job in jobs:
+                values = []
+                for point in job.points:
+                    slew = float(re.search(r"alterparam slew = (\S+)", point.lines).group(1))
+                    load = float(re.search(r"alterparam load = (\S+)", point.lines).group(1))
+                    delay, transition = model(slew, load)
+                    values.append({"delay_1": delay, "slew_1": transition, "delay_2": delay,
+                                   "slew_2": transition, "settle_1": 1.8, "settle_2": 0.0})
+                results.append(values)
+            jobs = task.send(results)
+    except StopIteration as stop:
+        return stop.value, counts
+
+
+def test_load_search_on_a_straight_line():
+    found, history = _simulate(tables.load_search([_setup()], LIMIT),
+                               lambda slew, load: (1e-11, 5e-12 + 1e4 * load))[0]
+    assert found == pytest.approx((LIMIT - 5e-12) / 1e4, rel=1e-9)
+    assert len(history["stand-in"]) == 3
+
+
+def test_load_search_gives_up_after_its_steps():
+    # the transition jumps across the limit, so no load lands within the tolerance
+    def model(slew, load):
+        return 1e-11, (0.9 if load < 100e-15 else 1.1) * LIMIT * load / 100e-15
+
+    with pytest.raises(tables.TablesError, match=f"in {tables.SEARCH_STEPS} steps"):
+        _simulate(tables.load_search([_setup()], LIMIT), model)
+
+
+def test_load_search_refuses_a_falling_transition():
+    with pytest.raises(tables.TablesError, match="does not grow"):
+        _simulate(tables.load_search([_setup()], LIMIT), lambda slew, load: (1e-11, 1e-9 - 1e4 * load))
+
+
+def test_bilinear_figures_need_no_refinement():
+    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS),
+                               lambda slew, load: (1e-11 + 0.5 * slew + 2e3 * load, 1e-11 + 3e3 * load))
+    assert result["rounds"] == 0 and result["slews"] == SLEWS and result["loads"] == LOADS
+    assert counts == [25]
+    assert result["transients"] == 25
+
+
+def test_refinement_stops_at_its_round_limit():
+    # strongly curved in load, so every round inserts points
+    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS),
+                               lambda slew, load: (1e-11 + 1e-9 * math.sqrt(load / 100e-15), 2e-11))
+    assert result["rounds"] <= tables.ROUNDS
+    assert len(result["slews"]) <= tables.MAX_POINTS and len(result["loads"]) <= tables.MAX_POINTS
+    assert len(counts) == result["rounds"] + 1
+    # each round simulates only the points it has not seen
+    assert result["transients"] == sum(counts)
+
+
+def test_point_cap_stops_refinement():
+    slews = tables.first_slews(1.5e-9)
+    loads = tables.geometric(1e-15, 100e-15, tables.MAX_POINTS)
+    kink = (loads[12] + loads[13]) / 2
+
+    def model(slew, load):
+        return 1e-11 + 1e-9 * abs(load - kink) / 100e-15, 2e-11
+
+    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads), model)
+    # the index is full, so the midpoint that misses is reported, not inserted
+    assert result["loads"] == loads and result["rounds"] == 0
+    assert result["worst"]["ratio"] > 1
+    assert result["worst"]["load"] == pytest.approx(kink)
+
+
+def test_one_point_below_the_cap_is_still_inserted():
+    slews = tables.first_slews(1.5e-9)
+    loads = tables.geometric(1e-15, 100e-15, tables.MAX_POINTS - 1)
+    kink = (loads[12] + loads[13]) / 2
+
+    def model(slew, load):
+        return 1e-11 + 1e-9 * abs(load - kink) / 100e-15, 2e-11
+
+    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads), model)
+    assert len(result["loads"]) == tables.MAX_POINTS and result["rounds"] == 1
+    assert result["worst"]["ratio"] < 0.5
