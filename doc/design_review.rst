@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before it was built, and the findings R1 to R10 below come from that review. The cases S1 to S4 come from a second reading of the plan. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Where a later part of the plan covers a finding, the row names that part and its row of ``signoff/pending``.
+Findings R1 to R10 are those of the design review document of the architecture, and cases S1 to S4 those of a second reading of the plan, filed as an issue. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Where a later part of the plan covers a finding, the row names that part and its row of ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -36,7 +36,7 @@ Findings of the first review
      - The netlist fault has no build and is judged by signoff's logic check. A second entry runs ``atlimitarcs arcs --expect``.
      - ``tests/test_arcs_command.py`` prints "function differs" on the patched netlist. The ``[[fault]]`` entries come with the faults (``plan:fault:*``).
    * - R5
-     - The equation (3) fit at a 0.1 ns input slew from 0.5 fF missed held-out loads by 3.6 to 5.7 times the bound.
+     - The equation (3) fit at a 0.1 ns input slew from 0.5 fF missed loads outside the fit by 3.6 to 5.7 times the bound.
      - high
      - Fit and playback at the first index slew over max_capacitance / 20 to max_capacitance.
      - Not built yet (``plan:driver_fit``, ``plan:verify_bench``).

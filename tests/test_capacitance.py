@@ -50,5 +50,23 @@ def test_wrong_sign_fails():
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
     task = tables.input_capacitance(cell, corner, thresholds)
     jobs = task.send(None)
+    settled = {"settle_1_Y": 1.8, "settle_2_Y": 0.0}
     with pytest.raises(tables.TablesError, match="wrong sign"):
-        task.send([[{"charge_rise": 1e-15, "charge_fall": 1e-15}] for _ in jobs])
+        task.send([[{"charge_rise": 1e-15, "charge_fall": 1e-15, **settled}] for _ in jobs])
+
+
+@pytest.mark.parametrize("level, fails", [(1.8 * 0.989, True), (1.8 * 0.991, False)])
+def test_unsettled_output_fails(level, fails):
+    cell = recognise.recognise(netlist.read(CASES / "inv_plain.spice"))
+    corner = corners.load(LIMITS, ["tt_027C_1v80"])[0]
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    task = tables.input_capacitance(cell, corner, thresholds)
+    jobs = task.send(None)
+    values = {"charge_rise": -2e-15 * 1.8, "charge_fall": 2e-15 * 1.8, "settle_1_Y": 0.0, "settle_2_Y": level}
+    if fails:
+        with pytest.raises(tables.TablesError, match="did not settle"):
+            task.send([[values] for _ in jobs])
+    else:
+        with pytest.raises(StopIteration) as stop:
+            task.send([[values] for _ in jobs])
+        assert stop.value.value["A"]["rise"] == pytest.approx(2e-15)

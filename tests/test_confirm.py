@@ -1,5 +1,4 @@
 import copy
-import os
 from pathlib import Path
 
 import pytest
@@ -33,9 +32,8 @@ def test_wrong_truth_table_names_the_vector(pool):
         drive(pool, confirm.confirm(cell, CORNER))
 
 
-def test_kit_tristate_buffer_follows_the_pull(pool):
-    path = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    cell = recognise.recognise(netlist.read(path, cell="sky130_fd_sc_hd__ebufn_1"))
+def test_kit_tristate_buffer_follows_the_pull(pool, kit_spice):
+    cell = recognise.recognise(netlist.read(kit_spice, cell="sky130_fd_sc_hd__ebufn_1"))
     assert drive(pool, confirm.confirm(cell, CORNER)) == 12
 
     driven = copy.deepcopy(cell)

@@ -1,4 +1,3 @@
-import os
 import time
 from pathlib import Path
 
@@ -9,12 +8,6 @@ from atlimitarcs.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
-
-
-@pytest.fixture
-def kit_spice():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the sky130 kit"
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def test_garbled_line_names_file_and_line():

@@ -1,4 +1,3 @@
-import os
 from pathlib import Path
 
 import pytest
@@ -9,12 +8,6 @@ from atlimitarcs.recognise import RecognitionError, format_cell, recognise, sdf_
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
-
-
-@pytest.fixture
-def kit_spice():
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the sky130 kit"
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def case(name):

@@ -206,3 +206,16 @@ def test_one_point_below_the_cap_is_still_inserted():
     result, _ = _simulate(tables.arc_tables([_setup()], slews, loads), model)
     assert len(result["loads"]) == tables.MAX_POINTS and result["rounds"] == 1
     assert result["worst"]["ratio"] < 0.5
+
+
+def test_thresholds_from_the_kit_header():
+    header = liberty.read_kit_header()
+    thresholds = tables.Thresholds.from_header(header, 1.6)
+    assert (thresholds.delay_input, thresholds.delay_output) == (0.5, 0.5)
+    assert (thresholds.slew_lower, thresholds.slew_upper, thresholds.derate) == (0.2, 0.8, 1.0)
+    uneven = dict(header, output_threshold_pct_fall=40.0)
+    with pytest.raises(tables.TablesError, match="output_threshold"):
+        tables.Thresholds.from_header(uneven, 1.6)
+    missing = {key: value for key, value in header.items() if key != "slew_derate_from_library"}
+    with pytest.raises(KeyError):
+        tables.Thresholds.from_header(missing, 1.6)

@@ -39,9 +39,9 @@ class Thresholds:
         def fraction(name):
             return float(header[name]) / 100.0
 
-        for edge in ("rise", "fall"):
-            if fraction(f"input_threshold_pct_{edge}") != fraction("input_threshold_pct_rise"):
-                raise TablesError("rise and fall input thresholds differ")
+        for name in ("input_threshold", "output_threshold", "slew_lower_threshold", "slew_upper_threshold"):
+            if fraction(f"{name}_pct_rise") != fraction(f"{name}_pct_fall"):
+                raise TablesError(f"the kit header's {name} differs between rise and fall")
         return cls(vdd, fraction("input_threshold_pct_rise"), fraction("output_threshold_pct_rise"),
                    fraction("slew_lower_threshold_pct_rise"), fraction("slew_upper_threshold_pct_rise"),
                    float(header["slew_derate_from_library"]))
@@ -363,6 +363,12 @@ def input_capacitance(cell, corner, thresholds):
     measured = []
     for (pin, job_), values in zip(asked, results):
         values = values[0]
+        for output in cell.outputs:
+            for number in (1, 2):
+                level = values[f"settle_{number}_{output}"]
+                if min(abs(level), abs(level - thresholds.vdd)) > SETTLE_TOLERANCE * thresholds.vdd:
+                    raise TablesError(f"{job_.label}: output {output} did not settle after edge {number} "
+                                      f"({level:.4g} V)")
         rise = -values["charge_rise"] / thresholds.vdd
         fall = values["charge_fall"] / thresholds.vdd
         if rise <= 0 or fall <= 0:
