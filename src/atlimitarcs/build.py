@@ -99,15 +99,23 @@ def characterise(cell, corner, header, log=print):
                 "transients": result["transients"], "worst": worst}
         report["tables"].append(line)
         report["transients"] += result["transients"]
-        if worst["ratio"] > 1.0:
-            excluded.append(f"{arc.input}->{arc.output} {worst['table']} misses the arc bound by "
-                            f"{worst['ratio']:.2f} times at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF")
+        reason = miss(arc, worst)
+        if reason:
+            excluded.append(reason)
     for output in cell.outputs:
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
                      "three_state": cell.three_state.get(output), "capacitance": None,
                      "max_capacitance": None, "max_transition": None, "timing": timing[output]})
     return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
             "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}
+
+
+def miss(arc, worst):
+    """The reason to leave a cell out when its arc's final table misses the full bound."""
+    if worst["ratio"] <= 1.0:
+        return None
+    return (f"{arc.input}->{arc.output} {worst['table']} misses the arc bound by {worst['ratio']:.2f} times "
+            f"at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF")
 
 
 def guarded(task):
