@@ -27,7 +27,7 @@ The corners come from `signoff/atlimitarcs.limits.toml`, the specification's loc
 | `signoff` | the project's sign-off |
 | the sky130A kit in `$PDK_ROOT` | device models, `libs.tech/combined/spinit` and the hd library header |
 
-The Python dependencies are numpy, sympy and liberty-parser, and pytest for the tests, all from PyPI. The architecture also names Dask for a distributed scheduler. That option is not built yet, so Dask is not installed and was not looked up.
+The Python dependencies are sympy and liberty-parser, and pytest for the tests, all from PyPI. The least-squares fit of the driver model will add numpy. The architecture also names Dask for a distributed scheduler. That option is not built yet, so Dask is not installed and was not looked up.
 
 ## Sign-off
 
@@ -35,4 +35,4 @@ The project needs the machine's `signoff` command, which simulates the cells aga
 
 ## Run reports
 
-A run of `atlimitarcs lib` prints, for every arc, the final index size, the number of refinement rounds, the transients it simulated and its worst midpoint error as a share of the arc bound (5% or 2 ps), then one line with the wall time, the time spent in ngspice, the decks, the transients and the cache hits. Results are cached per measured point in `build/cache/` (or `$ATLIMITARCS_CACHE`), so a second run simulates only what changed.
+A run of `atlimitarcs lib` prints, for every arc, the final index size, the number of refinement rounds, the transients its tables need and its worst midpoint error as a share of the arc bound (5% or 2 ps), then one line with the wall time, the time spent in ngspice, the decks, the transients and the cache hits. Results are cached per measured point in `build/cache/` (or `$ATLIMITARCS_CACHE`), so a second run simulates only what changed.
