@@ -60,6 +60,14 @@ def test_unsettled_output_fails():
     tables.assign(setup, values)
 
 
+def test_derate_divides_a_measured_slew():
+    setup = rc_setup(("0", "1"))
+    setup.thresholds.derate = 0.5
+    values = {"delay_1": 1.0, "slew_1": 2.0, "delay_2": 3.0, "slew_2": 4.0, "settle_1": 1.8, "settle_2": 0.0}
+    result = tables.assign(setup, values)
+    assert (result["rise_transition"], result["fall_transition"]) == (4.0, 8.0)
+
+
 def test_levels_that_are_no_arc_fail():
     with pytest.raises(tables.TablesError, match="not a combinational arc"):
         rc_setup(("1", "1")).edges()

@@ -129,7 +129,8 @@ def _simulate(task, model):
             for job in jobs:
                 values = []
                 for point in job.points:
-                    slew = float(re.search(r"alterparam slew = (\S+)", point.lines).group(1))
+                    ramp = float(re.search(r"alterparam ramp = (\S+)", point.lines).group(1))
+                    slew = ramp * (0.8 - 0.2)
                     load = float(re.search(r"alterparam load = (\S+)", point.lines).group(1))
                     delay, transition = model(slew, load)
                     values.append({"delay_1": delay, "slew_1": transition, "delay_2": delay,
@@ -213,6 +214,10 @@ def test_thresholds_from_the_kit_header():
     thresholds = tables.Thresholds.from_header(header, 1.6)
     assert (thresholds.delay_input, thresholds.delay_output) == (0.5, 0.5)
     assert (thresholds.slew_lower, thresholds.slew_upper, thresholds.derate) == (0.2, 0.8, 1.0)
+    assert thresholds.ramp(0.3e-9) == pytest.approx(0.5e-9)
+    # a derate of 0.5: a library slew of 0.3 ns is 0.15 ns between 20% and 80%, a 0.25 ns ramp
+    assert tables.Thresholds.from_header(dict(header, slew_derate_from_library=0.5), 1.6).ramp(0.3e-9) \
+        == pytest.approx(0.25e-9)
     uneven = dict(header, output_threshold_pct_fall=40.0)
     with pytest.raises(tables.TablesError, match="output_threshold"):
         tables.Thresholds.from_header(uneven, 1.6)

@@ -1,6 +1,6 @@
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from . import decks
 from .interpolate import bilinear
@@ -46,6 +46,10 @@ class Thresholds:
                    fraction("slew_lower_threshold_pct_rise"), fraction("slew_upper_threshold_pct_rise"),
                    float(header["slew_derate_from_library"]))
 
+    def ramp(self, slew):
+        """Rail-to-rail length of the straight input edge for a library slew value."""
+        return slew * self.derate / (self.slew_upper - self.slew_lower)
+
 
 @dataclass
 class Setup:
@@ -60,7 +64,6 @@ class Setup:
     includes: list
     label: str
     estimate: tuple = (0.1e-9, 0.0)
-    points: dict = field(default_factory=dict)
 
     def edges(self):
         """Output edge after the input rises, and after it falls."""
@@ -103,8 +106,7 @@ def setups(cell, corner, thresholds):
     return result
 
 
-def window(slew, estimate):
-    ramp = slew / 0.6
+def window(ramp, estimate):
     settle = 0.1e-9 + 6 * estimate
     start = 0.05e-9
     second = start + ramp + settle
@@ -115,13 +117,13 @@ def window(slew, estimate):
 
 def point(setup, slew, load, estimate=None):
     estimate = setup.transition(load) if estimate is None else estimate
-    ramp, start, second, stop, step = window(slew, estimate)
     levels = setup.thresholds
+    ramp, start, second, stop, step = window(levels.ramp(slew), estimate)
     vdd = levels.vdd
     first_edge, second_edge = setup.edges()
     input_pin, output_pin = setup.arc.input, setup.arc.output
     lines = [
-        f"alterparam slew = {decks.number(slew)}",
+        f"alterparam ramp = {decks.number(ramp)}",
         f"alterparam load = {decks.number(load)}",
         f"alterparam t1 = {decks.number(start)}",
         f"alterparam t2 = {decks.number(second)}",
@@ -155,12 +157,13 @@ def assign(setup, values):
         if abs(values[f"settle_{number}"] - rail) > SETTLE_TOLERANCE * vdd:
             raise TablesError(f"{setup.label}: output did not settle after edge {number} "
                               f"({values[f'settle_{number}']:.4g} V)")
+    # Liberty's derate takes a library slew to the time between the thresholds, so a measured time is divided
     derate = setup.thresholds.derate
     return {
         f"cell_{first_edge}": values["delay_1"],
-        f"{first_edge}_transition": values["slew_1"] * derate,
+        f"{first_edge}_transition": values["slew_1"] / derate,
         f"cell_{second_edge}": values["delay_2"],
-        f"{second_edge}_transition": values["slew_2"] * derate,
+        f"{second_edge}_transition": values["slew_2"] / derate,
     }
 
 
@@ -324,11 +327,11 @@ def judge(group, measured, slews, loads):
 
 
 def capacitance_point(cell, pin, corner, thresholds):
-    ramp, start, second, stop, step = window(CAPACITANCE_SLEW, 0.1e-9)
+    ramp, start, second, stop, step = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
     vdd = thresholds.vdd
     source = f"vin_{pin}"
     lines = [
-        f"alterparam slew = {decks.number(CAPACITANCE_SLEW)}",
+        f"alterparam ramp = {decks.number(ramp)}",
         f"alterparam load = {decks.number(CAPACITANCE_LOAD)}",
         f"alterparam t1 = {decks.number(start)}",
         f"alterparam t2 = {decks.number(second)}",

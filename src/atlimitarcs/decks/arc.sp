@@ -4,9 +4,9 @@ $models
 
 $netlist
 
-.param slew=1e-11 load=1e-15 t1=5e-11 t2=1e-9
+.param ramp=1.6667e-11 load=1e-15 t1=5e-11 t2=1e-9
 $supplies
 $sides
-vin_$input $input 0 pwl(0 $v0 't1' $v0 't1+slew/0.6' $v1 't2' $v1 't2+slew/0.6' $v0)
+vin_$input $input 0 pwl(0 $v0 't1' $v0 't1+ramp' $v1 't2' $v1 't2+ramp' $v0)
 xcell $ports $cell
 $loads
