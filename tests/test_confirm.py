@@ -79,3 +79,17 @@ def test_sense_that_contradicts_the_levels_fails():
     cell.arcs[0].sense = "positive_unate"
     with pytest.raises(confirm.ConfirmError, match="positive_unate"):
         confirm.check_senses(cell)
+
+
+@pytest.mark.parametrize("share, fails", [(0.099, False), (0.101, True)])
+def test_settled_level_limit(share, fails):
+    cell = own("ala_inv_1")
+    segments = confirm.sequence(cell)
+    values = _values(cell, segments, None)
+    # segment 1 holds A=1, so Y settles at 0 V
+    values["end_1_Y"] = CORNER.vdd * share
+    if fails:
+        with pytest.raises(confirm.ConfirmError, match="Y at A=1 settles at"):
+            confirm.judge(cell, CORNER, segments, values)
+    else:
+        confirm.judge(cell, CORNER, segments, values)

@@ -56,7 +56,10 @@ def test_unsettled_output_fails():
     values = {"delay_1": 1.0, "slew_1": 2.0, "delay_2": 3.0, "slew_2": 4.0, "settle_1": 1.6, "settle_2": 0.0}
     with pytest.raises(tables.TablesError, match="did not settle"):
         tables.assign(setup, values)
-    values["settle_1"] = 1.8 * 0.995
+    values["settle_1"] = 1.8 * 0.989
+    with pytest.raises(tables.TablesError, match="did not settle"):
+        tables.assign(setup, values)
+    values["settle_1"] = 1.8 * 0.991
     tables.assign(setup, values)
 
 

@@ -2,6 +2,7 @@ import itertools
 
 from . import decks
 from .pool import Job, Point
+from .recognise import vector_index
 
 SEGMENT = 2e-9
 FLOAT_SEGMENT = 60e-9
@@ -22,10 +23,7 @@ def vector_name(cell, values):
 
 
 def vector_number(cell, values):
-    number = 0
-    for pin in cell.inputs:
-        number = number * 2 + values[pin]
-    return number
+    return vector_index([values[pin] for pin in cell.inputs])
 
 
 def sequence(cell):

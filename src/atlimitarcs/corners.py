@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import tomllib
@@ -58,6 +59,7 @@ def combined_dir():
     return pdk_root() / "sky130A" / "libs.tech" / "combined"
 
 
+@functools.cache
 def model_section(process):
     """The .param and .include lines of the kit's combined library section for a process."""
     library = combined_dir() / "sky130.lib.spice"
@@ -80,4 +82,4 @@ def model_section(process):
             includes.append((library.parent / words[1].strip("\"'")).resolve())
         else:
             raise CornerError(f"{library}: unexpected line in section {process}: {line.strip()}")
-    return params, includes
+    return tuple(params), tuple(includes)

@@ -14,8 +14,8 @@ def number(value):
 
 def models(corner):
     params, includes = corners.model_section(corner.process)
-    lines = params + [f".include {path}" for path in includes]
-    return "\n".join(lines), includes
+    lines = list(params) + [f".include {path}" for path in includes]
+    return "\n".join(lines), list(includes)
 
 
 def netlist(subckt):

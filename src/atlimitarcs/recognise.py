@@ -105,15 +105,20 @@ def _wires(subckt):
     return lambda net: names.get(wires.find(net), wires.find(net))
 
 
-def _classify(subckt, switches, canonical):
-    rails = {canonical(pin): level for pin, level in subckt.rails.items()}
-    signal = [pin for pin in subckt.pins if pin not in subckt.rails]
-    gates = {switch.gate for switch in switches}
+def _neighbours(switches):
     neighbours = {}
     for switch in switches:
         first, second = switch.ends
         neighbours.setdefault(first, set()).add(second)
         neighbours.setdefault(second, set()).add(first)
+    return neighbours
+
+
+def _classify(subckt, switches, canonical):
+    rails = {canonical(pin): level for pin, level in subckt.rails.items()}
+    signal = [pin for pin in subckt.pins if pin not in subckt.rails]
+    gates = {switch.gate for switch in switches}
+    neighbours = _neighbours(switches)
 
     # outputs are the pins that a channel path from a rail reaches without crossing another pin
     reached = set(rails)
@@ -135,11 +140,7 @@ def _classify(subckt, switches, canonical):
 
 def _refuse_pass_outputs(subckt, switches, rails, inputs, outputs):
     """An input reached from an output through channels would load the output's net unseen by Liberty."""
-    neighbours = {}
-    for switch in switches:
-        first, second = switch.ends
-        neighbours.setdefault(first, set()).add(second)
-        neighbours.setdefault(second, set()).add(first)
+    neighbours = _neighbours(switches)
     for output in outputs:
         reached, pending = {output}, [output]
         while pending:
