@@ -2,16 +2,28 @@ CORNERS ?= tt_027C_1v80,ss_125C_1v60
 CELLS ?= ala_inv_1,ala_inv_4,ala_nand3_1
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
+PYTHON ?= python3
+VENV = .venv
 
-.PHONY: lib test signoff check clean
+# the tools run from the project's own environment, which make builds when it is missing or stale
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
+export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-lib:
+.PHONY: lib test signoff check bench clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+lib: $(VENV)/installed
 	atlimitarcs lib --cells $(CELLS) --corners $(CORNERS) $(JOBS_FLAG)
 
-test:
+test: $(VENV)/installed
 	python -m pytest -q
 
-signoff:
+signoff: $(VENV)/installed
 	status=0; signoff run signoff/atlimitarcs.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -133,8 +133,16 @@ def write_json(path, data):
 
 
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
-        log=print):
+        log=print, command=None):
     start = time.monotonic()
+    command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
+    if pool.progress is not None:
+        plain = log
+
+        def log(text):
+            pool.progress.close()
+            plain(text)
+
     header = liberty.read_kit_header()
     chosen = corners.load(limits, corner_names)
     recognised = {}
@@ -144,6 +152,9 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
 
     pairs = [(recognised[name], corner) for corner in chosen for name in cell_names]
     outcome = drive(pool, gather(guarded(characterise(cell, corner, header, log)) for cell, corner in pairs))
+    if pool.progress is not None:
+        pool.progress.show()
+        pool.progress.close()
 
     failures = []
     for (cell, corner), result in zip(pairs, outcome):
@@ -153,6 +164,7 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
             if target.exists():
                 target.unlink()
             continue
+        result["command"] = command
         write_json(target, result)
         for line in result["report"]["tables"]:
             worst = line["worst"]
@@ -164,7 +176,8 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
 
     for corner in chosen:
         library = Path(out) / "lib" / corner.name / f"atlimitarcs__{corner.name}.lib"
-        written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, library, header)
+        written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, library, header,
+                                             command)
         log(f"{corner.name}: wrote {library} with {len(written)} cells"
             + (f", left out {', '.join(left_out)}" if left_out else ""))
 

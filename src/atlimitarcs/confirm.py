@@ -86,7 +86,8 @@ def build(cell, corner):
                 names.append(name)
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return Job(fixed, [Point("\n".join(lines), names)], includes + [cell.subckt.path], title), segments
+    return (Job(fixed, [Point("\n".join(lines), names, "every vector")], includes + [cell.subckt.path], title,
+                corner.name), segments)
 
 
 def judge(cell, corner, segments, values):

@@ -46,6 +46,7 @@ class SimulationError(Exception):
 class Point:
     lines: str
     names: list[str]
+    where: str = ""
 
 
 @dataclass
@@ -54,6 +55,7 @@ class Job:
     points: list[Point]
     includes: list[Path]
     label: str
+    group: str = ""
 
 
 @dataclass
@@ -150,8 +152,9 @@ def run_deck(folder, text):
 
 
 def failure(job, index, reason, log):
-    lines = job.points[index].lines.strip().splitlines()
-    return SimulationError(job.label, index, reason, log, lines[0].strip() if lines else "")
+    point = job.points[index]
+    lines = point.lines.strip().splitlines()
+    return SimulationError(job.label, index, reason, log, point.where or (lines[0].strip() if lines else ""))
 
 
 def check(job, indices, returncode, stdout, stderr):
@@ -191,7 +194,7 @@ def first_incomplete(job, indices, results):
 
 
 class Pool:
-    def __init__(self, jobs=None, cache=None, run_root=None, spiceinit=None):
+    def __init__(self, jobs=None, cache=None, run_root=None, spiceinit=None, progress=None):
         if jobs is None:
             jobs = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
         if jobs < 1:
@@ -200,6 +203,7 @@ class Pool:
         self.cache = Path(cache or os.environ.get("ATLIMITARCS_CACHE") or "build/cache")
         self.run_root = Path(run_root or "build/run")
         self.spiceinit = kit_spiceinit() if spiceinit is None else spiceinit
+        self.progress = progress
         self.stats = {"decks": 0, "transients": 0, "cache_hits": 0, "ngspice_seconds": 0.0, "wall_seconds": 0.0}
 
     def key(self, job, point):
@@ -311,6 +315,8 @@ class Pool:
                     self.stats["cache_hits"] += 1
             if indices:
                 missing.append((job_index, indices))
+                if self.progress is not None:
+                    self.progress.plan(job.group, len(indices))
 
         decks = split(missing, self.workers)
         if decks:
@@ -362,6 +368,8 @@ class Pool:
                             self.stats["decks"] += 1
                             self.stats["transients"] += len(deck.indices)
                             self.stats["ngspice_seconds"] += seconds
+                            if self.progress is not None:
+                                self.progress.finish(jobs[deck.job].group, len(deck.indices))
                             if error is not None:
                                 failures.append((futures[future], error))
                                 for other in pending:

@@ -2,7 +2,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from . import decks
+from . import decks, steps
 from .interpolate import bilinear
 from .pool import Job, Point
 
@@ -111,14 +111,15 @@ def window(ramp, estimate):
     start = 0.05e-9
     second = start + ramp + settle
     stop = second + ramp + settle
-    step = max(0.2e-12, estimate / 25)
-    return ramp, start, second, stop, step
+    return ramp, start, second, stop
 
 
-def point(setup, slew, load, estimate=None):
+def point(setup, slew, load, estimate=None, rule=None):
     estimate = setup.transition(load) if estimate is None else estimate
+    rule = rule or steps.rule()
     levels = setup.thresholds
-    ramp, start, second, stop, step = window(levels.ramp(slew), estimate)
+    ramp, start, second, stop = window(levels.ramp(slew), estimate)
+    step = rule.maximum_step(ramp, estimate)
     vdd = levels.vdd
     first_edge, second_edge = setup.edges()
     input_pin, output_pin = setup.arc.input, setup.arc.output
@@ -128,7 +129,7 @@ def point(setup, slew, load, estimate=None):
         f"alterparam t1 = {decks.number(start)}",
         f"alterparam t2 = {decks.number(second)}",
         "reset",
-        f"tran {decks.number(step)} {decks.number(stop)}",
+        *rule.lines(ramp, estimate, stop),
     ]
     for number, (input_edge, output_edge, at) in enumerate(
             (("rise", first_edge, second), ("fall", second_edge, stop - step)), start=1):
@@ -145,7 +146,7 @@ def point(setup, slew, load, estimate=None):
         ]
     lines += [f'echo "{name} = $&{name}"' for name in NAMES]
     lines.append("destroy all")
-    return Point("\n".join(lines), list(NAMES))
+    return Point("\n".join(lines), list(NAMES), f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
 
 
 def assign(setup, values):
@@ -167,9 +168,9 @@ def assign(setup, values):
     }
 
 
-def job(setup, keys, estimate=None):
-    return Job(setup.fixed, [point(setup, slew, load, estimate) for slew, load in keys],
-               setup.includes, setup.label)
+def job(setup, keys, estimate=None, rule=None):
+    return Job(setup.fixed, [point(setup, slew, load, estimate, rule) for slew, load in keys],
+               setup.includes, setup.label, setup.corner.name)
 
 
 def geometric(low, high, count):
@@ -209,7 +210,7 @@ def load_search(group, limit):
     guesses = (0.1e-9, 1.0e-9)
     results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, guess)
                                        for load, guess in zip(probes, guesses)],
-                         setup.includes, setup.label) for setup in group]
+                         setup.includes, setup.label, setup.corner.name) for setup in group]
     history = {}
     for setup, measured in zip(group, results):
         worst = [max(_transitions(setup, values)) for values in measured]
@@ -233,7 +234,7 @@ def load_search(group, limit):
                 raise TablesError(f"{setup.label}: no positive load reaches {limit:.3g} s")
             asked.append((setup, target))
         results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, 1.2 * limit)],
-                             setup.includes, setup.label) for setup, load in asked]
+                             setup.includes, setup.label, setup.corner.name) for setup, load in asked]
         following = []
         for (setup, load), measured in zip(asked, results):
             worst = max(_transitions(setup, measured[0]))
@@ -327,7 +328,9 @@ def judge(group, measured, slews, loads):
 
 
 def capacitance_point(cell, pin, corner, thresholds):
-    ramp, start, second, stop, step = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
+    rule = steps.rule()
+    ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
+    step = rule.maximum_step(ramp, 0.1e-9)
     vdd = thresholds.vdd
     source = f"vin_{pin}"
     lines = [
@@ -336,7 +339,7 @@ def capacitance_point(cell, pin, corner, thresholds):
         f"alterparam t1 = {decks.number(start)}",
         f"alterparam t2 = {decks.number(second)}",
         "reset",
-        f"tran {decks.number(step)} {decks.number(stop)}",
+        *rule.lines(ramp, 0.1e-9, stop),
         f"meas tran charge_rise integ i({source}) from={decks.number(start)} to={decks.number(second)}",
         f"meas tran charge_fall integ i({source}) from={decks.number(second)} to={decks.number(stop)}",
     ]
@@ -348,7 +351,7 @@ def capacitance_point(cell, pin, corner, thresholds):
             names.append(name)
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return Point("\n".join(lines), names)
+    return Point("\n".join(lines), names, f"capacitance of {pin}")
 
 
 def input_capacitance(cell, corner, thresholds):
@@ -361,7 +364,7 @@ def input_capacitance(cell, corner, thresholds):
             label = f"{cell.name} {corner.name} capacitance {pin}"
             fixed, includes = fixed_deck(cell, pin, state, corner, cell.outputs, label)
             asked.append((pin, Job(fixed, [capacitance_point(cell, pin, corner, thresholds)],
-                                   includes, label)))
+                                   includes, label, corner.name)))
     results = yield [job for _, job in asked]
     measured = []
     for (pin, job_), values in zip(asked, results):
