@@ -3,11 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from atlimitarcs import netlist
+from atlimitarcs import corners, netlist
+from atlimitarcs.corners import CornerError
 from atlimitarcs.netlist import NetlistError
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
+NOKIT_ROOT = CASES / "nokit_pdk"
 
 
 def test_garbled_line_names_file_and_line():
@@ -18,6 +20,85 @@ def test_garbled_line_names_file_and_line():
 def test_unknown_model_is_named():
     with pytest.raises(NetlistError, match=r"unknown_model\.spice:4: .*sky130_fd_pr__res_generic_po"):
         netlist.read(CASES / "unknown_model.spice")
+
+
+def test_model_the_kit_does_not_define():
+    message = (r"nokit_model\.spice:4: X1: model sky130_fd_pr__pfet_nokit "
+               r"is not a 4-terminal MOSFET defined in the kit's tt model section$")
+    with pytest.raises(NetlistError, match=message):
+        netlist.read(CASES / "nokit_model.spice")
+
+
+def test_kit_models_accepted():
+    nfet, pfet = netlist.read(CELLS / "ala_inv_1.spice").devices
+    assert (nfet.model, nfet.kind) == ("sky130_fd_pr__nfet_01v8", "n")
+    assert (pfet.model, pfet.kind) == ("sky130_fd_pr__pfet_01v8_hvt", "p")
+
+
+def test_model_name_case_ignored():
+    nfet, pfet = netlist.read(CASES / "model_name_case.spice").devices
+    assert (nfet.model, nfet.kind) == ("Sky130_FD_PR__nfet_01v8", "n")
+    assert (pfet.model, pfet.kind) == ("SKY130_FD_PR__PFET_01V8_HVT", "p")
+
+
+def test_given_model_list():
+    models = {"SKY130_FD_PR__NFET_01V8": "n", "sky130_fd_pr__pfet_nokit": "p"}
+    subckt = netlist.read(CASES / "nokit_model.spice", models=models)
+    assert [device.kind for device in subckt.devices] == ["n", "p"]
+    with pytest.raises(NetlistError, match=r"ala_inv_1\.spice:4: X1: .*pfet_01v8_hvt .*the given model list$"):
+        netlist.read(CELLS / "ala_inv_1.spice", models=models)
+    with pytest.raises(NetlistError, match=r"two_cells\.spice:\d+: .*the given model list$"):
+        netlist.read_all(CASES / "two_cells.spice", models={})
+    with pytest.raises(NetlistError, match="given model sky130_fd_pr__pfet_nokit must be of kind n or p, not 'pmos'"):
+        netlist.read(CASES / "nokit_model.spice", models={**models, "sky130_fd_pr__pfet_nokit": "pmos"})
+
+
+def test_kit_model_names():
+    models = corners.mosfet_models("tt")
+    assert models["sky130_fd_pr__nfet_01v8"] == "n"
+    assert models["sky130_fd_pr__pfet_01v8_hvt"] == "p"
+    assert models["sky130_fd_pr__nfet_g5v0d16v0"] == "n"
+    assert set(models.values()) == {"n", "p"}
+    for name in ("sky130_fd_pr__pfet_nokit", "sky130_fd_pr__res_generic_po", "sky130_fd_pr__nfet_20v0_iso"):
+        assert name not in models
+
+
+def test_made_up_kit_model_names(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(NOKIT_ROOT))
+    assert dict(corners.mosfet_models("tt")) == {
+        "sky130_fd_pr__nfet_nokit": "n",
+        "sky130_fd_pr__nfet_nokit_wrapped": "n",
+        "sky130_fd_pr__pfet_nokit_hvt": "p",
+    }
+    with pytest.raises(NetlistError, match=r"nokit_model\.spice:3: X0: model sky130_fd_pr__nfet_01v8 "):
+        netlist.read(CASES / "nokit_model.spice")
+
+
+def test_kit_model_names_need_pdk_root(monkeypatch):
+    corners.mosfet_models("tt")
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CornerError, match="PDK_ROOT is not set"):
+        corners.mosfet_models("tt")
+    with pytest.raises(NetlistError, match=r"ala_inv_1\.spice:0: cannot read the kit's device models: PDK_ROOT"):
+        netlist.read(CELLS / "ala_inv_1.spice")
+
+
+@pytest.mark.parametrize(
+    "root, section, text",
+    [
+        (None, "nokit", "no section 'nokit'"),
+        (NOKIT_ROOT, "nokit", "no section 'nokit'"),
+        (NOKIT_ROOT / "nokit", "tt", r"sky130\.lib\.spice: no such file"),
+        (NOKIT_ROOT, "missing_file", r"no_such_models\.spice: No such file"),
+        (NOKIT_ROOT, "garbled_file", r"garbled_nokit\.spice: not a text file"),
+        (NOKIT_ROOT, "no_mosfets", "section no_mosfets defines no 4-terminal MOSFET"),
+    ],
+)
+def test_kit_model_names_faults(monkeypatch, root, section, text):
+    if root is not None:
+        monkeypatch.setenv("PDK_ROOT", str(root))
+    with pytest.raises(CornerError, match=text):
+        corners.mosfet_models(section)
 
 
 def test_missing_include_names_the_include():

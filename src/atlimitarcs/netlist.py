@@ -2,6 +2,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import corners
+
 HIGH_RAILS = ("VPWR", "VDD", "VPB")
 LOW_RAILS = ("VGND", "VSS", "GND", "VNB")
 
@@ -12,6 +14,7 @@ SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([a-zA-Z]*)")
 NAME = re.compile(r"[A-Za-z_][\w.]*")
 INCLUDE_DEPTH = 16
+KIT_SECTION = "tt"
 
 
 class NetlistError(Exception):
@@ -58,6 +61,12 @@ class Subckt:
 
 
 @dataclass
+class _Models:
+    kinds: dict
+    source: str
+
+
+@dataclass
 class _Block:
     name: str
     pins: list
@@ -75,17 +84,6 @@ def number(text):
     scale = 1e6 if suffix.startswith("meg") else SCALE.get(suffix[:1], 1.0)
     # round off the binary noise of the scaling, so 650000u reads back as exactly 0.65
     return float(f"{float(match.group(1)) * scale:.12g}")
-
-
-def mosfet_kind(model):
-    name = model.lower()
-    if name.startswith("sky130_fd_pr__"):
-        name = name[len("sky130_fd_pr__"):]
-    if name.startswith("nfet_"):
-        return "n"
-    if name.startswith("pfet_"):
-        return "p"
-    return None
 
 
 def _where(path, line):
@@ -194,7 +192,7 @@ def _scan(path, blocks, params, stack):
         raise NetlistError(_where(path, open_block.line) + f".subckt {open_block.name} has no .ends")
 
 
-def _device(tokens, params, path, line):
+def _device(tokens, params, path, line, models):
     split = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
     positional, assignments = tokens[:split], tokens[split:]
     name = positional[0]
@@ -202,9 +200,11 @@ def _device(tokens, params, path, line):
         raise NetlistError(_where(path, line) + f"{name} has too few nodes")
     model = positional[-1]
     nodes = positional[1:-1]
-    kind = mosfet_kind(model)
+    kind = models.kinds.get(model.lower())
     if kind is None:
-        raise NetlistError(_where(path, line) + f"{name}: unknown device model {model}")
+        raise NetlistError(
+            _where(path, line) + f"{name}: model {model} is not a 4-terminal MOSFET defined in {models.source}"
+        )
     if len(nodes) < 4:
         raise NetlistError(_where(path, line) + f"{name} has too few nodes ({len(nodes)}, a MOSFET needs 4)")
     if len(nodes) > 4:
@@ -279,7 +279,7 @@ def _rails(pins, extra, path, line):
     return rails
 
 
-def _build(block, rails=None):
+def _build(block, models, rails=None):
     params = dict(block.params)
     devices, elements = [], []
     for line, text in block.body:
@@ -288,7 +288,7 @@ def _build(block, rails=None):
         if tokens[0].lower() == ".param":
             params.update(_parse_params(tokens[1:], params, block.path, line))
         elif letter in ("M", "X"):
-            devices.append(_device(tokens, params, block.path, line))
+            devices.append(_device(tokens, params, block.path, line, models))
         elif letter in ("C", "R"):
             elements.append(_element(tokens, params, block.path, line))
         elif letter == ".":
@@ -308,8 +308,24 @@ def _blocks(path):
     return blocks
 
 
-def read(path, cell=None, rails=None):
+def _models(path, models):
+    if models is not None:
+        kinds = {name.lower(): kind for name, kind in models.items()}
+        for name, kind in kinds.items():
+            if kind not in ("n", "p"):
+                raise NetlistError(f"given model {name} must be of kind n or p, not {kind!r}")
+        return _Models(kinds, "the given model list")
+    try:
+        kinds = corners.mosfet_models(KIT_SECTION)
+    except corners.CornerError as error:
+        raise NetlistError(_where(path, 0) + f"cannot read the kit's device models: {error}")
+    return _Models(kinds, f"the kit's {KIT_SECTION} model section")
+
+
+def read(path, cell=None, rails=None, models=None):
+    """One cell of a SPICE file; models maps each allowed device model to "n" or "p", by default the kit's."""
     blocks = _blocks(path)
+    models = _models(path, models)
     if cell is None:
         if len(blocks) != 1:
             names = ", ".join(blocks) or "none"
@@ -324,8 +340,10 @@ def read(path, cell=None, rails=None):
             if len(matches) != 1:
                 raise NetlistError(_where(path, 0) + f"no .subckt {cell}")
             block = matches[0]
-    return _build(block, rails)
+    return _build(block, models, rails)
 
 
-def read_all(path):
-    return {name: _build(block) for name, block in _blocks(path).items()}
+def read_all(path, models=None):
+    blocks = _blocks(path)
+    models = _models(path, models)
+    return {name: _build(block, models) for name, block in blocks.items()}
