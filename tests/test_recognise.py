@@ -3,8 +3,10 @@ from pathlib import Path
 import pytest
 import sympy
 
-from atlimitarcs import netlist
-from atlimitarcs.recognise import RecognitionError, format_cell, recognise, sdf_cond, when
+from atlimitarcs import netlist, recognise as recognition
+from atlimitarcs.arcs_command import compare
+from atlimitarcs.recognise import RecognitionError, format_cell, recognise, sdf_cond, vector_index, vector_values, when
+from atlimitarcs.verilog import truth_table
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -14,8 +16,12 @@ def case(name):
     return recognise(netlist.read(CASES / f"{name}.spice"))
 
 
-def kit(path, name):
-    return recognise(netlist.read(path, cell=f"sky130_fd_sc_hd__{name}"))
+def kit(path, name, rails=None):
+    return recognise(netlist.read(path, cell=f"sky130_fd_sc_hd__{name}", rails=rails))
+
+
+def kit_verilog(kit_spice):
+    return kit_spice.parents[1] / "verilog" / "sky130_fd_sc_hd.v"
 
 
 def equivalent(function, expected, names):
@@ -54,9 +60,47 @@ def test_floating_node_at_a_gate():
         case("floating_gate_node")
 
 
+def test_gate_net_without_a_channel():
+    with pytest.raises(RecognitionError, match=r"gate_on_shorted_device: gate of X1 \(mid\) has no level"):
+        case("gate_on_shorted_device")
+
+
 def test_storage_is_refused():
     with pytest.raises(RecognitionError, match="sequential cells are not supported yet"):
         case("sr_latch")
+
+
+def test_pass_gate_latch_is_refused():
+    with pytest.raises(RecognitionError, match=r"vector D=0 EN=0: sequential cells are not supported yet "
+                                               r"\(node store settles at 1 from all nodes at 0 and at 0"):
+        case("latch_pass_gate")
+
+
+def test_ring_that_never_settles():
+    with pytest.raises(RecognitionError) as refused:
+        case("ring_oscillator")
+    message = str(refused.value)
+    assert "vector EN=1: the switch network does not settle (node n1 still changes after 32 sweeps" in message
+    assert "sequential" not in message
+
+
+def test_settle_limit_on_the_ring(monkeypatch):
+    # EN=0 settles in three sweeps, the last of which changes nothing
+    monkeypatch.setattr(recognition, "SETTLE_SWEEPS", 2)
+    with pytest.raises(RecognitionError, match=r"vector EN=0: the switch network does not settle \(node stack"):
+        case("ring_oscillator")
+    monkeypatch.setattr(recognition, "SETTLE_SWEEPS", 3)
+    with pytest.raises(RecognitionError, match=r"vector EN=1: the switch network does not settle"):
+        case("ring_oscillator")
+
+
+def test_settle_limit_on_kit_xnor3_1(kit_spice, monkeypatch):
+    # A=B=C=0 from all nodes at 0 changes the pass network in two sweeps and confirms it in a third
+    monkeypatch.setattr(recognition, "SETTLE_SWEEPS", 3)
+    assert kit(kit_spice, "xnor3_1").truth["X"][0] == "1"
+    monkeypatch.setattr(recognition, "SETTLE_SWEEPS", 2)
+    with pytest.raises(RecognitionError, match=r"vector A=0 B=0 C=0: the switch network does not settle"):
+        kit(kit_spice, "xnor3_1")
 
 
 def test_eleven_inputs_refused():
@@ -176,3 +220,45 @@ def test_split_arc_kinds():
 def test_output_reaching_an_input_through_channels_is_refused():
     with pytest.raises(RecognitionError, match="output X reaches input A1"):
         case("mux2_tg_unbuffered_output")
+
+
+def function_table(function, inputs):
+    symbols = [sympy.Symbol(name) for name in inputs]
+    expression = sympy.sympify(function.replace("!", "~"), locals=dict(zip(inputs, symbols)))
+    table = []
+    for vector in range(1 << len(inputs)):
+        values = vector_values(vector, len(inputs))
+        level = expression.subs({symbol: bool(value) for symbol, value in zip(symbols, values)})
+        assert level in (sympy.true, sympy.false)
+        table.append("1" if level == sympy.true else "0")
+    return table
+
+
+def test_kit_xnor3_1_against_its_verilog(kit_spice):
+    cell = kit(kit_spice, "xnor3_1")
+    assert (cell.inputs, cell.outputs, cell.three_state) == (["A", "B", "C"], ["X"], {"X": None})
+    expected = truth_table(kit_verilog(kit_spice), cell.name, cell.inputs, ["X"])["X"]
+    assert expected == ["1", "0", "0", "1", "0", "1", "1", "0"]
+    assert cell.truth["X"] == expected
+    assert function_table(cell.functions["X"], cell.inputs) == expected
+
+    # every side state flips X, rising with an odd count of ones among the other two inputs
+    for name in cell.inputs:
+        [arc] = arcs(cell, name)
+        assert arc.sense == "non_unate"
+        assert len(arc.states) == 4
+        for state, levels in zip(arc.states, arc.levels):
+            low, high = (vector_index([{**state, name: value}[pin] for pin in cell.inputs]) for value in (0, 1))
+            assert levels == (expected[low], expected[high])
+            assert levels == (("0", "1") if sum(state.values()) % 2 else ("1", "0"))
+    assert [arc.kind for arc in cell.arcs] == ["combinational"] * 3
+
+
+@pytest.mark.parametrize("name, rails", [
+    ("xor3_1", None),
+    ("fah_1", None),
+    ("lpflow_lsbuf_lh_isowell_tap_1", {"LOWLVPWR": 1}),
+])
+def test_kit_loops_through_gates_against_verilog(kit_spice, name, rails):
+    cell = kit(kit_spice, name, rails)
+    assert compare(cell, kit_verilog(kit_spice)) == []

@@ -4,6 +4,7 @@ import sympy
 from sympy.logic import SOPform
 
 MAX_INPUTS = 10
+SETTLE_SWEEPS = 32
 
 
 class RecognitionError(Exception):
@@ -60,6 +61,13 @@ class _Switch:
 class _Group:
     nodes: list
     switches: list
+
+
+@dataclass
+class _Stage:
+    groups: list
+    nodes: list
+    cyclic: bool
 
 
 def vector_values(vector, count):
@@ -155,7 +163,7 @@ def _refuse_pass_outputs(subckt, switches, rails, inputs, outputs):
                     pending.append(other)
 
 
-def _groups(switches, sources, subckt):
+def _stages(switches, sources):
     channels = _UnionFind()
     bridges = []
     for switch in switches:
@@ -185,63 +193,117 @@ def _groups(switches, sources, subckt):
         for root, group in groups.items()
     }
 
-    # gate dependencies, first come first served among the ready groups
-    order = []
+    # groups that reach each other through gates settle together
+    reach = {}
+    for root in groups:
+        found, pending = set(), list(needs[root])
+        while pending:
+            other = pending.pop()
+            if other not in found:
+                found.add(other)
+                pending.extend(needs[other])
+        reach[root] = found
+    members = {
+        root: [other for other in groups if other == root or (other in reach[root] and root in reach[other])]
+        for root in groups
+    }
+
+    # gate dependencies, first come first served among the ready stages
+    stages = []
     done = set()
-    while len(order) < len(groups):
-        ready = [root for root in groups if root not in done and needs[root] <= done]
-        if not ready:
-            raise RecognitionError(f"{subckt.name}: sequential cells are not supported yet (a loop through gates)")
-        for root in ready:
-            order.append(groups[root])
-            done.add(root)
-    return order, bridges
+    while len(done) < len(groups):
+        ready = []
+        for root in groups:
+            loop = members[root]
+            if root in done or loop[0] != root:
+                continue
+            if set().union(*(needs[member] for member in loop)) - set(loop) <= done:
+                ready.append(loop)
+        for loop in ready:
+            cyclic = len(loop) > 1 or loop[0] in needs[loop[0]]
+            nodes = [node for member in loop for node in groups[member].nodes]
+            stages.append(_Stage([groups[member] for member in loop], nodes, cyclic))
+            done.update(loop)
+    return stages, bridges
 
 
 def _conducts(switch, gate):
     return gate == (1 if switch.kind == "n" else 0)
 
 
-def _evaluate(cell_name, inputs, vector, rails, groups, bridges, gate_nets):
+def _levels(group, values, sources):
+    joined = _UnionFind()
+    reached = {}
+    for node in group.nodes:
+        joined.find(node)
+    for switch in group.switches:
+        if not _conducts(switch, values[switch.gate]):
+            continue
+        first, second = switch.ends
+        if first in sources and second not in sources:
+            first, second = second, first
+        if second in sources:
+            reached.setdefault(first, set()).add(values[second])
+        else:
+            joined.union(first, second)
+
+    found = {}
+    for node, levels in reached.items():
+        found.setdefault(joined.find(node), set()).update(levels)
+    result = {}
+    for node in group.nodes:
+        levels = found.get(joined.find(node), ())
+        result[node] = "X" if len(levels) == 2 else next(iter(levels)) if levels else "Z"
+    return result
+
+
+def _settle(stage, values, sources, stop):
+    # a gate at X or Z leaves its switch open until the stage settles, so a write can overpower a keeper
+    settled = {}
+    for start in (0, 1):
+        trial = dict(values)
+        trial.update(dict.fromkeys(stage.nodes, start))
+        for _ in range(SETTLE_SWEEPS):
+            changed = []
+            for group in stage.groups:
+                for node, level in _levels(group, trial, sources).items():
+                    if trial[node] != level:
+                        trial[node] = level
+                        changed.append(node)
+            if not changed:
+                break
+        else:
+            stop(f"the switch network does not settle (node {changed[0]} still changes after "
+                 f"{SETTLE_SWEEPS} sweeps from all nodes at {start})")
+        settled[start] = {node: trial[node] for node in stage.nodes}
+
+    # storage, where the two starts settle apart
+    for node in stage.nodes:
+        if settled[0][node] != settled[1][node]:
+            stop(f"sequential cells are not supported yet (node {node} settles at {settled[0][node]} "
+                 f"from all nodes at 0 and at {settled[1][node]} from all nodes at 1)")
+    return settled[0]
+
+
+def _evaluate(cell_name, inputs, vector, rails, stages, bridges, gate_nets):
     values = dict(rails)
     for name, value in zip(inputs, vector_values(vector, len(inputs))):
         values[name] = value
-    fixed = set(values)
+    sources = set(values)
 
     def stop(text):
         raise RecognitionError(f"{cell_name}: vector {describe(inputs, vector)}: {text}")
 
-    for group in groups:
-        joined = _UnionFind()
-        reached = {}
-        for node in group.nodes:
-            joined.find(node)
-        for switch in group.switches:
-            if switch.gate not in values:
-                stop(f"gate of {switch.name} ({switch.gate}) has no level")
-            if not _conducts(switch, values[switch.gate]):
-                continue
-            first, second = switch.ends
-            if first in fixed and second not in fixed:
-                first, second = second, first
-            if second in fixed:
-                reached.setdefault(first, set()).add(values[second])
-            else:
-                joined.union(first, second)
-
-        levels = {}
-        for node, found in reached.items():
-            levels.setdefault(joined.find(node), set()).update(found)
-        for node in group.nodes:
-            found = levels.get(joined.find(node), set())
-            if found == {0, 1}:
+    for stage in stages:
+        if stage.cyclic:
+            values.update(_settle(stage, values, sources, stop))
+        else:
+            values.update(_levels(stage.groups[0], values, sources))
+        for node in stage.nodes:
+            if values[node] == "X":
                 stop(f"node {node} is driven to both 1 and 0")
-            if not found:
-                if node in gate_nets:
-                    stop(f"node {node} floats and drives a gate")
-                values[node] = "Z"
-            else:
-                values[node] = next(iter(found))
+            if values[node] == "Z" and node in gate_nets:
+                stop(f"node {node} floats and drives a gate")
 
     for switch in bridges:
         first, second = switch.ends
@@ -360,12 +422,16 @@ def recognise(subckt):
         )
 
     _refuse_pass_outputs(subckt, switches, rails, inputs, outputs)
-    groups, bridges = _groups(switches, set(rails) | set(inputs), subckt)
+    stages, bridges = _stages(switches, set(rails) | set(inputs))
     gate_nets = {switch.gate for switch in switches}
+    known = set(rails) | set(inputs) | {node for stage in stages for node in stage.nodes}
+    for switch in switches:
+        if switch.gate not in known:
+            raise RecognitionError(f"{subckt.name}: gate of {switch.name} ({switch.gate}) has no level")
 
     truth = {output: [] for output in outputs}
     for vector in range(1 << len(inputs)):
-        values = _evaluate(subckt.name, inputs, vector, rails, groups, bridges, gate_nets)
+        values = _evaluate(subckt.name, inputs, vector, rails, stages, bridges, gate_nets)
         for output in outputs:
             truth[output].append(str(values[output]))
 
