@@ -2,6 +2,7 @@ CORNERS ?= tt_027C_1v80,ss_125C_1v60
 CELLS ?= ala_inv_1,ala_inv_4,ala_nand3_1
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
+comma = ,
 PYTHON ?= python3
 VENV = .venv
 
@@ -26,6 +27,15 @@ test: $(VENV)/installed
 signoff: $(VENV)/installed
 	status=0; signoff run signoff/atlimitarcs.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# each corner from an empty cache of its own, so its closing line counts all that it costs
+bench: $(VENV)/installed
+	@for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  rm -rf build/bench/$$corner; mkdir -p build/bench; \
+	  ATLIMITARCS_CACHE=build/bench/$$corner/cache atlimitarcs lib --cells $(CELLS) --corners $$corner \
+	    --out build/bench/$$corner $(JOBS_FLAG) > build/bench/$$corner.log 2>&1 || { cat build/bench/$$corner.log; exit 1; }; \
+	  echo "bench $$corner: $$(grep -E '^lib .* cache hits$$' build/bench/$$corner.log)"; \
+	done
 
 # the sign-off judges a build made from an empty cache
 check: test

@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from atlimitarcs import tables
+from atlimitarcs.interpolate import bilinear
 
 NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -50,14 +51,17 @@ SLEWS = [0.01e-9, 0.1e-9, 1e-9]
 LOADS = [1e-15, 10e-15, 100e-15]
 
 
+SHARE = 0.88
+
+
 def test_exact_table_has_no_error():
-    worst, slews, loads = tables.judge(_group("a"), _measured("a", SLEWS, LOADS), SLEWS, LOADS)
+    worst, slews, loads = tables.judge(_group("a"), _measured("a", SLEWS, LOADS), SLEWS, LOADS, SHARE)
     assert worst["ratio"] == pytest.approx(0.0, abs=1e-9)
     assert not slews and not loads
 
 
-@pytest.mark.parametrize("share, inserted", [(0.49, False), (0.51, True)])
-def test_insertion_at_half_the_bound(share, inserted):
+@pytest.mark.parametrize("share, inserted", [(SHARE / 2 - 0.01, False), (SHARE / 2 + 0.01, True)])
+def test_insertion_at_half_the_judging_share(share, inserted):
     key = (tables.midpoints(SLEWS)[1], LOADS[0])
     value = 10e-12 + 0.5 * key[0] + 3e3 * key[1] + 1e12 * key[0] * key[1]
     bound = max(tables.BOUND_FRACTION * value, tables.BOUND_TIME)
@@ -65,7 +69,7 @@ def test_insertion_at_half_the_bound(share, inserted):
     extra = share * tables.BOUND_FRACTION * value / (1 - share * tables.BOUND_FRACTION)
     assert bound == tables.BOUND_FRACTION * value
     measured = _measured("a", SLEWS, LOADS, (key, "cell_fall", extra))
-    worst, slews, loads = tables.judge(_group("a"), measured, SLEWS, LOADS)
+    worst, slews, loads = tables.judge(_group("a"), measured, SLEWS, LOADS, SHARE)
     assert worst["ratio"] == pytest.approx(share, rel=1e-6)
     assert worst["table"] == "cell_fall"
     assert (key[0] in slews) == inserted
@@ -75,7 +79,7 @@ def test_insertion_at_half_the_bound(share, inserted):
 def test_small_values_use_the_time_bound():
     key = (SLEWS[0], tables.midpoints(LOADS)[0])
     measured = _measured("a", SLEWS, LOADS, (key, "rise_transition", 1.5e-12))
-    worst, slews, loads = tables.judge(_group("a"), measured, SLEWS, LOADS)
+    worst, slews, loads = tables.judge(_group("a"), measured, SLEWS, LOADS, SHARE)
     value = measured["a"][key]["rise_transition"]
     assert value * tables.BOUND_FRACTION < tables.BOUND_TIME
     assert worst["ratio"] == pytest.approx(0.75)
@@ -84,20 +88,89 @@ def test_small_values_use_the_time_bound():
 
 @pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
 def test_worst_state_in_both_orders(order):
-    mid = (tables.midpoints(SLEWS)[0], tables.midpoints(LOADS)[1])
+    probe = (tables.midpoints(SLEWS)[0], LOADS[2])
     measured = {}
-    measured.update(_measured("a", SLEWS, LOADS, (mid, "cell_rise", 3e-12)))
-    measured.update(_measured("b", SLEWS, LOADS, (mid, "cell_rise", 6e-12)))
-    worst, slews, loads = tables.judge(_group(*order), measured, SLEWS, LOADS)
+    measured.update(_measured("a", SLEWS, LOADS, (probe, "cell_rise", 5e-12)))
+    measured.update(_measured("b", SLEWS, LOADS, (probe, "cell_rise", 10e-12)))
+    worst, slews, loads = tables.judge(_group(*order), measured, SLEWS, LOADS, SHARE)
     assert worst["state"] == "b"
-    assert mid[0] in slews and mid[1] in loads
+    assert probe[0] in slews and not loads
 
 
-def test_missing_point_fails():
+def test_missing_probe_fails():
     measured = _measured("a", SLEWS, LOADS)
-    del measured["a"][(SLEWS[1], tables.midpoints(LOADS)[0])]
+    del measured["a"][(SLEWS[2], tables.midpoints(LOADS)[0])]
     with pytest.raises(KeyError):
-        tables.judge(_group("a"), measured, SLEWS, LOADS)
+        tables.judge(_group("a"), measured, SLEWS, LOADS, SHARE)
+
+
+def test_probed_lines_take_every_other_and_the_last():
+    assert tables.probed_lines(2) == [0, 1]
+    assert tables.probed_lines(7) == [0, 2, 4, 6]
+    assert tables.probed_lines(8) == [0, 2, 4, 6, 7]
+    lines = tables.probed_lines(8)
+    assert [tables.bracket(lines, interval) for interval in range(7)] == \
+        [(0, 2), (0, 2), (2, 4), (2, 4), (4, 6), (4, 6), (6, 7)]
+
+
+def test_probe_count_of_an_eight_by_eight_index():
+    slews, loads = tables.first_slews(1.5e-9), tables.first_loads(100e-15)
+    # 7 slew intervals on 5 probed load lines and 7 load intervals on 5 probed slew lines
+    assert len(tables.probes(slews, loads)) == 70
+    assert len(set(tables.probes(slews, loads))) == 70
+
+
+def _quadratic(curve_slew, curve_load, slews, loads):
+    """Measured points of f = 1 ns + a s^2 + b c^2 at the grid, the probes and the cell centres."""
+    grid_slews = sorted(set(slews) | set(tables.midpoints(slews)))
+    grid_loads = sorted(set(loads) | set(tables.midpoints(loads)))
+    return {"a": {(s, c): {name: 1e-9 + curve_slew * s * s + curve_load * c * c for name in NAMES}
+                  for s in grid_slews for c in grid_loads}}
+
+
+def _centre_ratio(measured, slews, loads):
+    table = [[measured["a"][(s, c)]["cell_rise"] for c in loads] for s in slews]
+    worst = 0.0
+    for s in tables.midpoints(slews):
+        for c in tables.midpoints(loads):
+            actual = measured["a"][(s, c)]["cell_rise"]
+            error = abs(bilinear(slews, loads, table, s, c) - actual)
+            worst = max(worst, error / max(tables.BOUND_FRACTION * actual, tables.BOUND_TIME))
+    return worst
+
+
+@pytest.mark.parametrize("share_each, caught", [(0.6, True), (0.4, False)])
+def test_a_miss_between_the_probes_is_caught(share_each, caught):
+    # equal curvature in both axes: each probe alone sits at share_each of the bound, and the cell
+    # centre, which no probe reaches, at twice that
+    slews, loads = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 2.0, 3.0]
+    curve = share_each * tables.BOUND_FRACTION * 1e-9 * 4
+    measured = _quadratic(curve, curve, slews, loads)
+    assert (_centre_ratio(measured, slews, loads) > SHARE) == caught
+    worst, _, _ = tables.judge(_group("a"), measured, slews, loads, SHARE)
+    assert worst["along_slew"] < SHARE and worst["along_load"] < SHARE
+    assert worst["ratio"] >= _centre_ratio(measured, slews, loads) * 0.98
+    assert (worst["ratio"] > SHARE) == caught
+
+
+def test_curvature_of_opposite_signs_is_not_cancelled():
+    # the centre's own error cancels, but the edges still miss
+    slews, loads = [0.0, 1.0, 2.0], [0.0, 1.0, 2.0]
+    curve = 0.6 * tables.BOUND_FRACTION * 1e-9 * 4
+    measured = _quadratic(curve, -curve, slews, loads)
+    assert _centre_ratio(measured, slews, loads) < 0.05
+    worst, _, _ = tables.judge(_group("a"), measured, slews, loads, SHARE)
+    assert worst["ratio"] > SHARE
+
+
+def test_judging_share_needs_a_measured_step_error(monkeypatch):
+    monkeypatch.setitem(tables.steps.MEASURED_ERROR, tables.steps.DEFAULT, None)
+    with pytest.raises(tables.TablesError, match="no measured error"):
+        tables.judging_share()
+    monkeypatch.setitem(tables.steps.MEASURED_ERROR, tables.steps.DEFAULT, 0.12)
+    assert tables.judging_share() == pytest.approx(0.88)
+    monkeypatch.setitem(tables.steps.MEASURED_ERROR, tables.steps.DEFAULT, 0.02)
+    assert tables.judging_share() == tables.JUDGING_CAP
 
 
 # a stand-in for ngspice: each point's figures come from a formula of its slew and load
@@ -163,16 +236,17 @@ def test_load_search_refuses_a_falling_transition():
 
 
 def test_bilinear_figures_need_no_refinement():
-    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS),
+    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS, SHARE),
                                lambda slew, load: (1e-11 + 0.5 * slew + 2e3 * load, 1e-11 + 3e3 * load))
     assert result["rounds"] == 0 and result["slews"] == SLEWS and result["loads"] == LOADS
-    assert counts == [25]
-    assert result["transients"] == 25
+    # a 3 by 3 grid and 2 probes on each of the 2 probed lines of both axes
+    assert counts == [17]
+    assert result["transients"] == 17
 
 
 def test_refinement_stops_at_its_round_limit():
     # strongly curved in load, so every round inserts points
-    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS),
+    result, counts = _simulate(tables.arc_tables([_setup()], SLEWS, LOADS, SHARE),
                                lambda slew, load: (1e-11 + 1e-9 * math.sqrt(load / 100e-15), 2e-11))
     assert result["rounds"] <= tables.ROUNDS
     assert len(result["slews"]) <= tables.MAX_POINTS and len(result["loads"]) <= tables.MAX_POINTS
@@ -189,7 +263,7 @@ def test_point_cap_stops_refinement():
     def model(slew, load):
         return 1e-11 + 1e-9 * abs(load - kink) / 100e-15, 2e-11
 
-    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads), model)
+    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads, SHARE), model)
     # the index is full, so the midpoint that misses is reported, not inserted
     assert result["loads"] == loads and result["rounds"] == 0
     assert result["worst"]["ratio"] > 1
@@ -204,7 +278,7 @@ def test_one_point_below_the_cap_is_still_inserted():
     def model(slew, load):
         return 1e-11 + 1e-9 * abs(load - kink) / 100e-15, 2e-11
 
-    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads), model)
+    result, _ = _simulate(tables.arc_tables([_setup()], slews, loads, SHARE), model)
     assert len(result["loads"]) == tables.MAX_POINTS and result["rounds"] == 1
     assert result["worst"]["ratio"] < 0.5
 

@@ -96,10 +96,11 @@ def characterise(cell, corner, header, log=print):
             worst["load"] /= cap_scale
         line = {"arc": f"{arc.input}->{arc.output}", "states": len(group),
                 "index": [len(slews_lib), len(loads_lib)], "rounds": result["rounds"],
-                "transients": result["transients"], "worst": worst}
+                "transients": result["transients"], "probes": result["probes"], "share": result["share"],
+                "worst": worst}
         report["tables"].append(line)
         report["transients"] += result["transients"]
-        reason = miss(arc, worst)
+        reason = miss(arc, worst, result["share"])
         if reason:
             excluded.append(reason)
     for output in cell.outputs:
@@ -110,12 +111,12 @@ def characterise(cell, corner, header, log=print):
             "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}
 
 
-def miss(arc, worst):
-    """The reason to leave a cell out when its arc's final table misses the full bound."""
-    if worst["ratio"] <= 1.0:
+def miss(arc, worst, share):
+    """The reason to leave a cell out when its arc's final table misses the judging share of the bound."""
+    if worst["ratio"] <= share:
         return None
-    return (f"{arc.input}->{arc.output} {worst['table']} misses the arc bound by {worst['ratio']:.2f} times "
-            f"at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF")
+    return (f"{arc.input}->{arc.output} {worst['table']} errs by {worst['ratio']:.2f} of the arc bound, "
+            f"past the judging share {share:.2f}, at slew {worst['slew']:.4g} ns, load {worst['load']:.4g} pF")
 
 
 def guarded(task):
@@ -170,7 +171,8 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
             worst = line["worst"]
             log(f"{cell.name} {corner.name} {line['arc']}: index {line['index'][0]}x{line['index'][1]}, "
                 f"{line['states']} states, {line['rounds']} rounds, {line['transients']} transients, "
-                f"worst {worst['ratio']:.2f} of the bound" + (f" ({worst['table']})" if "table" in worst else ""))
+                f"worst {worst['ratio']:.2f} of the bound against {line['share']:.2f}"
+                + (f" ({worst['table']})" if "table" in worst else ""))
         if result["excluded"]:
             log(f"{cell.name} {corner.name}: left out of the library: {result['excluded']}")
 

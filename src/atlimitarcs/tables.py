@@ -18,7 +18,9 @@ SEARCH_TOLERANCE = 0.002
 SETTLE_TOLERANCE = 0.01
 CAPACITANCE_SLEW = 0.1e-9
 CAPACITANCE_LOAD = 5e-15
+JUDGING_CAP = 0.9
 NAMES = ("delay_1", "slew_1", "delay_2", "slew_2", "settle_1", "settle_2")
+TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
 
 class TablesError(Exception):
@@ -260,17 +262,46 @@ def _transitions(setup, values):
     return tables["rise_transition"], tables["fall_transition"]
 
 
-def arc_tables(group, slews, loads):
+def judging_share():
+    """The share of the arc bound that a final table must meet: the bound less the step rule's error."""
+    name = steps.DEFAULT
+    error = steps.MEASURED_ERROR.get(name)
+    if error is None:
+        raise TablesError(f"step rule {name} has no measured error; run atlimitarcs study")
+    return min(JUDGING_CAP, 1.0 - error)
+
+
+def probed_lines(count):
+    """Grid lines whose interval midpoints are probed: every other line, and the last."""
+    return sorted(set(range(0, count, 2)) | {count - 1})
+
+
+def bracket(lines, interval):
+    """The probed lines nearest below and above an interval."""
+    below = max(line for line in lines if line <= interval)
+    above = min(line for line in lines if line >= interval + 1)
+    return below, above
+
+
+def probes(slews, loads):
+    """Slew-interval midpoints on the probed load lines, and load-interval midpoints on the probed slew lines."""
+    mid_slews, mid_loads = midpoints(slews), midpoints(loads)
+    found = [(mid_slews[i], loads[j]) for i in range(len(mid_slews)) for j in probed_lines(len(loads))]
+    found += [(slews[i], mid_loads[j]) for i in probed_lines(len(slews)) for j in range(len(mid_loads))]
+    return found
+
+
+def arc_tables(group, slews, loads, share=None):
     """Refine one arc's index over all its states and both edges; returns tables and the judgement."""
+    share = judging_share() if share is None else share
     slews, loads = list(slews), list(loads)
     measured = {setup.label: {} for setup in group}
     rounds = 0
     while True:
-        grid_slews = sorted(set(slews) | set(midpoints(slews)))
-        grid_loads = sorted(set(loads) | set(midpoints(loads)))
+        wanted = [(s, c) for s in slews for c in loads] + probes(slews, loads)
         asked = []
         for setup in group:
-            keys = [(s, c) for s in grid_slews for c in grid_loads if (s, c) not in measured[setup.label]]
+            keys = [key for key in wanted if key not in measured[setup.label]]
             if keys:
                 asked.append((setup, keys))
         if asked:
@@ -279,7 +310,7 @@ def arc_tables(group, slews, loads):
                 for key, value in zip(keys, values):
                     measured[setup.label][key] = assign(setup, value)
 
-        worst, insert_slews, insert_loads = judge(group, measured, slews, loads)
+        worst, insert_slews, insert_loads = judge(group, measured, slews, loads, share)
         if rounds >= ROUNDS or not (insert_slews or insert_loads):
             break
         new_slews = sorted(set(slews) | insert_slews)
@@ -293,37 +324,56 @@ def arc_tables(group, slews, loads):
     for setup in group:
         tables[setup.label] = {
             name: [[measured[setup.label][(s, c)][name] for c in loads] for s in slews]
-            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            for name in TABLE_NAMES}
     transients = sum(len(values) for values in measured.values())
-    return {"slews": slews, "loads": loads, "tables": tables, "worst": worst,
-            "rounds": rounds, "transients": transients}
+    return {"slews": slews, "loads": loads, "tables": tables, "worst": worst, "share": share,
+            "rounds": rounds, "transients": transients, "probes": len(probes(slews, loads))}
 
 
-def judge(group, measured, slews, loads):
-    """Worst midpoint error over the full bound, and the points that miss half of it."""
+def judge(group, measured, slews, loads, share):
+    """Worst cell of the index as a share of the full bound, and the intervals whose probes miss share / 2.
+
+    Within one cell the bilinear error is, to second order, x(h - x) f_ss / 2 + y(k - y) f_cc / 2, so no
+    point of the cell errs by more than the sum of the errors at the midpoints of a slew edge and a load
+    edge. A cell whose own line is not probed takes the larger error of the probed lines on either side.
+    """
+    split = share / 2
+    mid_slews, mid_loads = midpoints(slews), midpoints(loads)
+    slew_lines, load_lines = probed_lines(len(slews)), probed_lines(len(loads))
     worst = {"ratio": 0.0}
     insert_slews, insert_loads = set(), set()
-    mid_slews, mid_loads = midpoints(slews), midpoints(loads)
-    checks = ([(s, c, True, False) for s in mid_slews for c in loads]
-              + [(s, c, False, True) for s in slews for c in mid_loads]
-              + [(s, c, True, True) for s in mid_slews for c in mid_loads])
     for setup in group:
         points = measured[setup.label]
-        for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        for name in TABLE_NAMES:
             table = [[points[(s, c)][name] for c in loads] for s in slews]
-            for slew, load, on_slew, on_load in checks:
+
+            def miss(slew, load):
                 actual = points[(slew, load)][name]
                 error = abs(bilinear(slews, loads, table, slew, load) - actual)
-                bound = max(BOUND_FRACTION * abs(actual), BOUND_TIME)
-                ratio = error / bound
-                if ratio > worst["ratio"]:
-                    worst = {"ratio": ratio, "table": name, "state": setup.label,
-                             "slew": slew, "load": load, "error": error, "value": actual}
-                if ratio > 0.5:
-                    if on_slew:
-                        insert_slews.add(slew)
-                    if on_load:
-                        insert_loads.add(load)
+                return error / max(BOUND_FRACTION * abs(actual), BOUND_TIME), error
+
+            along_slew = {(i, j): miss(mid_slews[i], loads[j])
+                          for i in range(len(mid_slews)) for j in load_lines}
+            along_load = {(i, j): miss(slews[i], mid_loads[j])
+                          for i in slew_lines for j in range(len(mid_loads))}
+            for (i, _), (ratio, _) in along_slew.items():
+                if ratio > split:
+                    insert_slews.add(mid_slews[i])
+            for (_, j), (ratio, _) in along_load.items():
+                if ratio > split:
+                    insert_loads.add(mid_loads[j])
+
+            for i in range(len(mid_slews)):
+                for j in range(len(mid_loads)):
+                    slew_part = max((along_slew[(i, line)] for line in bracket(load_lines, j)))
+                    load_part = max((along_load[(line, j)] for line in bracket(slew_lines, i)))
+                    ratio = slew_part[0] + load_part[0]
+                    if ratio > worst["ratio"]:
+                        worst = {"ratio": ratio, "table": name, "state": setup.label,
+                                 "slew": mid_slews[i], "load": mid_loads[j],
+                                 "error": slew_part[1] + load_part[1],
+                                 "value": bilinear(slews, loads, table, mid_slews[i], mid_loads[j]),
+                                 "along_slew": slew_part[0], "along_load": load_part[0]}
     return worst, insert_slews, insert_loads
 
 
