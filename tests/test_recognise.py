@@ -262,3 +262,81 @@ def test_kit_xnor3_1_against_its_verilog(kit_spice):
 def test_kit_loops_through_gates_against_verilog(kit_spice, name, rails):
     cell = kit(kit_spice, name, rails)
     assert compare(cell, kit_verilog(kit_spice)) == []
+
+
+def own(name):
+    return recognise(netlist.read(CELLS / f"{name}.spice"))
+
+
+def without_device(source, device, folder):
+    lines = source.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(f"{device} ")]
+    assert len(kept) == len(lines) - 1
+    patched = folder / source.name
+    patched.write_text("".join(kept))
+    return recognise(netlist.read(patched))
+
+
+def test_own_a21oi():
+    cell = own("ala_a21oi_1")
+    assert (cell.inputs, cell.outputs) == (["A1", "A2", "B1"], ["Y"])
+    assert equivalent(cell.functions["Y"], "!((A1&A2) | B1)", cell.inputs)
+    assert cell.three_state == {"Y": None}
+    assert [(arc.input, arc.kind, arc.sense) for arc in cell.arcs] == [
+        ("A1", "combinational", "negative_unate"),
+        ("A2", "combinational", "negative_unate"),
+        ("B1", "combinational", "negative_unate"),
+    ]
+    a1, a2, b1 = cell.arcs
+    assert a1.states == [{"A2": 1, "B1": 0}]
+    assert a2.states == [{"A1": 1, "B1": 0}]
+    assert b1.states == [{"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0}]
+    assert [arc.levels for arc in cell.arcs] == [[("1", "0")], [("1", "0")], [("1", "0")] * 3]
+
+
+@pytest.mark.parametrize("path", [
+    CELLS / "ala_mux2_1.spice",
+    CASES / "mux2_tg_buffered_data.spice",
+    CASES / "mux2_tg_data_on_channels.spice",
+], ids=lambda path: path.stem)
+def test_mux_arcs_and_side_states(path):
+    cell = recognise(netlist.read(path))
+    assert (cell.inputs, cell.outputs) == (["A0", "A1", "S"], ["X"])
+    assert equivalent(cell.functions["X"], "(A0&!S) | (A1&S)", cell.inputs)
+    assert cell.three_state == {"X": None}
+    assert [(arc.input, arc.kind, arc.sense) for arc in cell.arcs] == [
+        ("A0", "combinational", "positive_unate"),
+        ("A1", "combinational", "positive_unate"),
+        ("S", "combinational", "non_unate"),
+    ]
+    a0, a1, select = cell.arcs
+    assert (a0.states, a0.levels) == ([{"A1": 0, "S": 0}, {"A1": 1, "S": 0}], [("0", "1")] * 2)
+    assert (a1.states, a1.levels) == ([{"A0": 0, "S": 1}, {"A0": 1, "S": 1}], [("0", "1")] * 2)
+    assert (select.states, select.levels) == ([{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}], [("0", "1"), ("1", "0")])
+
+
+def test_own_ebufn():
+    cell = own("ala_ebufn_1")
+    assert (cell.inputs, cell.outputs) == (["A", "TE_B"], ["Z"])
+    assert cell.truth["Z"] == ["0", "Z", "1", "Z"]
+    assert (cell.functions["Z"], cell.three_state["Z"]) == ("A", "TE_B")
+    assert [(arc.input, arc.kind, arc.sense) for arc in cell.arcs] == [
+        ("A", "combinational", "positive_unate"),
+        ("TE_B", "three_state_enable", "negative_unate"),
+        ("TE_B", "three_state_disable", "positive_unate"),
+    ]
+    data, enable, disable = cell.arcs
+    assert (data.states, data.levels) == ([{"TE_B": 0}], [("0", "1")])
+    for arc in (enable, disable):
+        assert (arc.states, arc.levels) == ([{"A": 0}, {"A": 1}], [("0", "Z"), ("1", "Z")])
+
+
+# each removed device leaves an internal node undriven in some vector
+@pytest.mark.parametrize("name, device, message", [
+    ("ala_mux2_1", "X1", r"ala_mux2_1: vector A0=0 A1=0 S=0: node S_b floats and drives a gate"),
+    ("ala_ebufn_1", "X3", r"ala_ebufn_1: vector A=0 TE_B=0: node TE floats and drives a gate"),
+    ("ala_ebufn_1", "X0", r"ala_ebufn_1: vector A=1 TE_B=0: node A_b floats and drives a gate"),
+])
+def test_own_cell_missing_a_device_is_refused(tmp_path, name, device, message):
+    with pytest.raises(RecognitionError, match=message):
+        without_device(CELLS / f"{name}.spice", device, tmp_path)

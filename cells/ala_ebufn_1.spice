@@ -1,0 +1,15 @@
+* ala_ebufn_1: tri-state buffer, Z = A while TE_B is low, high impedance while TE_B is high
+* in the output stacks, the n devices are 1.5 times and the p devices twice the single width
+* n1 and p1 are uncontacted strips 0.21 um long between two gates, half of each to each device
+.subckt ala_ebufn_1 A TE_B VGND VNB VPB VPWR Z
+* data and enable inverters
+X0 A_b A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+X1 A_b A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X2 TE TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+X3 TE TE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* output stage, data devices on the rails and enable devices on Z
+X4 n1 A_b VGND VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.105 as=0.29 pd=1.21 ps=2.58
+X5 Z TE n1 VNB sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.105 pd=2.58 ps=1.21
+X6 p1 A_b VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.21 as=0.58 pd=2.21 ps=4.58
+X7 Z TE_B p1 VPB sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.21 pd=4.58 ps=2.21
+.ends
