@@ -59,7 +59,7 @@ def test_simulation_failure_names_cell_corner_arc_and_point(tmp_path, capsys, mo
     # a source on a node that the deck never defines makes ngspice fail in the first point
     fixed = (f"* {label}\n.include {subckt_path}\nv_bad a_node_nobody_drives 0 nosuchfunction(1)\n"
              f".param ramp=1e-11 load=1e-15 t1=5e-11 t2=1e-9\n.end\n")
-    arc = type("Arc", (), {"input": "A", "output": "Y"})
+    arc = type("Arc", (), {"input": "A", "output": "Y", "kind": "combinational"})
     setup = tables.Setup(None, arc, {}, ("0", "1"), corner, thresholds, fixed, [subckt_path], label,
                          estimate=(20e-12, 0.0))
     pool = Pool(jobs=1, cache=tmp_path / "cache", run_root=tmp_path / "run")

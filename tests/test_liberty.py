@@ -101,10 +101,14 @@ def test_library_parses_back(tmp_path, header):
     assert table.get_array("values")[3][1] == pytest.approx(source["cell_rise"][3][1], rel=1e-3)
     assert list(table.get_array("index_2")[0]) == source["index_2"]
 
-    conditional = timing(library, "ala_ebufn_1", "Z", "TE_B", "three_state_enable", when="A")
-    assert conditional["sdf_cond"] == "A == 1'b1"
+    # each state of a three-state arc fills the tables of one output edge, so one group holds both
+    enable = timing(library, "ala_ebufn_1", "Z", "TE_B", "three_state_enable")
+    assert enable["timing_sense"] == "negative_unate"
+    assert len(enable.get_groups("cell_rise")) == len(enable.get_groups("cell_fall")) == 1
     disable = timing(library, "ala_ebufn_1", "Z", "TE_B", "three_state_disable")
-    assert disable.get_groups("rise_transition") == []
+    assert len(disable.get_groups("rise_transition")) == len(disable.get_groups("fall_transition")) == 1
+    pin = select_pin(select_cell(library, "ala_ebufn_1"), "Z")
+    assert pin["three_state"] == "TE_B" and pin["capacitance"] > 0
 
 
 def run_sta(tmp_path, library):
@@ -122,8 +126,6 @@ def test_opensta_reads_inverter(tmp_path, header):
     assert "cells 1" in output
 
 
-# listed miss: a disable group with delays only draws OpenSTA's warning 1210 (missing transitions)
-@pytest.mark.xfail(strict=True, reason="disable arcs carry no measured transition yet")
 def test_opensta_reads_library(tmp_path, header):
     path = tmp_path / "out.lib"
     write_library(CORNER, [cell(name) for name in CELLS], path, header)

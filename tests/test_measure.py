@@ -17,7 +17,7 @@ def rc_setup(levels=("0", "1")):
     cell = SimpleNamespace(name="rc", subckt=subckt, outputs=["Y"])
     corner = corners.load(LIMITS, ["tt_027C_1v80"])[0]
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
-    arc = SimpleNamespace(input="A", output="Y")
+    arc = SimpleNamespace(input="A", output="Y", kind="combinational")
     fixed, includes = tables.fixed_deck(cell, "A", {}, corner, ["Y"], "ideal rc")
     return tables.Setup(cell, arc, {}, levels, corner, thresholds, fixed, includes, "ideal rc",
                         estimate=(1.386 * RC, 0.0))

@@ -44,7 +44,7 @@ def _measured(label, slews, loads, bump=None):
 
 
 def _group(*labels):
-    return [SimpleNamespace(label=label) for label in labels]
+    return [SimpleNamespace(label=label, names=lambda: NAMES) for label in labels]
 
 
 SLEWS = [0.01e-9, 0.1e-9, 1e-9]
@@ -187,7 +187,7 @@ def _setup():
     cell = SimpleNamespace(name="rc", subckt=subckt, outputs=["Y"])
     corner = corners.load(ROOT / "signoff" / "atlimitarcs.limits.toml", ["tt_027C_1v80"])[0]
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
-    arc = SimpleNamespace(input="A", output="Y")
+    arc = SimpleNamespace(input="A", output="Y", kind="combinational")
     fixed, includes = tables.fixed_deck(cell, "A", {}, corner, ["Y"], "stand-in")
     return tables.Setup(cell, arc, {}, ("0", "1"), corner, thresholds, fixed, includes, "stand-in")
 

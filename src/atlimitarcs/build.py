@@ -26,9 +26,30 @@ def _scaled(table, scale):
 
 
 def _slowest(tables_by_state, name):
-    states = list(tables_by_state.values())
+    states = [state for state in tables_by_state.values() if name in state]
     return [[max(state[name][i][j] for state in states) for j in range(len(states[0][name][0]))]
             for i in range(len(states[0][name]))]
+
+
+def state_groups(tables_by_state):
+    """Whether an arc needs a group per side state: only where two states fill the same table.
+
+    A three-state arc's states each fill the tables of one output edge, so its one group is already exact.
+    """
+    counts = {}
+    for state in tables_by_state.values():
+        for name in state:
+            counts[name] = counts.get(name, 0) + 1
+    return any(count > 1 for count in counts.values())
+
+
+def searched_setups(group):
+    """The arcs whose output edges set the load search: combinational ones, else the enable arcs."""
+    for kind in ("combinational", "three_state_enable"):
+        chosen = [setup for setup in group if setup.kind == kind]
+        if chosen:
+            return chosen
+    raise BuildError(f"{group[0].label}: no arc drives output {group[0].arc.output} through an edge")
 
 
 def area(cell):
@@ -49,8 +70,16 @@ def characterise(cell, corner, header, log=print):
 
     setups = tables.setups(cell, corner, thresholds)
     by_output = _grouped(setups, lambda setup: setup.arc.output)
-    searches = yield from gather(tables.load_search(group, limit) for group in by_output.values())
-    top_load = {output: found for output, (found, _) in zip(by_output, searches)}
+    searched = {output: searched_setups(group) for output, group in by_output.items()}
+    searches = yield from gather(tables.load_search(group, limit) for group in searched.values())
+    top_load = {output: found for output, (found, _) in zip(searched, searches)}
+
+    # a three-state arc takes the output's slowest expected transition from the searched arcs
+    for output, group in by_output.items():
+        slowest = max((setup.estimate for setup in searched[output]), key=lambda estimate: estimate[1])
+        for setup in group:
+            if setup not in searched[output]:
+                setup.estimate = slowest
 
     slews = tables.first_slews(limit)
     by_arc = _grouped(setups, lambda setup: (setup.arc.input, setup.arc.output, setup.arc.kind))
@@ -79,9 +108,10 @@ def characterise(cell, corner, header, log=print):
         names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
         entry = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
                  "when": None, "sdf_cond": None, "index_1": slews_lib, "index_2": loads_lib}
-        entry.update({name: _slowest(by_state, name) for name in names})
+        entry.update({name: _slowest(by_state, name) for name in names
+                      if any(name in tables_ for tables_ in by_state.values())})
         timing[arc.output].append(entry)
-        if len(group) > 1:
+        if state_groups(by_state):
             for setup in group:
                 conditional = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
                                "when": recognise.when(setup.state), "sdf_cond": recognise.sdf_cond(setup.state),
@@ -104,8 +134,10 @@ def characterise(cell, corner, header, log=print):
         if reason:
             excluded.append(reason)
     for output in cell.outputs:
+        off = capacitance.get(output)
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
-                     "three_state": cell.three_state.get(output), "capacitance": None,
+                     "three_state": cell.three_state.get(output),
+                     "capacitance": max(off["rise"], off["fall"]) / cap_scale if off else None,
                      "max_capacitance": None, "max_transition": None, "timing": timing[output]})
     return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
             "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}

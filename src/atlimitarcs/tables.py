@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from . import decks, steps
 from .interpolate import bilinear
 from .pool import Job, Point
+from .recognise import vector_index
 
 FIRST_SLEW = 0.01e-9
 FIRST_LOAD = 0.5e-15
@@ -21,6 +22,14 @@ CAPACITANCE_LOAD = 5e-15
 JUDGING_CAP = 0.9
 NAMES = ("delay_1", "slew_1", "delay_2", "slew_2", "settle_1", "settle_2")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+ARC_KINDS = ("combinational", "three_state_enable", "three_state_disable")
+DISABLE_SHARE = 0.1
+MIN_DRIVE_CURRENT = 1e-6
+PULL_CAPACITANCE = 10e-15
+
+# Liberty times Z to 1 and 0 to Z as rise, Z to 0 and 1 to Z as fall
+TRISTATE_EDGE = {("three_state_enable", "1"): "rise", ("three_state_enable", "0"): "fall",
+                 ("three_state_disable", "0"): "rise", ("three_state_disable", "1"): "fall"}
 
 
 class TablesError(Exception):
@@ -67,44 +76,82 @@ class Setup:
     label: str
     estimate: tuple = (0.1e-9, 0.0)
 
+    @property
+    def kind(self):
+        return self.arc.kind
+
     def edges(self):
         """Output edge after the input rises, and after it falls."""
         low, high = self.levels
-        if {low, high} != {"0", "1"}:
+        if self.kind != "combinational" or {low, high} != {"0", "1"}:
             raise TablesError(f"{self.label}: levels {low}{high} are not a combinational arc")
         after_rise = "rise" if high == "1" else "fall"
         after_fall = "fall" if after_rise == "rise" else "rise"
         return after_rise, after_fall
+
+    def driven(self):
+        """The level that the output drives while enabled in this state."""
+        low, high = self.levels
+        if self.kind == "combinational" or sorted((low, high)) not in (["0", "Z"], ["1", "Z"]):
+            raise TablesError(f"{self.label}: levels {low}{high} are not a three-state arc")
+        return high if low == "Z" else low
+
+    def start(self):
+        """The input's level before its measured edge: 0, or the level that leaves the output as it must start."""
+        if self.kind == "combinational":
+            return 0
+        disabling = 0 if self.levels[0] == "Z" else 1
+        return disabling if self.kind == "three_state_enable" else 1 - disabling
+
+    def names(self):
+        """The tables that one point of this arc and state fills."""
+        if self.kind == "combinational":
+            return TABLE_NAMES
+        edge = TRISTATE_EDGE[(self.kind, self.driven())]
+        return (f"cell_{edge}", f"{edge}_transition")
 
     def transition(self, load):
         intercept, slope = self.estimate
         return max(intercept + slope * load, 5e-12)
 
 
-def fixed_deck(cell, input_pin, state, corner, loads, title):
+def fixed_deck(cell, input_pin, state, corner, loads, title, start=0, extra=()):
     models, includes = decks.models(corner)
     vdd = corner.vdd
-    load_lines = "\n".join(f"cload_{pin} {pin} 0 'load'" for pin in loads)
+    load_lines = [f"cload_{pin} {pin} 0 'load'" for pin in loads] + list(extra)
+    levels = (0.0, vdd) if start == 0 else (vdd, 0.0)
     text = decks.template("arc.sp").substitute(
         title=title, models=models, temp=decks.number(corner.temp),
         netlist=decks.netlist(cell.subckt), supplies=decks.supplies(cell.subckt, vdd),
-        sides=decks.statics(state, vdd), input=input_pin, v0="0", v1=decks.number(vdd),
-        ports=decks.ports(cell.subckt), cell=cell.subckt.name, loads=load_lines)
+        sides=decks.statics(state, vdd), input=input_pin, v0=decks.number(levels[0]),
+        v1=decks.number(levels[1]), ports=decks.ports(cell.subckt), cell=cell.subckt.name,
+        loads="\n".join(load_lines))
     return text, includes + [cell.subckt.path]
 
 
 def setups(cell, corner, thresholds):
     result = []
     for arc in cell.arcs:
-        if arc.kind != "combinational":
-            raise TablesError(f"{cell.name}: {arc.kind} arcs are not characterised yet")
+        if arc.kind not in ARC_KINDS:
+            raise TablesError(f"{cell.name}: {arc.kind} arcs are not characterised")
         for state, levels in zip(arc.states, arc.levels):
             label = f"{cell.name} {corner.name} {arc.input}->{arc.output}"
+            if arc.kind != "combinational":
+                label += f" {arc.kind.replace('three_state_', '')}"
             condition = " ".join(f"{pin}={value}" for pin, value in state.items())
             if condition:
                 label += f" [{condition}]"
-            fixed, includes = fixed_deck(cell, arc.input, state, corner, [arc.output], label)
-            result.append(Setup(cell, arc, state, tuple(levels), corner, thresholds, fixed, includes, label))
+            setup = Setup(cell, arc, state, tuple(levels), corner, thresholds, "", [], label)
+            loads, extra = [arc.output], []
+            if arc.kind == "three_state_enable":
+                # the output node starts at the rail opposite to the one it is enabled to
+                opposite = 0.0 if setup.driven() == "1" else corner.vdd
+                extra = [f".ic v({arc.output})={decks.number(opposite)}"]
+            elif arc.kind == "three_state_disable":
+                loads, extra = [], [f"vhold_{arc.output} {arc.output} 0 {decks.number(corner.vdd / 2)}"]
+            setup.fixed, setup.includes = fixed_deck(cell, arc.input, state, corner, loads, label,
+                                                     setup.start(), extra)
+            result.append(setup)
     return result
 
 
@@ -117,6 +164,10 @@ def window(ramp, estimate):
 
 
 def point(setup, slew, load, estimate=None, rule=None):
+    if setup.kind == "three_state_enable":
+        return enable_point(setup, slew, load, estimate, rule)
+    if setup.kind == "three_state_disable":
+        return disable_point(setup, slew, estimate, rule)
     estimate = setup.transition(load) if estimate is None else estimate
     rule = rule or steps.rule()
     levels = setup.thresholds
@@ -151,8 +202,86 @@ def point(setup, slew, load, estimate=None, rule=None):
     return Point("\n".join(lines), list(NAMES), f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
 
 
+def _where(slew, load=None):
+    return f"slew {slew * 1e9:.4g} ns" + (f", load {load * 1e15:.4g} fF" if load is not None else "")
+
+
+def _single_edge(setup, slew, estimate, rule, load=None):
+    """Window and control lines of a point whose input makes one edge, away from its start level."""
+    rule = rule or steps.rule()
+    ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
+    stop = start + ramp + 0.1e-9 + 6 * estimate
+    step = rule.maximum_step(ramp, estimate)
+    lines = [f"alterparam ramp = {decks.number(ramp)}"]
+    if load is not None:
+        lines.append(f"alterparam load = {decks.number(load)}")
+    lines += [
+        f"alterparam t1 = {decks.number(start)}",
+        f"alterparam t2 = {decks.number(2 * stop)}",
+        "reset",
+        *rule.lines(ramp, estimate, stop),
+    ]
+    edge = "fall" if setup.start() else "rise"
+    return lines, start, stop, step, edge
+
+
+def enable_point(setup, slew, load, estimate=None, rule=None):
+    """Enable edge: the input leaves its disabling level and the output leaves the opposite rail."""
+    estimate = setup.transition(load) if estimate is None else estimate
+    lines, _, stop, step, input_edge = _single_edge(setup, slew, estimate, rule, load)
+    levels, vdd = setup.thresholds, setup.thresholds.vdd
+    output_edge = "rise" if setup.driven() == "1" else "fall"
+    first, last = ((levels.slew_lower, levels.slew_upper) if output_edge == "rise"
+                   else (levels.slew_upper, levels.slew_lower))
+    input_pin, output_pin = setup.arc.input, setup.arc.output
+    lines += [
+        f"meas tran delay_1 trig v({input_pin}) val={decks.number(levels.delay_input * vdd)} "
+        f"{input_edge}=1 targ v({output_pin}) val={decks.number(levels.delay_output * vdd)} {output_edge}=1",
+        f"meas tran slew_1 trig v({output_pin}) val={decks.number(first * vdd)} {output_edge}=1 "
+        f"targ v({output_pin}) val={decks.number(last * vdd)} {output_edge}=1",
+        f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}",
+    ]
+    names = ["delay_1", "slew_1", "settle_1"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines.append("destroy all")
+    return Point("\n".join(lines), names, _where(slew, load))
+
+
+def disable_point(setup, slew, estimate=None, rule=None):
+    """Disable edge into an output held at VDD/2: the time until the stage's current falls below a tenth
+    for good, and the time it takes from 80% to 20% of its value before the edge.
+
+    The gate's coupling into the held output adds a pulse while the input ramps, so the last crossing of
+    each level is taken. The held output makes the load irrelevant, so the point has no load and one
+    transient serves a row.
+    """
+    estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
+    lines, start, stop, step, input_edge = _single_edge(setup, slew, estimate, rule)
+    levels, vdd = setup.thresholds, setup.thresholds.vdd
+    source = f"i(vhold_{setup.arc.output})"
+    lines += [
+        f"meas tran current_before find {source} at={decks.number(start)}",
+        f"meas tran current_after find {source} at={decks.number(stop - step)}",
+        "let current_off = current_before * " + decks.number(DISABLE_SHARE),
+        "let current_upper = current_before * " + decks.number(levels.slew_upper),
+        "let current_lower = current_before * " + decks.number(levels.slew_lower),
+        f"meas tran delay_1 trig v({setup.arc.input}) val={decks.number(levels.delay_input * vdd)} "
+        f"{input_edge}=1 targ {source} val=$&current_off cross=last",
+        f"meas tran slew_1 trig {source} val=$&current_upper cross=last "
+        f"targ {source} val=$&current_lower cross=last",
+    ]
+    names = ["delay_1", "slew_1", "current_before", "current_after"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines.append("destroy all")
+    return Point("\n".join(lines), names, _where(slew))
+
+
 def assign(setup, values):
-    """Sort one point's measurements into the four tables of its arc and state."""
+    """Sort one point's measurements into the tables of its arc and state."""
+    if setup.kind == "three_state_enable":
+        return _assign_enable(setup, values)
+    if setup.kind == "three_state_disable":
+        return _assign_disable(setup, values)
     vdd = setup.thresholds.vdd
     first_edge, second_edge = setup.edges()
     for number, edge in ((1, first_edge), (2, second_edge)):
@@ -168,6 +297,56 @@ def assign(setup, values):
         f"cell_{second_edge}": values["delay_2"],
         f"{second_edge}_transition": values["slew_2"] / derate,
     }
+
+
+def _assign_enable(setup, values):
+    vdd = setup.thresholds.vdd
+    rail = vdd if setup.driven() == "1" else 0.0
+    if abs(values["settle_1"] - rail) > SETTLE_TOLERANCE * vdd:
+        raise TablesError(f"{setup.label}: output did not settle after the enable edge ({values['settle_1']:.4g} V)")
+    delay, transition = setup.names()
+    return {delay: values["delay_1"], transition: values["slew_1"] / setup.thresholds.derate}
+
+
+def _assign_disable(setup, values):
+    # a stage driving high pushes current into the held output, which the source sinks
+    before, after = values["current_before"], values["current_after"]
+    expected = 1.0 if setup.driven() == "1" else -1.0
+    if before * expected < MIN_DRIVE_CURRENT:
+        raise TablesError(f"{setup.label}: the enabled output drives {before:.4g} A into the held output, "
+                          f"not a current of the driven level's sign above {MIN_DRIVE_CURRENT:.0e} A")
+    if abs(after) > DISABLE_SHARE * abs(before):
+        raise TablesError(f"{setup.label}: the output stage still drives {after:.4g} A after the disable edge")
+    delay, transition = setup.names()
+    return {delay: values["delay_1"], transition: values["slew_1"] / setup.thresholds.derate}
+
+
+def disable_by_pull(setup, slew, load, resistance, rule=None):
+    """The second definition of a disable delay: the output, pulled to the opposite rail through a resistor,
+    departs by a tenth of VDD from its driven level. Returns the job of one point."""
+    vdd = setup.corner.vdd
+    opposite = "VGND_pull" if setup.driven() == "1" else "VPWR_pull"
+    extra = [f"v_{opposite} {opposite} 0 {decks.number(0.0 if setup.driven() == '1' else vdd)}",
+             f"rpull_{setup.arc.output} {setup.arc.output} {opposite} {decks.number(resistance)}"]
+    fixed, includes = fixed_deck(setup.cell, setup.arc.input, setup.state, setup.corner, [setup.arc.output],
+                                 setup.label + " pulled", setup.start(), extra)
+    # the departure can take as long as the pull's time constant with the cell's own output capacitance
+    estimate = max(setup.transition(load), resistance * (load + PULL_CAPACITANCE))
+    lines, start, stop, step, input_edge = _single_edge(setup, slew, estimate, rule, load)
+    levels = setup.thresholds
+    departure = -DISABLE_SHARE * vdd if setup.driven() == "1" else DISABLE_SHARE * vdd
+    output = f"v({setup.arc.output})"
+    lines += [
+        f"meas tran level_before find {output} at={decks.number(start)}",
+        f"let level_departed = level_before + {decks.number(departure)}",
+        f"meas tran delay_1 trig v({setup.arc.input}) val={decks.number(levels.delay_input * vdd)} "
+        f"{input_edge}=1 targ {output} val=$&level_departed cross=1",
+    ]
+    names = ["delay_1", "level_before"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines.append("destroy all")
+    return Job(fixed, [Point("\n".join(lines), names, _where(slew, load))], includes, setup.label + " pulled",
+               setup.corner.name)
 
 
 def job(setup, keys, estimate=None, rule=None):
@@ -259,7 +438,7 @@ def load_search(group, limit):
 
 def _transitions(setup, values):
     tables = assign(setup, values)
-    return tables["rise_transition"], tables["fall_transition"]
+    return tuple(tables[name] for name in ("rise_transition", "fall_transition") if name in tables)
 
 
 def judging_share():
@@ -296,6 +475,7 @@ def arc_tables(group, slews, loads, share=None):
     share = judging_share() if share is None else share
     slews, loads = list(slews), list(loads)
     measured = {setup.label: {} for setup in group}
+    simulated = {setup.label: set() for setup in group}
     rounds = 0
     while True:
         wanted = [(s, c) for s in slews for c in loads] + probes(slews, loads)
@@ -305,7 +485,10 @@ def arc_tables(group, slews, loads, share=None):
             if keys:
                 asked.append((setup, keys))
         if asked:
-            results = yield [job(setup, keys) for setup, keys in asked]
+            jobs = [job(setup, keys) for setup, keys in asked]
+            for (setup, _), asked_job in zip(asked, jobs):
+                simulated[setup.label] |= {point.lines for point in asked_job.points}
+            results = yield jobs
             for (setup, keys), values in zip(asked, results):
                 for key, value in zip(keys, values):
                     measured[setup.label][key] = assign(setup, value)
@@ -324,8 +507,10 @@ def arc_tables(group, slews, loads, share=None):
     for setup in group:
         tables[setup.label] = {
             name: [[measured[setup.label][(s, c)][name] for c in loads] for s in slews]
-            for name in TABLE_NAMES}
-    transients = sum(len(values) for values in measured.values())
+            for name in setup.names()}
+
+    # points that differ only in a load the deck does not place are one transient
+    transients = sum(len(lines) for lines in simulated.values())
     return {"slews": slews, "loads": loads, "tables": tables, "worst": worst, "share": share,
             "rounds": rounds, "transients": transients, "probes": len(probes(slews, loads))}
 
@@ -344,7 +529,7 @@ def judge(group, measured, slews, loads, share):
     insert_slews, insert_loads = set(), set()
     for setup in group:
         points = measured[setup.label]
-        for name in TABLE_NAMES:
+        for name in setup.names():
             table = [[points[(s, c)][name] for c in loads] for s in slews]
 
             def miss(slew, load):
@@ -377,11 +562,10 @@ def judge(group, measured, slews, loads, share):
     return worst, insert_slews, insert_loads
 
 
-def capacitance_point(cell, pin, corner, thresholds):
+def capacitance_point(cell, pin, corner, thresholds, watched):
     rule = steps.rule()
     ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
     step = rule.maximum_step(ramp, 0.1e-9)
-    vdd = thresholds.vdd
     source = f"vin_{pin}"
     lines = [
         f"alterparam ramp = {decks.number(ramp)}",
@@ -395,7 +579,7 @@ def capacitance_point(cell, pin, corner, thresholds):
     ]
     names = ["charge_rise", "charge_fall"]
     for number, at in ((1, second), (2, stop - step)):
-        for output in cell.outputs:
+        for output in watched:
             name = f"settle_{number}_{output}"
             lines.append(f"meas tran {name} find v({output}) at={decks.number(at)}")
             names.append(name)
@@ -404,22 +588,50 @@ def capacitance_point(cell, pin, corner, thresholds):
     return Point("\n".join(lines), names, f"capacitance of {pin}")
 
 
+def _capacitance_states(cell, pin):
+    """Side states of a pin's charge measurement: every state of the other inputs for an input, and
+    every state that turns a three-state output's driver off for that output."""
+    others = list(cell.inputs) if pin in cell.outputs else [other for other in cell.inputs if other != pin]
+    for values in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, values))
+        if pin in cell.outputs:
+            if cell.truth[pin][vector_index([state[name] for name in cell.inputs])] != "Z":
+                continue
+        yield state
+
+
 def input_capacitance(cell, corner, thresholds):
-    """Charge drawn from each input's source over an edge, over VDD, the largest over side states."""
+    """Charge drawn from each pin's source over an edge, over VDD, the largest over side states.
+
+    Inputs are measured in every state of the other inputs, and each three-state output with its driver off.
+    """
     asked = []
-    for pin in cell.inputs:
-        others = [other for other in cell.inputs if other != pin]
-        for values in itertools.product((0, 1), repeat=len(others)):
-            state = dict(zip(others, values))
+    measured_pins = list(cell.inputs) + [output for output in cell.outputs if cell.three_state.get(output)]
+    for pin in measured_pins:
+        for state in _capacitance_states(cell, pin):
             label = f"{cell.name} {corner.name} capacitance {pin}"
-            fixed, includes = fixed_deck(cell, pin, state, corner, cell.outputs, label)
-            asked.append((pin, Job(fixed, [capacitance_point(cell, pin, corner, thresholds)],
-                                   includes, label, corner.name)))
-    results = yield [job for _, job in asked]
+            condition = " ".join(f"{name}={value}" for name, value in state.items())
+            if condition:
+                label += f" [{condition}]"
+            loads = [output for output in cell.outputs if output != pin]
+
+            # an output that is Z after an edge floats, so only driven ones are held to a rail
+            watched = []
+            for output in loads:
+                after = [cell.truth[output][vector_index([{**state, pin: level}[name] for name in cell.inputs])]
+                         for level in (1, 0)] if pin in cell.inputs else ["Z"]
+                if "Z" not in after:
+                    watched.append(output)
+            fixed, includes = fixed_deck(cell, pin, state, corner, loads, label)
+            asked.append((pin, watched, Job(fixed, [capacitance_point(cell, pin, corner, thresholds, watched)],
+                                            includes, label, corner.name)))
+    if not asked:
+        return {}
+    results = yield [job for _, _, job in asked]
     measured = []
-    for (pin, job_), values in zip(asked, results):
+    for (pin, watched, job_), values in zip(asked, results):
         values = values[0]
-        for output in cell.outputs:
+        for output in watched:
             for number in (1, 2):
                 level = values[f"settle_{number}_{output}"]
                 if min(abs(level), abs(level - thresholds.vdd)) > SETTLE_TOLERANCE * thresholds.vdd:
