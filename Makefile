@@ -1,5 +1,5 @@
-CORNERS ?= tt_027C_1v80,ss_125C_1v60
-CELLS ?= ala_inv_1,ala_inv_4,ala_nand3_1
+CORNERS ?= tt_027C_1v80,ss_n40C_1v60,ss_027C_1v60,ss_125C_1v60
+CELLS ?= ala_a21oi_1,ala_ebufn_1,ala_inv_1,ala_inv_4,ala_mux2_1,ala_nand3_1
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
 comma = ,

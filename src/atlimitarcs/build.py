@@ -6,8 +6,7 @@ from pathlib import Path
 from . import confirm, corners, liberty, netlist, recognise, tables
 from .flow import drive, gather
 
-CELLS = ["ala_inv_1", "ala_inv_4", "ala_nand3_1"]
-CORNERS = ["tt_027C_1v80", "ss_125C_1v60"]
+CELLS = ["ala_a21oi_1", "ala_ebufn_1", "ala_inv_1", "ala_inv_4", "ala_mux2_1", "ala_nand3_1"]
 
 
 class BuildError(Exception):

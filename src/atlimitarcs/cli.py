@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import arcs_command, build, corners, liberty, netlist, recognise
+from . import arcs_command, build, centres, corners, liberty, netlist, recognise, study
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -11,8 +11,10 @@ USAGE = """usage: atlimitarcs COMMAND [OPTIONS]
 Characterise sky130 cells from their transistor netlists and write Liberty.
 
 commands:
-  arcs    recognise the function and timing arcs of one cell
-  lib     characterise cells at corners and write one library per corner
+  arcs     recognise the function and timing arcs of one cell
+  lib      characterise cells at corners and write one library per corner
+  study    compare step rules against tight-tolerance reference runs
+  centres  simulate the cell centres of built tables and compare them with the judge
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -29,7 +31,8 @@ def _names(text):
 def lib_parser():
     parser = argparse.ArgumentParser(prog="atlimitarcs lib", description="characterise cells and write Liberty")
     parser.add_argument("--cells", type=_names, default=build.CELLS, help="comma-separated cell names")
-    parser.add_argument("--corners", type=_names, default=build.CORNERS, help="comma-separated corner names")
+    parser.add_argument("--corners", type=_names, default=None,
+                        help="comma-separated corner names (default: every corner of the limits file)")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -51,6 +54,8 @@ def lib_options(argv):
     args = lib_parser().parse_args(argv)
     if not args.cells:
         raise UsageError("no cell was named (--cells is empty)")
+    if args.corners is None:
+        args.corners = [corner.name for corner in corners.load(args.limits)]
     if not args.corners:
         raise UsageError("no corner was named (--corners is empty)")
     if args.jobs is not None and args.jobs < 1:
@@ -73,7 +78,7 @@ def lib(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"lib": lib, "arcs": arcs_command.run}
+    commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

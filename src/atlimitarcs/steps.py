@@ -1,14 +1,18 @@
+import math
 from dataclasses import dataclass
 
 from . import decks
 
-# inputs that a rule takes; a point outside them is refused, never clamped
+# inputs that a rule takes unless it names its own; a point outside them is refused, never clamped
 SHORTEST_RAMP = 1e-12
 LONGEST_RAMP = 100e-9
 SMALLEST_TRANSITION = 1e-12
 LARGEST_TRANSITION = 100e-9
 
+# ngspice's own defaults
 DEFAULT_RELTOL = 1e-3
+DEFAULT_TRTOL = 7.0
+DEFAULT_CHGTOL = 1e-14
 
 
 class StepError(Exception):
@@ -20,30 +24,36 @@ class StepRule:
     """How ngspice steps one transient.
 
     kind "fixed" gives tran a step of max(floor, transition / divisions), which also caps its own step.
-    kind "bounded" lets ngspice choose the step under tmax = max(floor, basis(ramp, transition) / divisions).
+    kind "bounded" lets ngspice choose the step under
+    tmax = max(floor, transition / divisions, ramp / ramp_divisions).
     kind "constant" caps the step at floor.
     """
     name: str
     kind: str
     divisions: float
     floor: float = 0.0
-    basis: str = "max"
+    ramp_divisions: float = math.inf
     reltol: float = DEFAULT_RELTOL
+    trtol: float = DEFAULT_TRTOL
+    chgtol: float = DEFAULT_CHGTOL
+    shortest_ramp: float = SHORTEST_RAMP
+    longest_ramp: float = LONGEST_RAMP
+    smallest_transition: float = SMALLEST_TRANSITION
+    largest_transition: float = LARGEST_TRANSITION
 
     def maximum_step(self, ramp, transition):
-        if not SHORTEST_RAMP <= ramp <= LONGEST_RAMP:
+        if not self.shortest_ramp <= ramp <= self.longest_ramp:
             raise StepError(f"step rule {self.name}: input ramp {ramp:.4g} s lies outside "
-                            f"{SHORTEST_RAMP:.0e} to {LONGEST_RAMP:.0e} s")
-        if not SMALLEST_TRANSITION <= transition <= LARGEST_TRANSITION:
+                            f"{self.shortest_ramp:.4g} to {self.longest_ramp:.4g} s")
+        if not self.smallest_transition <= transition <= self.largest_transition:
             raise StepError(f"step rule {self.name}: expected transition {transition:.4g} s lies outside "
-                            f"{SMALLEST_TRANSITION:.0e} to {LARGEST_TRANSITION:.0e} s")
+                            f"{self.smallest_transition:.4g} to {self.largest_transition:.4g} s")
         if self.kind == "fixed":
             return max(self.floor, transition / self.divisions)
         if self.kind == "constant":
             return self.floor
         if self.kind == "bounded":
-            span = {"max": max, "min": min, "ramp": lambda r, t: r, "transition": lambda r, t: t}[self.basis]
-            return max(self.floor, span(ramp, transition) / self.divisions)
+            return max(self.floor, transition / self.divisions, ramp / self.ramp_divisions)
         raise StepError(f"step rule {self.name}: unknown kind {self.kind}")
 
     def lines(self, ramp, transition, stop):
@@ -54,18 +64,39 @@ class StepRule:
         else:
             tran = f"tran {decks.number(step)} {decks.number(stop)} 0 {decks.number(step)}"
 
-        # the option stays set for later points of the same deck, so every rule sets it
-        return [f"* step rule {self.name}", f"option reltol={decks.number(self.reltol)}", tran]
+        # options stay set for later points of the same deck, so every rule sets all three
+        option = (f"option reltol={decks.number(self.reltol)} trtol={decks.number(self.trtol)} "
+                  f"chgtol={decks.number(self.chgtol)}")
+        return [f"* step rule {self.name}", option, tran]
 
 
+# ramps and transitions that the flow asks for at the kit header's 1.5 ns limit, with a small margin
+FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 3e-9,
+               "smallest_transition": 5e-12, "largest_transition": 2e-9}
+
+# The tight rules lower chgtol from 1e-14 C, which lies far above the charge of a femtofarad output
+# node, so that ngspice's own control shortens the step on a light load's edge instead of leaving it to tmax.
 RULES = {rule.name: rule for rule in (
     StepRule("fixed", "fixed", divisions=25, floor=0.2e-12),
     StepRule("reference", "constant", divisions=1, floor=0.05e-12, reltol=1e-5),
+    StepRule("bounded_50", "bounded", divisions=50, ramp_divisions=50, **FLOW_LIMITS),
+    StepRule("edge_50_200", "bounded", divisions=50, ramp_divisions=200, **FLOW_LIMITS),
+    StepRule("edge_40_150", "bounded", divisions=40, ramp_divisions=150, **FLOW_LIMITS),
+    StepRule("tight_12", "bounded", divisions=12, ramp_divisions=12, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("tight_6_50", "bounded", divisions=6, ramp_divisions=50, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
 )}
 
-# the rule that the tables use, and its measured worst error as a share of the arc bound
-DEFAULT = "fixed"
-MEASURED_ERROR = {"fixed": None}
+# the rule that the tables use, and each rule's worst error against the reference as a share of the
+# arc bound, delay and slew together, from the study in doc/time_step.rst
+DEFAULT = "tight_6_50"
+MEASURED_ERROR = {
+    "fixed": 0.1223,
+    "bounded_50": 1.2412,
+    "edge_50_200": 0.0628,
+    "edge_40_150": 0.1098,
+    "tight_12": 0.1320,
+    "tight_6_50": 0.0962,
+}
 
 
 def rule(name=None):

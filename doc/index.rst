@@ -1,0 +1,15 @@
+AtLimitArcs reference manual
+============================
+
+AtLimitArcs characterises the project's own sky130 cells from their transistor netlists. It recognises
+each cell's function and timing arcs, confirms them in ngspice, measures NLDM delay and transition tables
+and pin capacitances at every corner of the specification, and writes one Liberty library per corner.
+
+.. toctree::
+   :maxdepth: 2
+
+   cells
+   measurement
+   tables
+   time_step
+   design_review

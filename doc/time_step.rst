@@ -1,0 +1,225 @@
+Time step
+=========
+
+Every table point is one ngspice transient. Its ``tran`` line and solver tolerances come from a step
+rule (``steps.StepRule``), which takes two figures of the point: the input ramp R, the rail-to-rail
+length of the straight input edge, and the expected output transition T, the load search's straight
+line at the point's load (at least 5 ps). The tables use the rule named by ``steps.DEFAULT``, which is
+tight_6_50. Each rule's worst error against the reference in the study below is held in
+``steps.MEASURED_ERROR``, and that of the rule in use is taken off the bound when a final table is
+judged (see :doc:`tables`).
+
+Rules
+-----
+
+A fixed rule gives ``tran`` a step that also caps ngspice's own step. A bounded rule writes
+``tran tmax stop 0 tmax`` and leaves the step to ngspice's truncation-error control under tmax. Every
+rule writes reltol, trtol and chgtol, because an option set for one point stays set for the next point
+of the same deck. The defaults are ngspice's own (reltol 1e-3, trtol 7, chgtol 1e-14 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - step or tmax
+     - tolerances
+   * - fixed
+     - step max(0.2 ps, T / 25)
+     - defaults
+   * - reference
+     - tmax 0.05 ps
+     - reltol 1e-5
+   * - bounded_50
+     - max(R, T) / 50
+     - defaults
+   * - edge_50_200
+     - max(T / 50, R / 200)
+     - defaults
+   * - edge_40_150
+     - max(T / 40, R / 150)
+     - defaults
+   * - tight_12
+     - max(R, T) / 12
+     - trtol 0.07, chgtol 1e-17 C
+   * - tight_6_50
+     - max(T / 6, R / 50)
+     - trtol 0.07, chgtol 1e-17 C
+
+The rules fixed and reference take ramps and transitions from 1 ps to 100 ns. The other rules take
+ramps from 10 ps to 3 ns and transitions from 5 ps to 2 ns, which holds what the flow asks for at the
+kit header's 1.5 ns limit (ramps from 16.7 ps to 2.5 ns, transitions up to the load search's 1.8 ns
+guess). A point outside a rule's range raises ``StepError`` and is not clamped.
+
+At the default chgtol, the charge on an output node of a few femtofarads (0.9 fC on 0.5 fF at 1.8 V)
+lies far below the tolerance, so the truncation-error control does not shorten the step on that node.
+Under a slow input ramp the output edge of a lightly loaded cell is short against the ramp and is then
+crossed in a few steps of tmax. The tight rules lower chgtol and trtol so that the control acts on such
+edges.
+
+Study
+-----
+
+The study that chose the rule was run from the project folder on 2026-12-19, from 23:07 to 23:26 UTC,
+with ``python -m atlimitarcs.study --jobs 4 --out /tmp/study/full`` (the module form of
+``atlimitarcs study --jobs 4``). It covered ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and
+ss_125C_1v60, ten arcs with one side state each. The top load of each output came from
+``tables.load_search`` at the 1.5 ns limit, run under rule fixed, the default at the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - top load at tt_027C_1v80
+     - top load at ss_125C_1v60
+   * - ala_inv_1
+     - 142.2 fF
+     - 107.3 fF
+   * - ala_inv_4
+     - 568.2 fF
+     - 439.3 fF
+   * - ala_nand3_1
+     - 139.2 fF
+     - 80.0 fF
+
+Each arc had 8 slews from 0.01 ns to 1.5 ns and 5 loads from 0.5 fF to its top load, both spaced
+geometrically, which gives 40 points an arc with the four corners of its range, and 400 points in all.
+Every rule ran every point on an empty cache of its own, four ngspice runs at a time. The ngspice seconds
+are the sum over a rule's decks, start-up included, measured once on a shared machine. An error is the
+difference from the reference in cell_rise or cell_fall (delay) and in rise_transition or
+fall_transition (slew), taken as a share of the arc bound at that point, which is 5% of the reference
+value or 2 ps, whichever is larger. The table gives each rule's worst share and the error in ps at that
+point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - worst delay error
+     - share of bound
+     - worst slew error
+     - share of bound
+     - ngspice seconds
+   * - reference
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2640.9
+   * - fixed
+     - 3.594 ps
+     - 0.122
+     - 0.637 ps
+     - 0.082
+     - 37.5
+   * - bounded_50
+     - 1.141 ps
+     - 0.571
+     - 7.799 ps
+     - 1.241
+     - 30.6
+   * - edge_50_200
+     - 1.507 ps
+     - 0.063
+     - 0.318 ps
+     - 0.057
+     - 38.1
+   * - edge_40_150
+     - 1.202 ps
+     - 0.084
+     - 0.618 ps
+     - 0.110
+     - 35.7
+   * - tight_12
+     - 0.185 ps
+     - 0.093
+     - 1.190 ps
+     - 0.132
+     - 26.1
+   * - tight_6_50
+     - 0.293 ps
+     - 0.095
+     - 1.443 ps
+     - 0.096
+     - 26.4
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - worst delay at
+     - worst slew at
+   * - fixed
+     - ala_inv_1 ss_125C_1v60 cell_fall, 0.0856 ns, 107.3 fF
+     - ala_inv_1 tt_027C_1v80 fall_transition, 0.175 ns, 34.6 fF
+   * - bounded_50
+     - ala_inv_4 ss_125C_1v60 cell_fall, 1.5 ns, 0.5 fF
+     - ala_inv_4 tt_027C_1v80 rise_transition, 1.5 ns, 0.5 fF
+   * - edge_50_200
+     - ala_inv_4 tt_027C_1v80 cell_fall, 0.0419 ns, 568.2 fF
+     - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
+   * - edge_40_150
+     - ala_nand3_1 ss_125C_1v60 C->Y cell_rise, 0.01 ns, 22.5 fF
+     - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
+   * - tight_12
+     - ala_inv_1 tt_027C_1v80 cell_fall, 1.5 ns, 2.05 fF
+     - ala_nand3_1 ss_125C_1v60 B->Y rise_transition, 0.733 ns, 1.78 fF
+   * - tight_6_50
+     - ala_nand3_1 tt_027C_1v80 A->Y cell_fall, 1.5 ns, 0.5 fF
+     - ala_inv_1 ss_125C_1v60 fall_transition, 0.733 ns, 28.0 fF
+
+The same 400 points with every line after ``reset`` left out, which leaves the deck start-up and one
+reset a point, took 17.0 ngspice seconds.
+
+Reference check
+---------------
+
+The reference was run again at half its step (0.025 ps, reltol 1e-5) on the four corners of every arc's
+range, 40 transients in 833.0 ngspice seconds. No value moved by more than 0.0016 ps, which is 0.0004 of
+the bound (ala_nand3_1 tt_027C_1v80 C->Y cell_fall at 1.5 ns, 0.5 fF). The study requires less than a
+hundredth of the bound, so the reference was not tightened. The reference itself took 6.6 ngspice
+seconds a transient.
+
+Choice
+------
+
+The study picks the cheapest rule whose worst delay and slew errors both stay within a tenth of the
+bound at every point. That rule is tight_6_50, with 0.0962 of the bound at 26.4 ngspice seconds. Its
+margin to the tenth is small, and edge_50_200 holds 0.063 at 38.1 s. The rule used before the study,
+fixed, misses the tenth by its delay error of 0.122 at ala_inv_1 ss_125C_1v60, 0.0856 ns, 107.3 fF, and
+so do edge_40_150, tight_12 and bounded_50.
+
+The issue asks for a rule whose ngspice seconds over the study points are at least 3 times lower than
+those of rule fixed, with its worst error within a tenth of the bound. The error condition is met.
+The cost condition is not met, as tight_6_50 took 26.4 s against 37.5 s for fixed, 1.42 times
+lower. A third of 37.5 s is 12.5 s, which is less than the 17.0 s that the same decks take without
+their transients, so no step rule reaches the factor with decks made as they are now. Above those
+17.0 s, fixed took 20.5 s and tight_6_50 took 9.4 s.
+
+Running the study
+-----------------
+
+``atlimitarcs study`` repeats the study for new device models or a new ngspice. It prints the report,
+writes it to ``time_step.txt`` and ``time_step.csv`` in the output folder and exits with 1 when the
+reference moves by more than a hundredth of the bound at half its step, when no rule stays within a
+tenth, or when a run fails. A rule whose run fails is reported as failed and is not chosen. The result
+is not applied by the command. ``steps.DEFAULT`` and ``steps.MEASURED_ERROR`` are edited to match the
+report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - meaning
+   * - ``--cells``
+     - ala_inv_1,ala_inv_4,ala_nand3_1
+     - cells to study
+   * - ``--corners``
+     - tt_027C_1v80,ss_125C_1v60
+     - corners from ``signoff/atlimitarcs.limits.toml``
+   * - ``--jobs``
+     - 4
+     - ngspice runs at once
+   * - ``--out``
+     - ``build/study``
+     - folder for the report

@@ -1,0 +1,73 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import build, confirm, corners, liberty, netlist, recognise, tables
+from .flow import drive, gather
+from .interpolate import bilinear
+from .pool import Pool
+
+
+def centre_errors(pool, cell, corner, header, result):
+    """Simulate every cell centre of each final table and compare it with the bilinear lookup."""
+    thresholds = tables.Thresholds.from_header(header, corner.vdd)
+    limit = float(header["default_max_transition"]) * header["time_scale"]
+    time_scale, cap_scale = header["time_scale"], header["cap_scale"]
+    setups = tables.setups(cell, corner, thresholds)
+    by_output = build._grouped(setups, lambda setup: setup.arc.output)
+
+    # the load search sets each state's expected transition, as in the flow
+    drive(pool, gather(tables.load_search(group, limit) for group in by_output.values()))
+
+    lines = []
+    groups = {(pin["name"], group["related_pin"]): group for pin in result["pins"] if pin["direction"] == "output"
+              for group in pin["timing"] if group["when"] is None}
+    report = {line["arc"]: line for line in result["report"]["tables"]}
+    for setup in setups:
+        group = groups[(setup.arc.output, setup.arc.input)]
+        slews = [value * time_scale for value in group["index_1"]]
+        loads = [value * cap_scale for value in group["index_2"]]
+        keys = [(s, c) for s in tables.midpoints(slews) for c in tables.midpoints(loads)]
+        measured = pool.run([tables.job(setup, keys)])[0]
+        worst = (0.0, None)
+        for (slew, load), values in zip(keys, measured):
+            actual = tables.assign(setup, values)
+            for name in tables.TABLE_NAMES:
+                table = [[value * time_scale for value in row] for row in group[name]]
+                error = abs(bilinear(slews, loads, table, slew, load) - actual[name])
+                ratio = error / max(tables.BOUND_FRACTION * abs(actual[name]), tables.BOUND_TIME)
+                worst = max(worst, (ratio, (name, slew / time_scale, load / cap_scale)))
+        estimate = report[f"{setup.arc.input}->{setup.arc.output}"]["worst"]["ratio"]
+        where = worst[1]
+        lines.append(f"{setup.label}: {len(keys)} centres, worst {worst[0]:.2f} of the bound "
+                     f"({where[0]} at slew {where[1]:.4g} ns, load {where[2]:.4g} pF), "
+                     f"judged estimate {estimate:.2f}")
+    return lines
+
+
+def run(argv):
+    parser = argparse.ArgumentParser(
+        prog="atlimitarcs centres",
+        description="simulate the cell centres of built tables, which the probes leave out, and compare them "
+                    "with the judge's estimate")
+    parser.add_argument("--cells", required=True)
+    parser.add_argument("--corners", required=True)
+    parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
+    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    pool = Pool(jobs=args.jobs)
+    header = liberty.read_kit_header()
+    for corner in corners.load(corners.LIMITS, args.corners.split(",")):
+        for name in args.cells.split(","):
+            cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
+            result = json.loads((args.built / "cells" / corner.name / f"{name}.json").read_text())
+            for line in centre_errors(pool, cell, corner, header, result):
+                print(line)
+    print(pool.report_line("centres"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

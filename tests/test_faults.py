@@ -1,0 +1,89 @@
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def patched_copy(tmp_path, name):
+    copy = tmp_path / "copy"
+    for folder in ("src", "cells", "signoff"):
+        shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = FAULTS / f"{name}.patch"
+    result = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+def run_copy(copy, code):
+    result = subprocess.run([sys.executable, "-c", code], cwd=copy, capture_output=True, text=True,
+                            env={**__import__("os").environ, "PYTHONPATH": str(copy / "src")})
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.mark.parametrize("name", ["removed_pulldown", "swapped_edge", "doubled_channel_length"])
+def test_patch_says_that_it_is_a_deliberate_bug(name):
+    first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
+    assert first.startswith("deliberate test bug: ")
+
+
+def test_every_fault_entry_names_a_patch_here():
+    config = tomllib.loads((ROOT / "signoff" / "atlimitarcs.toml").read_text())
+    patches = sorted(Path(entry["patch"]).name for entry in config["fault"])
+    assert patches == sorted(["removed_pulldown.patch", "removed_pulldown.patch", "swapped_edge.patch",
+                              "doubled_channel_length.patch"])
+
+
+def test_removed_pulldown_is_reported_by_arcs_expect(tmp_path):
+    copy = patched_copy(tmp_path, "removed_pulldown")
+    result = subprocess.run([sys.executable, "-m", "atlimitarcs", "arcs", "cells/ala_nand3_1.spice",
+                             "--expect", "cells/ala_nand3_1.v"], cwd=copy, capture_output=True, text=True,
+                            env={**__import__("os").environ, "PYTHONPATH": str(copy / "src")})
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "function differs: Y at A=1 B=1 C=1: netlist Z, cells/ala_nand3_1.v 0" in result.stdout
+
+    clean = subprocess.run([sys.executable, "-m", "atlimitarcs", "arcs", "cells/ala_nand3_1.spice",
+                            "--expect", "cells/ala_nand3_1.v"], cwd=ROOT, capture_output=True, text=True)
+    assert clean.returncode == 0 and "function differs" not in clean.stdout
+
+
+ASSIGN = """
+from types import SimpleNamespace
+from atlimitarcs import corners, liberty, tables
+corner = corners.load(corners.LIMITS, ["tt_027C_1v80"])[0]
+thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+arc = SimpleNamespace(input="A", output="Y", kind="combinational")
+setup = tables.Setup(None, arc, {}, ("1", "0"), corner, thresholds, "", [], "inverter")
+values = {"delay_1": 1.0, "slew_1": 2.0, "delay_2": 3.0, "slew_2": 4.0, "settle_1": 0.0, "settle_2": 1.8}
+print(sorted(tables.assign(setup, values).items()))
+"""
+
+
+def test_swapped_edge_moves_the_measurement_to_the_other_table(tmp_path):
+    clean = run_copy(ROOT, ASSIGN)
+    faulty = run_copy(patched_copy(tmp_path, "swapped_edge"), ASSIGN)
+    # an inverter falls after its input rises: delay_1 is a fall delay
+    assert clean.strip() == ("[('cell_fall', 1.0), ('cell_rise', 3.0), ('fall_transition', 2.0), "
+                             "('rise_transition', 4.0)]")
+    assert faulty.strip() == ("[('cell_fall', 3.0), ('cell_rise', 1.0), ('fall_transition', 4.0), "
+                              "('rise_transition', 2.0)]")
+
+
+NETLIST = """
+from atlimitarcs import decks, netlist
+print(decks.netlist(netlist.read("cells/ala_nand3_1.spice")))
+"""
+
+
+def test_doubled_channel_length_reaches_the_deck(tmp_path):
+    clean = run_copy(ROOT, NETLIST)
+    faulty = run_copy(patched_copy(tmp_path, "doubled_channel_length"), NETLIST)
+    assert clean.count(" l=0.15 ") == 6 and " l=0.3 " not in clean
+    assert faulty.count(" l=0.3 ") == 6 and " l=0.15 " not in faulty

@@ -8,14 +8,17 @@ The findings of the design review, each with the test or run that covers it, are
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the own cells (`cells/`) at the built corners and writes `build/lib/CORNER/atlimitarcs__CORNER.lib` |
+| `make lib` | characterises the own cells (`cells/`) at every corner of the specification and writes `build/lib/CORNER/atlimitarcs__CORNER.lib` |
 | `make check` | runs the tests, rebuilds every library from an empty cache and runs the sign-off |
+| `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
+| `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
+| `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
 
-The test command is `make check`. CI runs it through `.ci/run`, which first checks that the tools below are present, makes a virtual environment in `.venv` and installs the package with its test dependencies.
+Both `make` targets make the virtual environment `.venv` and install the package with its test dependencies when it is missing or older than `pyproject.toml`, and run the tools from it, so a fresh clone needs no other step. The test command is `make check`, and CI runs it through `.ci/run`, which first checks that the tools below are present.
 
-The corners come from `signoff/atlimitarcs.limits.toml`, the specification's locked file. This release builds tt_027C_1v80 and ss_125C_1v60 for ala_inv_1, ala_inv_4 and ala_nand3_1. Every cell, corner, figure and fault of the design that is not built yet is a row of `signoff/pending`.
+The corners come from `signoff/atlimitarcs.limits.toml`, the specification's locked file. This release builds ala_inv_1, ala_inv_4, ala_nand3_1, ala_a21oi_1, ala_mux2_1 and ala_ebufn_1 at tt_027C_1v80, ss_n40C_1v60, ss_027C_1v60 and ss_125C_1v60. Every cell, corner, figure and fault of the design that is not built yet is a row of `signoff/pending`. The reference manual is `doc/index.rst`.
 
 ## Tools and packages
 
