@@ -76,17 +76,14 @@ def test_levels_that_are_no_arc_fail():
         rc_setup(("1", "1")).edges()
 
 
-def test_finer_step_agrees(pool):
-    # a second simulation at a fifth of the time step moves no figure by more than a tenth of the arc bound
+def test_reference_step_agrees(pool):
+    # a second simulation under the study's reference rule moves no figure by more than a tenth of the bound
     setup = rc_setup()
     coarse = tables.assign(setup, pool.run([tables.job(setup, [(0.1e-9, 1e-21)])])[0][0])
-    fine_setup = rc_setup()
-    point = tables.point(fine_setup, 0.1e-9, 1e-21)
-    point.lines = point.lines.replace(f"tran {tables.decks.number(max(0.2e-12, 1.386 * RC / 25))}",
-                                      f"tran {tables.decks.number(max(0.2e-12, 1.386 * RC / 25) / 5)}")
-    assert "tran" in point.lines
-    fine = tables.assign(fine_setup, pool.run([tables.Job(fine_setup.fixed, [point], fine_setup.includes,
-                                                          "fine")])[0][0])
+    reference = tables.steps.rule("reference")
+    point = tables.point(setup, 0.1e-9, 1e-21, rule=reference)
+    assert "tran 5e-14 " in point.lines and point.lines != tables.point(setup, 0.1e-9, 1e-21).lines
+    fine = tables.assign(setup, pool.run([tables.Job(setup.fixed, [point], setup.includes, "fine")])[0][0])
     for name in coarse:
         bound = max(tables.BOUND_FRACTION * abs(fine[name]), tables.BOUND_TIME)
         assert abs(fine[name] - coarse[name]) < 0.1 * bound

@@ -202,9 +202,9 @@ def _simulate(task, model):
             for job in jobs:
                 values = []
                 for point in job.points:
-                    ramp = float(re.search(r"alterparam ramp = (\S+)", point.lines).group(1))
-                    slew = ramp * (0.8 - 0.2)
-                    load = float(re.search(r"alterparam load = (\S+)", point.lines).group(1))
+                    pwl = re.search(r"alter @vin_A\[pwl\] = \[ ([^]]*) \]", point.lines).group(1).split()
+                    slew = (float(pwl[4]) - float(pwl[2])) * (0.8 - 0.2)
+                    load = float(re.search(r"alter cload_Y = (\S+)", point.lines).group(1))
                     delay, transition = model(slew, load)
                     values.append({"delay_1": delay, "slew_1": transition, "delay_2": delay,
                                    "slew_2": transition, "settle_1": 1.8, "settle_2": 0.0})

@@ -80,7 +80,7 @@ def measure(arcs_, rule, jobs, folder, keys=Arc.keys):
 
 
 def floor(arcs_, jobs, folder):
-    """ngspice seconds of the same decks with the transients left out: start-up and a reset a point."""
+    """ngspice seconds of the same decks with the transients left out: start-up and the stimulus of a point."""
     pool = Pool(jobs=jobs, cache=Path(folder) / "cache", run_root=Path(folder) / "run")
     asked = []
     for arc in arcs_:
@@ -88,9 +88,9 @@ def floor(arcs_, jobs, folder):
             points = []
             for slew, load in arc.keys():
                 lines = tables.point(setup, slew, load).lines
-                if "\nreset\n" not in lines:
-                    raise StudyError(f"{setup.label}: a table point has no reset line")
-                points.append(Point(lines.split("\nreset\n")[0] + '\nreset\necho "reset = 1"', ["reset"]))
+                if "\n* step rule " not in lines:
+                    raise StudyError(f"{setup.label}: a table point has no step rule line")
+                points.append(Point(lines.split("\n* step rule ")[0] + '\necho "stimulus = 1"', ["stimulus"]))
             asked.append(Job(setup.fixed, points, setup.includes, setup.label))
     pool.run(asked)
     return pool.stats["ngspice_seconds"]

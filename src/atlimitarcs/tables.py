@@ -163,6 +163,19 @@ def window(ramp, estimate):
     return ramp, start, second, stop
 
 
+def stimulus(pin, start_level, vdd, ramp, first, second, loads):
+    """The input edges and the loads of one point, set on the parsed circuit.
+
+    alter changes the elements in place, where alterparam would need a reset that parses the whole
+    deck and its models again for every point.
+    """
+    low, high = (0.0, vdd) if start_level == 0 else (vdd, 0.0)
+    corners = [0.0, low, first, low, first + ramp, high, second, high, second + ramp, low]
+    lines = [f"alter cload_{output} = {decks.number(load)}" for output, load in loads.items()]
+    lines.append(f"alter @vin_{pin}[pwl] = [ {' '.join(decks.number(value) for value in corners)} ]")
+    return lines
+
+
 def point(setup, slew, load, estimate=None, rule=None):
     if setup.kind == "three_state_enable":
         return enable_point(setup, slew, load, estimate, rule)
@@ -177,11 +190,7 @@ def point(setup, slew, load, estimate=None, rule=None):
     first_edge, second_edge = setup.edges()
     input_pin, output_pin = setup.arc.input, setup.arc.output
     lines = [
-        f"alterparam ramp = {decks.number(ramp)}",
-        f"alterparam load = {decks.number(load)}",
-        f"alterparam t1 = {decks.number(start)}",
-        f"alterparam t2 = {decks.number(second)}",
-        "reset",
+        *stimulus(input_pin, 0, vdd, ramp, start, second, {output_pin: load}),
         *rule.lines(ramp, estimate, stop),
     ]
     for number, (input_edge, output_edge, at) in enumerate(
@@ -212,13 +221,9 @@ def _single_edge(setup, slew, estimate, rule, load=None):
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
     stop = start + ramp + 0.1e-9 + 6 * estimate
     step = rule.maximum_step(ramp, estimate)
-    lines = [f"alterparam ramp = {decks.number(ramp)}"]
-    if load is not None:
-        lines.append(f"alterparam load = {decks.number(load)}")
-    lines += [
-        f"alterparam t1 = {decks.number(start)}",
-        f"alterparam t2 = {decks.number(2 * stop)}",
-        "reset",
+    loads = {setup.arc.output: load} if load is not None else {}
+    lines = [
+        *stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads),
         *rule.lines(ramp, estimate, stop),
     ]
     edge = "fall" if setup.start() else "rise"
@@ -567,12 +572,9 @@ def capacitance_point(cell, pin, corner, thresholds, watched):
     ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
     step = rule.maximum_step(ramp, 0.1e-9)
     source = f"vin_{pin}"
+    loads = {output: CAPACITANCE_LOAD for output in cell.outputs if output != pin}
     lines = [
-        f"alterparam ramp = {decks.number(ramp)}",
-        f"alterparam load = {decks.number(CAPACITANCE_LOAD)}",
-        f"alterparam t1 = {decks.number(start)}",
-        f"alterparam t2 = {decks.number(second)}",
-        "reset",
+        *stimulus(pin, 0, thresholds.vdd, ramp, start, second, loads),
         *rule.lines(ramp, 0.1e-9, stop),
         f"meas tran charge_rise integ i({source}) from={decks.number(start)} to={decks.number(second)}",
         f"meas tran charge_fall integ i({source}) from={decks.number(second)} to={decks.number(stop)}",
