@@ -34,7 +34,7 @@ Findings of the first review
      - Deleting a series n device of ala_nand3_1 leaves Y floating at A=B=C=1, so a rebuild stops and a fault whose build fails catches nothing.
      - high
      - The netlist fault has no build and is judged by signoff's logic check. A second entry runs ``atlimitarcs arcs --expect``.
-     - ``tests/test_arcs_command.py`` prints "function differs" on the patched netlist. The ``[[fault]]`` entries come with the faults (``plan:fault:*``).
+     - The ``[[fault]]`` entries removed_pulldown and removed_pulldown_own_check in ``signoff/atlimitarcs.toml``, with ``tests/faults/removed_pulldown.patch``. ``tests/test_faults.py`` applies the patch to a copy and sees "function differs: Y at A=1 B=1 C=1".
    * - R5
      - The equation (3) fit at a 0.1 ns input slew from 0.5 fF missed loads outside the fit by 3.6 to 5.7 times the bound.
      - high
@@ -48,13 +48,13 @@ Findings of the first review
    * - R7
      - Refinement re-ran whole tables under new deck hashes, 694 and 1,585 transients for one inverter's tables.
      - high
-     - The cache holds one entry a point, so a round simulates only its new points. Both output edges are measured in one transient, the first axes are dense at large slews and small loads, and one index serves every edge and state of an arc. Each run reports transients per table and per run.
-     - ``tests/test_pool.py`` (hits, corrupt entries, failed runs, two processes on one cache) and the ``make lib`` report.
+     - The cache holds one entry a point, so a round simulates only its new points. Both output edges are measured in one transient, one index serves every edge and state of an arc, and refinement and judging share one set of probes on every other grid line (``doc/tables.rst``). Each point sets its edges and load with ``alter``, without a reset that parsed the models again, and the time step follows the rule that the step study chose (``doc/time_step.rst``).
+     - ``make bench`` on 2026-12-19 (3 cells, tt_027C_1v80 and ss_125C_1v60, 4 jobs): 2,627 transients and 127 s of ngspice, against 8,736 transients and 628 s in the first release. ``tests/test_pool.py`` (hits, corrupt entries, failed runs, two processes on one cache) and ``tests/test_tables.py`` (transients of a refined stand-in table).
    * - R8
      - A table judged at half the bound after the cap on points was left out although it met the full bound.
      - high
-     - Midpoints join the index where they miss half the bound (2.5% or 1 ps), at most four rounds and 25 points an axis, and the final table is judged at every midpoint against the full bound (5% or 2 ps).
-     - ``tests/test_tables.py`` (insertion just below and just above half the bound, the time bound at small values, the worst state in both orders). Each run prints every arc's worst ratio.
+     - Intervals are split where a probe misses half the judging share, at most four rounds and 25 points an axis, and the final table is judged against the judging share, which is the full bound less the step rule's measured error (R13). Each run prints every arc's worst ratio beside that share.
+     - ``tests/test_tables.py`` (insertion just below and just above half the share, the time bound at small values, the worst state in both orders) and ``tests/test_build.py`` (a table just past the share).
    * - R9
      - ``abc -liberty`` fails on the six-cell set, which has no buffer and no two-input NAND.
      - high
@@ -98,3 +98,31 @@ Cases of the second reading
      - medium
      - Both output edges are measured in one transient, every transient is counted in the run report, and CI builds and signs off every built cell and corner with no sample.
      - The ``make check`` run in CI, whose transient count and wall time are given in the closing notes of the issues.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - Refinement simulated every midpoint of the index, about four times its final points, so judging fewer of them saved nothing.
+     - high
+     - One stated set of probes (the interval midpoints on every other grid line of each axis) decides the refinement and judges the table, and each cell is judged by the sum of its slew-edge and load-edge errors, which bounds its centre to second order. ``doc/tables.rst`` gives the count per round and the argument.
+     - ``tests/test_tables.py``: a planted table whose probes each sit at 0.6 of the bound while the unprobed centre sits at 1.2 is caught, the same table at 0.4 passes, and opposite curvatures that cancel at the centre are still caught. ``atlimitarcs centres`` simulates every cell centre of built tables (``doc/tables.rst``).
+   * - R13
+     - A step rule allowed a tenth of the bound errs alike on grid points and probes, so a probe judged at 0.95 of the bound could lie past it.
+     - high
+     - The final table is judged at the full bound less the step rule's measured worst error, at most 0.9 of the bound.
+     - ``tests/test_tables.py`` (the judging share from the measured error, a missing error refused) and the step study of ``doc/time_step.rst``.
+   * - R15
+     - A projection from one average transient reads about half of the cost of the mux and the tri-state buffer.
+     - medium
+     - Each run reports the transients and ngspice seconds of every table, so the budget is projected per arc and side state from a table of each cell type.
+     - The run report of ``make lib`` and the projection in the closing note of the cost issue.

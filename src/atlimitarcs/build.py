@@ -123,10 +123,12 @@ def characterise(cell, corner, header, log=print):
             worst["value"] /= time_scale
             worst["slew"] /= time_scale
             worst["load"] /= cap_scale
-        line = {"arc": f"{arc.input}->{arc.output}", "states": len(group),
+        name = f"{arc.input}->{arc.output}" + ("" if arc.kind == "combinational"
+                                                else " " + arc.kind.replace("three_state_", ""))
+        line = {"arc": name, "states": len(group),
                 "index": [len(slews_lib), len(loads_lib)], "rounds": result["rounds"],
                 "transients": result["transients"], "probes": result["probes"], "share": result["share"],
-                "worst": worst}
+                "labels": [setup.label for setup in group], "worst": worst}
         report["tables"].append(line)
         report["transients"] += result["transients"]
         reason = miss(arc, worst, result["share"])
@@ -197,11 +199,14 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
                 target.unlink()
             continue
         result["command"] = command
+        for line in result["report"]["tables"]:
+            line["ngspice_seconds"] = sum(pool.seconds_by_label.get(label, 0.0) for label in line["labels"])
         write_json(target, result)
         for line in result["report"]["tables"]:
             worst = line["worst"]
             log(f"{cell.name} {corner.name} {line['arc']}: index {line['index'][0]}x{line['index'][1]}, "
                 f"{line['states']} states, {line['rounds']} rounds, {line['transients']} transients, "
+                f"{line['ngspice_seconds']:.1f} s of ngspice, "
                 f"worst {worst['ratio']:.2f} of the bound against {line['share']:.2f}"
                 + (f" ({worst['table']})" if "table" in worst else ""))
         if result["excluded"]:

@@ -21,11 +21,12 @@ def centre_errors(pool, cell, corner, header, result):
     drive(pool, gather(tables.load_search(group, limit) for group in by_output.values()))
 
     lines = []
-    groups = {(pin["name"], group["related_pin"]): group for pin in result["pins"] if pin["direction"] == "output"
+    groups = {(pin["name"], group["related_pin"], group["timing_type"]): group
+              for pin in result["pins"] if pin["direction"] == "output"
               for group in pin["timing"] if group["when"] is None}
     report = {line["arc"]: line for line in result["report"]["tables"]}
     for setup in setups:
-        group = groups[(setup.arc.output, setup.arc.input)]
+        group = groups[(setup.arc.output, setup.arc.input, setup.kind)]
         slews = [value * time_scale for value in group["index_1"]]
         loads = [value * cap_scale for value in group["index_2"]]
         keys = [(s, c) for s in tables.midpoints(slews) for c in tables.midpoints(loads)]
@@ -33,12 +34,13 @@ def centre_errors(pool, cell, corner, header, result):
         worst = (0.0, None)
         for (slew, load), values in zip(keys, measured):
             actual = tables.assign(setup, values)
-            for name in tables.TABLE_NAMES:
+            for name in setup.names():
                 table = [[value * time_scale for value in row] for row in group[name]]
                 error = abs(bilinear(slews, loads, table, slew, load) - actual[name])
                 ratio = error / max(tables.BOUND_FRACTION * abs(actual[name]), tables.BOUND_TIME)
                 worst = max(worst, (ratio, (name, slew / time_scale, load / cap_scale)))
-        estimate = report[f"{setup.arc.input}->{setup.arc.output}"]["worst"]["ratio"]
+        suffix = "" if setup.kind == "combinational" else " " + setup.kind.replace("three_state_", "")
+        estimate = report[f"{setup.arc.input}->{setup.arc.output}{suffix}"]["worst"]["ratio"]
         where = worst[1]
         lines.append(f"{setup.label}: {len(keys)} centres, worst {worst[0]:.2f} of the bound "
                      f"({where[0]} at slew {where[1]:.4g} ns, load {where[2]:.4g} pF), "

@@ -205,6 +205,7 @@ class Pool:
         self.spiceinit = kit_spiceinit() if spiceinit is None else spiceinit
         self.progress = progress
         self.stats = {"decks": 0, "transients": 0, "cache_hits": 0, "ngspice_seconds": 0.0, "wall_seconds": 0.0}
+        self.seconds_by_label = {}
 
     def key(self, job, point):
         digest = hashlib.sha256()
@@ -368,6 +369,8 @@ class Pool:
                             self.stats["decks"] += 1
                             self.stats["transients"] += len(deck.indices)
                             self.stats["ngspice_seconds"] += seconds
+                            label = jobs[deck.job].label
+                            self.seconds_by_label[label] = self.seconds_by_label.get(label, 0.0) + seconds
                             if self.progress is not None:
                                 self.progress.finish(jobs[deck.job].group, len(deck.indices))
                             if error is not None:
