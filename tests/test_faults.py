@@ -10,10 +10,12 @@ ROOT = Path(__file__).parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
 
-def patched_copy(tmp_path, name):
+def patched_copy(tmp_path, name=None):
     copy = tmp_path / "copy"
     for folder in ("src", "cells", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    if name is None:
+        return copy
     patch = FAULTS / f"{name}.patch"
     result = subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=copy,
                             capture_output=True, text=True)
@@ -87,3 +89,23 @@ def test_doubled_channel_length_reaches_the_deck(tmp_path):
     faulty = run_copy(patched_copy(tmp_path, "doubled_channel_length"), NETLIST)
     assert clean.count(" l=0.15 ") == 6 and " l=0.3 " not in clean
     assert faulty.count(" l=0.3 ") == 6 and " l=0.15 " not in faulty
+
+
+CONFIRM = """
+from atlimitarcs import confirm, corners, netlist, recognise
+from atlimitarcs.flow import drive
+from atlimitarcs.pool import Pool
+corner = corners.load(corners.LIMITS, ["tt_027C_1v80"])[0]
+cell = recognise.recognise(netlist.read("cells/ala_nand3_1.spice"))
+try:
+    drive(Pool(jobs=1, cache="build/fault-cache", run_root="build/fault-run"), confirm.confirm(cell, corner))
+    print("confirmed")
+except confirm.ConfirmError as error:
+    print(error)
+"""
+
+
+def test_doubled_channel_length_is_refused_by_the_confirmation(tmp_path):
+    assert run_copy(patched_copy(tmp_path / "clean"), CONFIRM).strip() == "confirmed"
+    faulty = run_copy(patched_copy(tmp_path / "faulty", "doubled_channel_length"), CONFIRM).strip()
+    assert faulty.startswith("ala_nand3_1 tt_027C_1v80: Y at A=1 B=0 C=1 leaves its rail")

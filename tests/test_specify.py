@@ -10,9 +10,9 @@ from atlimitarcs.pool import Pool
 ROOT = Path(__file__).parents[1]
 CELLS = ["ala_inv_1", "ala_inv_4", "ala_nand3_1", "ala_a21oi_1", "ala_mux2_1", "ala_ebufn_1"]
 CONDITION = re.compile(r"//\s*delays at (\S+) with a ([\d.]+) ns input slew into ([\d.]+) pF")
-DELAY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.]+)\s*,\s*([-\d.]+)\s*\)\s*;")
-THREE_STATE = ("tables.setups does not characterise three_state_enable or three_state_disable arcs yet, "
-               "so the TE_B delays of ala_ebufn_1 are not in its specify block")
+DELAY = re.compile(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([-\d.,\s]+?)\s*\)\s*;")
+# Verilog's order of six delays: 0-1, 1-0, 0-z, z-1, 1-z, z-0
+SIX = ("t01", "t10", "t0z", "tz1", "t1z", "tz0")
 ARCS = [
     ("ala_inv_1", "A"),
     ("ala_inv_4", "A"),
@@ -26,7 +26,7 @@ ARCS = [
     ("ala_mux2_1", "A1"),
     ("ala_mux2_1", "S"),
     ("ala_ebufn_1", "A"),
-    pytest.param("ala_ebufn_1", "TE_B", marks=pytest.mark.skip(reason=THREE_STATE)),
+    ("ala_ebufn_1", "TE_B"),
 ]
 
 
@@ -38,9 +38,13 @@ def specify(text):
     delays = {}
     for line in block.group(1).strip().splitlines():
         match = DELAY.fullmatch(line.strip())
-        if not match:
+        values = match.group(3).split(",") if match else []
+        if len(values) not in (2, 6):
             raise ValueError(f"unparsed specify line: {line.strip()!r}")
-        delays[(match.group(1), match.group(2))] = (float(match.group(3)), float(match.group(4)))
+        try:
+            delays[(match.group(1), match.group(2))] = tuple(float(value) for value in values)
+        except ValueError:
+            raise ValueError(f"unparsed specify line: {line.strip()!r}")
     corner, slew, load = condition.groups()
     return corner, float(slew), float(load), delays
 
@@ -54,8 +58,8 @@ def own(name):
 
 
 def mismatched(delays, cell):
-    """Arcs in the specify block or among the cell's combinational arcs, but not in both."""
-    timed = {(arc.input, arc.output) for arc in cell.arcs if arc.kind == "combinational"}
+    """Arcs in the specify block or among the cell's arcs, but not in both."""
+    timed = {(arc.input, arc.output) for arc in cell.arcs}
     return sorted(timed ^ set(delays))
 
 
@@ -84,9 +88,13 @@ def test_every_arc_has_a_case():
 def test_verilog_delays_are_the_cells_own(pool, name, pin):
     corner_name, slew, load, delays = specify(model(name))
     cell = own(name)
-    [arc] = [arc for arc in cell.arcs if arc.input == pin and arc.kind == "combinational"]
+    arcs = [arc for arc in cell.arcs if arc.input == pin]
     corner = corners.load(ROOT / "signoff" / "atlimitarcs.limits.toml", [corner_name])[0]
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    if arcs[0].kind != "combinational":
+        three_state(pool, cell, arcs, corner, thresholds, slew, load, delays[(pin, arcs[0].output)])
+        return
+    [arc] = arcs
     setups = tables.setups(dataclasses.replace(cell, arcs=[arc]), corner, thresholds)
     assert [setup.state for setup in setups] == arc.states
 
@@ -121,8 +129,10 @@ def test_missing_or_extra_specify_line_is_found():
 
     ebufn = own("ala_ebufn_1")
     text = model("ala_ebufn_1")
-    extra = text.replace("endspecify", "    (TE_B => Z) = (0.1, 0.1);\n    endspecify")
-    assert mismatched(specify(extra)[3], ebufn) == [("TE_B", "Z")]
+    line = re.search(r"\n\s*\(TE_B => Z\)[^\n]*", text).group(0)
+    assert mismatched(specify(text.replace(line, ""))[3], ebufn) == [("TE_B", "Z")]
+    extra = text.replace("endspecify", "    (B => Z) = (0.1, 0.1);\n    endspecify")
+    assert mismatched(specify(extra)[3], ebufn) == [("B", "Z")]
 
 
 def test_garbled_specify_fails():
@@ -133,3 +143,34 @@ def test_garbled_specify_fails():
         specify(re.sub(r"//\s*delays.*", "", text))
     with pytest.raises(ValueError, match="unparsed"):
         specify(model("ala_ebufn_1").replace("specify\n", "specify\n        // TE_B\n", 1))
+
+
+def three_state(pool, cell, arcs, corner, thresholds, slew, load, written):
+    """The six delays of an enable pin: Z to 1 and Z to 0 from the enable arc, 0 to Z and 1 to Z from the
+    disable arc, and the enable delays again for 0 to 1 and 1 to 0, which the pin cannot cause alone."""
+    setups = tables.setups(dataclasses.replace(cell, arcs=arcs), corner, thresholds)
+    for setup in setups:
+        setup.estimate = (0.2e-9, 0.0)
+    results = pool.run([tables.job(setup, [(slew * 1e-9, load * 1e-12)]) for setup in setups])
+    measured = {}
+    for setup, values in zip(setups, results):
+        for name, value in tables.assign(setup, values[0]).items():
+            if name.startswith("cell_"):
+                measured[(setup.kind, name)] = value * 1e9
+    expected = {
+        "tz1": measured[("three_state_enable", "cell_rise")], "tz0": measured[("three_state_enable", "cell_fall")],
+        "t0z": measured[("three_state_disable", "cell_rise")], "t1z": measured[("three_state_disable", "cell_fall")],
+    }
+    expected["t01"], expected["t10"] = expected["tz1"], expected["tz0"]
+    assert len(written) == 6
+    for name, value in zip(SIX, written):
+        assert value == pytest.approx(expected[name], abs=0.0006), name
+
+
+def test_six_delays_parse_and_five_do_not():
+    text = model("ala_ebufn_1")
+    assert len(specify(text)[3][("TE_B", "Z")]) == 6
+    line = re.search(r"\(TE_B => Z\) = \(([^)]*)\);", text).group(0)
+    shorter = line.replace(line[line.index("(", 1) + 1:line.index(",") + 1], "")
+    with pytest.raises(ValueError, match="unparsed"):
+        specify(text.replace(line, shorter))

@@ -36,8 +36,8 @@ def test_each_state_fills_the_tables_of_its_edge():
     # TE_B is active low: an enable edge starts from 1, a disable edge from 0
     assert setups[("three_state_enable", 1)].start() == 1
     assert setups[("three_state_disable", 1)].start() == 0
-    assert ".ic v(Z)=0" in setups[("three_state_enable", 1)].fixed
-    assert ".ic v(Z)=1.8" in setups[("three_state_enable", 0)].fixed
+    assert "v_pull_rail_Z pull_rail_Z 0 0\n" in setups[("three_state_enable", 1)].fixed
+    assert "v_pull_rail_Z pull_rail_Z 0 1.8\n" in setups[("three_state_enable", 0)].fixed
     assert "vhold_Z Z 0 0.9" in setups[("three_state_disable", 0)].fixed
     assert "cload_Z" not in setups[("three_state_disable", 0)].fixed
 
@@ -74,10 +74,21 @@ def test_disable_needs_the_stage_off_at_the_end(after, fails):
         assert tables.assign(setup, values)["cell_rise"] == 30e-12
 
 
+@pytest.mark.parametrize("released, fails", [(1.8 * 0.011, True), (1.8 * 0.009, False)])
+def test_enable_needs_the_output_at_the_opposite_rail(released, fails):
+    setup = ebufn_setups()[("three_state_enable", 1)]
+    values = {"delay_1": 50e-12, "slew_1": 30e-12, "settle_1": 1.8, "released": released}
+    if fails:
+        with pytest.raises(tables.TablesError, match="opposite rail"):
+            tables.assign(setup, values)
+    else:
+        assert tables.assign(setup, values)["cell_rise"] == 50e-12
+
+
 @pytest.mark.parametrize("level, fails", [(1.8 * 0.989, True), (1.8 * 0.991, False)])
 def test_enable_needs_the_driven_level(level, fails):
     setup = ebufn_setups()[("three_state_enable", 1)]
-    values = {"delay_1": 50e-12, "slew_1": 30e-12, "settle_1": level}
+    values = {"delay_1": 50e-12, "slew_1": 30e-12, "settle_1": level, "released": 0.0}
     if fails:
         with pytest.raises(tables.TablesError, match="did not settle"):
             tables.assign(setup, values)

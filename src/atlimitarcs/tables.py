@@ -26,6 +26,13 @@ ARC_KINDS = ("combinational", "three_state_enable", "three_state_disable")
 DISABLE_SHARE = 0.1
 MIN_DRIVE_CURRENT = 1e-6
 PULL_CAPACITANCE = 10e-15
+PULL_RESISTANCE = 1e3
+PULL_CONSTANTS = 10
+HOLD_TIME = 2e-9
+HISTORY_START = 0.05e-9
+HISTORY_EDGE = 20e-12
+DISABLE_WAIT = 0.05e-9
+RELEASE_WAIT = 0.5e-9
 
 # Liberty times Z to 1 and 0 to Z as rise, Z to 0 and 1 to Z as fall
 TRISTATE_EDGE = {("three_state_enable", "1"): "rise", ("three_state_enable", "0"): "fall",
@@ -144,9 +151,13 @@ def setups(cell, corner, thresholds):
             setup = Setup(cell, arc, state, tuple(levels), corner, thresholds, "", [], label)
             loads, extra = [arc.output], []
             if arc.kind == "three_state_enable":
-                # the output node starts at the rail opposite to the one it is enabled to
+                # a switch pulls the disabled output to the rail opposite to the one it is enabled to
                 opposite = 0.0 if setup.driven() == "1" else corner.vdd
-                extra = [f".ic v({arc.output})={decks.number(opposite)}"]
+                out = arc.output
+                extra = [f"s_pull_{out} {out} pull_rail_{out} pull_control_{out} 0 pull_switch",
+                         f"v_pull_rail_{out} pull_rail_{out} 0 {decks.number(opposite)}",
+                         f"v_pull_control_{out} pull_control_{out} 0 0",
+                         f".model pull_switch sw vt=0.5 vh=0 ron={decks.number(PULL_RESISTANCE)} roff=1e12"]
             elif arc.kind == "three_state_disable":
                 loads, extra = [], [f"vhold_{arc.output} {arc.output} 0 {decks.number(corner.vdd / 2)}"]
             setup.fixed, setup.includes = fixed_deck(cell, arc.input, state, corner, loads, label,
@@ -231,10 +242,41 @@ def _single_edge(setup, slew, estimate, rule, load=None):
 
 
 def enable_point(setup, slew, load, estimate=None, rule=None):
-    """Enable edge: the input leaves its disabling level and the output leaves the opposite rail."""
+    """Enable edge: the input leaves its disabling level and the output leaves the opposite rail.
+
+    The output first drives its level, is disabled, is held at the opposite rail through a 1 kohm switch
+    for 2 ns, as another driver on its net would hold it for a cycle, and is released 0.5 ns before the
+    measured edge. The inner node between the stage's two devices follows the output through the data
+    device while it is held, so the edge depends on that history, and an initial condition on the
+    output alone leaves the inner node at its long-held level instead.
+    """
     estimate = setup.transition(load) if estimate is None else estimate
-    lines, _, stop, step, input_edge = _single_edge(setup, slew, estimate, rule, load)
+    rule = rule or steps.rule()
     levels, vdd = setup.thresholds, setup.thresholds.vdd
+    ramp = levels.ramp(slew)
+    disabled = HISTORY_START + HISTORY_EDGE
+    pull_on = disabled + DISABLE_WAIT
+    held = max(HOLD_TIME, PULL_CONSTANTS * PULL_RESISTANCE * (load + PULL_CAPACITANCE))
+    pull_off = pull_on + HISTORY_EDGE + held
+    edge = pull_off + HISTORY_EDGE + RELEASE_WAIT
+    stop = edge + ramp + 0.1e-9 + 6 * estimate
+    step = rule.maximum_step(ramp, estimate)
+
+    enabling = vdd if setup.start() == 0 else 0.0
+    disabling = vdd - enabling
+    stimulus_points = [0.0, enabling, HISTORY_START, enabling, disabled, disabling,
+                       edge, disabling, edge + ramp, enabling]
+    control = [0.0, 0.0, pull_on, 0.0, pull_on + HISTORY_EDGE, 1.0, pull_off, 1.0,
+               pull_off + HISTORY_EDGE, 0.0]
+    input_pin, output_pin = setup.arc.input, setup.arc.output
+    lines = [
+        f"alter cload_{output_pin} = {decks.number(load)}",
+        f"alter @vin_{input_pin}[pwl] = [ {' '.join(decks.number(value) for value in stimulus_points)} ]",
+        f"alter @v_pull_control_{output_pin}[pwl] = [ {' '.join(decks.number(value) for value in control)} ]",
+        *rule.lines(ramp, estimate, stop),
+        f"meas tran released find v({output_pin}) at={decks.number(edge)}",
+    ]
+    input_edge = "fall" if setup.start() else "rise"
     output_edge = "rise" if setup.driven() == "1" else "fall"
     first, last = ((levels.slew_lower, levels.slew_upper) if output_edge == "rise"
                    else (levels.slew_upper, levels.slew_lower))
@@ -246,7 +288,7 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
         f"targ v({output_pin}) val={decks.number(last * vdd)} {output_edge}=1",
         f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}",
     ]
-    names = ["delay_1", "slew_1", "settle_1"]
+    names = ["delay_1", "slew_1", "settle_1", "released"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
     return Point("\n".join(lines), names, _where(slew, load))
@@ -307,6 +349,9 @@ def assign(setup, values):
 def _assign_enable(setup, values):
     vdd = setup.thresholds.vdd
     rail = vdd if setup.driven() == "1" else 0.0
+    if abs(values["released"] - (vdd - rail)) > SETTLE_TOLERANCE * vdd:
+        raise TablesError(f"{setup.label}: the pulled output stands at {values['released']:.4g} V before the "
+                          f"enable edge, not at the opposite rail")
     if abs(values["settle_1"] - rail) > SETTLE_TOLERANCE * vdd:
         raise TablesError(f"{setup.label}: output did not settle after the enable edge ({values['settle_1']:.4g} V)")
     delay, transition = setup.names()
