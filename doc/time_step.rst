@@ -59,11 +59,10 @@ edges.
 Study
 -----
 
-The study that chose the rule was run from the project folder on 2026-12-19, from 23:07 to 23:26 UTC,
-with ``python -m atlimitarcs.study --jobs 4 --out /tmp/study/full`` (the module form of
-``atlimitarcs study --jobs 4``). It covered ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and
-ss_125C_1v60, ten arcs with one side state each. The top load of each output came from
-``tables.load_search`` at the 1.5 ns limit, run under rule fixed, the default at the time.
+The study that chose the rule was run from the project folder on 2026-12-19, from 23:38 to 23:53 UTC,
+with ``atlimitarcs study --jobs 4 --out /tmp/study2``, on the decks that set each point with ``alter``.
+It covered ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and ss_125C_1v60, ten arcs with one
+side state each. The top load of each output came from ``tables.load_search`` at the 1.5 ns limit.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +71,13 @@ ss_125C_1v60, ten arcs with one side state each. The top load of each output cam
      - top load at tt_027C_1v80
      - top load at ss_125C_1v60
    * - ala_inv_1
-     - 142.2 fF
+     - 142.1 fF
      - 107.3 fF
    * - ala_inv_4
-     - 568.2 fF
-     - 439.3 fF
+     - 567.5 fF
+     - 438.7 fF
    * - ala_nand3_1
-     - 139.2 fF
+     - 139.1 fF
      - 80.0 fF
 
 Each arc had 8 slews from 0.01 ns to 1.5 ns and 5 loads from 0.5 fF to its top load, both spaced
@@ -104,43 +103,43 @@ point.
      - 0
      - 0
      - 0
-     - 2640.9
+     - 2584.0
    * - fixed
-     - 3.594 ps
+     - 3.596 ps
      - 0.122
-     - 0.637 ps
-     - 0.082
-     - 37.5
+     - 0.424 ps
+     - 0.079
+     - 27.3
    * - bounded_50
      - 1.141 ps
      - 0.571
      - 7.799 ps
      - 1.241
-     - 30.6
+     - 20.9
    * - edge_50_200
-     - 1.507 ps
+     - 1.506 ps
      - 0.063
      - 0.318 ps
      - 0.057
-     - 38.1
+     - 25.8
    * - edge_40_150
-     - 1.202 ps
-     - 0.084
+     - 1.200 ps
+     - 0.083
      - 0.618 ps
      - 0.110
-     - 35.7
+     - 22.0
    * - tight_12
      - 0.185 ps
      - 0.093
-     - 1.190 ps
-     - 0.132
-     - 26.1
+     - 2.299 ps
+     - 0.123
+     - 18.6
    * - tight_6_50
      - 0.293 ps
      - 0.095
-     - 1.443 ps
-     - 0.096
-     - 26.4
+     - 0.733 ps
+     - 0.095
+     - 18.4
 
 .. list-table::
    :header-rows: 1
@@ -150,50 +149,54 @@ point.
      - worst slew at
    * - fixed
      - ala_inv_1 ss_125C_1v60 cell_fall, 0.0856 ns, 107.3 fF
-     - ala_inv_1 tt_027C_1v80 fall_transition, 0.175 ns, 34.6 fF
+     - ala_inv_4 tt_027C_1v80 fall_transition, 0.0856 ns, 97.8 fF
    * - bounded_50
      - ala_inv_4 ss_125C_1v60 cell_fall, 1.5 ns, 0.5 fF
      - ala_inv_4 tt_027C_1v80 rise_transition, 1.5 ns, 0.5 fF
    * - edge_50_200
-     - ala_inv_4 tt_027C_1v80 cell_fall, 0.0419 ns, 568.2 fF
+     - ala_inv_4 tt_027C_1v80 cell_fall, 0.0419 ns, 567.5 fF
      - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
    * - edge_40_150
      - ala_nand3_1 ss_125C_1v60 C->Y cell_rise, 0.01 ns, 22.5 fF
      - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
    * - tight_12
      - ala_inv_1 tt_027C_1v80 cell_fall, 1.5 ns, 2.05 fF
-     - ala_nand3_1 ss_125C_1v60 B->Y rise_transition, 0.733 ns, 1.78 fF
+     - ala_nand3_1 ss_125C_1v60 B->Y rise_transition, 1.5 ns, 6.32 fF
    * - tight_6_50
      - ala_nand3_1 tt_027C_1v80 A->Y cell_fall, 1.5 ns, 0.5 fF
-     - ala_inv_1 ss_125C_1v60 fall_transition, 0.733 ns, 28.0 fF
+     - ala_nand3_1 ss_125C_1v60 A->Y rise_transition, 0.358 ns, 6.32 fF
 
-The same 400 points with every line after ``reset`` left out, which leaves the deck start-up and one
-reset a point, took 17.0 ngspice seconds.
+The same 400 points with every line after the stimulus left out, which leaves the deck start-up and
+the ``alter`` lines of each point, took 8.5 ngspice seconds. A first run of the study on 2026-12-19,
+with decks that set each point with ``alterparam`` and a ``reset``, chose the same rule at 0.0962 of the
+bound. Those decks took 17.0 s without their transients, and the rules fixed and tight_6_50 took 37.5 s
+and 26.4 s.
 
 Reference check
 ---------------
 
 The reference was run again at half its step (0.025 ps, reltol 1e-5) on the four corners of every arc's
-range, 40 transients in 833.0 ngspice seconds. No value moved by more than 0.0016 ps, which is 0.0004 of
+range, 40 transients in 816.5 ngspice seconds. No value moved by more than 0.0016 ps, which is 0.0004 of
 the bound (ala_nand3_1 tt_027C_1v80 C->Y cell_fall at 1.5 ns, 0.5 fF). The study requires less than a
-hundredth of the bound, so the reference was not tightened. The reference itself took 6.6 ngspice
+hundredth of the bound, so the reference was not tightened. The reference itself took 6.5 ngspice
 seconds a transient.
 
 Choice
 ------
 
 The study picks the cheapest rule whose worst delay and slew errors both stay within a tenth of the
-bound at every point. That rule is tight_6_50, with 0.0962 of the bound at 26.4 ngspice seconds. Its
-margin to the tenth is small, and edge_50_200 holds 0.063 at 38.1 s. The rule used before the study,
+bound at every point. That rule is tight_6_50, with 0.095 of the bound at 18.4 ngspice seconds. Its
+margin to the tenth is small, and edge_50_200 holds 0.063 at 25.8 s. The rule used before the study,
 fixed, misses the tenth by its delay error of 0.122 at ala_inv_1 ss_125C_1v60, 0.0856 ns, 107.3 fF, and
-so do edge_40_150, tight_12 and bounded_50.
+so do edge_40_150, tight_12 and bounded_50. ``steps.MEASURED_ERROR`` holds 0.0962 for tight_6_50, the
+larger figure of the two runs, so the judging share is 1 - 0.0962 = 0.904, capped at 0.9.
 
-The issue asks for a rule whose ngspice seconds over the study points are at least 3 times lower than
-those of rule fixed, with its worst error within a tenth of the bound. The error condition is met.
-The cost condition is not met, as tight_6_50 took 26.4 s against 37.5 s for fixed, 1.42 times
-lower. A third of 37.5 s is 12.5 s, which is less than the 17.0 s that the same decks take without
-their transients, so no step rule reaches the factor with decks made as they are now. Above those
-17.0 s, fixed took 20.5 s and tight_6_50 took 9.4 s.
+The cost issue asks for a rule whose ngspice seconds over the study points are at least 3 times lower
+than those of rule fixed, with its worst error within a tenth of the bound. The error condition is
+met. The cost condition is not met: tight_6_50 took 18.4 s against 27.3 s for fixed, 1.48 times lower.
+Above the 8.5 s that the decks take without their transients, fixed took 18.8 s and tight_6_50 took
+9.9 s, 1.9 times lower. The transient counts, which the probes of :doc:`tables` cut, and the reset that
+``alter`` removed bring the larger saving (``make bench`` in :doc:`design_review`, row R7).
 
 Running the study
 -----------------

@@ -87,7 +87,7 @@ RULES = {rule.name: rule for rule in (
 )}
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the
-# arc bound, delay and slew together, from the study in doc/time_step.rst
+# arc bound, delay and slew together, the larger of the two runs of the study in doc/time_step.rst
 DEFAULT = "tight_6_50"
 MEASURED_ERROR = {
     "fixed": 0.1223,
