@@ -22,3 +22,37 @@ def test_unconditional_group_takes_the_slowest_state(order):
     states = [{"cell_rise": [[1.0, 4.0], [2.0, 3.0]]}, {"cell_rise": [[2.0, 1.0], [1.0, 5.0]]}]
     by_state = {f"s{k}": states[k] for k in order}
     assert build._slowest(by_state, "cell_rise") == [[2.0, 4.0], [2.0, 5.0]]
+
+
+HEADER = {"default_max_transition": 1.5, "time_scale": 1e-9, "cap_scale": 1e-12}
+
+
+def limit_state(*transitions):
+    return {"limits": {f"Y{k}": {"transition": value} for k, value in enumerate(transitions)}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_corner_transition_takes_the_largest_over_cells(order):
+    states = [limit_state(1.2e-9, 1.9e-9), limit_state(1.7e-9)]
+    assert build.corner_transition([states[k] for k in order], HEADER) == pytest.approx(1.9e-9)
+
+
+def test_corner_transition_keeps_the_kit_default_when_larger():
+    assert build.corner_transition([limit_state(0.9e-9), limit_state(1.49e-9)], HEADER) == pytest.approx(1.5e-9)
+    assert build.corner_transition([limit_state(1.51e-9)], HEADER) == pytest.approx(1.51e-9)
+    assert build.corner_transition([], HEADER) == pytest.approx(1.5e-9)
+
+
+def test_limits_report_in_library_units():
+    result = {"fits": {"s": {"rise": {"rout": 10e3, "cout": 2e-15}, "fall": {"rout": 5e3, "cout": 3e-15}}},
+              "time": {"state": "s", "edge": "rise", "rout": 10e3, "cout": 2e-15, "capacitance": 100e-15},
+              "current": {"load": float("inf"), "state": "s", "current": 1e-4, "time_binds": True, "steps": 0},
+              "max_capacitance": 100e-15, "binding": "time", "rounds": [{}, {}], "transition": 1e-9,
+              "unseen": {"ratio": 0.1}, "playback": {"ratio": 0.2}, "confirmed": {"excess": -0.01}}
+    report = build.limits_report(result, 1e-9, 1e-12)
+    assert report["fits"]["s"]["fall"] == {"rout": 5.0, "cout": pytest.approx(0.003)}
+    assert (report["rout"], report["c_time"], report["max_capacitance"]) == (10.0, pytest.approx(0.1),
+                                                                            pytest.approx(0.1))
+    assert report["c_rms"] is None and report["binding"] == "time" and report["rounds"] == 2
+    assert report["rms_at_limit"] == pytest.approx(0.1)
+    assert report["transition"] == pytest.approx(1.0)

@@ -48,7 +48,26 @@ def test_empty_cell_list_names_the_fault(capsys):
 
 def test_command_line_names_cells_and_corners():
     args = cli.lib_options(["--cells", "ala_inv_1,ala_nand3_1", "--corners", "ss_125C_1v60", "--jobs", "3"])
-    assert cli.command_line(args) == "atlimitarcs lib --cells ala_inv_1,ala_nand3_1 --corners ss_125C_1v60"
+    assert cli.command_line(args) == ("atlimitarcs lib --cells ala_inv_1,ala_nand3_1 --corners ss_125C_1v60 "
+                                      "--period 0.8 --current-density 1 --wire-width 0.3")
+
+
+@pytest.mark.parametrize("option, value, fails", [("--period", "0", True), ("--period", "1e-9", False),
+                                                  ("--current-density", "-1", True),
+                                                  ("--wire-width", "nan", True), ("--wire-width", "0.14", False)])
+def test_budget_options_must_be_positive(capsys, option, value, fails):
+    if fails:
+        assert cli.main(["lib", option, value]) == 1
+        assert capsys.readouterr().err.startswith(f"atlimitarcs lib: {option} must be a positive number")
+    else:
+        assert cli.lib_options([option, value]) is not None
+
+
+def test_budget_units():
+    budget = cli.budget(cli.lib_options(["--period", "2", "--current-density", "0.5", "--wire-width", "0.2"]))
+    assert budget.period == pytest.approx(2e-9)
+    # 0.5 mA/um over 0.2 um is 0.1 mA
+    assert budget.current == pytest.approx(0.1e-3)
 
 
 def test_simulation_failure_names_cell_corner_arc_and_point(tmp_path, capsys, monkeypatch):

@@ -194,3 +194,18 @@ def test_assemble_order(tmp_path, header):
     assert assemble(CORNER, first, tmp_path / "first.lib", header)[0] == ["ala_ebufn_1", "ala_inv_1"]
     assemble(CORNER, second, tmp_path / "second.lib", header)
     assert (tmp_path / "first.lib").read_bytes() == (tmp_path / "second.lib").read_bytes()
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_default_max_transition_is_the_largest_pin_limit(tmp_path, header, order):
+    cells = [cell("ala_inv_1"), cell("ala_ebufn_1")]
+    for found, value in zip(cells, (1.62, 1.55)):
+        for pin in found["pins"]:
+            if pin["direction"] == "output":
+                pin["max_transition"], pin["max_capacitance"] = value, 0.05
+    path = tmp_path / "out.lib"
+    write_library(CORNER, [cells[k] for k in order], path, header, COMMAND)
+    library = parse_liberty(path.read_text())
+    assert library["default_max_transition"] == 1.62
+    pin = select_pin(select_cell(library, "ala_ebufn_1"), "Z")
+    assert (pin["max_transition"], pin["max_capacitance"]) == (1.55, 0.05)

@@ -3,7 +3,8 @@ import os
 import time
 from pathlib import Path
 
-from . import confirm, corners, liberty, netlist, recognise, tables
+from . import confirm, corners, driver, liberty, netlist, recognise, tables
+from . import limits as limits_module
 from .flow import drive, gather
 
 CELLS = ["ala_a21oi_1", "ala_ebufn_1", "ala_inv_1", "ala_inv_4", "ala_mux2_1", "ala_nand3_1"]
@@ -59,10 +60,10 @@ def area(cell):
     return round(total, 4)
 
 
-def characterise(cell, corner, header, log=print):
+def characterise_limits(cell, corner, header, budget, log=print):
+    """Confirmation, load search and the load limits of every output of one cell at one corner."""
     thresholds = tables.Thresholds.from_header(header, corner.vdd)
-    time_scale, cap_scale = header["time_scale"], header["cap_scale"]
-    limit = float(header["default_max_transition"]) * time_scale
+    limit = float(header["default_max_transition"]) * header["time_scale"]
 
     segments = yield from confirm.confirm(cell, corner)
     log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {segments} segments")
@@ -80,15 +81,44 @@ def characterise(cell, corner, header, log=print):
             if setup not in searched[output]:
                 setup.estimate = slowest
 
-    slews = tables.first_slews(limit)
+    found = yield from gather(limits_module.output_limits(group, top_load[output], budget)
+                              for output, group in by_output.items())
+    outputs = dict(zip(by_output, found))
+    for output, result in outputs.items():
+        log(f"{cell.name} {corner.name} {output}: max_capacitance {result['max_capacitance'] * 1e15:.4g} fF "
+            f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
+    return {"cell": cell, "corner": corner, "setups": setups, "segments": segments, "top_load": top_load,
+            "limits": outputs}
+
+
+def corner_transition(found, header):
+    """The top of a corner's slew index: the kit's default_max_transition, or the largest output transition
+    at max_capacitance over the corner's cells, whichever is larger."""
+    largest = float(header["default_max_transition"]) * header["time_scale"]
+    for state in found:
+        for result in state["limits"].values():
+            largest = max(largest, result["transition"])
+    return largest
+
+
+def characterise(state, header, max_transition, log=print):
+    cell, corner, setups = state["cell"], state["corner"], state["setups"]
+    thresholds = tables.Thresholds.from_header(header, corner.vdd)
+    time_scale, cap_scale = header["time_scale"], header["cap_scale"]
+    segments, top_load = state["segments"], state["top_load"]
+    maximum = {output: result["max_capacitance"] for output, result in state["limits"].items()}
+    slews = tables.first_slews(max_transition)
     by_arc = _grouped(setups, lambda setup: (setup.arc.input, setup.arc.output, setup.arc.kind))
     outcome = yield from gather(
-        [tables.arc_tables(group, slews, tables.first_loads(top_load[key[1]])) for key, group in by_arc.items()]
+        [tables.arc_tables(group, slews, tables.first_loads(maximum[key[1]])) for key, group in by_arc.items()]
         + [tables.input_capacitance(cell, corner, thresholds)])
     arc_results, capacitance = outcome[:-1], outcome[-1]
 
     report = {"confirm_segments": segments, "tables": [], "transients": 0,
-              "top_load": {output: load / cap_scale for output, load in top_load.items()}}
+              "top_load": {output: load / cap_scale for output, load in top_load.items()},
+              "limits": {output: limits_report(result, time_scale, cap_scale)
+                         for output, result in state["limits"].items()},
+              "max_transition": max_transition / time_scale}
     pins = []
     for pin in cell.inputs:
         rise = capacitance[pin]["rise"] / cap_scale
@@ -139,9 +169,32 @@ def characterise(cell, corner, header, log=print):
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
                      "three_state": cell.three_state.get(output),
                      "capacitance": max(off["rise"], off["fall"]) / cap_scale if off else None,
-                     "max_capacitance": None, "max_transition": None, "timing": timing[output]})
+                     "max_capacitance": maximum[output] / cap_scale, "max_transition": max_transition / time_scale,
+                     "timing": timing[output]})
+        limit_line = report["limits"][output]
+        for group in timing[output]:
+            if group["when"] is None and group["timing_type"] == "combinational":
+                for edge in ("rise", "fall"):
+                    corner_value = group[f"cell_{edge}"][-1][-1]
+                    limit_line["delay_at_limit"] = max(limit_line.get("delay_at_limit", 0.0), corner_value)
     return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
             "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}
+
+
+def limits_report(result, time_scale, cap_scale):
+    """The driver model and load limits of one output in library units (ns, pF, kohm, mA)."""
+    fits = {label: {edge: {"rout": fit["rout"] / 1e3, "cout": fit["cout"] / cap_scale}
+                    for edge, fit in edges.items()} for label, edges in result["fits"].items()}
+    current = result["current"]
+    return {"fits": fits, "time_state": result["time"]["state"], "time_edge": result["time"]["edge"],
+            "rout": result["time"]["rout"] / 1e3, "cout": result["time"]["cout"] / cap_scale,
+            "c_time": result["time"]["capacitance"] / cap_scale,
+            "c_rms": None if current["time_binds"] else current["load"] / cap_scale,
+            "rms_at_limit": current["current"] * 1e3,
+            "max_capacitance": result["max_capacitance"] / cap_scale, "binding": result["binding"],
+            "rounds": len(result["rounds"]), "transition": result["transition"] / time_scale,
+            "fit_unseen": result["unseen"]["ratio"], "playback": result["playback"]["ratio"],
+            "limits_confirmed": result["confirmed"]["excess"]}
 
 
 def miss(arc, worst, share):
@@ -155,7 +208,7 @@ def miss(arc, worst, share):
 def guarded(task):
     try:
         return (yield from task)
-    except (confirm.ConfirmError, tables.TablesError) as error:
+    except (confirm.ConfirmError, tables.TablesError, driver.DriverError, limits_module.LimitsError) as error:
         return error
 
 
@@ -166,8 +219,19 @@ def write_json(path, data):
     os.replace(temporary, path)
 
 
+def default_budget():
+    return limits_module.Budget(limits_module.DEFAULT_PERIOD, limits_module.DEFAULT_CURRENT_DENSITY,
+                                limits_module.DEFAULT_WIRE_WIDTH)
+
+
+def _failed(error):
+    return error
+    yield
+
+
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
-        log=print, command=None):
+        log=print, command=None, budget=None):
+    budget = budget or default_budget()
     start = time.monotonic()
     command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
     if pool.progress is not None:
@@ -185,7 +249,18 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
         recognised[name] = recognise.recognise(subckt)
 
     pairs = [(recognised[name], corner) for corner in chosen for name in cell_names]
-    outcome = drive(pool, gather(guarded(characterise(cell, corner, header, log)) for cell, corner in pairs))
+    found = drive(pool, gather(guarded(characterise_limits(cell, corner, header, budget, log))
+                               for cell, corner in pairs))
+
+    # the slew index of a corner reaches the largest output transition at max_capacitance of its cells
+    transitions = {}
+    for corner in chosen:
+        states = [state for (cell, corner_), state in zip(pairs, found)
+                  if corner_ is corner and not isinstance(state, Exception)]
+        transitions[corner.name] = corner_transition(states, header)
+    outcome = drive(pool, gather(
+        guarded(characterise(state, header, transitions[corner.name], log)) if not isinstance(state, Exception)
+        else _failed(state) for (cell, corner), state in zip(pairs, found)))
     if pool.progress is not None:
         pool.progress.show()
         pool.progress.close()

@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import arcs_command, build, centres, corners, liberty, netlist, recognise, study
+from . import (arcs_command, build, centres, corners, driver, liberty, limits, limits_command, netlist, recognise,
+               study, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -13,8 +14,10 @@ Characterise sky130 cells from their transistor netlists and write Liberty.
 commands:
   arcs     recognise the function and timing arcs of one cell
   lib      characterise cells at corners and write one library per corner
+  limits   print the driver model and the load limits of each output; --temp 150 extrapolates
   study    compare step rules against tight-tolerance reference runs
   centres  simulate the cell centres of built tables and compare them with the judge
+  verify   simulate the written driver models and load limits again, for the sign-off
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -37,12 +40,32 @@ def lib_parser():
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=corners.LIMITS)
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: all cores)")
+    budget_options(parser)
     return parser
+
+
+def budget_options(parser):
+    parser.add_argument("--period", type=float, default=limits.DEFAULT_PERIOD * 1e9,
+                        help="clock period T in ns, whose 0.9 sets the time limit (default %(default)g)")
+    parser.add_argument("--current-density", type=float, default=limits.DEFAULT_CURRENT_DENSITY * 1e3 / 1e6,
+                        help="RMS current density J per unit wire width in mA/um (default %(default)g)")
+    parser.add_argument("--wire-width", type=float, default=limits.DEFAULT_WIRE_WIDTH * 1e6,
+                        help="wire width w in um, so the current limit is J w (default %(default)g)")
+
+
+def budget(args):
+    for name in ("period", "current_density", "wire_width"):
+        value = getattr(args, name)
+        if not value > 0 or value == float("inf"):
+            raise UsageError(f"--{name.replace('_', '-')} must be a positive number, not {value}")
+    return limits.Budget(args.period * 1e-9, args.current_density * 1e-3 / 1e-6, args.wire_width * 1e-6)
 
 
 def command_line(args):
     """The command as it would be typed again, with every choice that shapes the results."""
-    words = ["atlimitarcs", "lib", "--cells", ",".join(args.cells), "--corners", ",".join(args.corners)]
+    words = ["atlimitarcs", "lib", "--cells", ",".join(args.cells), "--corners", ",".join(args.corners),
+             "--period", f"{args.period:g}", "--current-density", f"{args.current_density:g}",
+             "--wire-width", f"{args.wire_width:g}"]
     if args.cells_dir != Path("cells"):
         words += ["--cells-dir", str(args.cells_dir)]
     if args.limits != corners.LIMITS:
@@ -60,6 +83,7 @@ def lib_options(argv):
         raise UsageError("no corner was named (--corners is empty)")
     if args.jobs is not None and args.jobs < 1:
         raise UsageError(f"--jobs must be at least 1, not {args.jobs}")
+    budget(args)
     return args
 
 
@@ -68,9 +92,10 @@ def lib(argv):
         args = lib_options(argv)
         pool = Pool(jobs=args.jobs, progress=Progress())
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
-                  command=command_line(args))
+                  command=command_line(args), budget=budget(args))
     except (UsageError, PoolError, build.BuildError, SimulationError, corners.CornerError,
-            liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
+            liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
+            driver.DriverError) as error:
         print(f"atlimitarcs lib: {error}", file=sys.stderr)
         return 1
     return 0
@@ -78,7 +103,8 @@ def lib(argv):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run}
+    commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run,
+                "verify": verify.run, "limits": limits_command.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

@@ -275,7 +275,7 @@ class _Writer:
         self.line("}")
 
 
-def _header_group(out, corner, header, sizes):
+def _header_group(out, corner, header, sizes, max_transition):
     out.line('technology ("cmos");')
     out.attribute("delay_model", "table_lookup")
     for name in UNITS:
@@ -285,7 +285,7 @@ def _header_group(out, corner, header, sizes):
     for name in THRESHOLDS:
         out.attribute(name, header[name])
     out.attribute("slew_derate_from_library", header["slew_derate_from_library"])
-    out.attribute("default_max_transition", header["default_max_transition"])
+    out.attribute("default_max_transition", max_transition)
 
     out.attribute("nom_process", 1.0)
     out.attribute("nom_voltage", corner.vdd)
@@ -385,8 +385,12 @@ def render(corner, cells, header, command=None):
     for cell in cells:
         if cell.get("command") not in (None, command):
             out.line(f"/* {cell['cell']} comes from an earlier run: {cell['command']} */")
+    # the library's default is the largest slew that its cells' tables cover
+    pin_limits = [pin["max_transition"] for cell in cells for pin in cell["pins"]
+                  if pin.get("max_transition") is not None]
+    max_transition = max(pin_limits) if pin_limits else header["default_max_transition"]
     out.open("library", f"atlimitarcs__{corner.name}")
-    _header_group(out, corner, header, sizes)
+    _header_group(out, corner, header, sizes, max_transition)
     for cell in cells:
         _cell_group(out, cell)
     out.close()

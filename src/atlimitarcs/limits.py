@@ -1,10 +1,16 @@
 import math
 from dataclasses import dataclass
 
-from . import decks
+from . import decks, driver, tables
 from .pool import Job, Point
 from .tables import FIRST_SLEW
 
+FIT_ROUNDS = 4
+
+# the embedded run's budget: a 0.8 ns clock and J w = 1 mA/um times 0.3 um
+DEFAULT_PERIOD = 0.8e-9
+DEFAULT_CURRENT_DENSITY = 1e3
+DEFAULT_WIRE_WIDTH = 0.3e-6
 PAIRS = 10
 SETTLE_SHARE = 1e-3
 BISECTION_STEPS = 12
@@ -252,3 +258,77 @@ def binding(time_limit, current_limit):
     if current_limit < time_limit:
         return current_limit, "current"
     return time_limit, "time"
+
+
+@dataclass
+class Budget:
+    """The tool's inputs for max_capacitance: the clock period and the RMS current J w."""
+    period: float
+    current_density: float
+    wire_width: float
+
+    @property
+    def current(self):
+        return self.current_density * self.wire_width
+
+
+def confirm_time(group, fits, chosen, budget, load):
+    """Direct runs at max_capacitance in every state: the worst delay over eta T, in percent above it."""
+    results = yield [tables.job(setup, [(tables.FIRST_SLEW, load)]) for setup in group]
+    budget_delay = driver.ETA * budget.period
+    worst = None
+    transition = 0.0
+    for setup, measured in zip(group, results):
+        values = tables.assign(setup, measured[0])
+        transition = max(transition, values["rise_transition"], values["fall_transition"])
+        for edge in driver.EDGES:
+            excess = (values[f"cell_{edge}"] / budget_delay - 1) * 100
+            if worst is None or excess > worst["excess"]:
+                worst = {"excess": excess, "state": setup.label, "edge": edge, "delay": values[f"cell_{edge}"]}
+    return worst, transition
+
+
+def output_limits(group, top, budget):
+    """Fit, time limit and current limit of one output, repeated until max_capacitance moves by less than
+    1% (four rounds at most), then the checks at loads the fit never saw, the playback and the direct
+    runs at max_capacitance."""
+    group = [setup for setup in group if setup.kind == "combinational"]
+    if not group:
+        raise LimitsError("no combinational arc drives the output, so no driver can be fitted")
+    rounds = []
+    for number in range(1, FIT_ROUNDS + 1):
+        fits = yield from driver.fit_arcs(group, top)
+        timing = driver.output_time_limit(fits, budget.period)
+        time_load = timing["capacitance"]
+        scan = [load for load in tables.first_loads(time_load) if load < time_load]
+        current = yield from current_limit(group, scan, budget.current, budget.period, time_load)
+        maximum, binds = binding(time_load, current.load)
+        rounds.append({"top": top, "time": time_load, "current": current.load, "max_capacitance": maximum,
+                       "binding": binds})
+        done = driver.converged(top, maximum)
+        top = maximum
+        if done:
+            break
+    else:
+        moves = ", ".join(f"{entry['max_capacitance'] * 1e15:.4g}" for entry in rounds)
+        raise LimitsError(f"{group[0].label}: max_capacitance still moved by more than "
+                          f"{driver.CONVERGENCE:.0%} after {FIT_ROUNDS} rounds ({moves} fF)")
+
+    unseen = yield from driver.held_out(group, fits)
+    played = yield from driver.playback(group, fits)
+    if binds == "time":
+        confirmed, transition = yield from confirm_time(group, fits, timing, budget, maximum)
+    else:
+        settled = yield from rms_at(group, maximum, budget.period)
+        confirmed = {"excess": (settled.current / budget.current - 1) * 100, "state": settled.label,
+                     "current": settled.current}
+        _, transition = yield from confirm_time(group, fits, timing, budget, maximum)
+    return {"fits": {label: {edge: {"rout": fit.rout, "cout": fit.cout} for edge, fit in edges.items()}
+                     for label, edges in fits.items()},
+            "time": timing, "current": {"load": current.load, "state": current.state,
+                                        "current": current.current, "time_binds": current.time_binds,
+                                        "steps": current.steps},
+            "max_capacitance": maximum, "binding": binds, "rounds": rounds,
+            "unseen": {key: unseen[key] for key in ("ratio", "state", "edge", "load", "range", "points")},
+            "playback": {key: played[key] for key in ("ratio", "state", "edge", "load", "range", "points")},
+            "confirmed": confirmed, "transition": transition}

@@ -1,0 +1,161 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import build, corners, driver, liberty, limits, netlist, recognise, tables
+from .corners import Corner
+from .flow import drive, gather
+from .pool import Pool, PoolError, SimulationError
+
+MARK = "extrapolated beyond 125 C"
+TREND_CORNERS = ("ss_n40C_1v60", "ss_027C_1v60", "ss_125C_1v60")
+HIGHEST_SIGNED_OFF = 125.0
+
+
+class LimitsCommandError(Exception):
+    pass
+
+
+def delays_at_limit(state, slew):
+    """The slowest delay over the states and edges of each output at max_capacitance, with an input at the
+    top of the corner's slew index."""
+    by_output = build._grouped([setup for setup in state["setups"] if setup.kind == "combinational"],
+                               lambda setup: setup.arc.output)
+    asked = [(output, setup) for output, group in by_output.items() for setup in group]
+    results = yield [tables.job(setup, [(slew, state["limits"][output]["max_capacitance"])])
+                     for output, setup in asked]
+    slowest = {}
+    for (output, setup), measured in zip(asked, results):
+        values = tables.assign(setup, measured[0])
+        slowest[output] = max(slowest.get(output, 0.0), values["cell_rise"], values["cell_fall"])
+    return slowest
+
+
+def rows(found, corner_states, header):
+    """One printed row per output: the time-binding state's Rout and Cout and the limits."""
+    result = []
+    for state, delays in found:
+        for output, entry in state["limits"].items():
+            timing = entry["time"]
+            current = entry["current"]
+            result.append({
+                "cell": state["cell"].name, "corner": state["corner"].name, "temp": state["corner"].temp,
+                "output": output, "rout": timing["rout"], "cout": timing["cout"],
+                "c_time": timing["capacitance"], "c_rms": None if current["time_binds"] else current["load"],
+                "max_capacitance": entry["max_capacitance"], "binding": entry["binding"],
+                "transition": entry["transition"], "delay": delays[output],
+                "slew": corner_states[state["corner"].name]})
+    return result
+
+
+def format_row(row, mark=""):
+    c_rms = "-" if row["c_rms"] is None else f"{row['c_rms'] * 1e15:.2f}"
+    return (f"{row['cell']:<12} {row['corner']:<13} {row['output']:<2} {row['rout'] / 1e3:7.3f} "
+            f"{row['cout'] * 1e15:6.2f} {row['c_time'] * 1e15:8.2f} {c_rms:>8} "
+            f"{row['max_capacitance'] * 1e15:8.2f} {row['binding']:<7} {row['transition'] * 1e9:7.4f} "
+            f"{row['slew'] * 1e9:6.3f} {row['delay'] * 1e9:7.4f}" + (f"  {mark}" if mark else ""))
+
+
+HEADING = ("cell         corner        pin Rout_k  Cout_f  C_time_f  C_rms_f   maxcap_f binds   trans_ns "
+           "slew_ns delay_ns")
+
+
+def trend(points, temp):
+    """The quadratic through three (temperature, value) points, at temp."""
+    if len(points) != 3 or len({t for t, _ in points}) != 3:
+        raise LimitsCommandError(f"a temperature trend needs three corners at three temperatures, not {points}")
+    total = 0.0
+    for index, (t_i, v_i) in enumerate(points):
+        term = v_i
+        for other, (t_j, _) in enumerate(points):
+            if other != index:
+                term *= (temp - t_j) / (t_i - t_j)
+        total += term
+    return total
+
+
+def extrapolate(trend_rows, simulated, period):
+    """Rout, Cout and C_time of one output at a temperature past the corners, from the trend of the three
+    ss corners, beside the simulated values."""
+    by_temp = sorted((row["temp"], row) for row in trend_rows)
+    rout = trend([(t, row["rout"]) for t, row in by_temp], simulated["temp"])
+    cout = trend([(t, row["cout"]) for t, row in by_temp], simulated["temp"])
+    c_time = driver.time_limit(rout, cout, period) if rout > 0 and cout >= 0 else float("nan")
+    return {"rout": rout, "cout": cout, "c_time": c_time}
+
+
+def run(argv):
+    parser = argparse.ArgumentParser(prog="atlimitarcs limits",
+                                     description="print the driver model and the load limits of each output")
+    parser.add_argument("--cells", default=",".join(build.CELLS))
+    parser.add_argument("--corners", default=None, help="default: every corner of the limits file")
+    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--temp", type=float, default=None,
+                        help="also simulate ss at 1.60 V and this temperature, above 125 C, and extend the "
+                             "trend of the three ss corners to it")
+    parser.add_argument("--out", type=Path, default=Path("build"))
+    from .cli import budget, budget_options, UsageError
+    budget_options(parser)
+    args = parser.parse_args(argv)
+    try:
+        chosen_budget = budget(args)
+        if args.temp is not None and args.temp <= HIGHEST_SIGNED_OFF:
+            raise UsageError(f"--temp {args.temp:g} lies within the signed-off corners; it takes a "
+                             f"temperature above {HIGHEST_SIGNED_OFF:g} C")
+        pool = Pool(jobs=args.jobs)
+        header = liberty.read_kit_header()
+        names = args.corners.split(",") if args.corners else None
+        chosen = corners.load(corners.LIMITS, names)
+        extra = None
+        if args.temp is not None:
+            trend_corners = corners.load(corners.LIMITS, list(TREND_CORNERS))
+            chosen += [corner for corner in trend_corners if corner not in chosen]
+            base = trend_corners[0]
+            extra = Corner(f"ss_{args.temp:03.0f}C_1v60", base.process, base.vdd, args.temp)
+            chosen.append(extra)
+        cells = [recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
+                 for name in args.cells.split(",")]
+        pairs = [(cell, corner) for corner in chosen for cell in cells]
+        states = drive(pool, gather(build.characterise_limits(cell, corner, header, chosen_budget, lambda text: None)
+                                    for cell, corner in pairs))
+        slews = {corner.name: build.corner_transition([state for state in states if state["corner"] is corner],
+                                                      header) for corner in chosen}
+        delays = drive(pool, gather(delays_at_limit(state, slews[state["corner"].name]) for state in states))
+        table = rows(zip(states, delays), slews, header)
+    except (UsageError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
+            netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
+            limits.LimitsError, LimitsCommandError) as error:
+        print(f"atlimitarcs limits: {error}", file=sys.stderr)
+        return 1
+
+    print(f"period {chosen_budget.period * 1e9:g} ns, J w = {chosen_budget.current * 1e3:g} mA")
+    print(HEADING)
+    for row in table:
+        if extra is None or row["corner"] != extra.name:
+            print(format_row(row))
+    if extra is not None:
+        lines = [f"{MARK}: ss at {extra.vdd:g} V and {extra.temp:g} C, never part of the signed-off library",
+                 f"{HEADING}  {MARK}"]
+        for row in table:
+            if row["corner"] != extra.name:
+                continue
+            lines.append(format_row(row, MARK))
+            trend_rows = [other for other in table if other["corner"] in TREND_CORNERS
+                          and (other["cell"], other["output"]) == (row["cell"], row["output"])]
+            guess = extrapolate(trend_rows, row, chosen_budget.period)
+            lines.append(f"  trend of the ss corners to {extra.temp:g} C: Rout {guess['rout'] / 1e3:.3f} kohm "
+                         f"({(guess['rout'] / row['rout'] - 1) * 100:+.1f}%), Cout {guess['cout'] * 1e15:.2f} fF "
+                         f"({(guess['cout'] - row['cout']) * 1e15:+.2f} fF), C_time {guess['c_time'] * 1e15:.2f} fF "
+                         f"({(guess['c_time'] / row['c_time'] - 1) * 100:+.1f}%)  {MARK}")
+        print("\n".join(lines))
+        target = args.out / "limits" / f"{extra.name}.txt"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("\n".join(lines) + "\n")
+        print(f"{MARK}: wrote {target}")
+    print(pool.report_line("limits"))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

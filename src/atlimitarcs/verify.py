@@ -1,0 +1,115 @@
+import argparse
+import json
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+from . import build, corners, driver, liberty, limits, netlist, recognise, tables
+from .flow import drive, gather
+from .pool import Pool, PoolError, SimulationError
+
+
+class VerifyError(Exception):
+    pass
+
+
+def written_limits(path, output):
+    """The driver model and max_capacitance of one output as the build wrote them, in SI units."""
+    try:
+        result = json.loads(Path(path).read_text())
+        entry = result["report"]["limits"][output]
+        fits = {label: {edge: (values["rout"] * 1e3, values["cout"] * 1e-12) for edge, values in edges.items()}
+                for label, edges in entry["fits"].items()}
+        return fits, entry["max_capacitance"] * 1e-12, entry["binding"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise VerifyError(f"{path}: no driver model for output {output} ({error!r})")
+
+
+def verify_output(group, fits, maximum, binding, budget):
+    """Fresh runs against the written model: loads it never saw, the playback and the direct run at
+    max_capacitance."""
+    group = [setup for setup in group if setup.kind == "combinational"]
+    missing = [setup.label for setup in group if setup.label not in fits]
+    if missing:
+        raise VerifyError(f"no written fit for {', '.join(missing)}")
+
+    # the written Rout and Cout, with the cell's own delays at the fit loads measured again
+    loads = driver.fit_loads(maximum)
+    results = yield [tables.job(setup, [(tables.FIRST_SLEW, load) for load in loads]) for setup in group]
+    model = {}
+    for setup, measured in zip(group, results):
+        points = [tables.assign(setup, values) for values in measured]
+        model[setup.label] = {edge: driver.Fit(fits[setup.label][edge][0], fits[setup.label][edge][1], loads,
+                                               [point[f"cell_{edge}"] for point in points])
+                              for edge in driver.EDGES}
+
+    unseen = yield from driver.held_out(group, model)
+    played = yield from driver.playback(group, model)
+    if binding == "time":
+        confirmed, _ = yield from limits.confirm_time(group, model, None, budget, maximum)
+    else:
+        settled = yield from limits.rms_at(group, maximum, budget.period)
+        confirmed = {"excess": (settled.current / budget.current - 1) * 100}
+    return unseen["ratio"], played["ratio"], confirmed["excess"]
+
+
+def run(argv):
+    parser = argparse.ArgumentParser(prog="atlimitarcs verify",
+                                     description="simulate the written driver models and load limits again")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
+                        help="corner name (default: $SIGNOFF_CORNER)")
+    parser.add_argument("--cells", default=",".join(build.CELLS))
+    parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
+    parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
+    parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--period", type=float, default=limits.DEFAULT_PERIOD * 1e9)
+    parser.add_argument("--current-density", type=float, default=limits.DEFAULT_CURRENT_DENSITY * 1e-3)
+    parser.add_argument("--wire-width", type=float, default=limits.DEFAULT_WIRE_WIDTH * 1e6)
+    args = parser.parse_args(argv)
+    if not args.corner:
+        print("atlimitarcs verify: no corner (--corner or $SIGNOFF_CORNER)", file=sys.stderr)
+        return 2
+    budget = limits.Budget(args.period * 1e-9, args.current_density * 1e3, args.wire_width * 1e-6)
+
+    # a private cache, so that every figure comes from runs made here
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="atlimitarcs-verify-"))
+    try:
+        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run")
+        header = liberty.read_kit_header()
+        corner = corners.load(corners.LIMITS, [args.corner])[0]
+        limit = float(header["default_max_transition"]) * header["time_scale"]
+        thresholds = tables.Thresholds.from_header(header, corner.vdd)
+        tasks, names = [], []
+        for name in args.cells.split(","):
+            cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
+            setups = tables.setups(cell, corner, thresholds)
+            for output, group in build._grouped(setups, lambda setup: setup.arc.output).items():
+                fits, maximum, binding = written_limits(args.built / "cells" / corner.name / f"{name}.json", output)
+                tasks.append(checked(group, fits, maximum, binding, budget, limit))
+                names.append(f"{name} {output}")
+        figures = drive(pool, gather(tasks))
+    except (VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
+            netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
+            limits.LimitsError) as error:
+        print(f"atlimitarcs verify: {error}", file=sys.stderr)
+        return 1
+
+    for name, (unseen, played, excess) in zip(names, figures):
+        print(f"# {corner.name} {name}: fit_unseen {unseen:.3f}, playback {played:.3f}, "
+              f"limits_confirmed {excess:.3f} %")
+    print(f"fit_unseen = {max(figure[0] for figure in figures):.6g}")
+    print(f"playback = {max(figure[1] for figure in figures):.6g}")
+    print(f"limits_confirmed = {max(figure[2] for figure in figures):.6g}")
+    return 0
+
+
+def checked(group, fits, maximum, binding, budget, limit):
+    # the load search only sets each state's expected transition, which sizes the windows and steps
+    searched = build.searched_setups(group)
+    yield from tables.load_search(searched, limit)
+    return (yield from verify_output(group, fits, maximum, binding, budget))
+
+
+if __name__ == "__main__":
+    sys.exit(run(sys.argv[1:]))

@@ -13,10 +13,14 @@ The findings of the design review, each with the test or run that covers it, are
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
+| `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
+| `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed; the sign-off runs it at every corner |
 | `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
 | `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
 
 Both `make` targets make the virtual environment `.venv` and install the package with its test dependencies when it is missing or older than `pyproject.toml`, and run the tools from it, so a fresh clone needs no other step. The test command is `make check`, and CI runs it through `.ci/run`, which first checks that the tools below are present.
+
+`lib`, `limits` and `verify` take the load-limit budget as `--period` (ns, default 0.8), `--current-density` (RMS current density J per unit wire width, mA/um, default 1) and `--wire-width` (um, default 0.3), so the current limit is J w = 0.3 mA. With these defaults the time limit binds for ala_inv_1, ala_nand3_1, ala_a21oi_1, ala_mux2_1 and ala_ebufn_1 at every corner and the current limit for ala_inv_4 at every corner (`atlimitarcs limits`, run of 2026-12-20 in `doc/limits.rst`). A clock of 0.8 ns also keeps the output transition at max_capacitance below the kit's 1.5 ns, inside the range of the time-step study.
 
 The corners come from `signoff/atlimitarcs.limits.toml`, the specification's locked file. This release builds ala_inv_1, ala_inv_4, ala_nand3_1, ala_a21oi_1, ala_mux2_1 and ala_ebufn_1 at tt_027C_1v80, ss_n40C_1v60, ss_027C_1v60 and ss_125C_1v60. Every cell, corner, figure and fault of the design that is not built yet is a row of `signoff/pending`. The reference manual is `doc/index.rst`.
 
@@ -30,7 +34,7 @@ The corners come from `signoff/atlimitarcs.limits.toml`, the specification's loc
 | `signoff` | the project's sign-off |
 | the sky130A kit in `$PDK_ROOT` | device models, `libs.tech/combined/spinit` and the hd library header |
 
-The Python dependencies are sympy and liberty-parser, and pytest for the tests, all from PyPI. The least-squares fit of the driver model will add numpy. The architecture also names Dask for a distributed scheduler. That option is not built yet, so Dask is not installed and was not looked up.
+The Python dependencies are sympy and liberty-parser, and pytest for the tests, all from PyPI. The least-squares fit of the driver model is written out in Python and needs no numpy. The architecture also names Dask for a distributed scheduler. That option is not built yet, so Dask is not installed and was not looked up.
 
 ## Sign-off
 
