@@ -11,5 +11,6 @@ and pin capacitances at every corner of the specification, and writes one Libert
    cells
    measurement
    tables
+   limits
    time_step
    design_review

@@ -24,11 +24,27 @@ def test_trend_needs_three_temperatures(points):
         limits_command.trend(points, 150.0)
 
 
-def test_extrapolation_carries_the_time_limit():
-    rows = [{"temp": t, "rout": r, "cout": 2e-15} for t, r in ((-40.0, 20e3), (27.0, 17e3), (125.0, 14e3))]
-    guess = limits_command.extrapolate(rows, {"temp": 150.0}, 0.8e-9)
-    assert guess["cout"] == pytest.approx(2e-15)
-    assert guess["c_time"] == pytest.approx(0.9 * 0.8e-9 / (0.69 * guess["rout"]) - 2e-15)
+def fitted(rise, fall, cout=2e-15):
+    return {"s": {"rise": {"rout": rise, "cout": cout}, "fall": {"rout": fall, "cout": cout}}}
+
+
+def test_extrapolation_follows_each_edge_and_carries_the_time_limit():
+    # the fall edge is the weaker one at 125 C only, as in a series n stack at the slow corner
+    rows = [{"temp": t, "fits": fitted(rise, fall)}
+            for t, rise, fall in ((-40.0, 20e3, 18e3), (27.0, 17e3, 16.5e3), (125.0, 14e3, 19e3))]
+    hot = {"temp": 150.0, "fits": fitted(1.0, 1.0), "cell": "x", "output": "Y"}
+    guess = limits_command.extrapolate(rows, hot, 0.8e-9)
+    fall = limits_command.trend([(-40.0, 18e3), (27.0, 16.5e3), (125.0, 19e3)], 150.0)
+    assert guess["edge"] == "fall" and guess["rout"] == pytest.approx(fall)
+    assert guess["c_time"] == pytest.approx(0.9 * 0.8e-9 / (0.69 * fall) - 2e-15)
+
+
+def test_extrapolation_needs_the_same_states():
+    rows = [{"temp": t, "fits": fitted(1e4, 1e4)} for t in (-40.0, 27.0, 125.0)]
+    rows[1]["fits"]["other"] = rows[1]["fits"]["s"]
+    with pytest.raises(limits_command.LimitsCommandError, match="states differ"):
+        limits_command.extrapolate(rows, {"temp": 150.0, "fits": fitted(1e4, 1e4), "cell": "x", "output": "Y"},
+                                   0.8e-9)
 
 
 @pytest.mark.parametrize("temp", ["125", "100"])

@@ -38,8 +38,11 @@ def rows(found, corner_states, header):
         for output, entry in state["limits"].items():
             timing = entry["time"]
             current = entry["current"]
+            # the states of the corners, named without the corner
+            fits = {label.replace(f" {state['corner'].name} ", " "): edges for label, edges in entry["fits"].items()}
             result.append({
                 "cell": state["cell"].name, "corner": state["corner"].name, "temp": state["corner"].temp,
+                "fits": fits,
                 "output": output, "rout": timing["rout"], "cout": timing["cout"],
                 "c_time": timing["capacitance"], "c_rms": None if current["time_binds"] else current["load"],
                 "max_capacitance": entry["max_capacitance"], "binding": entry["binding"],
@@ -75,13 +78,23 @@ def trend(points, temp):
 
 
 def extrapolate(trend_rows, simulated, period):
-    """Rout, Cout and C_time of one output at a temperature past the corners, from the trend of the three
-    ss corners, beside the simulated values."""
+    """The time limit of one output at a temperature past the corners: Rout and Cout of every state and
+    edge follow the trend of the three ss corners, and the time limit takes them as the flow does."""
     by_temp = sorted((row["temp"], row) for row in trend_rows)
-    rout = trend([(t, row["rout"]) for t, row in by_temp], simulated["temp"])
-    cout = trend([(t, row["cout"]) for t, row in by_temp], simulated["temp"])
-    c_time = driver.time_limit(rout, cout, period) if rout > 0 and cout >= 0 else float("nan")
-    return {"rout": rout, "cout": cout, "c_time": c_time}
+    keys = set(simulated["fits"])
+    for _, row in by_temp:
+        if set(row["fits"]) != keys:
+            raise LimitsCommandError(f"{simulated['cell']} {simulated['output']}: the corners' states differ")
+    fits = {}
+    for key in sorted(keys):
+        fits[key] = {}
+        for edge in driver.EDGES:
+            rout = trend([(t, row["fits"][key][edge]["rout"]) for t, row in by_temp], simulated["temp"])
+            cout = trend([(t, row["fits"][key][edge]["cout"]) for t, row in by_temp], simulated["temp"])
+            fits[key][edge] = driver.Fit(rout, cout, [], [])
+    chosen = driver.output_time_limit(fits, period)
+    return {"rout": chosen["rout"], "cout": chosen["cout"], "c_time": chosen["capacitance"],
+            "state": chosen["state"], "edge": chosen["edge"]}
 
 
 def run(argv):
@@ -144,7 +157,8 @@ def run(argv):
             trend_rows = [other for other in table if other["corner"] in TREND_CORNERS
                           and (other["cell"], other["output"]) == (row["cell"], row["output"])]
             guess = extrapolate(trend_rows, row, chosen_budget.period)
-            lines.append(f"  trend of the ss corners to {extra.temp:g} C: Rout {guess['rout'] / 1e3:.3f} kohm "
+            lines.append(f"  trend of the ss corners to {extra.temp:g} C ({guess['edge']} edge): "
+                         f"Rout {guess['rout'] / 1e3:.3f} kohm "
                          f"({(guess['rout'] / row['rout'] - 1) * 100:+.1f}%), Cout {guess['cout'] * 1e15:.2f} fF "
                          f"({(guess['cout'] - row['cout']) * 1e15:+.2f} fF), C_time {guess['c_time'] * 1e15:.2f} fF "
                          f"({(guess['c_time'] / row['c_time'] - 1) * 100:+.1f}%)  {MARK}")
