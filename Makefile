@@ -1,5 +1,6 @@
 CORNERS ?= tt_027C_1v80,ss_n40C_1v60,ss_027C_1v60,ss_125C_1v60
 CELLS ?= ala_a21oi_1,ala_ebufn_1,ala_inv_1,ala_inv_4,ala_mux2_1,ala_nand3_1
+KITREF_CELLS ?= sky130_fd_sc_hd__a21oi_1,sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__mux2_1,sky130_fd_sc_hd__nand3_1
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
 comma = ,
@@ -11,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: lib test signoff check bench clean
+.PHONY: lib kitref test signoff check bench clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,11 +22,18 @@ $(VENV)/installed: pyproject.toml
 lib: $(VENV)/installed
 	atlimitarcs lib --cells $(CELLS) --corners $(CORNERS) $(JOBS_FLAG)
 
+# the kit's cells from the netlists that the sign-off extracts and simulates, by the same flow as the own cells
+kitref: $(VENV)/installed
+	signoff extract signoff/kitref.toml $(subst $(comma), ,$(KITREF_CELLS))
+	atlimitarcs lib --cells $(KITREF_CELLS) --cells-dir build/extracted --limits signoff/kitref.limits.toml \
+	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only $(JOBS_FLAG)
+
 test: $(VENV)/installed
 	python -m pytest -q
 
 signoff: $(VENV)/installed
 	status=0; signoff run signoff/atlimitarcs.toml || status=$$?; \
+	signoff run signoff/kitref.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # each corner from an empty cache of its own, so its closing line counts all that it costs
@@ -39,8 +47,9 @@ bench: $(VENV)/installed
 
 # the sign-off judges a build made from an empty cache
 check: test
-	rm -rf build/cache build/cells build/lib
+	rm -rf build/cache build/cells build/lib build/kitref build/extracted
 	$(MAKE) lib
+	$(MAKE) kitref
 	$(MAKE) signoff
 
 clean:

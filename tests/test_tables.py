@@ -298,3 +298,14 @@ def test_thresholds_from_the_kit_header():
     missing = {key: value for key, value in header.items() if key != "slew_derate_from_library"}
     with pytest.raises(KeyError):
         tables.Thresholds.from_header(missing, 1.6)
+
+
+def test_each_edge_is_measured_at_its_last_crossings_inside_its_window():
+    lines = tables.crossings(2, "S", "X", "fall", "rise", (1e-9, 3e-9), tables.Thresholds(1.8, 0.5, 0.5, 0.2, 0.8, 1.0))
+    assert lines[0] == "meas tran input_2 when v(S)=0.9 fall=1 from=1e-09 to=3e-09"
+    assert lines[1] == "meas tran output_2 when v(X)=0.9 rise=last from=1e-09 to=3e-09"
+    assert lines[2] == "meas tran first_2 when v(X)=0.36 rise=last from=1e-09 to=3e-09"
+    assert lines[3] == "meas tran last_2 when v(X)=1.44 rise=last from=1e-09 to=3e-09"
+    assert lines[4:] == ["let delay_2 = output_2 - input_2", "let slew_2 = last_2 - first_2"]
+    falling = tables.crossings(1, "A", "Y", "rise", "fall", (0.0, 1e-9), tables.Thresholds(1.8, 0.5, 0.5, 0.2, 0.8, 1.0))
+    assert "when v(Y)=1.44 fall=last" in falling[2] and "when v(Y)=0.36 fall=last" in falling[3]

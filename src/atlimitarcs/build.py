@@ -1,9 +1,10 @@
 import json
 import os
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import confirm, corners, driver, liberty, netlist, recognise, tables
+from . import confirm, corners, driver, kit, liberty, netlist, recognise, tables
 from . import limits as limits_module
 from .flow import drive, gather
 
@@ -12,6 +13,21 @@ CELLS = ["ala_a21oi_1", "ala_ebufn_1", "ala_inv_1", "ala_inv_4", "ala_mux2_1", "
 
 class BuildError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Library:
+    """What a library is called and where it goes, and the two choices that set a reference library apart:
+    a first index from the kit's own index values and timing groups as the kit writes them (one unconditional
+    group for each arc, without the groups of the side states)."""
+    name: str = "atlimitarcs"
+    lib_folder: str = "lib"
+    kit_index: bool = False
+    state_groups: bool = True
+
+    def path(self, out, corner):
+        folder = Path(out) / self.lib_folder if self.lib_folder else Path(out)
+        return folder / corner / f"{self.name}__{corner}.lib"
 
 
 def _grouped(items, key):
@@ -101,16 +117,22 @@ def corner_transition(found, header):
     return largest
 
 
-def characterise(state, header, max_transition, log=print):
+def characterise(state, header, max_transition, log=print, library=Library()):
     cell, corner, setups = state["cell"], state["corner"], state["setups"]
     thresholds = tables.Thresholds.from_header(header, corner.vdd)
     time_scale, cap_scale = header["time_scale"], header["cap_scale"]
     segments, top_load = state["segments"], state["top_load"]
     maximum = {output: result["max_capacitance"] for output, result in state["limits"].items()}
-    slews = tables.first_slews(max_transition)
     by_arc = _grouped(setups, lambda setup: (setup.arc.input, setup.arc.output, setup.arc.kind))
+    if library.kit_index:
+        kit_slews, kit_loads = kit.kit_cell_index(corner.name, cell.name)
+        first = {output: ([value * time_scale for value in kit_slews], [value * cap_scale for value in kit_loads])
+                 for output in maximum}
+    else:
+        first = {output: (tables.first_slews(max_transition), tables.first_loads(maximum[output]))
+                 for output in maximum}
     outcome = yield from gather(
-        [tables.arc_tables(group, slews, tables.first_loads(maximum[key[1]])) for key, group in by_arc.items()]
+        [tables.arc_tables(group, *first[key[1]]) for key, group in by_arc.items()]
         + [tables.input_capacitance(cell, corner, thresholds)])
     arc_results, capacitance = outcome[:-1], outcome[-1]
 
@@ -140,7 +162,7 @@ def characterise(state, header, max_transition, log=print):
         entry.update({name: _slowest(by_state, name) for name in names
                       if any(name in tables_ for tables_ in by_state.values())})
         timing[arc.output].append(entry)
-        if state_groups(by_state):
+        if library.state_groups and state_groups(by_state):
             for setup in group:
                 conditional = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
                                "when": recognise.when(setup.state), "sdf_cond": recognise.sdf_cond(setup.state),
@@ -169,7 +191,8 @@ def characterise(state, header, max_transition, log=print):
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
                      "three_state": cell.three_state.get(output),
                      "capacitance": max(off["rise"], off["fall"]) / cap_scale if off else None,
-                     "max_capacitance": maximum[output] / cap_scale, "max_transition": max_transition / time_scale,
+                     "max_capacitance": maximum[output] / cap_scale,
+                     "max_transition": first[output][0][-1] / time_scale,
                      "timing": timing[output]})
         limit_line = report["limits"][output]
         for group in timing[output]:
@@ -230,7 +253,7 @@ def _failed(error):
 
 
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
-        log=print, command=None, budget=None):
+        log=print, command=None, budget=None, library=Library()):
     budget = budget or default_budget()
     start = time.monotonic()
     command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
@@ -259,7 +282,8 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
                   if corner_ is corner and not isinstance(state, Exception)]
         transitions[corner.name] = corner_transition(states, header)
     outcome = drive(pool, gather(
-        guarded(characterise(state, header, transitions[corner.name], log)) if not isinstance(state, Exception)
+        guarded(characterise(state, header, transitions[corner.name], log, library))
+        if not isinstance(state, Exception)
         else _failed(state) for (cell, corner), state in zip(pairs, found)))
     if pool.progress is not None:
         pool.progress.show()
@@ -288,10 +312,10 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
             log(f"{cell.name} {corner.name}: left out of the library: {result['excluded']}")
 
     for corner in chosen:
-        library = Path(out) / "lib" / corner.name / f"atlimitarcs__{corner.name}.lib"
-        written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, library, header,
-                                             command)
-        log(f"{corner.name}: wrote {library} with {len(written)} cells"
+        path = library.path(out, corner.name)
+        written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, path, header,
+                                             command, library.name)
+        log(f"{corner.name}: wrote {path} with {len(written)} cells"
             + (f", left out {', '.join(left_out)}" if left_out else ""))
 
     log(pool.report_line(f"lib {len(cell_names)} cells x {len(chosen)} corners"))

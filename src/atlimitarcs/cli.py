@@ -40,6 +40,13 @@ def lib_parser():
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=corners.LIMITS)
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: all cores)")
+    parser.add_argument("--library", default="atlimitarcs", help="library name, written as NAME__CORNER")
+    parser.add_argument("--lib-folder", default="lib",
+                        help="folder of the libraries under --out ('' puts OUT/CORNER/NAME__CORNER.lib)")
+    parser.add_argument("--kit-index", action="store_true",
+                        help="start each table from the index values of the kit's library for the same cell")
+    parser.add_argument("--unconditional-only", action="store_true",
+                        help="write one group an arc, the slowest state, as the kit does, without state groups")
     budget_options(parser)
     return parser
 
@@ -70,6 +77,13 @@ def command_line(args):
         words += ["--cells-dir", str(args.cells_dir)]
     if args.limits != corners.LIMITS:
         words += ["--limits", str(args.limits)]
+    if args.out != Path("build"):
+        words += ["--out", str(args.out)]
+    if args.library != "atlimitarcs":
+        words += ["--library", args.library]
+    if args.lib_folder != "lib":
+        words += ["--lib-folder", repr(args.lib_folder) if not args.lib_folder else args.lib_folder]
+    words += ["--kit-index"] * args.kit_index + ["--unconditional-only"] * args.unconditional_only
     return " ".join(words)
 
 
@@ -78,7 +92,10 @@ def lib_options(argv):
     if not args.cells:
         raise UsageError("no cell was named (--cells is empty)")
     if args.corners is None:
-        args.corners = [corner.name for corner in corners.load(args.limits)]
+        try:
+            args.corners = [corner.name for corner in corners.load(args.limits)]
+        except corners.CornerError as error:
+            raise UsageError(str(error))
     if not args.corners:
         raise UsageError("no corner was named (--corners is empty)")
     if args.jobs is not None and args.jobs < 1:
@@ -91,8 +108,9 @@ def lib(argv):
     try:
         args = lib_options(argv)
         pool = Pool(jobs=args.jobs, progress=Progress())
+        library = build.Library(args.library, args.lib_folder, args.kit_index, not args.unconditional_only)
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
-                  command=command_line(args), budget=budget(args))
+                  command=command_line(args), budget=budget(args), library=library)
     except (UsageError, PoolError, build.BuildError, SimulationError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
             driver.DriverError) as error:

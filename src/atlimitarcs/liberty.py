@@ -367,7 +367,7 @@ def _cell_group(out, cell):
     out.close()
 
 
-def render(corner, cells, header, command=None):
+def render(corner, cells, header, command=None, name="atlimitarcs"):
     sizes = set()
     for cell in cells:
         sizes |= _check_cell(corner, cell)
@@ -389,7 +389,7 @@ def render(corner, cells, header, command=None):
     pin_limits = [pin["max_transition"] for cell in cells for pin in cell["pins"]
                   if pin.get("max_transition") is not None]
     max_transition = max(pin_limits) if pin_limits else header["default_max_transition"]
-    out.open("library", f"atlimitarcs__{corner.name}")
+    out.open("library", f"{name}__{corner.name}")
     _header_group(out, corner, header, sizes, max_transition)
     for cell in cells:
         _cell_group(out, cell)
@@ -413,8 +413,8 @@ def _replace(path, text):
         raise
 
 
-def write_library(corner, cells, path, header, command=None):
-    _replace(path, render(corner, list(cells), header, command))
+def write_library(corner, cells, path, header, command=None, name="atlimitarcs"):
+    _replace(path, render(corner, list(cells), header, command, name))
 
 
 def _load_cells(corner, cells_dir):
@@ -438,7 +438,7 @@ def _load_cells(corner, cells_dir):
     return [results[name] for name in sorted(results)]
 
 
-def assemble(corner, cells_dir, path, header=None, command=None):
+def assemble(corner, cells_dir, path, header=None, command=None, name="atlimitarcs"):
     if header is None:
         header = read_kit_header()
     written, excluded, cells = [], [], []
@@ -454,5 +454,5 @@ def assemble(corner, cells_dir, path, header=None, command=None):
             raise LibertyError(f"{file}: {error}")
         cells.append(cell)
         written.append(cell["cell"])
-    write_library(corner, cells, path, header, command)
+    write_library(corner, cells, path, header, command, name)
     return written, excluded

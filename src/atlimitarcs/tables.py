@@ -187,6 +187,27 @@ def stimulus(pin, start_level, vdd, ramp, first, second, loads):
     return lines
 
 
+def crossings(number, input_pin, output_pin, input_edge, output_edge, window, levels):
+    """Delay and slew of one output edge from the last crossing of each level inside the edge's own window,
+    so that a glitch before the final edge, or the other edge, is never taken for it."""
+    vdd = levels.vdd
+    start, end = (decks.number(value) for value in window)
+    first, last = ((levels.slew_lower, levels.slew_upper) if output_edge == "rise"
+                   else (levels.slew_upper, levels.slew_lower))
+    return [
+        f"meas tran input_{number} when v({input_pin})={decks.number(levels.delay_input * vdd)} "
+        f"{input_edge}=1 from={start} to={end}",
+        f"meas tran output_{number} when v({output_pin})={decks.number(levels.delay_output * vdd)} "
+        f"{output_edge}=last from={start} to={end}",
+        f"meas tran first_{number} when v({output_pin})={decks.number(first * vdd)} "
+        f"{output_edge}=last from={start} to={end}",
+        f"meas tran last_{number} when v({output_pin})={decks.number(last * vdd)} "
+        f"{output_edge}=last from={start} to={end}",
+        f"let delay_{number} = output_{number} - input_{number}",
+        f"let slew_{number} = last_{number} - first_{number}",
+    ]
+
+
 def point(setup, slew, load, estimate=None, rule=None):
     if setup.kind == "three_state_enable":
         return enable_point(setup, slew, load, estimate, rule)
@@ -204,19 +225,11 @@ def point(setup, slew, load, estimate=None, rule=None):
         *stimulus(input_pin, 0, vdd, ramp, start, second, {output_pin: load}),
         *rule.lines(ramp, estimate, stop),
     ]
+    windows = ((0.0, second), (second, stop))
     for number, (input_edge, output_edge, at) in enumerate(
             (("rise", first_edge, second), ("fall", second_edge, stop - step)), start=1):
-        if output_edge == "rise":
-            first, last = levels.slew_lower, levels.slew_upper
-        else:
-            first, last = levels.slew_upper, levels.slew_lower
-        lines += [
-            f"meas tran delay_{number} trig v({input_pin}) val={decks.number(levels.delay_input * vdd)} "
-            f"{input_edge}=1 targ v({output_pin}) val={decks.number(levels.delay_output * vdd)} {output_edge}=1",
-            f"meas tran slew_{number} trig v({output_pin}) val={decks.number(first * vdd)} {output_edge}=1 "
-            f"targ v({output_pin}) val={decks.number(last * vdd)} {output_edge}=1",
-            f"meas tran settle_{number} find v({output_pin}) at={decks.number(at)}",
-        ]
+        lines += crossings(number, input_pin, output_pin, input_edge, output_edge, windows[number - 1], levels)
+        lines.append(f"meas tran settle_{number} find v({output_pin}) at={decks.number(at)}")
     lines += [f'echo "{name} = $&{name}"' for name in NAMES]
     lines.append("destroy all")
     return Point("\n".join(lines), list(NAMES), f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
@@ -278,16 +291,8 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     ]
     input_edge = "fall" if setup.start() else "rise"
     output_edge = "rise" if setup.driven() == "1" else "fall"
-    first, last = ((levels.slew_lower, levels.slew_upper) if output_edge == "rise"
-                   else (levels.slew_upper, levels.slew_lower))
-    input_pin, output_pin = setup.arc.input, setup.arc.output
-    lines += [
-        f"meas tran delay_1 trig v({input_pin}) val={decks.number(levels.delay_input * vdd)} "
-        f"{input_edge}=1 targ v({output_pin}) val={decks.number(levels.delay_output * vdd)} {output_edge}=1",
-        f"meas tran slew_1 trig v({output_pin}) val={decks.number(first * vdd)} {output_edge}=1 "
-        f"targ v({output_pin}) val={decks.number(last * vdd)} {output_edge}=1",
-        f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}",
-    ]
+    lines += crossings(1, input_pin, output_pin, input_edge, output_edge, (edge, stop), levels)
+    lines.append(f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}")
     names = ["delay_1", "slew_1", "settle_1", "released"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
