@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from atlimitarcs import corners, netlist
+from atlimitarcs import corners, decks, netlist
 from atlimitarcs.corners import CornerError
 from atlimitarcs.netlist import NetlistError
 
@@ -129,6 +129,32 @@ def test_kit_scaled_units():
     assert devices[0].params == {"w": 0.65, "l": 0.15, "ad": 0.169, "pd": 1.82, "as": 0.169, "ps": 1.82}
     assert list(devices[0].params) == ["w", "l", "ad", "pd", "as", "ps"]
     assert devices[1].params == {"w": 1.0, "l": 0.15}
+
+
+def test_diffusion_lengths_of_the_stress_effect():
+    subckt = netlist.read(CASES / "kit_inv1" / "inv_1_extracted_lod.spice")
+    nfet, pfet = subckt.devices
+    assert nfet.params == {"ad": 0.169, "pd": 1.82, "as": 0.169, "ps": 1.82, "w": 0.65, "l": 0.15,
+                           "sa": 0.265, "sb": 0.265, "sd": 0.28}
+    assert (pfet.params["sa"], pfet.params["sb"], pfet.params["sd"]) == (0.265, 0.265, 0.28)
+    assert decks.netlist(subckt).count("sa=0.265 sb=0.265 sd=0.28") == 2
+
+
+@pytest.mark.parametrize(
+    "given, text",
+    [
+        ("sa=0.265 sb=0.265 sd=0.28 sca=0.1", "unknown parameter sca"),
+        ("sa=0.265 sb=0.265 sd=0.28 sa=0.3", "sa is given twice"),
+        ("sa=wide sb=0.265 sd=0.28", "'wide' is not a number"),
+        ("sa=0.265 sb=0.265 sd=", "cannot read 'sd='"),
+    ],
+)
+def test_diffusion_length_faults(tmp_path, given, text):
+    source = (CASES / "kit_inv1" / "inv_1_extracted_lod.spice").read_text()
+    path = tmp_path / "inv_1.spice"
+    path.write_text(source.replace("sa=0.265 sb=0.265 sd=0.28", given, 1))
+    with pytest.raises(NetlistError, match=rf"inv_1\.spice:3: .*{text}"):
+        netlist.read(path)
 
 
 def test_bare_micrometres_and_nf():

@@ -309,3 +309,14 @@ def test_each_edge_is_measured_at_its_last_crossings_inside_its_window():
     assert lines[4:] == ["let delay_2 = output_2 - input_2", "let slew_2 = last_2 - first_2"]
     falling = tables.crossings(1, "A", "Y", "rise", "fall", (0.0, 1e-9), tables.Thresholds(1.8, 0.5, 0.5, 0.2, 0.8, 1.0))
     assert "when v(Y)=1.44 fall=last" in falling[2] and "when v(Y)=0.36 fall=last" in falling[3]
+
+
+def test_load_search_sets_the_delay_estimate_that_widens_the_window():
+    setup = _setup()
+    _simulate(tables.load_search([setup], LIMIT), lambda slew, load: (0.3e-9 + 2e3 * load, 5e-12 + 1e4 * load))
+    assert setup.delay_estimate == (pytest.approx(0.3e-9), pytest.approx(2e3))
+    assert setup.delay(10e-15) == pytest.approx(0.32e-9)
+    # a cell of several stages keeps its delay on top of its output transition in every window
+    _, _, second, _ = tables.window(1e-10, 20e-12, setup.delay(10e-15))
+    _, _, plain, _ = tables.window(1e-10, 20e-12)
+    assert second - plain == pytest.approx(2 * 0.32e-9)

@@ -93,9 +93,10 @@ def characterise_limits(cell, corner, header, budget, log=print):
     # a three-state arc takes the output's slowest expected transition from the searched arcs
     for output, group in by_output.items():
         slowest = max((setup.estimate for setup in searched[output]), key=lambda estimate: estimate[1])
+        longest = max((setup.delay_estimate for setup in searched[output]), key=lambda estimate: estimate)
         for setup in group:
             if setup not in searched[output]:
-                setup.estimate = slowest
+                setup.estimate, setup.delay_estimate = slowest, longest
 
     found = yield from gather(limits_module.output_limits(group, top_load[output], budget)
                               for output, group in by_output.items())
@@ -162,13 +163,18 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         entry.update({name: _slowest(by_state, name) for name in names
                       if any(name in tables_ for tables_ in by_state.values())})
         timing[arc.output].append(entry)
-        if library.state_groups and state_groups(by_state):
+        if state_groups(by_state):
             for setup in group:
                 conditional = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
                                "when": recognise.when(setup.state), "sdf_cond": recognise.sdf_cond(setup.state),
                                "index_1": slews_lib, "index_2": loads_lib}
                 conditional.update(by_state[setup.label])
-                timing[arc.output].append(conditional)
+
+                # a library without state groups keeps them in its report, for the comparison with the kit
+                if library.state_groups:
+                    timing[arc.output].append(conditional)
+                else:
+                    report.setdefault("states", []).append({"output": arc.output, **conditional})
         worst = dict(result["worst"])
         if "error" in worst:
             worst["error"] /= time_scale

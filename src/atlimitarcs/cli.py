@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (arcs_command, build, centres, corners, driver, liberty, limits, limits_command, netlist, recognise,
+from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist, recognise,
                study, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
@@ -18,6 +18,7 @@ commands:
   study    compare step rules against tight-tolerance reference runs
   centres  simulate the cell centres of built tables and compare them with the judge
   verify   simulate the written driver models and load limits again, for the sign-off
+  compare  compare the kit reference library with the kit's tables at the kit's index points
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -122,7 +123,7 @@ def lib(argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run,
-                "verify": verify.run, "limits": limits_command.run}
+                "verify": verify.run, "limits": limits_command.run, "compare": compare.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

@@ -7,7 +7,8 @@ from . import corners
 HIGH_RAILS = ("VPWR", "VDD", "VPB")
 LOW_RAILS = ("VGND", "VSS", "GND", "VNB")
 
-DEVICE_PARAMETERS = ("w", "l", "m", "nf", "ad", "as", "pd", "ps")
+# sa, sb and sd are BSIM4's diffusion lengths for the stress effect, in the same unit as w and l
+DEVICE_PARAMETERS = ("w", "l", "m", "nf", "ad", "as", "pd", "ps", "sa", "sb", "sd")
 PARAMETER_ALIASES = {"mult": "m"}
 
 SCALE = {"t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}

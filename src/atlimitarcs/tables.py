@@ -82,6 +82,7 @@ class Setup:
     includes: list
     label: str
     estimate: tuple = (0.1e-9, 0.0)
+    delay_estimate: tuple = (0.0, 0.0)
 
     @property
     def kind(self):
@@ -120,6 +121,10 @@ class Setup:
     def transition(self, load):
         intercept, slope = self.estimate
         return max(intercept + slope * load, 5e-12)
+
+    def delay(self, load):
+        intercept, slope = self.delay_estimate
+        return max(intercept + slope * load, 0.0)
 
 
 def fixed_deck(cell, input_pin, state, corner, loads, title, start=0, extra=()):
@@ -166,8 +171,14 @@ def setups(cell, corner, thresholds):
     return result
 
 
-def window(ramp, estimate):
-    settle = 0.1e-9 + 6 * estimate
+def settling(estimate, delay=0.0):
+    """Time allowed after an input edge for the output to finish its own: a cell of several stages takes its
+    delay on top of its output transition."""
+    return 0.1e-9 + 6 * estimate + 2 * delay
+
+
+def window(ramp, estimate, delay=0.0):
+    settle = settling(estimate, delay)
     start = 0.05e-9
     second = start + ramp + settle
     stop = second + ramp + settle
@@ -216,7 +227,7 @@ def point(setup, slew, load, estimate=None, rule=None):
     estimate = setup.transition(load) if estimate is None else estimate
     rule = rule or steps.rule()
     levels = setup.thresholds
-    ramp, start, second, stop = window(levels.ramp(slew), estimate)
+    ramp, start, second, stop = window(levels.ramp(slew), estimate, setup.delay(load))
     step = rule.maximum_step(ramp, estimate)
     vdd = levels.vdd
     first_edge, second_edge = setup.edges()
@@ -243,7 +254,7 @@ def _single_edge(setup, slew, estimate, rule, load=None):
     """Window and control lines of a point whose input makes one edge, away from its start level."""
     rule = rule or steps.rule()
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
-    stop = start + ramp + 0.1e-9 + 6 * estimate
+    stop = start + ramp + settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
     step = rule.maximum_step(ramp, estimate)
     loads = {setup.arc.output: load} if load is not None else {}
     lines = [
@@ -272,7 +283,7 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     held = max(HOLD_TIME, PULL_CONSTANTS * PULL_RESISTANCE * (load + PULL_CAPACITANCE))
     pull_off = pull_on + HISTORY_EDGE + held
     edge = pull_off + HISTORY_EDGE + RELEASE_WAIT
-    stop = edge + ramp + 0.1e-9 + 6 * estimate
+    stop = edge + ramp + settling(estimate, setup.delay(load))
     step = rule.maximum_step(ramp, estimate)
 
     enabling = vdd if setup.start() == 0 else 0.0
@@ -451,6 +462,9 @@ def load_search(group, limit):
     for setup, measured in zip(group, results):
         worst = [max(_transitions(setup, values)) for values in measured]
         history[setup.label] = list(zip(probes, worst))
+        delays = [max(values["delay_1"], values["delay_2"]) for values in measured]
+        delay_slope = max((delays[1] - delays[0]) / (probes[1] - probes[0]), 0.0)
+        setup.delay_estimate = (delays[0] - delay_slope * probes[0], delay_slope)
         slope = (worst[1] - worst[0]) / (probes[1] - probes[0])
         if slope <= 0:
             raise TablesError(f"{setup.label}: output transition does not grow with load")
