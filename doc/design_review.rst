@@ -38,13 +38,13 @@ Findings of the first review
    * - R5
      - The equation (3) fit at a 0.1 ns input slew from 0.5 fF missed loads outside the fit by 3.6 to 5.7 times the bound.
      - high
-     - Fit and playback at the first index slew over max_capacitance / 20 to max_capacitance.
-     - Not built yet (``plan:driver_fit``, ``plan:verify_bench``).
+     - Fit and playback at the first index slew over max_capacitance / 20 to max_capacitance, every arc and side state, rise and fall apart, repeated until max_capacitance moves by less than 1%.
+     - The sign-off bench ``atlimitarcs verify`` with the spec rows fit_unseen and playback at every corner (``doc/limits.rst``). ``tests/test_driver.py`` (Rout and Cout against two direct runs and an ideal RC, a planted wrong Cout caught) and ``tests/test_output_limits.py`` (the round limit just inside and just past).
    * - R6
      - The RMS current of the second period ran 31 to 50% above the settled value near the limit.
      - high
      - One input edge a period, settled pairs of periods, a scan before bisection and a light-load hand value.
-     - Not built yet (``plan:max_capacitance``).
+     - ``tests/test_limits.py`` (the hand value of an RC, settling just inside and just past 0.1%, a curve that crosses twice, the twelve-step limit, time binding without bisection) and the spec row limits_confirmed at every corner.
    * - R7
      - Refinement re-ran whole tables under new deck hashes, 694 and 1,585 transients for one inverter's tables.
      - high
@@ -63,26 +63,13 @@ Findings of the first review
    * - R10
      - A long period lets max_capacitance reach output transitions far beyond the slew index.
      - medium
-     - Slew index and max_transition up to the largest output transition at max_capacitance.
-     - Not built yet (``plan:max_capacitance``). Until then the load index ends where the slower output edge reaches the kit header's default_max_transition at the first index slew.
-
-Cases of the second reading
----------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 25 8 30 32
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
+     - Each corner's slew index and max_transition run up to the largest output transition at max_capacitance over the corner's cells, or to the kit's 1.5 ns where that is larger. The default clock of 0.8 ns leaves transitions near 1 ns at the time limit.
+     - ``tests/test_build.py`` (the corner's slew top with the transitions in both orders) and ``tests/test_liberty.py`` (default_max_transition from the pins); ``atlimitarcs limits`` prints each output's transition at max_capacitance and its delay there at the top slew (``doc/limits.rst``).
    * - S1
      - One Rout per output and edge says neither input nor side state. On ala_a21oi_1 the pull-up through B1 is 1.5 Rp with A1=A2=0 and 2 Rp with A1=0, A2=1, so a time limit fitted in the first state is exceeded in the second, while the current limit must come from the strongest state.
      - high
-     - Every arc and side state is fitted. C_time comes from the slowest state and the current limit from the state with the largest RMS current, and the confirming runs at max_capacitance cover every state.
-     - Not built yet. The rule stands in the ``plan:driver_fit`` and ``plan:max_capacitance`` rows.
+     - Every arc and side state is fitted. C_time comes from the slowest state and the current limit from the state with the largest RMS current, and the direct runs at max_capacitance cover every state and edge.
+     - ``tests/test_driver.py`` (the slowest state and the larger Rout picked in both orders), ``tests/test_limits.py`` (the largest state in both orders) and the limits_confirmed row of the sign-off.
    * - S2
      - An output joined to an input pin through channels loads that input with the output's net, which Liberty cannot express as one pin capacitance.
      - high

@@ -9,12 +9,14 @@ The findings of the design review, each with the test or run that covers it, are
 | command | what it does |
 |---|---|
 | `make lib` | characterises the own cells (`cells/`) at every corner of the specification and writes `build/lib/CORNER/atlimitarcs__CORNER.lib` |
-| `make check` | runs the tests, rebuilds every library from an empty cache and runs the sign-off |
+| `make check` | runs the tests, rebuilds every library and the kit reference library from an empty cache and runs both sign-offs |
+| `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 |
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
 | `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
 | `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed; the sign-off runs it at every corner |
+| `atlimitarcs compare [--built build/kitref]` | prints, per kit reference cell and corner, the median and worst error against the kit's own tables at the kit's index points, and the median of each side state |
 | `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
 | `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
 
@@ -38,7 +40,7 @@ The Python dependencies are sympy and liberty-parser, and pytest for the tests, 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which simulates the cells again and judges the libraries (`signoff run signoff/atlimitarcs.toml`). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, so the library is not signed off and no release is cut while that list holds a row. `make check` prints the pending list after the sign-off and fails when the sign-off fails.
+The project needs the machine's `signoff` command, which simulates the cells again and judges the libraries (`signoff run signoff/atlimitarcs.toml` for the own library, `signoff run signoff/kitref.toml` for the kit reference library). Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, so the library is not signed off and no release is cut while that list holds a row. `make check` prints the pending list after the sign-off and fails when the sign-off fails.
 
 ## Run reports
 
