@@ -12,5 +12,7 @@ and pin capacitances at every corner of the specification, and writes one Libert
    measurement
    tables
    limits
+   kitref
+   kit_inv1
    time_step
    design_review

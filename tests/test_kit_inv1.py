@@ -20,7 +20,7 @@ MIDDLE = (3, 3)
 LARGE = (3, 5)
 SHARP = (0, 5)
 
-# rough transition per farad, only to size each point's window and time step
+# rough output transition per unit load, only to size each point's window and time step
 SLOPE = {INV_1: 10e3, INV_4: 2.6e3}
 
 VARIANTS = {
@@ -187,6 +187,19 @@ def test_input_capacitance_holds_inv_1_to_a_quarter_of_inv_4(pool, setting):
     assert 1.0 < inv_1 < 1.1 and 1.0 < inv_4 < 1.1
     assert inv_1 == pytest.approx(inv_4, abs=0.01)
     assert wide - inv_4 > 0.04
+
+
+def test_kit_tables_give_inv_1_a_stronger_pull_up_than_a_quarter_of_inv_4():
+    # transition per load over the two largest loads at the sharpest slew, times the cell's device count
+    def resistance(name, table, devices):
+        loads = kit.kit_cell_index(CORNER, name)[1]
+        rise = kit_value(name, table, (0, 6)) - kit_value(name, table, (0, 5))
+        return devices * rise / (loads[6] - loads[5])
+
+    assert resistance(INV_4, "rise_transition", 4) / resistance(INV_1, "rise_transition", 1) == \
+        pytest.approx(1.31, abs=0.02)
+    assert resistance(INV_4, "fall_transition", 4) / resistance(INV_1, "fall_transition", 1) == \
+        pytest.approx(1.05, abs=0.02)
 
 
 def test_kit_value_is_read_at_its_place():
