@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import confirm, corners, driver, kit, liberty, netlist, recognise, tables
+from . import confirm, corners, driver, kit, liberty, netlist, recognise, steps, tables
 from . import limits as limits_module
 from .flow import drive, gather
 
@@ -237,7 +237,8 @@ def miss(arc, worst, share):
 def guarded(task):
     try:
         return (yield from task)
-    except (confirm.ConfirmError, tables.TablesError, driver.DriverError, limits_module.LimitsError) as error:
+    except (confirm.ConfirmError, tables.TablesError, driver.DriverError, limits_module.LimitsError,
+            steps.StepError, kit.KitError) as error:
         return error
 
 

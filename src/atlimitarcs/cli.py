@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist, recognise,
-               study, verify)
+               steps, study, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -114,7 +114,7 @@ def lib(argv):
                   command=command_line(args), budget=budget(args), library=library)
     except (UsageError, PoolError, build.BuildError, SimulationError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
-            driver.DriverError) as error:
+            driver.DriverError, steps.StepError) as error:
         print(f"atlimitarcs lib: {error}", file=sys.stderr)
         return 1
     return 0

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, recognise, tables
+from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables
 from .corners import Corner
 from .flow import drive, gather
 from .pool import Pool, PoolError, SimulationError
@@ -138,7 +138,7 @@ def run(argv):
         table = rows(zip(states, delays), slews, header)
     except (UsageError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
-            limits.LimitsError, LimitsCommandError) as error:
+            limits.LimitsError, LimitsCommandError, steps.StepError) as error:
         print(f"atlimitarcs limits: {error}", file=sys.stderr)
         return 1
 

@@ -44,9 +44,11 @@ def _grouped(items, key):
     return groups
 
 
-def arcs(pool, cells, chosen, header):
-    """Every arc of the cells at the corners, over the table range that the flow would index."""
-    limit = float(header["default_max_transition"]) * header["time_scale"]
+def arcs(pool, cells, chosen, header, limit=None):
+    """Every arc of the cells at the corners, over the table range that the flow would index: slews to the
+    kit header's default_max_transition and loads to the one whose output reaches limit."""
+    slew_top = float(header["default_max_transition"]) * header["time_scale"]
+    limit = limit or slew_top
     outputs = []
     for corner in chosen:
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
@@ -62,7 +64,7 @@ def arcs(pool, cells, chosen, header):
         for setups in _grouped(group, lambda setup: (setup.arc.input, setup.arc.kind)).values():
             first = setups[0]
             label = f"{first.cell.name} {first.corner.name} {first.arc.input}->{first.arc.output}"
-            result.append(Arc(label, setups, tables.geometric(tables.FIRST_SLEW, limit, SLEW_POINTS),
+            result.append(Arc(label, setups, tables.geometric(tables.FIRST_SLEW, slew_top, SLEW_POINTS),
                               tables.geometric(tables.FIRST_LOAD, top_load, LOAD_POINTS)))
     return result
 
@@ -133,11 +135,11 @@ def decide(outcome):
     """No rule while the reference still moves at half its step, else the cheapest passing rule."""
     if outcome["settled"]["share"] > SETTLED_SHARE:
         return None
-    return choose([line for line in outcome["summary"] if line["rule"] != "reference"])
+    return choose([line for line in outcome["summary"] if not line["rule"].startswith("reference")])
 
 
 def halved(rule):
-    return replace(rule, name=f"{rule.name}_half", floor=rule.floor / 2)
+    return replace(rule, name=f"{rule.name}_half", floor=rule.floor / 2, divisions=rule.divisions * 2)
 
 
 def where(result):
@@ -145,11 +147,11 @@ def where(result):
             f"{result['load'] * 1e15:.4g} fF")
 
 
-def study(cells, chosen, header, jobs, rules, folder, log=print):
-    reference_rule = steps.rule("reference")
+def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, reference="reference"):
+    reference_rule = steps.rule(reference)
     folder = Path(folder)
     search_pool = Pool(jobs=jobs, cache=folder / "search" / "cache", run_root=folder / "search" / "run")
-    arcs_ = arcs(search_pool, cells, chosen, header)
+    arcs_ = arcs(search_pool, cells, chosen, header, limit)
     points = sum(len(arc.keys()) * len(arc.setups) for arc in arcs_)
     log(f"{len(arcs_)} arcs, {points} points, load search ngspice {search_pool.stats['ngspice_seconds']:.1f} s")
     for arc in arcs_:
@@ -201,7 +203,7 @@ def report(outcome, choice, command, day):
                      f"{line['slew']['error'] * 1e12:9.3f} {line['slew']['share']:6.3f} {line['seconds']:10.1f}")
     lines.append("")
     for line in summary:
-        if not line["failure"] and line["rule"] != "reference":
+        if not line["failure"] and not line["rule"].startswith("reference"):
             lines.append(f"{line['rule']}: worst delay {where(line['delay'])}, worst slew {where(line['slew'])}")
     lines.append(f"the same decks without their transients: ngspice {outcome['floor']:.1f} s")
     lines.append(f"reference at half its step: largest move {settled['error'] * 1e12:.4f} ps, "
@@ -254,6 +256,9 @@ def run(argv):
     parser.add_argument("--corners", type=_names, default=STUDIED_CORNERS, help="comma-separated corner names")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--out", type=Path, default=Path("build/study"), help="folder for the report")
+    parser.add_argument("--limit", type=float, default=None,
+                        help="output transition in ns at the top load (default: the kit header's 1.5 ns)")
+    parser.add_argument("--reference", default="reference", help="the reference rule")
     args = parser.parse_args(argv)
     command = " ".join(["atlimitarcs study"] + list(argv))
     day = datetime.date.today().isoformat()
@@ -262,9 +267,10 @@ def run(argv):
         chosen = corners.load(corners.LIMITS, args.corners)
         cells = [recognise.recognise(netlist.read(Path("cells") / f"{name}.spice", cell=name))
                  for name in args.cells]
-        rules = [rule for name, rule in steps.RULES.items() if name != "reference"]
+        rules = [rule for name, rule in steps.RULES.items() if not name.startswith("reference")]
+        limit = args.limit * 1e-9 if args.limit else None
         with tempfile.TemporaryDirectory(prefix="atlimitarcs-study-") as folder:
-            outcome = study(cells, chosen, header, args.jobs, rules, folder)
+            outcome = study(cells, chosen, header, args.jobs, rules, folder, limit=limit, reference=args.reference)
     except (StudyError, SimulationError, steps.StepError, tables.TablesError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
         print(f"atlimitarcs study: {error}", file=sys.stderr)

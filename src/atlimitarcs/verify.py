@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, recognise, tables
+from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables
 from .flow import drive, gather
 from .pool import Pool, PoolError, SimulationError
 
@@ -91,7 +91,7 @@ def run(argv):
         figures = drive(pool, gather(tasks))
     except (VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
-            limits.LimitsError) as error:
+            limits.LimitsError, steps.StepError) as error:
         print(f"atlimitarcs verify: {error}", file=sys.stderr)
         return 1
 
