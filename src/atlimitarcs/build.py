@@ -318,8 +318,12 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
         if result["excluded"]:
             log(f"{cell.name} {corner.name}: left out of the library: {result['excluded']}")
 
+    # a corner whose every cell failed writes no library, and the failures below say why
     for corner in chosen:
         path = library.path(out, corner.name)
+        if not any((Path(out) / "cells" / corner.name).glob("*.json")):
+            log(f"{corner.name}: no library written, no cell has a result")
+            continue
         written, left_out = liberty.assemble(corner, Path(out) / "cells" / corner.name, path, header,
                                              command, library.name)
         log(f"{corner.name}: wrote {path} with {len(written)} cells"

@@ -70,9 +70,9 @@ class StepRule:
         return [f"* step rule {self.name}", option, tran]
 
 
-# ramps and transitions that the flow asks for: slews to the kit header's 1.5 ns, and loads to the kit's
-# slow tables, whose outputs reach 5 ns, studied to 6.5 ns (doc/time_step.rst)
-FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 3e-9,
+# ramps and transitions that the flow asks for: slews and output transitions to the 5 ns of the kit's
+# slow tables, studied to 5 ns slews and 6.5 ns outputs (doc/time_step.rst)
+FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 9e-9,
                "smallest_transition": 5e-12, "largest_transition": 8e-9}
 
 # The tight rules lower chgtol from 1e-14 C, which lies far above the charge of a femtofarad output
@@ -80,7 +80,7 @@ FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 3e-9,
 RULES = {rule.name: rule for rule in (
     StepRule("fixed", "fixed", divisions=25, floor=0.2e-12),
     StepRule("reference", "constant", divisions=1, floor=0.05e-12, reltol=1e-5),
-    StepRule("reference_long", "bounded", divisions=2000, floor=0.05e-12, reltol=1e-5),
+    StepRule("reference_long", "bounded", divisions=2000, ramp_divisions=20000, floor=0.05e-12, reltol=1e-5),
     StepRule("bounded_50", "bounded", divisions=50, ramp_divisions=50, **FLOW_LIMITS),
     StepRule("edge_50_200", "bounded", divisions=50, ramp_divisions=200, **FLOW_LIMITS),
     StepRule("edge_40_150", "bounded", divisions=40, ramp_divisions=150, **FLOW_LIMITS),

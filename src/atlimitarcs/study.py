@@ -44,11 +44,12 @@ def _grouped(items, key):
     return groups
 
 
-def arcs(pool, cells, chosen, header, limit=None):
-    """Every arc of the cells at the corners, over the table range that the flow would index: slews to the
-    kit header's default_max_transition and loads to the one whose output reaches limit."""
-    slew_top = float(header["default_max_transition"]) * header["time_scale"]
-    limit = limit or slew_top
+def arcs(pool, cells, chosen, header, limit=None, slew_top=None):
+    """Every arc of the cells at the corners, over the table range that the flow would index: slews to
+    slew_top (the kit header's default_max_transition) and loads to the one whose output reaches limit."""
+    default = float(header["default_max_transition"]) * header["time_scale"]
+    slew_top = slew_top or default
+    limit = limit or default
     outputs = []
     for corner in chosen:
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
@@ -139,7 +140,8 @@ def decide(outcome):
 
 
 def halved(rule):
-    return replace(rule, name=f"{rule.name}_half", floor=rule.floor / 2, divisions=rule.divisions * 2)
+    return replace(rule, name=f"{rule.name}_half", floor=rule.floor / 2, divisions=rule.divisions * 2,
+                   ramp_divisions=rule.ramp_divisions * 2)
 
 
 def where(result):
@@ -147,11 +149,12 @@ def where(result):
             f"{result['load'] * 1e15:.4g} fF")
 
 
-def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, reference="reference"):
+def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, reference="reference",
+          slew_top=None):
     reference_rule = steps.rule(reference)
     folder = Path(folder)
     search_pool = Pool(jobs=jobs, cache=folder / "search" / "cache", run_root=folder / "search" / "run")
-    arcs_ = arcs(search_pool, cells, chosen, header, limit)
+    arcs_ = arcs(search_pool, cells, chosen, header, limit, slew_top)
     points = sum(len(arc.keys()) * len(arc.setups) for arc in arcs_)
     log(f"{len(arcs_)} arcs, {points} points, load search ngspice {search_pool.stats['ngspice_seconds']:.1f} s")
     for arc in arcs_:
@@ -259,6 +262,8 @@ def run(argv):
     parser.add_argument("--limit", type=float, default=None,
                         help="output transition in ns at the top load (default: the kit header's 1.5 ns)")
     parser.add_argument("--reference", default="reference", help="the reference rule")
+    parser.add_argument("--slew-limit", type=float, default=None,
+                        help="largest input slew in ns (default: the kit header's 1.5 ns)")
     args = parser.parse_args(argv)
     command = " ".join(["atlimitarcs study"] + list(argv))
     day = datetime.date.today().isoformat()
@@ -270,7 +275,8 @@ def run(argv):
         rules = [rule for name, rule in steps.RULES.items() if not name.startswith("reference")]
         limit = args.limit * 1e-9 if args.limit else None
         with tempfile.TemporaryDirectory(prefix="atlimitarcs-study-") as folder:
-            outcome = study(cells, chosen, header, args.jobs, rules, folder, limit=limit, reference=args.reference)
+            outcome = study(cells, chosen, header, args.jobs, rules, folder, limit=limit, reference=args.reference,
+                            slew_top=args.slew_limit * 1e-9 if args.slew_limit else None)
     except (StudyError, SimulationError, steps.StepError, tables.TablesError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
         print(f"atlimitarcs study: {error}", file=sys.stderr)
