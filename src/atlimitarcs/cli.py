@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist, recognise,
-               steps, study, verify)
+               steps, study, techmap, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -19,6 +19,7 @@ commands:
   centres  simulate the cell centres of built tables and compare them with the judge
   verify   simulate the written driver models and load limits again, for the sign-off
   compare  compare the kit reference library with the kit's tables at the kit's index points
+  techmap  write a Yosys techmap from the recognised functions and map designs/adder_bus.v with it
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -123,7 +124,8 @@ def lib(argv):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run,
-                "verify": verify.run, "limits": limits_command.run, "compare": compare.run}
+                "verify": verify.run, "limits": limits_command.run, "compare": compare.run,
+                "techmap": techmap.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

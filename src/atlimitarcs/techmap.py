@@ -152,7 +152,8 @@ def choose(cells, liberty=None):
             loads = {found.cell.name: input_capacitance(liberty, text, found.cell.name, found.pins.values())
                      for found in matches}
             matches.sort(key=lambda found: (loads[found.cell.name], found.cell.name))
-            reason = f"input capacitance {loads[matches[0].cell.name]:.6g} pF"
+            summed = "input capacitance" if len(function.inputs) == 1 else "summed input capacitance"
+            reason = f"{summed} {loads[matches[0].cell.name]:.6g} pF"
             if len(matches) > 1:
                 others = ", ".join(f"{found.cell.name} {loads[found.cell.name]:.6g} pF" for found in matches[1:])
                 reason += f", the least; {others}"
@@ -224,8 +225,10 @@ def proof_summary(log):
         raise TechmapError("the log holds no equivalence summary, so the proof is undecided")
     total = int(counts[-1][0])
     done, left = (int(value) for value in proven[-1])
-    if total == 0 or done != total or left or _EQUIV_DONE not in log:
+    if total == 0 or done != total or left:
         raise TechmapError(f"equivalence not proven: {done} of {total} $equiv cells proven, {left} unproven")
+    if _EQUIV_DONE not in log:
+        raise TechmapError(f"the log does not end the proof with {_EQUIV_DONE!r}")
     return total
 
 
