@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: lib kitref test signoff check bench clean
+.PHONY: lib kitref map test signoff check bench clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +27,24 @@ kitref: $(VENV)/installed
 	signoff extract signoff/kitref.toml $(subst $(comma), ,$(KITREF_CELLS))
 	atlimitarcs lib --cells $(KITREF_CELLS) --cells-dir build/extracted --limits signoff/kitref.limits.toml \
 	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only $(JOBS_FLAG)
+
+# the adder mapped onto every library written, its wires as SPEF, and OpenSTA's SDF read back
+map: $(VENV)/installed
+	@set -e; for corner in $(subst $(comma), ,$(CORNERS)); do \
+	  lib=build/lib/$$corner/atlimitarcs__$$corner.lib; \
+	  [ -f $$lib ] || { echo "map: $$lib is missing"; exit 1; }; \
+	  $(MAKE) --no-print-directory map-one LIB=$$lib OUT=build/map/$$corner CELLS_DIR=cells; \
+	done; \
+	for lib in build/kitref/*/kitref__*.lib; do \
+	  [ -f $$lib ] || continue; \
+	  $(MAKE) --no-print-directory map-one LIB=$$lib OUT=build/map/$$(basename $$lib .lib) CELLS_DIR=build/extracted; \
+	done
+
+map-one:
+	atlimitarcs techmap --cells-dir $(CELLS_DIR) --liberty $(LIB) --out $(OUT)/techmap.v --map $(OUT)/adder_bus.v
+	atlimitarcs spef $(OUT)/adder_bus.v --liberty $(LIB) --wires designs/adder_bus.wires --out $(OUT)/adder_bus.spef
+	atlimitarcs sta $(OUT)/adder_bus.v --liberty $(LIB) --spef $(OUT)/adder_bus.spef --sdf $(OUT)/adder_bus.sdf \
+	  --log $(OUT)/sta.log
 
 test: $(VENV)/installed
 	python -m pytest -q
@@ -47,9 +65,10 @@ bench: $(VENV)/installed
 
 # the sign-off judges a build made from an empty cache
 check: test
-	rm -rf build/cache build/cells build/lib build/kitref build/extracted
+	rm -rf build/cache build/cells build/lib build/kitref build/extracted build/map
 	$(MAKE) lib
 	$(MAKE) kitref
+	$(MAKE) map
 	$(MAKE) signoff
 
 clean:

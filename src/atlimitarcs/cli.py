@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist, recognise,
-               steps, study, techmap, verify)
+               spef, sta, steps, study, techmap, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -20,6 +20,8 @@ commands:
   verify   simulate the written driver models and load limits again, for the sign-off
   compare  compare the kit reference library with the kit's tables at the kit's index points
   techmap  write a Yosys techmap from the recognised functions and map designs/adder_bus.v with it
+  spef     write the wires of a mapped netlist as SPEF from the kit's technology LEF
+  sta      read a library, a mapped netlist and its SPEF in OpenSTA, write SDF and read it back
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -125,7 +127,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run,
                 "verify": verify.run, "limits": limits_command.run, "compare": compare.run,
-                "techmap": techmap.run}
+                "techmap": techmap.run, "spef": spef.run, "sta": sta.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

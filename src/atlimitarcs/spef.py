@@ -26,6 +26,10 @@ def kit_tech_lef():
 
 # routing layers of the technology LEF
 
+# per um of a minimum-width wire, with WIDTH in um:
+#   R = RPERSQ / WIDTH ohm, as one um of length holds 1 / WIDTH squares of RPERSQ ohm each
+#   C = CPERSQDIST * WIDTH + 2 * EDGECAPACITANCE pF, the area term in pF/um^2 over WIDTH um plus the
+#       fringe in pF/um on both edges; times 1000 gives fF, the SPEF's capacitance unit
 @dataclass(frozen=True)
 class Layer:
     name: str
@@ -36,12 +40,10 @@ class Layer:
 
     @property
     def ohms_per_um(self):
-        # a minimum-width wire of length l holds l / width squares
         return self.rpersq / self.width
 
     @property
     def femtofarads_per_um(self):
-        # area term over the wire's width plus fringe on both edges, in pF/um, then 1 pF = 1000 fF
         return (self.cpersqdist * self.width + 2 * self.edge_capacitance) * 1e3
 
 
@@ -73,13 +75,11 @@ def read_layers(path):
             words = words[1:] if words[0] == "UNITS" else words
             if len(words) == 3 and words[0] in ("CAPACITANCE", "RESISTANCE"):
                 units[words[0]] = (words[1], words[2])
-        elif words[0] == "LAYER" and len(words) >= 2 and layer is None:
-            layer, wanted = words[1], {}
-            words = words[2:]
-            if words and words[0] == "TYPE":
-                wanted["TYPE"] = words[1]
+        elif words[0] == "LAYER" and len(words) == 4 and words[2] == "TYPE" and layer is None:
+            # a via's LAYER line ends in a semicolon, a layer's own opens its block without one
+            layer, wanted = words[1], {"TYPE": words[3]}
         elif layer is not None:
-            key = {("TYPE",): "TYPE", ("WIDTH",): "WIDTH", ("RESISTANCE", "RPERSQ"): "RPERSQ",
+            key = {("WIDTH",): "WIDTH", ("RESISTANCE", "RPERSQ"): "RPERSQ",
                    ("CAPACITANCE", "CPERSQDIST"): "CPERSQDIST",
                    ("EDGECAPACITANCE",): "EDGECAPACITANCE"}.get(tuple(words[:-1]))
             if key:
@@ -166,10 +166,6 @@ class _Tokens:
         if not word.isdigit():
             raise SpefError(f"{self.path}: expected a number but found {word!r}")
         return int(word)
-
-    def skip_statement(self):
-        while self.take() != ";":
-            pass
 
 
 def _range(tokens):
@@ -294,7 +290,6 @@ def _header(tokens, netlist):
                 bounds = _range(tokens)
             name = tokens.name()
             if kind is not None:
-                netlist.vectors.pop(name, None)
                 if bounds is not None:
                     netlist.vectors[name] = _span(*bounds)
                 for index in ([None] if bounds is None else _span(*bounds)):
@@ -342,10 +337,6 @@ def read_netlist(path, module):
         else:
             raise SpefError(f"{path}: cannot read {word!r} in module {module}")
 
-    for name, _, pins in netlist.instances:
-        for pin, bit in pins.items():
-            if bit.index is None and bit.name in netlist.vectors:
-                raise SpefError(f"{path}: pin {name}.{pin} is given the whole vector {bit.name}")
     return netlist
 
 
@@ -416,7 +407,7 @@ def nets(netlist, directions):
     for key, connections in groups.items():
         bits = sorted(members.get(key, {key}), key=lambda bit: (bit.name, bit.index or 0))
         ports = [bit for bit in bits if bit in netlist.ports]
-        # OpenSTA keeps a merged net under the name of its port, or else under the driven net's name
+        # OpenSTA finds a net joined by an assign under any of its names
         name = ports[0] if ports else key
         found.append(Net(name, bits, connections))
     return found
@@ -469,14 +460,14 @@ def wire_of_each_net(wires, found, path="wires file"):
             names.setdefault(str(bit), []).append(net)
             if bit.index is not None:
                 names.setdefault(bit.name, []).append(net)
+    vectors = {bit.name for net in found for bit in net.bits if bit.index is not None}
     chosen = {}
-    for name, wire in wires.items():
-        if name == "default":
-            continue
+    # a line for one bit wins over the line for its whole vector
+    for name in sorted(set(wires) - {"default"}, key=lambda name: name not in vectors):
         if name not in names:
             raise SpefError(f"{path}: net {name} is not in the netlist")
         for net in names[name]:
-            chosen[str(net.name)] = wire
+            chosen[str(net.name)] = wires[name]
     return {str(net.name): chosen.get(str(net.name), wires["default"]) for net in found}
 
 
