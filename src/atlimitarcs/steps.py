@@ -86,18 +86,22 @@ RULES = {rule.name: rule for rule in (
     StepRule("edge_40_150", "bounded", divisions=40, ramp_divisions=150, **FLOW_LIMITS),
     StepRule("tight_12", "bounded", divisions=12, ramp_divisions=12, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
     StepRule("tight_6_50", "bounded", divisions=6, ramp_divisions=50, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("tight_6_200", "bounded", divisions=6, ramp_divisions=200, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("tight_6_400", "bounded", divisions=6, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
 )}
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the
-# arc bound, delay and slew together, the larger of the two runs of the study in doc/time_step.rst
-DEFAULT = "tight_6_50"
+# arc bound, delay and slew together, the largest over the runs of the study in doc/time_step.rst
+DEFAULT = "tight_6_400"
 MEASURED_ERROR = {
-    "fixed": 0.1223,
-    "bounded_50": 1.2412,
-    "edge_50_200": 0.0628,
-    "edge_40_150": 0.1098,
-    "tight_12": 0.1320,
-    "tight_6_50": 0.0962,
+    "fixed": 0.1310,
+    "bounded_50": 2.4050,
+    "edge_50_200": 0.1250,
+    "edge_40_150": 0.2040,
+    "tight_12": 0.3010,
+    "tight_6_50": 0.3460,
+    "tight_6_200": 0.0910,
+    "tight_6_400": 0.0910,
 }
 
 
