@@ -37,6 +37,9 @@ map: $(VENV)/installed
 	done; \
 	for lib in build/kitref/*/kitref__*.lib; do \
 	  [ -f $$lib ] || continue; \
+	  missing=$$(for cell in $(subst $(comma), ,$(KITREF_CELLS)); do \
+	    grep -q "cell (\"$$cell\")" $$lib || printf ' %s' $$cell; done); \
+	  if [ -n "$$missing" ]; then echo "map: $$lib left out, it lacks$$missing (see signoff/pending)"; continue; fi; \
 	  $(MAKE) --no-print-directory map-one LIB=$$lib OUT=build/map/$$(basename $$lib .lib) CELLS_DIR=build/extracted; \
 	done
 

@@ -103,11 +103,21 @@ Findings of the second review
      - high
      - One stated set of probes (the interval midpoints on every other grid line of each axis) decides the refinement and judges the table, and each cell is judged by the sum of its slew-edge and load-edge errors, which bounds its centre to second order. ``doc/tables.rst`` gives the count per round and the argument.
      - ``tests/test_tables.py``: a planted table whose probes each sit at 0.6 of the bound while the unprobed centre sits at 1.2 is caught, the same table at 0.4 passes, and opposite curvatures that cancel at the centre are still caught. ``atlimitarcs centres`` simulates every cell centre of built tables (``doc/tables.rst``).
+   * - R12
+     - signoff pools every kit cell of a corner into one median, so leaving out a cell whose own median misses turns the check into a filter.
+     - high
+     - The six cells are characterised and judged together at each corner. A cell leaves the reference library only for the reasons that leave an own cell out (its confirmation or its own tables), never for its error against the kit, and a corner whose median misses is left out whole and listed with its median.
+     - ``make kitref`` and ``signoff run signoff/kitref.toml`` in ``make check``; the medians per corner in ``doc/kitref.rst``.
    * - R13
      - A step rule allowed a tenth of the bound errs alike on grid points and probes, so a probe judged at 0.95 of the bound could lie past it.
      - high
      - The final table is judged at the full bound less the step rule's measured worst error, at most 0.9 of the bound.
      - ``tests/test_tables.py`` (the judging share from the measured error, a missing error refused) and the step study of ``doc/time_step.rst``.
+   * - R14
+     - The kit's groups carry no ``when``, so a state group compared with the kit's one group can match at most one state, and the kit's coarse grid needs interpolation.
+     - high
+     - The reference library is written with one unconditional group an arc (``--unconditional-only``) and starts each table from the kit's own index values (``--kit-index``), and ``atlimitarcs compare`` gives the median at the kit's points beside signoff's and the state that comes nearest.
+     - ``tests/test_kit.py`` (the kit's index read without its values, a cell not in the kit refused) and ``tests/test_compare.py``; the figures in ``doc/kitref.rst``.
    * - R15
      - A projection from one average transient reads about half of the cost of the mux and the tri-state buffer.
      - medium

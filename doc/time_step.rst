@@ -5,7 +5,7 @@ Every table point is one ngspice transient. Its ``tran`` line and solver toleran
 rule (``steps.StepRule``), which takes two figures of the point: the input ramp R, the rail-to-rail
 length of the straight input edge, and the expected output transition T, the load search's straight
 line at the point's load (at least 5 ps). The tables use the rule named by ``steps.DEFAULT``, which is
-tight_6_50. Each rule's worst error against the reference in the study below is held in
+tight_6_400. Each rule's worst error against the reference in the studies below is held in
 ``steps.MEASURED_ERROR``, and that of the rule in use is taken off the bound when a final table is
 judged (see :doc:`tables`).
 
@@ -44,11 +44,19 @@ of the same deck. The defaults are ngspice's own (reltol 1e-3, trtol 7, chgtol 1
    * - tight_6_50
      - max(T / 6, R / 50)
      - trtol 0.07, chgtol 1e-17 C
+   * - tight_6_200
+     - max(T / 6, R / 200)
+     - trtol 0.07, chgtol 1e-17 C
+   * - tight_6_400
+     - max(T / 6, R / 400)
+     - trtol 0.07, chgtol 1e-17 C
+   * - reference_long
+     - max(0.05 ps, T / 2000, R / 20000)
+     - reltol 1e-5
 
-The rules fixed and reference take ramps and transitions from 1 ps to 100 ns. The other rules take
-ramps from 10 ps to 3 ns and transitions from 5 ps to 2 ns, which holds what the flow asks for at the
-kit header's 1.5 ns limit (ramps from 16.7 ps to 2.5 ns, transitions up to the load search's 1.8 ns
-guess). A point outside a rule's range raises ``StepError`` and is not clamped.
+The rules fixed and the references take ramps and transitions from 1 ps to 100 ns. The other rules
+take ramps from 10 ps to 9 ns and transitions from 5 ps to 8 ns, which holds the kit's slow tables
+(slews to 5 ns, a ramp of 8.3 ns) and the load search's guesses. A point outside a rule's range raises ``StepError`` and is not clamped.
 
 At the default chgtol, the charge on an output node of a few femtofarads (0.9 fC on 0.5 fF at 1.8 V)
 lies far below the tolerance, so the truncation-error control does not shorten the step on that node.
@@ -185,7 +193,8 @@ Choice
 ------
 
 The study picks the cheapest rule whose worst delay and slew errors both stay within a tenth of the
-bound at every point. That rule is tight_6_50, with 0.095 of the bound at 18.4 ngspice seconds. Its
+bound at every point. Over this range that rule was tight_6_50, with 0.095 of the bound at 18.4 ngspice
+seconds, which the slow tables below replaced. Its
 margin to the tenth is small, and edge_50_200 holds 0.063 at 25.8 s. The rule used before the study,
 fixed, misses the tenth by its delay error of 0.122 at ala_inv_1 ss_125C_1v60, 0.0856 ns, 107.3 fF, and
 so do edge_40_150, tight_12 and bounded_50. ``steps.MEASURED_ERROR`` holds 0.0962 for tight_6_50, the
@@ -197,6 +206,65 @@ met. The cost condition is not met: tight_6_50 took 18.4 s against 27.3 s for fi
 Above the 8.5 s that the decks take without their transients, fixed took 18.8 s and tight_6_50 took
 9.9 s, 1.9 times lower. The transient counts, which the probes of :doc:`tables` cut, and the reset that
 ``alter`` removed bring the larger saving (``make bench`` in :doc:`design_review`, row R7).
+
+Slow tables
+-----------
+
+The kit's slow tables, which the kit reference library reproduces, run to input slews of 5 ns and output
+transitions of 5 ns, past the range of the first study, where tight_6_50 refuses a point. Three more runs
+of the study on 2026-12-20 covered that range, with ``atlimitarcs study --limit 6.5 --slew-limit 5
+--reference reference_long --jobs 7`` (slews from 0.01 to 5 ns, loads up to the one whose output reaches
+6.5 ns). Their reference, reference_long, takes a maximum step of max(0.05 ps, T / 2000, R / 20000) at
+reltol 1e-5, because a 0.05 ps step over windows of tens of nanoseconds would take hours. At half that
+step it moved no value by more than 0.09 ps, 0.0008 of the bound. The first of these runs held loads to
+6.5 ns and slews to 1.5 ns, and tight_6_50 stayed at 0.095 of the bound there. With slews to 5 ns it
+reached 0.346 of the bound (0.69 ps against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at 5 ns,
+35 fF), because a step of R / 50 is 167 ps on an 8.3 ns ramp. Two rules that tie the maximum step to a
+finer share of the ramp were added, and the last run (00:47 to 00:51 UTC) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - worst delay error
+     - share of bound
+     - worst slew error
+     - share of bound
+     - ngspice seconds
+   * - reference_long
+     - 0
+     - 0
+     - 0
+     - 0
+     - 881.3
+   * - fixed
+     - 2.782 ps
+     - 0.120
+     - 1.567 ps
+     - 0.070
+     - 50.3
+   * - tight_6_50
+     - 0.691 ps
+     - 0.346
+     - 1.722 ps
+     - 0.110
+     - 29.1
+   * - tight_6_200
+     - 0.128 ps
+     - 0.064
+     - 0.277 ps
+     - 0.091
+     - 27.8
+   * - tight_6_400
+     - 10.760 ps
+     - 0.047
+     - 0.277 ps
+     - 0.091
+     - 25.8
+
+tight_6_400 takes max(T / 6, R / 400) as its maximum step, with the tolerances of the other tight rules.
+It holds 0.091 of the bound over the whole range, and it is the rule that the tables use.
+``steps.MEASURED_ERROR`` keeps, for each rule, the largest share that any run of the study measured.
 
 Running the study
 -----------------

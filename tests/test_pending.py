@@ -24,7 +24,9 @@ def rows(text):
 
 
 def accuracy_rows(text):
-    return [(number, key) for number, key, reason in rows(text) if ACCURACY.search(f"{key} {reason}")]
+    """Rows that hold an accuracy figure; a gate that is not built yet may stand on the list."""
+    return [(number, key) for number, key, reason in rows(text)
+            if ACCURACY.search(f"{key} {reason}") and not reason.startswith("not built yet:")]
 
 
 def test_pending_names_no_accuracy_figure():
@@ -46,6 +48,11 @@ def test_tool_rows_say_what_was_seen():
 ])
 def test_accuracy_rows_are_found(row):
     assert accuracy_rows(row + "\n") == [(1, row.split()[0])]
+
+
+def test_a_gate_not_built_yet_may_stand():
+    assert accuracy_rows("plan:paths   not built yet: the timed paths of the adder against ngspice\n") == []
+    assert accuracy_rows("plan:paths   the timed paths miss by 14%, not built yet\n") == [(1, "plan:paths")]
 
 
 def test_ordinary_rows_pass():

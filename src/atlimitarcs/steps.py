@@ -88,6 +88,8 @@ RULES = {rule.name: rule for rule in (
     StepRule("tight_6_50", "bounded", divisions=6, ramp_divisions=50, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
     StepRule("tight_6_200", "bounded", divisions=6, ramp_divisions=200, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
     StepRule("tight_6_400", "bounded", divisions=6, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("tight_8_400", "bounded", divisions=8, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("tight_10_400", "bounded", divisions=10, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
 )}
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the

@@ -11,6 +11,7 @@ The findings of the design review, each with the test or run that covers it, are
 | `make lib` | characterises the own cells (`cells/`) at every corner of the specification and writes `build/lib/CORNER/atlimitarcs__CORNER.lib` |
 | `make check` | runs the tests, rebuilds every library and the kit reference library from an empty cache and runs both sign-offs |
 | `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 |
+| `make map` | maps `designs/adder_bus.v` onto every library written (each own corner and each built corner of the kit reference library), proves the mapped netlist equal to the design, writes its wires (`designs/adder_bus.wires`) as SPEF and has OpenSTA read the library, netlist and SPEF, write SDF and read it back, all in `build/map/LIBRARY/` |
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
@@ -25,6 +26,10 @@ Both `make` targets make the virtual environment `.venv` and install the package
 `lib`, `limits` and `verify` take the load-limit budget as `--period` (ns, default 0.8), `--current-density` (RMS current density J per unit wire width, mA/um, default 1) and `--wire-width` (um, default 0.3), so the current limit is J w = 0.3 mA. With these defaults the time limit binds for ala_inv_1, ala_nand3_1, ala_a21oi_1, ala_mux2_1 and ala_ebufn_1 at every corner and the current limit for ala_inv_4 at every corner (`atlimitarcs limits`, run of 2026-12-20 in `doc/limits.rst`). A clock of 0.8 ns also keeps the output transition at max_capacitance below the kit's 1.5 ns, inside the range of the time-step study.
 
 The corners come from `signoff/atlimitarcs.limits.toml`, the specification's locked file. This release builds ala_inv_1, ala_inv_4, ala_nand3_1, ala_a21oi_1, ala_mux2_1 and ala_ebufn_1 at tt_027C_1v80, ss_n40C_1v60, ss_027C_1v60 and ss_125C_1v60. Every cell, corner, figure and fault of the design that is not built yet is a row of `signoff/pending`. The reference manual is `doc/index.rst`.
+
+## Mapping
+
+`atlimitarcs techmap` writes a Yosys techmap from the functions recognised in the cells' transistor netlists, never from their names: `$_NOT_` onto the inverter of least input capacitance, `$_NAND_` onto the three-input NAND with its spare input tied to 1, `$_AOI3_` onto the a21oi, `$_MUX_` onto the mux and `$_TBUF_` onto the ebufn behind an inverter, each with the pins that its truth table gives. The flow (`flows/map.tcl`, `yosys -c`) runs `proc`, `tribuf`, `synth`, `abc -g NAND,AOI3,MUX` and the techmap, and proves the result equal to the design with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`; a proof left undecided fails the run. It maps with `abc -g` because `abc -liberty` fails on this cell set with Yosys 0.69: yosys-abc reports that its genlib reader finds no buffer and no AND2, NAND2, OR2 or NOR2 gate, and Yosys stops with "ABC failed with status B". `tribuf` runs before `synth`, whose first pass stops at a bus with two drivers. `atlimitarcs spef` takes r and c per micrometre of each layer from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE), and `atlimitarcs sta` fails on any error or warning line of OpenSTA. OpenSTA's SDF carries no three-state disable arcs, so those arcs keep OpenSTA's own delays after the SDF is read back. The mapped netlist and the SDF at tt_027C_1v80 are committed in `designs/samples/` and compared with the ones just built by signoff's rebuilt check.
 
 ## Tools and packages
 
