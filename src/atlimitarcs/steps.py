@@ -94,7 +94,7 @@ RULES = {rule.name: rule for rule in (
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the
 # arc bound, delay and slew together, the largest over the runs of the study in doc/time_step.rst
-DEFAULT = "tight_6_400"
+DEFAULT = "tight_8_400"
 MEASURED_ERROR = {
     "fixed": 0.1310,
     "bounded_50": 2.4050,
@@ -102,8 +102,10 @@ MEASURED_ERROR = {
     "edge_40_150": 0.2040,
     "tight_12": 0.3010,
     "tight_6_50": 0.3460,
-    "tight_6_200": 0.0910,
-    "tight_6_400": 0.0910,
+    "tight_6_200": 0.1130,
+    "tight_6_400": 0.1130,
+    "tight_8_400": 0.0980,
+    "tight_10_400": 0.0900,
 }
 
 
