@@ -5,7 +5,7 @@ Every table point is one ngspice transient. Its ``tran`` line and solver toleran
 rule (``steps.StepRule``), which takes two figures of the point: the input ramp R, the rail-to-rail
 length of the straight input edge, and the expected output transition T, the load search's straight
 line at the point's load (at least 5 ps). The tables use the rule named by ``steps.DEFAULT``, which is
-tight_6_400. Each rule's worst error against the reference in the studies below is held in
+tight_8_400. Each rule's worst error against the reference in the studies below is held in
 ``steps.MEASURED_ERROR``, and that of the rule in use is taken off the bound when a final table is
 judged (see :doc:`tables`).
 
@@ -49,6 +49,12 @@ of the same deck. The defaults are ngspice's own (reltol 1e-3, trtol 7, chgtol 1
      - trtol 0.07, chgtol 1e-17 C
    * - tight_6_400
      - max(T / 6, R / 400)
+     - trtol 0.07, chgtol 1e-17 C
+   * - tight_8_400
+     - max(T / 8, R / 400)
+     - trtol 0.07, chgtol 1e-17 C
+   * - tight_10_400
+     - max(T / 10, R / 400)
      - trtol 0.07, chgtol 1e-17 C
    * - reference_long
      - max(0.05 ps, T / 2000, R / 20000)
@@ -211,60 +217,73 @@ Slow tables
 -----------
 
 The kit's slow tables, which the kit reference library reproduces, run to input slews of 5 ns and output
-transitions of 5 ns, past the range of the first study, where tight_6_50 refuses a point. Three more runs
-of the study on 2026-12-20 covered that range, with ``atlimitarcs study --limit 6.5 --slew-limit 5
---reference reference_long --jobs 7`` (slews from 0.01 to 5 ns, loads up to the one whose output reaches
-6.5 ns). Their reference, reference_long, takes a maximum step of max(0.05 ps, T / 2000, R / 20000) at
-reltol 1e-5, because a 0.05 ps step over windows of tens of nanoseconds would take hours. At half that
-step it moved no value by more than 0.09 ps, 0.0008 of the bound. The first of these runs held loads to
-6.5 ns and slews to 1.5 ns, and tight_6_50 stayed at 0.095 of the bound there. With slews to 5 ns it
-reached 0.346 of the bound (0.69 ps against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at 5 ns,
-35 fF), because a step of R / 50 is 167 ps on an 8.3 ns ramp. Two rules that tie the maximum step to a
-finer share of the ramp were added, and the last run (00:47 to 00:51 UTC) gave:
+transitions of 5 ns, past the range of the first study, where tight_6_50 refuses a point. The study was
+therefore run again over that range with ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference
+reference_long`` (slews from 0.01 to 5 ns, loads up to the one whose output reaches 6.5 ns). Its
+reference, reference_long, takes a maximum step of max(0.05 ps, T / 2000, R / 20000) at reltol 1e-5,
+because a 0.05 ps step over windows of tens of nanoseconds would take hours. At half that step it moved
+no value by more than 0.09 ps, 0.0008 of the bound. There tight_6_50 reached 0.346 of the bound (0.69 ps
+against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at 5 ns, 35 fF), because a step of R / 50 is
+167 ps on an 8.3 ns ramp. Rules that tie the maximum step to a finer share of the ramp were added, and
+the first range was run again with them, on the decks of the present windows and measurements.
+
+The last two runs, both started on 2026-12-20 at 01:08 UTC on four ngspice runs each, give the choice:
+``atlimitarcs study --jobs 4`` over the first range, and ``atlimitarcs study --limit 6.5 --slew-limit 5
+--reference reference_long --jobs 4`` over the slow range. The worst share is the larger of the delay and
+slew shares.
 
 .. list-table::
    :header-rows: 1
 
    * - rule
-     - worst delay error
-     - share of bound
-     - worst slew error
-     - share of bound
-     - ngspice seconds
-   * - reference_long
-     - 0
-     - 0
-     - 0
-     - 0
-     - 881.3
+     - first range, worst share
+     - first range, ngspice seconds
+     - slow range, worst share
+     - slow range, ngspice seconds
    * - fixed
-     - 2.782 ps
+     - 0.122
+     - 32.5
      - 0.120
-     - 1.567 ps
-     - 0.070
-     - 50.3
+     - 48.7
+   * - edge_50_200
+     - 0.063
+     - 31.9
+     - 0.125
+     - 31.7
    * - tight_6_50
-     - 0.691 ps
+     - 0.113
+     - 20.0
      - 0.346
-     - 1.722 ps
-     - 0.110
-     - 29.1
+     - 22.4
    * - tight_6_200
-     - 0.128 ps
-     - 0.064
-     - 0.277 ps
+     - 0.113
+     - 20.5
      - 0.091
-     - 27.8
+     - 22.8
    * - tight_6_400
-     - 10.760 ps
-     - 0.047
-     - 0.277 ps
+     - 0.113
+     - 21.9
      - 0.091
-     - 25.8
+     - 22.2
+   * - tight_8_400
+     - 0.098
+     - 22.3
+     - 0.093
+     - 23.5
+   * - tight_10_400
+     - 0.090
+     - 22.6
+     - 0.090
+     - 24.4
 
-tight_6_400 takes max(T / 6, R / 400) as its maximum step, with the tolerances of the other tight rules.
-It holds 0.091 of the bound over the whole range, and it is the rule that the tables use.
-``steps.MEASURED_ERROR`` keeps, for each rule, the largest share that any run of the study measured.
+Over the first range the tight rules' slew error now reaches 0.113 of the bound (0.87 ps, ala_nand3_1
+ss_125C_1v60 A->Y rise_transition at 0.358 ns, 6.3 fF), set by T / 6 and not by the ramp. tight_8_400,
+whose maximum step is max(T / 8, R / 400), is the cheapest rule that stays within a tenth of the bound
+over both ranges (0.098 and 0.093), and it is the rule that the tables use. ``steps.MEASURED_ERROR`` keeps,
+for each rule, the largest share that any run of the study measured, so the judging share is
+1 - 0.098 = 0.902, capped at 0.9. tight_8_400 took 22.3 ngspice seconds over the first range against
+32.5 s for fixed, 1.46 times lower, so the threefold saving that the cost issue asked of the step rule is
+not reached by the step rule alone.
 
 Running the study
 -----------------

@@ -56,3 +56,12 @@ def test_limits_report_in_library_units():
     assert report["c_rms"] is None and report["binding"] == "time" and report["rounds"] == 2
     assert report["rms_at_limit"] == pytest.approx(0.1)
     assert report["transition"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_capacitance_window_takes_the_slowest_setup(order):
+    setups = [SimpleNamespace(transition=lambda load: 0.3e-9, delay=lambda load: 0.1e-9),
+              SimpleNamespace(transition=lambda load: 0.05e-9, delay=lambda load: 0.4e-9)]
+    assert build.capacitance_window([setups[k] for k in order]) == (0.3e-9, 0.4e-9)
+    fast = [SimpleNamespace(transition=lambda load: 0.02e-9, delay=lambda load: 0.01e-9)]
+    assert build.capacitance_window(fast) == (0.1e-9, 0.01e-9)

@@ -1,4 +1,5 @@
 import re
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -99,7 +100,12 @@ def test_own_cells_follow_the_truth_tables(own_cells):
     assert found["$_AOI3_"][1][0][2] == {"A1": "A", "A2": "B", "B1": "C", "Y": "Y"}
     assert found["$_MUX_"][1][0][2] == {"A0": "A", "A1": "B", "S": "S", "X": "Y"}
     assert found["$_TBUF_"][1][1][2] == {"A": "A", "TE_B": "enable_low", "Z": "Y"}
-    assert chosen["NOT"][1].startswith("input capacitance 0.00205902 pF, the least; ala_inv_4 0.00822922 pF")
+    # the committed sample is regenerated with the libraries, so its figures are read, not written here
+    text = OWN_LIBRARY.read_text()
+    one, four = (re.search(r'cell \("%s"\).*?pin \("A"\) \{.*?\bcapacitance : ([\d.e-]+);' % name, text, re.S).group(1)
+                 for name in ("ala_inv_1", "ala_inv_4"))
+    assert float(one) < float(four)
+    assert chosen["NOT"][1].startswith(f"input capacitance {float(one):g} pF, the least; ala_inv_4 {float(four):g} pF")
 
 
 def test_inverter_by_name_without_a_library(own_cells):
@@ -174,9 +180,9 @@ def test_missing_or_garbled_inputs(tmp_path, capsys):
 def test_library_without_capacitance_refused(tmp_path, own_cells):
     text = OWN_LIBRARY.read_text()
     start = text.index('cell ("ala_inv_4")')
-    pin = text.index("capacitance : 0.00822922;", start)
+    found = re.compile(r"\bcapacitance : [\d.e-]+;").search(text, start)
     trimmed = tmp_path / "trimmed.lib"
-    trimmed.write_text(text[:pin] + text[pin + len("capacitance : 0.00822922;"):])
+    trimmed.write_text(text[:found.start()] + text[found.end():])
     with pytest.raises(techmap.TechmapError, match=r"cell ala_inv_4 gives no capacitance for A"):
         techmap.choose(own_cells, trimmed)
 

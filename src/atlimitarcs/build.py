@@ -108,6 +108,15 @@ def characterise_limits(cell, corner, header, budget, log=print):
             "limits": outputs}
 
 
+def capacitance_window(setups):
+    """The window of the charge measurements: the slowest output transition and delay of the cell at the
+    measurement's load, and never less than the fixed estimate, so a slow cell's output settles."""
+    load = tables.CAPACITANCE_LOAD
+    transition = max([tables.CAPACITANCE_ESTIMATE[0]] + [setup.transition(load) for setup in setups])
+    delay = max([tables.CAPACITANCE_ESTIMATE[1]] + [setup.delay(load) for setup in setups])
+    return transition, delay
+
+
 def corner_transition(found, header):
     """The top of a corner's slew index: the kit's default_max_transition, or the largest output transition
     at max_capacitance over the corner's cells, whichever is larger."""
@@ -134,7 +143,7 @@ def characterise(state, header, max_transition, log=print, library=Library()):
                  for output in maximum}
     outcome = yield from gather(
         [tables.arc_tables(group, *first[key[1]]) for key, group in by_arc.items()]
-        + [tables.input_capacitance(cell, corner, thresholds)])
+        + [tables.input_capacitance(cell, corner, thresholds, capacitance_window(setups))])
     arc_results, capacitance = outcome[:-1], outcome[-1]
 
     report = {"confirm_segments": segments, "tables": [], "transients": 0,

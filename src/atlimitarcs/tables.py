@@ -19,6 +19,8 @@ SEARCH_TOLERANCE = 0.002
 SETTLE_TOLERANCE = 0.01
 CAPACITANCE_SLEW = 0.1e-9
 CAPACITANCE_LOAD = 5e-15
+# transition and delay that size the window of a charge measurement when no load search has run
+CAPACITANCE_ESTIMATE = (0.1e-9, 0.0)
 JUDGING_CAP = 0.9
 NAMES = ("delay_1", "slew_1", "delay_2", "slew_2", "settle_1", "settle_2")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -631,15 +633,16 @@ def judge(group, measured, slews, loads, share):
     return worst, insert_slews, insert_loads
 
 
-def capacitance_point(cell, pin, corner, thresholds, watched):
+def capacitance_point(cell, pin, corner, thresholds, watched, estimate=CAPACITANCE_ESTIMATE):
     rule = steps.rule()
-    ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), 0.1e-9)
-    step = rule.maximum_step(ramp, 0.1e-9)
+    transition, delay = estimate
+    ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), transition, delay)
+    step = rule.maximum_step(ramp, transition)
     source = f"vin_{pin}"
     loads = {output: CAPACITANCE_LOAD for output in cell.outputs if output != pin}
     lines = [
         *stimulus(pin, 0, thresholds.vdd, ramp, start, second, loads),
-        *rule.lines(ramp, 0.1e-9, stop),
+        *rule.lines(ramp, transition, stop),
         f"meas tran charge_rise integ i({source}) from={decks.number(start)} to={decks.number(second)}",
         f"meas tran charge_fall integ i({source}) from={decks.number(second)} to={decks.number(stop)}",
     ]
@@ -666,7 +669,7 @@ def _capacitance_states(cell, pin):
         yield state
 
 
-def input_capacitance(cell, corner, thresholds):
+def input_capacitance(cell, corner, thresholds, estimate=CAPACITANCE_ESTIMATE):
     """Charge drawn from each pin's source over an edge, over VDD, the largest over side states.
 
     Inputs are measured in every state of the other inputs, and each three-state output with its driver off.
@@ -689,7 +692,8 @@ def input_capacitance(cell, corner, thresholds):
                 if "Z" not in after:
                     watched.append(output)
             fixed, includes = fixed_deck(cell, pin, state, corner, loads, label)
-            asked.append((pin, watched, Job(fixed, [capacitance_point(cell, pin, corner, thresholds, watched)],
+            asked.append((pin, watched, Job(fixed, [capacitance_point(cell, pin, corner, thresholds, watched,
+                                                                      estimate)],
                                             includes, label, corner.name)))
     if not asked:
         return {}
