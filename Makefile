@@ -26,7 +26,7 @@ lib: $(VENV)/installed
 kitref: $(VENV)/installed
 	signoff extract signoff/kitref.toml $(subst $(comma), ,$(KITREF_CELLS))
 	atlimitarcs lib --cells $(KITREF_CELLS) --cells-dir build/extracted --limits signoff/kitref.limits.toml \
-	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only $(JOBS_FLAG)
+	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only --keep-going $(JOBS_FLAG)
 
 # the adder mapped onto every library written, its wires as SPEF, and OpenSTA's SDF read back
 map: $(VENV)/installed

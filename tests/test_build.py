@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -65,3 +66,25 @@ def test_capacitance_window_takes_the_slowest_setup(order):
     assert build.capacitance_window([setups[k] for k in order]) == (0.3e-9, 0.4e-9)
     fast = [SimpleNamespace(transition=lambda load: 0.02e-9, delay=lambda load: 0.01e-9)]
     assert build.capacitance_window(fast) == (0.1e-9, 0.01e-9)
+
+
+def test_keep_going_leaves_a_refused_cell_out_with_its_reason(tmp_path, monkeypatch):
+    from pathlib import Path
+    from atlimitarcs import corners, liberty
+
+    def refused(cell, corner, header, budget, log=print):
+        raise build.confirm.ConfirmError(f"{cell.name} {corner.name}: Y at A=1 leaves its rail")
+        yield
+
+    monkeypatch.setattr(build, "characterise_limits", refused)
+    cells_dir = Path(__file__).parents[1] / "cells"
+    pool = SimpleNamespace(progress=None, run=lambda jobs: [], report_line=lambda label: label,
+                           seconds_by_label={})
+    with pytest.raises(build.BuildError, match="leaves its rail"):
+        build.run(pool, ["ala_inv_1"], ["tt_027C_1v80"], cells_dir, tmp_path / "strict", log=lambda text: None)
+    lines = []
+    build.run(pool, ["ala_inv_1"], ["tt_027C_1v80"], cells_dir, tmp_path / "kept", log=lines.append,
+              keep_going=True)
+    kept = json.loads((tmp_path / "kept" / "cells" / "tt_027C_1v80" / "ala_inv_1.json").read_text())
+    assert kept["excluded"] == "refused: ala_inv_1 tt_027C_1v80: Y at A=1 leaves its rail"
+    assert any(line.startswith("left out of the libraries") for line in lines)

@@ -269,7 +269,7 @@ def _failed(error):
 
 
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
-        log=print, command=None, budget=None, library=Library()):
+        log=print, command=None, budget=None, library=Library(), keep_going=False):
     budget = budget or default_budget()
     start = time.monotonic()
     command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
@@ -312,6 +312,11 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
             failures.append(f"{cell.name} {corner.name}: {result}")
             if target.exists():
                 target.unlink()
+
+            # a library of another's cells keeps a refused cell on record as left out, with its reason
+            if keep_going:
+                write_json(target, {"cell": cell.name, "corner": corner.name, "command": command,
+                                    "excluded": f"refused: {result}"})
             continue
         result["command"] = command
         for line in result["report"]["tables"]:
@@ -340,5 +345,7 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
 
     log(pool.report_line(f"lib {len(cell_names)} cells x {len(chosen)} corners"))
     log(f"wall time {time.monotonic() - start:.1f} s")
-    if failures:
+    if failures and keep_going:
+        log("left out of the libraries, and listed in signoff/pending:\n" + "\n".join(failures))
+    elif failures:
         raise BuildError("\n".join(failures))

@@ -51,6 +51,9 @@ def lib_parser():
                         help="start each table from the index values of the kit's library for the same cell")
     parser.add_argument("--unconditional-only", action="store_true",
                         help="write one group an arc, the slowest state, as the kit does, without state groups")
+    parser.add_argument("--keep-going", action="store_true",
+                        help="leave a refused cell out of its library with its reason, and exit 0 (for a "
+                             "library of cells that the project does not design)")
     budget_options(parser)
     return parser
 
@@ -88,6 +91,7 @@ def command_line(args):
     if args.lib_folder != "lib":
         words += ["--lib-folder", repr(args.lib_folder) if not args.lib_folder else args.lib_folder]
     words += ["--kit-index"] * args.kit_index + ["--unconditional-only"] * args.unconditional_only
+    words += ["--keep-going"] * args.keep_going
     return " ".join(words)
 
 
@@ -114,7 +118,7 @@ def lib(argv):
         pool = Pool(jobs=args.jobs, progress=Progress())
         library = build.Library(args.library, args.lib_folder, args.kit_index, not args.unconditional_only)
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
-                  command=command_line(args), budget=budget(args), library=library)
+                  command=command_line(args), budget=budget(args), library=library, keep_going=args.keep_going)
     except (UsageError, PoolError, build.BuildError, SimulationError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
             driver.DriverError, steps.StepError) as error:
