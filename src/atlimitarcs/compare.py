@@ -111,6 +111,9 @@ def run(argv):
             pooled = []
             for file in files:
                 result = json.loads(file.read_text())
+                if result.get("excluded"):
+                    print(f"{corner_name} {result['cell']}: left out of the library ({result['excluded'][:120]})")
+                    continue
                 found, left_out, states = compare_cell(result, corner_name)
                 if not found:
                     raise CompareError(f"{file}: no table matched the kit's")
@@ -120,6 +123,8 @@ def run(argv):
                       f"{SMALLEST_VALUE * 1e3:g} ps left out)")
                 for related, when, median in states:
                     print(f"    {related} when {when}: median {median * 100:.1f}%")
+            if not pooled:
+                raise CompareError(f"{corner_name}: no cell of the library to compare")
             print(f"{corner_name}: median {statistics.median(pooled) * 100:.1f}% over {len(pooled)} points of the "
                   f"kit's index")
     except (CompareError, kit.KitError, OSError, ValueError, KeyError) as error:
