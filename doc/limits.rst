@@ -78,10 +78,10 @@ VDD sqrt(C (1/Rout_rise + 1/Rout_fall) / (4 T)) of an RC.
 Results
 -------
 
-From ``atlimitarcs limits --jobs 6 --temp 150``, run on 2026-12-20 at 00:05 UTC on an empty cache.
-Rout and Cout are those of the state and edge that set the time limit. The transition is the largest
-over the states and edges at max_capacitance with a 0.01 ns input, and the delay the slowest there with
-an input at the top of the slew index (1.5 ns at every corner).
+From ``atlimitarcs limits --jobs 6 --temp 150``, run on 2026-12-20 at 01:54 UTC on an empty cache with
+the step rule tight_8_400. Rout and Cout are those of the state and edge that set the time limit. The
+transition is the largest over the states and edges at max_capacitance with a 0.01 ns input, and the
+delay the slowest there with an input at the top of the slew index (1.5 ns at every corner).
 
 .. list-table::
    :header-rows: 1
@@ -98,78 +98,78 @@ an input at the top of the slew index (1.5 ns at every corner).
      - delay (ns)
    * - ala_a21oi_1
      - tt_027C_1v80
-     - 10.825
-     - 9.25
-     - 87.15
+     - 10.823
+     - 9.29
+     - 87.13
      - time binds
-     - 87.15
+     - 87.13
      - time
-     - 0.9364
-     - 1.3489
+     - 0.9360
+     - 1.3488
    * - ala_ebufn_1
      - tt_027C_1v80
-     - 10.836
+     - 10.830
      - 7.45
-     - 88.85
+     - 88.90
      - time binds
-     - 88.85
+     - 88.90
      - time
-     - 0.9295
-     - 0.7996
+     - 0.9303
+     - 0.8004
    * - ala_inv_1
      - tt_027C_1v80
-     - 10.670
+     - 10.662
      - 2.73
-     - 95.07
+     - 95.14
      - time binds
-     - 95.07
+     - 95.14
      - time
-     - 1.0071
-     - 1.4153
+     - 1.0077
+     - 1.4157
    * - ala_inv_4
      - tt_027C_1v80
-     - 2.724
-     - 8.64
-     - 374.42
-     - 61.66
-     - 61.66
+     - 2.725
+     - 8.62
+     - 374.28
+     - 61.64
+     - 61.64
      - current
-     - 0.1702
-     - 0.6625
+     - 0.1701
+     - 0.6624
    * - ala_mux2_1
      - tt_027C_1v80
-     - 10.690
-     - 13.55
-     - 84.07
+     - 10.683
+     - 13.56
+     - 84.12
      - time binds
-     - 84.07
+     - 84.12
      - time
-     - 0.8930
-     - 1.0753
+     - 0.8935
+     - 1.0757
    * - ala_nand3_1
      - tt_027C_1v80
      - 11.038
      - 5.62
-     - 88.91
+     - 88.92
      - time binds
-     - 88.91
+     - 88.92
      - time
-     - 0.9733
-     - 1.4012
+     - 0.9730
+     - 1.4013
    * - ala_a21oi_1
      - ss_n40C_1v60
-     - 21.649
-     - 8.30
-     - 39.90
+     - 21.640
+     - 8.35
+     - 39.87
      - time binds
-     - 39.90
+     - 39.87
      - time
-     - 0.8511
-     - 1.5566
+     - 0.8506
+     - 1.5567
    * - ala_ebufn_1
      - ss_n40C_1v60
-     - 21.627
-     - 5.93
+     - 21.631
+     - 5.92
      - 42.32
      - time binds
      - 42.32
@@ -178,33 +178,33 @@ an input at the top of the slew index (1.5 ns at every corner).
      - 1.1098
    * - ala_inv_1
      - ss_n40C_1v60
-     - 20.347
-     - 2.43
-     - 48.85
+     - 20.320
+     - 2.44
+     - 48.91
      - time binds
-     - 48.85
+     - 48.91
      - time
-     - 0.9520
-     - 1.6190
+     - 0.9530
+     - 1.6188
    * - ala_inv_4
      - ss_n40C_1v60
-     - 4.926
-     - 8.28
-     - 203.56
-     - 128.62
-     - 128.62
+     - 4.920
+     - 8.31
+     - 203.79
+     - 128.63
+     - 128.63
      - current
-     - 0.6064
-     - 1.3581
+     - 0.6067
+     - 1.3580
    * - ala_mux2_1
      - ss_n40C_1v60
-     - 20.443
+     - 20.444
      - 13.27
      - 37.77
      - time binds
      - 37.77
      - time
-     - 0.7427
+     - 0.7426
      - 1.5066
    * - ala_nand3_1
      - ss_n40C_1v60
@@ -214,58 +214,58 @@ an input at the top of the slew index (1.5 ns at every corner).
      - time binds
      - 44.75
      - time
-     - 0.9240
+     - 0.9237
      - 1.6200
    * - ala_a21oi_1
      - ss_027C_1v60
-     - 18.053
-     - 8.83
-     - 48.97
+     - 18.045
+     - 8.88
+     - 48.94
      - time binds
-     - 48.97
+     - 48.94
      - time
-     - 0.8723
-     - 1.4552
+     - 0.8719
+     - 1.4553
    * - ala_ebufn_1
      - ss_027C_1v60
-     - 18.021
-     - 6.83
+     - 18.025
+     - 6.82
      - 51.07
      - time binds
      - 51.07
      - time
-     - 0.8693
-     - 1.0199
+     - 0.8692
+     - 1.0198
    * - ala_inv_1
      - ss_027C_1v60
-     - 17.196
+     - 17.184
      - 2.57
-     - 58.11
+     - 58.16
      - time binds
-     - 58.11
+     - 58.16
      - time
-     - 0.9673
-     - 1.5447
+     - 0.9674
+     - 1.5455
    * - ala_inv_4
      - ss_027C_1v60
-     - 4.198
-     - 8.68
-     - 239.89
-     - 116.72
-     - 116.72
+     - 4.194
+     - 8.69
+     - 240.09
+     - 116.73
+     - 116.73
      - current
-     - 0.4766
+     - 0.4763
      - 1.1786
    * - ala_mux2_1
      - ss_027C_1v60
-     - 17.275
-     - 14.41
-     - 45.99
+     - 17.266
+     - 14.43
+     - 46.01
      - time binds
-     - 45.99
+     - 46.01
      - time
-     - 0.7710
-     - 1.3487
+     - 0.7714
+     - 1.3490
    * - ala_nand3_1
      - ss_027C_1v60
      - 17.310
@@ -274,58 +274,58 @@ an input at the top of the slew index (1.5 ns at every corner).
      - time binds
      - 53.85
      - time
-     - 0.9427
+     - 0.9426
      - 1.5461
    * - ala_a21oi_1
      - ss_125C_1v60
-     - 14.681
-     - 9.49
-     - 61.59
+     - 14.675
+     - 9.55
+     - 61.56
      - time binds
-     - 61.59
+     - 61.56
      - time
-     - 0.9117
-     - 1.3395
+     - 0.9113
+     - 1.3392
    * - ala_ebufn_1
      - ss_125C_1v60
      - 14.665
-     - 8.14
+     - 8.15
      - 63.01
      - time binds
      - 63.01
      - time
-     - 0.8979
-     - 0.9386
+     - 0.8976
+     - 0.9385
    * - ala_inv_1
      - ss_125C_1v60
-     - 14.146
-     - 2.72
-     - 71.04
+     - 14.131
+     - 2.73
+     - 71.11
      - time binds
-     - 71.04
+     - 71.11
      - time
-     - 0.9984
-     - 1.4415
+     - 0.9994
+     - 1.4421
    * - ala_inv_4
      - ss_125C_1v60
-     - 3.480
-     - 9.15
-     - 290.68
-     - 117.15
-     - 117.15
+     - 3.477
+     - 9.16
+     - 290.93
+     - 117.24
+     - 117.24
      - current
-     - 0.4089
-     - 0.9784
+     - 0.4091
+     - 0.9788
    * - ala_mux2_1
      - ss_125C_1v60
-     - 14.196
-     - 17.15
-     - 56.35
+     - 14.202
+     - 17.14
+     - 56.33
      - time binds
-     - 56.35
+     - 56.33
      - time
-     - 0.7974
-     - 1.1185
+     - 0.7971
+     - 1.1182
    * - ala_nand3_1
      - ss_125C_1v60
      - 19.568
@@ -334,7 +334,7 @@ an input at the top of the slew index (1.5 ns at every corner).
      - time binds
      - 47.65
      - time
-     - 0.9132
+     - 0.9133
      - 1.2563
 
 Above 125 C
@@ -343,9 +343,8 @@ Above 125 C
 ``atlimitarcs limits --temp 150`` simulates ss at 1.60 V and 150 C as it does any corner, and extends the
 trend of Rout and Cout of every state and edge over the three ss corners (a quadratic through -40, 27
 and 125 C) to 150 C. Every line and file that it writes for that temperature is marked "extrapolated
-beyond 125 C", and nothing of it joins a library. In the run above, the simulated C_time at 150 C and
-the one from the trend differ by 0.0% (ala_nand3_1) to 1.2% (ala_ebufn_1, ala_mux2_1). ala_inv_4 stays
-current-bound at 117.6 fF.
+beyond 125 C", and nothing of it joins a library. In the run above, the simulated C_time at 150 C and the one from the trend differ by 0.0%
+(ala_nand3_1) to 1.1% (ala_a21oi_1, ala_ebufn_1). ala_inv_4 stays current-bound at 117.6 fF.
 
 .. list-table::
    :header-rows: 1
@@ -357,38 +356,38 @@ current-bound at 117.6 fF.
      - C_time from the trend (fF)
      - difference
    * - ala_a21oi_1
-     - 14.044
-     - 14.180
-     - 64.67
-     - 63.95
+     - 14.039
+     - 14.175
+     - 64.64
+     - 63.92
      - -1.1%
    * - ala_ebufn_1
-     - 14.026
-     - 14.175
-     - 65.92
-     - 65.14
-     - -1.2%
+     - 14.030
+     - 14.171
+     - 65.91
+     - 65.15
+     - -1.1%
    * - ala_inv_1
-     - 13.564
-     - 13.665
+     - 13.566
+     - 13.645
      - 74.18
-     - 73.61
-     - -0.8%
+     - 73.70
+     - -0.6%
    * - ala_inv_4
      - 3.341
-     - 3.363
-     - 303.11
-     - 301.02
-     - -0.7%
+     - 3.360
+     - 303.13
+     - 301.32
+     - -0.6%
    * - ala_mux2_1
-     - 13.622
-     - 13.707
-     - 58.78
-     - 58.25
-     - -0.9%
+     - 13.613
+     - 13.719
+     - 58.81
+     - 58.20
+     - -1.0%
    * - ala_nand3_1
      - 20.227
-     - 20.216
+     - 20.219
      - 45.93
      - 45.91
      - -0.0%
