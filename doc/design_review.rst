@@ -58,8 +58,8 @@ Findings of the first review
    * - R9
      - ``abc -liberty`` fails on the six-cell set, which has no buffer and no two-input NAND.
      - high
-     - ``abc -g NAND,AOI3,MUX`` and a techmap written from the recognised functions.
-     - Not built yet (``plan:adder_bus``).
+     - ``abc -g NAND,AOI3,MUX`` and a techmap that ``atlimitarcs techmap`` writes from the recognised functions, then a proof that the mapped netlist equals the design.
+     - ``tests/test_techmap.py`` (the gates and pins against the truth tables, planted wrong techmaps whose proofs fail) and ``make map`` in CI, which maps and proves the adder with every own library.
    * - R10
      - A long period lets max_capacitance reach output transitions far beyond the slew index.
      - medium
@@ -78,8 +78,8 @@ Findings of the first review
    * - S3
      - A two-input NAND made from ala_nand3_1 by doubling an input switches two devices where the tables time one. With A and B tied, C=1, 0.1 ns input slew and 50 fF at tt_027C_1v80, the rise delay was 245 ps against 437 ps for the A arc, and the fall delay 456 ps against 438 ps.
      - high
-     - The techmap ties the spare input to logic 1, and the ngspice path netlist ties it to VPWR, so that one input switches as characterised.
-     - ``tests/test_doubled_input.py`` repeats the simulation. The techmap is not built yet, and the rule stands in the ``plan:adder_bus`` row.
+     - The techmap ties the spare input to logic 1 (1'b1), so that one input switches as characterised; the ngspice netlist of the timed paths will tie it to VPWR.
+     - ``tests/test_doubled_input.py`` repeats the simulation and ``tests/test_techmap.py`` holds the tied input (a techmap with the input tied to 0 fails its proof). The timed paths stand in the ``plan:paths`` row.
    * - S4
      - With midpoints in both axes a 10 by 10 index costs 361 transients, not 180, and a sample fallback would leave cells and corners unsigned in CI.
      - medium
