@@ -77,3 +77,9 @@ and the run names the table, the point and the measured share.
 each sit at 0.6 of the bound while the cell centre, which no probe reaches, sits at 1.2, which the judge
 must catch, the same table at 0.4, which must pass, and a table whose opposite curvatures cancel at the
 centre, which must still be caught.
+
+``atlimitarcs centres`` simulates every cell centre of built tables, the points that no probe reaches,
+and compares each with the bilinear lookup. On 2026-12-19, on the tables of ala_inv_1, ala_inv_4 and
+ala_nand3_1 at tt_027C_1v80 and ss_125C_1v60 (step rule fixed, before the step study), the worst centre
+of each table lay at 0.45 to 0.57 of the bound, and in every table under the judge's estimate of 0.52
+to 0.60.
