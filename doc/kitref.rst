@@ -39,6 +39,13 @@ with its reason and the run goes on, and each stands in ``signoff/pending``.
      - the cell_fall table of its TE_B disable arc misses the judging share by 3.9 to 8.0 times the bound
        at slews near 0.025 ns after four rounds of refinement
 
+At tt_025C_1v80 the cell_fall of ebufn_1's disable arc (1 to Z) jumps from 45.4 ps at a 0.0231 ns slew to
+26.1 ps at 0.0249 ns. A run of both points that also measured the first and second crossings showed why:
+at 0.0231 ns the current that the stage drives into the held output falls below a tenth of its value at
+26.8 ps, rises above it again and falls for good at 45.4 ps, while at 0.0249 ns it crosses once, at
+26.2 ps. The disable delay takes the last crossing, so it moves by 19 ps over that small step of slew,
+which no bilinear table can follow. The project's own ebufn_1 has no such second crossing in its tables.
+
 Results
 -------
 
