@@ -1,5 +1,6 @@
 CORNERS ?= tt_027C_1v80,ss_n40C_1v60,ss_027C_1v60,ss_125C_1v60
 CELLS ?= ala_a21oi_1,ala_ebufn_1,ala_inv_1,ala_inv_4,ala_mux2_1,ala_nand3_1
+KITREF_CORNERS ?= tt_025C_1v80,ss_n40C_1v60,ss_100C_1v60
 KITREF_CELLS ?= sky130_fd_sc_hd__a21oi_1,sky130_fd_sc_hd__ebufn_1,sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__mux2_1,sky130_fd_sc_hd__nand3_1
 JOBS ?=
 JOBS_FLAG = $(if $(JOBS),--jobs $(JOBS),)
@@ -25,8 +26,10 @@ lib: $(VENV)/installed
 # the kit's cells from the netlists that the sign-off extracts and simulates, by the same flow as the own cells
 kitref: $(VENV)/installed
 	signoff extract signoff/kitref.toml $(subst $(comma), ,$(KITREF_CELLS))
-	atlimitarcs lib --cells $(KITREF_CELLS) --cells-dir build/extracted --limits signoff/kitref.limits.toml \
-	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only --keep-going $(JOBS_FLAG)
+	atlimitarcs lib --cells $(KITREF_CELLS) --corners $(KITREF_CORNERS) --cells-dir build/extracted \
+	  --limits signoff/kitref.limits.toml \
+	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only --keep-going \
+	  --pending signoff/pending $(JOBS_FLAG)
 
 # the adder mapped onto every library written, its wires as SPEF, and OpenSTA's SDF read back
 map: $(VENV)/installed
@@ -35,11 +38,9 @@ map: $(VENV)/installed
 	  [ -f $$lib ] || { echo "map: $$lib is missing"; exit 1; }; \
 	  $(MAKE) --no-print-directory map-one LIB=$$lib OUT=build/map/$$corner CELLS_DIR=cells; \
 	done; \
-	for lib in build/kitref/*/kitref__*.lib; do \
-	  [ -f $$lib ] || continue; \
-	  missing=$$(for cell in $(subst $(comma), ,$(KITREF_CELLS)); do \
-	    grep -q "cell (\"$$cell\")" $$lib || printf ' %s' $$cell; done); \
-	  if [ -n "$$missing" ]; then echo "map: $$lib left out, it lacks$$missing (see signoff/pending)"; continue; fi; \
+	for corner in $(subst $(comma), ,$(KITREF_CORNERS)); do \
+	  lib=build/kitref/$$corner/kitref__$$corner.lib; \
+	  [ -f $$lib ] || { echo "map: $$lib is missing"; exit 1; }; \
 	  $(MAKE) --no-print-directory map-one LIB=$$lib OUT=build/map/$$(basename $$lib .lib) CELLS_DIR=build/extracted; \
 	done
 

@@ -17,42 +17,59 @@ the kit's own index values for the cell (``--kit-index``, index_1 and index_2 on
 library), so the comparison at those points needs no interpolation. No table value of the kit is read by
 the characteriser. ``atlimitarcs compare`` reads the kit's tables for the figures below only.
 
-Cells left out
+Parts left out
 --------------
 
-A kit cell leaves the reference library for the reasons that leave an own cell out, never for its
-error against the kit. ``make kitref`` runs with ``--keep-going``, so such a cell is written as left out
-with its reason and the run goes on, and each stands in ``signoff/pending``.
+A kit cell or arc leaves the reference library for the reasons that leave an own cell or arc out, never
+for its error against the kit. A refused confirmation leaves the whole cell out. A table that misses its
+judging share leaves only its arc out, and the cell keeps its other arcs, with a comment in the library's
+header that names the arc and its error. ``make kitref`` runs with ``--keep-going --pending
+signoff/pending``, so the run goes on past such a part and then fails unless every part left out has its
+row in ``signoff/pending`` (``LIBRARY:liberty:CELL/CORNER/present`` for a cell,
+``arc:LIBRARY:CELL/CORNER/PIN->OUTPUT/TIMING_TYPE`` for an arc) and every row of a cell that the run built
+still holds. A corner that stands on the list whole covers the parts left out at it.
 
 .. list-table::
    :header-rows: 1
 
-   * - cell
+   * - part
      - corner
      - reason
    * - sky130_fd_sc_hd__a21oi_1
      - tt_025C_1v80, ss_100C_1v60
      - its confirmation sees Y leave its rail by 0.193 V and 0.180 V (past 10% of VDD) at A1=1 A2=0 B1=1
        while A1 switches with a 20 ps edge
-   * - sky130_fd_sc_hd__ebufn_1
+   * - sky130_fd_sc_hd__ebufn_1, TE_B->Z three_state_disable
      - all three
-     - the cell_fall table of its TE_B disable arc misses the judging share by 3.9 to 8.0 times the bound
-       at slews near 0.025 ns after four rounds of refinement
+     - the cell_fall table misses the judging share by 3.9 to 8.0 times the bound at slews near 0.025 ns
+       after four rounds of refinement
+
+The glitch of a21oi_1 is charge sharing. The n device of A1 lies between Y and an inner node that leads to
+ground through the n device of A2. In the state before the failing one (A2 = 0, B1 = 0) Y is high, and
+when A1 is high the inner node charges through it. B1 then pulls Y low with A1 and A2 low, which leaves the
+inner node at 0.72 V, and when A1 rises that charge reaches Y. The confirmation's order of vectors sets
+that history, and a history that left the inner node higher would raise the glitch further. The own
+ala_a21oi_1 passes the same check.
 
 At tt_025C_1v80 the cell_fall of ebufn_1's disable arc (1 to Z) jumps from 45.4 ps at a 0.0231 ns slew to
-26.1 ps at 0.0249 ns. A run of both points that also measured the first and second crossings showed why:
-at 0.0231 ns the current that the stage drives into the held output falls below a tenth of its value at
-26.8 ps, rises above it again and falls for good at 45.4 ps, while at 0.0249 ns it crosses once, at
-26.2 ps. The disable delay takes the last crossing, so it moves by 19 ps over that small step of slew,
-which no bilinear table can follow. The project's own ebufn_1 has no such second crossing in its tables.
+26.2 ps at 0.0249 ns. The current that the stage drives into the held output falls to about 6% of its
+value before the edge, and a later pulse, about 45 ps after TE_B crosses half the supply, takes it back
+to about a tenth. Whether that pulse crosses a tenth depends on the slew, so the last crossing jumps by
+19 ps between 0.0231 and 0.0249 ns. Taking the first crossing instead moves the jump, and does not
+remove it: at 0.0155 ns the current does not fall below a tenth before the pulse, and the first crossing
+jumps by 20 ps between 0.0155 and 0.0192 ns. No bilinear table can follow either. The own ala_ebufn_1 has
+no such pulse in its tables. ``tests/test_kit_findings.py`` runs both crossings over these slews on the
+committed extraction, and the charge on a21oi_1's inner node.
 
 Results
 -------
 
-From a build of 2026-12-20 (``make kitref`` at 01:49 UTC, then ``signoff run signoff/kitref.toml`` and
-``atlimitarcs compare``). signoff's median pools the delays and slews of every cell written at a corner,
-interpolating where it needs to. The median at the kit's index points takes only the points of the
-kit's 7 by 7 grids, which lie on the reference library's own index.
+From a build of 2026-12-20 (``make kitref`` from 11:52 UTC, then ``signoff run signoff/kitref.toml`` and
+``atlimitarcs compare`` at 12:05 UTC). signoff's median pools the delays and slews of every cell written at
+a corner, interpolating where it needs to. The median at the kit's index points takes only the points of
+the kit's 7 by 7 grids, which lie on the reference library's own index. ss_100C_1v60 has no lib in
+``signoff/kitref.toml``, so its median comes from ``signoff run --only reference`` on a copy of that file
+that gave the corner its lib, run at 12:04 UTC on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -63,19 +80,19 @@ kit's 7 by 7 grids, which lie on the reference library's own index.
      - median at the kit's index points
      - furthest cell (signoff)
    * - tt_025C_1v80
-     - inv_1, inv_4, mux2_1, nand3_1
-     - 7.5% (3196 entries)
-     - 8.7% (1764 points)
-     - mux2_1, 9.3%
+     - ebufn_1, inv_1, inv_4, mux2_1, nand3_1
+     - 8.5% (3588 entries)
+     - 10.3% (2156 points)
+     - ebufn_1, 18.2%
    * - ss_n40C_1v60
-     - a21oi_1, inv_1, inv_4, mux2_1, nand3_1
-     - 9.7% (4420 entries)
-     - 10.2% (2352 points)
+     - all six
+     - 9.6% (4896 entries)
+     - 10.0% (2744 points)
      - inv_1, 14.9%
    * - ss_100C_1v60
-     - inv_1, inv_4, mux2_1, nand3_1
-     - 11.9% (4484 entries)
-     - 12.1% (1764 points)
+     - ebufn_1, inv_1, inv_4, mux2_1, nand3_1
+     - 11.8% (5016 entries)
+     - 11.8% (2156 points)
      - inv_1, 18.7%
 
 ss_100C_1v60 misses the 10% median, so that corner is left out of the signed-off reference library
@@ -113,6 +130,66 @@ Per cell and corner, median and worst error at the kit's index points:
      - 10.4%, worst 142.4%
      - 10.5%, worst 90.2%
      - 11.1%, worst 118.0%
+   * - ebufn_1 (without its disable arc)
+     - 18.2%, worst 97.0%
+     - 9.0%, worst 76.3%
+     - 10.6%, worst 67.9%
+
+Signed errors per edge
+----------------------
+
+The median of the signed error (the reference library's value less the kit's, over the kit's) of each
+table over signoff's entries, from the same runs (``models/reference.CORNER.csv`` of the sign-off):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table
+     - tt_025C_1v80
+     - ss_n40C_1v60
+     - ss_100C_1v60
+   * - inv_1
+     - cell_rise, rise_transition
+     - +26.4%, +21.1%
+     - +20.6%, +22.8%
+     - +19.5%, +6.1%
+   * - inv_1
+     - cell_fall, fall_transition
+     - -3.4%, -0.8%
+     - -13.6%, -6.0%
+     - -21.1%, -7.9%
+   * - inv_4
+     - cell_fall, fall_transition
+     - +0.1%, -1.5%
+     - -16.2%, -2.6%
+     - -20.2%, -6.3%
+   * - nand3_1
+     - cell_fall, fall_transition
+     - +8.6%, +10.3%
+     - -16.4%, -12.9%
+     - -21.6%, -18.9%
+   * - mux2_1
+     - cell_fall, fall_transition
+     - +2.3%, +5.9%
+     - -13.3%, -13.3%
+     - -15.5%, -15.0%
+   * - a21oi_1
+     - cell_fall, fall_transition
+     - left out
+     - -15.3%, -5.4%
+     - left out
+   * - ebufn_1
+     - cell_fall, fall_transition
+     - +14.2%, +25.5%
+     - +5.6%, +1.7%
+     - -4.7%, -6.5%
+
+At both slow corners every falling output of the inverters, the NAND, the mux and a21oi_1 is 13 to 22%
+faster than the kit's, while at tt_025C_1v80 the same edges agree within 11%. The pull-down of the
+combined models' ss corner is therefore stronger than that behind the kit's slow tables. That gap, with
+inv_1's slow rise, keeps ss_100C_1v60 above 10%. No definition of this project sets it, and it stays as
+measured.
 
 Side states against the kit's single group
 ------------------------------------------

@@ -3,6 +3,7 @@ set top $::env(MAP_TOP)
 set liberty $::env(MAP_LIBERTY)
 set techmap $::env(MAP_TECHMAP)
 set netlist $::env(MAP_NETLIST)
+set gates $::env(MAP_GATES)
 
 # generic gates
 yosys read_verilog $design
@@ -12,7 +13,7 @@ yosys proc
 # a bus with two drivers stops synth's first opt pass unless its drivers are tri-state buffers already
 yosys tribuf
 yosys synth -top $top
-yosys abc -g NAND,AOI3,MUX
+yosys abc -g $gates
 
 # library cells
 yosys read_liberty -lib $liberty

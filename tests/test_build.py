@@ -88,3 +88,97 @@ def test_keep_going_leaves_a_refused_cell_out_with_its_reason(tmp_path, monkeypa
     kept = json.loads((tmp_path / "kept" / "cells" / "tt_027C_1v80" / "ala_inv_1.json").read_text())
     assert kept["excluded"] == "refused: ala_inv_1 tt_027C_1v80: Y at A=1 leaves its rail"
     assert any(line.startswith("left out of the libraries") for line in lines)
+
+
+def characterised(monkeypatch, missed):
+    """ala_ebufn_1 through build.characterise with stand-in tables: the arcs of the kinds in missed err by
+    1.5 of the bound, the others by 0.3."""
+    from pathlib import Path
+    from atlimitarcs import corners, liberty, netlist, recognise, tables
+
+    root = Path(__file__).parents[1]
+    cell = recognise.recognise(netlist.read(root / "cells" / "ala_ebufn_1.spice", cell="ala_ebufn_1"))
+    corner = corners.load(corners.LIMITS, ["tt_027C_1v80"])[0]
+    header = liberty.read_kit_header()
+    setups = tables.setups(cell, corner, tables.Thresholds.from_header(header, corner.vdd))
+
+    def arc_tables(group, slews, loads, share=None):
+        ratio = 1.5 if group[0].kind in missed else 0.3
+        filled = {setup.label: {name: [[1e-10, 2e-10], [3e-10, 4e-10]] for name in setup.names()}
+                  for setup in group}
+        worst = {"ratio": ratio, "table": group[0].names()[0], "slew": 1e-10, "load": 1e-15, "error": 1e-12,
+                 "value": 1e-10}
+        return {"slews": [1e-11, 1e-10], "loads": [1e-15, 1e-14], "tables": filled, "worst": worst,
+                "share": 0.9, "rounds": 1, "transients": 4, "probes": 2}
+        yield
+
+    def input_capacitance(cell, corner, thresholds, window):
+        return {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs + cell.outputs}
+        yield
+
+    monkeypatch.setattr(tables, "arc_tables", arc_tables)
+    monkeypatch.setattr(tables, "input_capacitance", input_capacitance)
+    monkeypatch.setattr(build, "limits_report", lambda result, time_scale, cap_scale: {})
+    state = {"cell": cell, "corner": corner, "setups": setups, "segments": 1,
+             "top_load": {"Z": 1e-13}, "limits": {"Z": {"max_capacitance": 1e-13}}}
+    task = build.characterise(state, header, 1.5e-9, log=lambda text: None)
+    try:
+        task.send(None)
+    except StopIteration as stop:
+        return stop.value
+    raise AssertionError("characterise asked for simulations")
+
+
+def test_a_missed_arc_is_left_out_and_its_cell_kept(monkeypatch):
+    result = characterised(monkeypatch, {"three_state_disable"})
+    assert result["excluded"] is None
+    [left_out] = result["report"]["left_out_arcs"]
+    assert left_out["arc"] == "TE_B->Z/three_state_disable"
+    assert left_out["reason"].startswith("TE_B->Z cell_rise errs by 1.50 of the arc bound")
+    [output] = [pin for pin in result["pins"] if pin["name"] == "Z"]
+    kinds = {(group["related_pin"], group["timing_type"]) for group in output["timing"]}
+    assert kinds == {("A", "combinational"), ("TE_B", "three_state_enable")}
+    assert len(result["report"]["tables"]) == 3
+
+
+def test_a_cell_with_every_arc_missed_is_left_out(monkeypatch):
+    result = characterised(monkeypatch, {"combinational", "three_state_enable", "three_state_disable"})
+    assert result["excluded"].count("errs by 1.50") == 3
+    assert len(result["report"]["left_out_arcs"]) == 3
+
+
+def test_a_left_out_arc_stops_a_strict_run_and_needs_its_row(tmp_path, monkeypatch):
+    from pathlib import Path
+
+    root = Path(__file__).parents[1]
+    case = json.loads((root / "tests" / "cases" / "liberty" / "ala_ebufn_1.json").read_text())
+    case["report"] = {"tables": [], "left_out_arcs": [{"arc": "TE_B->Z/three_state_disable",
+                                                        "reason": "TE_B->Z cell_fall errs by 3.88"}]}
+
+    def limits(cell, corner, header, budget, log=print):
+        return {}
+        yield
+
+    def characterise(state, header, max_transition, log=print, library=build.Library()):
+        return dict(case)
+        yield
+
+    monkeypatch.setattr(build, "characterise_limits", limits)
+    monkeypatch.setattr(build, "corner_transition", lambda states, header: 1.5e-9)
+    monkeypatch.setattr(build, "characterise", characterise)
+    pool = SimpleNamespace(progress=None, run=lambda jobs: [], report_line=lambda label: label,
+                           seconds_by_label={})
+    arguments = (pool, ["ala_ebufn_1"], ["tt_027C_1v80"], root / "cells")
+    with pytest.raises(build.BuildError, match="arc TE_B->Z/three_state_disable left out"):
+        build.run(*arguments, tmp_path / "strict", log=lambda text: None)
+
+    listed = tmp_path / "pending"
+    listed.write_text("plan:paths   not built yet\n")
+    with pytest.raises(build.BuildError, match="three_state_disable is left out but has no row"):
+        build.run(*arguments, tmp_path / "kept", log=lambda text: None, keep_going=True, pending=listed)
+    listed.write_text("arc:atlimitarcs:ala_ebufn_1/tt_027C_1v80/TE_B->Z/three_state_disable   misses\n")
+    lines = []
+    build.run(*arguments, tmp_path / "kept", log=lines.append, keep_going=True, pending=listed)
+    library = (tmp_path / "kept" / "lib" / "tt_027C_1v80" / "atlimitarcs__tt_027C_1v80.lib").read_text()
+    assert "/* ala_ebufn_1 TE_B->Z/three_state_disable is left out: TE_B->Z cell_fall errs by 3.88 */" in library
+    assert lines[-1] == f"every part left out stands in {listed}"

@@ -137,3 +137,11 @@ def test_progress_on_a_terminal_rewrites_one_line():
     progress.close()
     assert stream.getvalue() == ("\rprogress: tt_027C_1v80 1/2 points simulated\033[K"
                                  "\rprogress: tt_027C_1v80 2/2 points simulated\033[K\n")
+
+
+def test_pending_list_needs_keep_going(capsys):
+    assert cli.main(["lib", "--pending", "signoff/pending"]) == 1
+    assert capsys.readouterr().err == ("atlimitarcs lib: --pending needs --keep-going, without which any part "
+                                       "left out stops the run\n")
+    args = cli.lib_options(["--keep-going", "--pending", "signoff/pending"])
+    assert cli.command_line(args).endswith("--keep-going --pending signoff/pending")

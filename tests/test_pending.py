@@ -3,24 +3,12 @@ from pathlib import Path
 
 import pytest
 
+from atlimitarcs.pending import PendingError, rows
+
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 # accuracy gates of the sign-off: signoff's own arcs and reference checks and the project's spec rows
 ACCURACY = re.compile(r":(arcs|reference)\b|\b(fit_unseen|playback|limits_confirmed|paths|kit_median)",
                       re.IGNORECASE)
-
-
-def rows(text):
-    result = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        parts = line.split(None, 1)
-        if len(parts) < 2 or not parts[1].strip():
-            raise ValueError(f"pending line {number} has no reason: {line!r}")
-        if ":" not in parts[0]:
-            raise ValueError(f"pending line {number} has no NAME:CHECK key: {line!r}")
-        result.append((number, parts[0], parts[1].strip()))
-    return result
 
 
 def accuracy_rows(text):
@@ -61,7 +49,7 @@ def test_ordinary_rows_pass():
 
 
 def test_garbled_rows_fail():
-    with pytest.raises(ValueError, match="no reason"):
+    with pytest.raises(PendingError, match="no reason"):
         rows("plan:cell:ala_mux2_1\n")
-    with pytest.raises(ValueError, match="key"):
+    with pytest.raises(PendingError, match="key"):
         rows("mux not built yet\n")

@@ -125,14 +125,50 @@ def test_scrambled_pins_found_from_the_truth_table(own_cells):
 @pytest.mark.parametrize("removed, function, gate", [
     ({"ala_inv_1", "ala_inv_4"}, "NOT", "$_NOT_"),
     ({"ala_nand3_1"}, "NAND3", "$_NAND_"),
-    ({"ala_a21oi_1"}, "AOI3", "$_AOI3_"),
-    ({"ala_mux2_1"}, "MUX", "$_MUX_"),
     ({"ala_ebufn_1"}, "EBUFN", "$_TBUF_"),
 ])
 def test_missing_function_refused_by_name(own_cells, removed, function, gate):
     cells = [cell for cell in own_cells if cell.name not in removed]
     with pytest.raises(techmap.TechmapError, match=rf"no cell has the function {function} .* {re.escape(gate)} maps"):
         techmap.choose(cells)
+
+
+@pytest.mark.parametrize("removed, function, gates", [
+    ("ala_a21oi_1", "AOI3", "NAND,MUX"),
+    ("ala_mux2_1", "MUX", "NAND,AOI3"),
+])
+def test_abc_maps_without_a_missing_optional_gate(own_cells, removed, function, gates, tmp_path):
+    chosen = techmap.choose([cell for cell in own_cells if cell.name != removed])
+    assert function not in chosen
+    gate = next(gate for gate, entry in techmap.GATES.items() if entry[0] == function)
+    assert gate not in modules(techmap.render(chosen))
+    techmap.write(tmp_path / "without.v", chosen)
+    techmap.write(tmp_path / "whole.v", techmap.choose(own_cells))
+    assert techmap.techmap_gates(tmp_path / "without.v") == gates
+    assert techmap.techmap_gates(tmp_path / "whole.v") == "NAND,AOI3,MUX"
+
+
+def test_techmap_without_nand_or_missing_refused(own_cells, tmp_path):
+    text = techmap.render(techmap.choose(own_cells))
+    start = text.index("module \\$_NAND_")
+    trimmed = tmp_path / "trimmed.v"
+    trimmed.write_text(text[:start] + text[text.index("endmodule", start) + len("endmodule"):])
+    with pytest.raises(techmap.TechmapError, match=r"maps no \$_NAND_"):
+        techmap.techmap_gates(trimmed)
+    with pytest.raises(techmap.TechmapError, match=r"No such file"):
+        techmap.techmap_gates(tmp_path / "absent.v")
+
+
+def test_library_without_a21oi_is_mapped_and_proven(tmp_path, capsys):
+    names = "ala_ebufn_1,ala_inv_1,ala_inv_4,ala_mux2_1,ala_nand3_1"
+    argv = ["--cells-dir", str(CELLS), "--cells", names, "--liberty", str(OWN_LIBRARY),
+            "--out", str(tmp_path / "techmap.v"), "--map", str(tmp_path / "adder_bus.v"),
+            "--design", str(DESIGN), "--flow", str(FLOW)]
+    assert techmap.run(argv) == 0
+    out = capsys.readouterr().out
+    assert "$_AOI3_  AOI3   no cell, so abc maps without it" in out
+    counts = techmap.netlist_cells(tmp_path / "adder_bus.v")
+    assert "ala_a21oi_1" not in counts and counts["ala_nand3_1"] > 0
 
 
 def test_two_input_nand_is_not_a_three_input_one(own_cells):
@@ -231,6 +267,12 @@ def test_mapped_netlist_simulates_against_the_reference(mapped, tmp_path):
 def test_wrong_aoi_pins_fail_the_proof(mapped, tmp_path):
     library, folder, _ = mapped
     counts = techmap.netlist_cells(folder / "adder_bus.v")
+
+    # a library without an a21oi is mapped without AOI3, so there is no pin of it to swap
+    if not any("a21oi" in name for name in techmap.library_cells(library)[1]):
+        assert "$_AOI3_" not in modules((folder / "techmap.v").read_text())
+        assert not any("a21oi" in name for name in counts)
+        return
     aoi = next(name for name in counts if "a21oi" in name)
     assert counts[aoi] > 0
 

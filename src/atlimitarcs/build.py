@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import confirm, corners, driver, kit, liberty, netlist, recognise, steps, tables
 from . import limits as limits_module
+from . import pending as pending_module
 from .flow import drive, gather
 
 CELLS = ["ala_a21oi_1", "ala_ebufn_1", "ala_inv_1", "ala_inv_4", "ala_mux2_1", "ala_nand3_1"]
@@ -157,10 +158,31 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         fall = capacitance[pin]["fall"] / cap_scale
         pins.append({"name": pin, "direction": "input", "capacitance": max(rise, fall),
                      "rise_capacitance": rise, "fall_capacitance": fall})
-    excluded = []
+    left_out = []
     timing = {output: [] for output in cell.outputs}
     for (key, group), result in zip(by_arc.items(), arc_results):
         arc = group[0].arc
+        name = f"{arc.input}->{arc.output}" + ("" if arc.kind == "combinational"
+                                                else " " + arc.kind.replace("three_state_", ""))
+        worst = dict(result["worst"])
+        if "error" in worst:
+            worst["error"] /= time_scale
+            worst["value"] /= time_scale
+            worst["slew"] /= time_scale
+            worst["load"] /= cap_scale
+        line = {"arc": name, "states": len(group),
+                "index": [len(result["slews"]), len(result["loads"])], "rounds": result["rounds"],
+                "transients": result["transients"], "probes": result["probes"], "share": result["share"],
+                "labels": [setup.label for setup in group], "worst": worst}
+        report["tables"].append(line)
+        report["transients"] += result["transients"]
+
+        # an arc whose table misses is left out of the cell, which keeps its other arcs
+        reason = miss(arc, worst, result["share"])
+        if reason:
+            left_out.append({"arc": arc_name(arc), "reason": reason})
+            continue
+
         slews_lib = [value / time_scale for value in result["slews"]]
         loads_lib = [value / cap_scale for value in result["loads"]]
         by_state = {setup.label: {name: _scaled(table, time_scale)
@@ -184,23 +206,7 @@ def characterise(state, header, max_transition, log=print, library=Library()):
                     timing[arc.output].append(conditional)
                 else:
                     report.setdefault("states", []).append({"output": arc.output, **conditional})
-        worst = dict(result["worst"])
-        if "error" in worst:
-            worst["error"] /= time_scale
-            worst["value"] /= time_scale
-            worst["slew"] /= time_scale
-            worst["load"] /= cap_scale
-        name = f"{arc.input}->{arc.output}" + ("" if arc.kind == "combinational"
-                                                else " " + arc.kind.replace("three_state_", ""))
-        line = {"arc": name, "states": len(group),
-                "index": [len(slews_lib), len(loads_lib)], "rounds": result["rounds"],
-                "transients": result["transients"], "probes": result["probes"], "share": result["share"],
-                "labels": [setup.label for setup in group], "worst": worst}
-        report["tables"].append(line)
-        report["transients"] += result["transients"]
-        reason = miss(arc, worst, result["share"])
-        if reason:
-            excluded.append(reason)
+    report["left_out_arcs"] = left_out
     for output in cell.outputs:
         off = capacitance.get(output)
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
@@ -215,8 +221,12 @@ def characterise(state, header, max_transition, log=print, library=Library()):
                 for edge in ("rise", "fall"):
                     corner_value = group[f"cell_{edge}"][-1][-1]
                     limit_line["delay_at_limit"] = max(limit_line.get("delay_at_limit", 0.0), corner_value)
+    # a cell with no arc left has nothing to time
+    excluded = None
+    if left_out and len(left_out) == len(by_arc):
+        excluded = "; ".join(entry["reason"] for entry in left_out)
     return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
-            "pins": pins, "excluded": "; ".join(excluded) or None, "report": report}
+            "pins": pins, "excluded": excluded, "report": report}
 
 
 def limits_report(result, time_scale, cap_scale):
@@ -235,8 +245,13 @@ def limits_report(result, time_scale, cap_scale):
             "limits_confirmed": result["confirmed"]["excess"]}
 
 
+def arc_name(arc):
+    """An arc as its pending row names it: A->Y/combinational."""
+    return f"{arc.input}->{arc.output}/{arc.kind}"
+
+
 def miss(arc, worst, share):
-    """The reason to leave a cell out when its arc's final table misses the judging share of the bound."""
+    """The reason to leave an arc out when its final table misses the judging share of the bound."""
     if worst["ratio"] <= share:
         return None
     return (f"{arc.input}->{arc.output} {worst['table']} errs by {worst['ratio']:.2f} of the arc bound, "
@@ -269,7 +284,7 @@ def _failed(error):
 
 
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
-        log=print, command=None, budget=None, library=Library(), keep_going=False):
+        log=print, command=None, budget=None, library=Library(), keep_going=False, pending=None):
     budget = budget or default_budget()
     start = time.monotonic()
     command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
@@ -305,11 +320,12 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
         pool.progress.show()
         pool.progress.close()
 
-    failures = []
+    failures, cells_left_out, arcs_left_out = [], [], []
     for (cell, corner), result in zip(pairs, outcome):
         target = Path(out) / "cells" / corner.name / f"{cell.name}.json"
         if isinstance(result, Exception):
             failures.append(f"{cell.name} {corner.name}: {result}")
+            cells_left_out.append((cell.name, corner.name))
             if target.exists():
                 target.unlink()
 
@@ -318,6 +334,12 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
                 write_json(target, {"cell": cell.name, "corner": corner.name, "command": command,
                                     "excluded": f"refused: {result}"})
             continue
+        if result["excluded"]:
+            cells_left_out.append((cell.name, corner.name))
+        for entry in result["report"]["left_out_arcs"]:
+            failures.append(f"{cell.name} {corner.name}: arc {entry['arc']} left out: {entry['reason']}")
+            if not result["excluded"]:
+                arcs_left_out.append((cell.name, corner.name, entry["arc"]))
         result["command"] = command
         for line in result["report"]["tables"]:
             line["ngspice_seconds"] = sum(pool.seconds_by_label.get(label, 0.0) for label in line["labels"])
@@ -331,6 +353,8 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
                 + (f" ({worst['table']})" if "table" in worst else ""))
         if result["excluded"]:
             log(f"{cell.name} {corner.name}: left out of the library: {result['excluded']}")
+        for entry in result["report"]["left_out_arcs"]:
+            log(f"{cell.name} {corner.name}: arc {entry['arc']} left out of the library: {entry['reason']}")
 
     # a corner whose every cell failed writes no library, and the failures below say why
     for corner in chosen:
@@ -345,7 +369,14 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
 
     log(pool.report_line(f"lib {len(cell_names)} cells x {len(chosen)} corners"))
     log(f"wall time {time.monotonic() - start:.1f} s")
-    if failures and keep_going:
-        log("left out of the libraries, and listed in signoff/pending:\n" + "\n".join(failures))
-    elif failures:
+    if failures and not keep_going:
         raise BuildError("\n".join(failures))
+    if failures:
+        log("left out of the libraries:\n" + "\n".join(failures))
+    if pending is not None:
+        built = {(cell.name, corner.name) for cell, corner in pairs}
+        found = pending_module.problems(pending_module.read(pending), library.name, built, cells_left_out,
+                                        arcs_left_out)
+        if found:
+            raise BuildError(f"{pending}: " + "\n".join(found))
+        log(f"every part left out stands in {pending}")

@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist, recognise,
-               spef, sta, steps, study, techmap, verify)
+from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist,
+               pending, recognise, spef, sta, steps, study, techmap, verify)
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -52,8 +52,11 @@ def lib_parser():
     parser.add_argument("--unconditional-only", action="store_true",
                         help="write one group an arc, the slowest state, as the kit does, without state groups")
     parser.add_argument("--keep-going", action="store_true",
-                        help="leave a refused cell out of its library with its reason, and exit 0 (for a "
-                             "library of cells that the project does not design)")
+                        help="leave a refused cell or a missed arc out of its library with its reason, and exit 0 "
+                             "(for a library of cells that the project does not design)")
+    parser.add_argument("--pending", type=Path, default=None,
+                        help="with --keep-going, fail unless every part left out has a row in this list and "
+                             "every row of a built cell still holds")
     budget_options(parser)
     return parser
 
@@ -92,6 +95,8 @@ def command_line(args):
         words += ["--lib-folder", repr(args.lib_folder) if not args.lib_folder else args.lib_folder]
     words += ["--kit-index"] * args.kit_index + ["--unconditional-only"] * args.unconditional_only
     words += ["--keep-going"] * args.keep_going
+    if args.pending is not None:
+        words += ["--pending", str(args.pending)]
     return " ".join(words)
 
 
@@ -106,6 +111,8 @@ def lib_options(argv):
             raise UsageError(str(error))
     if not args.corners:
         raise UsageError("no corner was named (--corners is empty)")
+    if args.pending is not None and not args.keep_going:
+        raise UsageError("--pending needs --keep-going, without which any part left out stops the run")
     if args.jobs is not None and args.jobs < 1:
         raise UsageError(f"--jobs must be at least 1, not {args.jobs}")
     budget(args)
@@ -118,8 +125,9 @@ def lib(argv):
         pool = Pool(jobs=args.jobs, progress=Progress())
         library = build.Library(args.library, args.lib_folder, args.kit_index, not args.unconditional_only)
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
-                  command=command_line(args), budget=budget(args), library=library, keep_going=args.keep_going)
-    except (UsageError, PoolError, build.BuildError, SimulationError, corners.CornerError,
+                  command=command_line(args), budget=budget(args), library=library, keep_going=args.keep_going,
+                  pending=args.pending)
+    except (UsageError, PoolError, build.BuildError, pending.PendingError, SimulationError, corners.CornerError,
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
             driver.DriverError, steps.StepError) as error:
         print(f"atlimitarcs lib: {error}", file=sys.stderr)

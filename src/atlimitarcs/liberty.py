@@ -385,6 +385,8 @@ def render(corner, cells, header, command=None, name="atlimitarcs"):
     for cell in cells:
         if cell.get("command") not in (None, command):
             out.line(f"/* {cell['cell']} comes from an earlier run: {cell['command']} */")
+        for entry in (cell.get("report") or {}).get("left_out_arcs") or []:
+            out.line(f"/* {cell['cell']} {entry['arc']} is left out: {entry['reason']} */")
     # the library's default is the largest slew that its cells' tables cover
     pin_limits = [pin["max_transition"] for cell in cells for pin in cell["pins"]
                   if pin.get("max_transition") is not None]

@@ -29,7 +29,7 @@ The corners come from `signoff/atlimitarcs.limits.toml`, the specification's loc
 
 ## Mapping
 
-`atlimitarcs techmap` writes a Yosys techmap from the functions recognised in the cells' transistor netlists, never from their names: `$_NOT_` onto the inverter of least input capacitance, `$_NAND_` onto the three-input NAND with its spare input tied to 1, `$_AOI3_` onto the a21oi, `$_MUX_` onto the mux and `$_TBUF_` onto the ebufn behind an inverter, each with the pins that its truth table gives. The flow (`flows/map.tcl`, `yosys -c`) runs `proc`, `tribuf`, `synth`, `abc -g NAND,AOI3,MUX` and the techmap, and proves the result equal to the design with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`; a proof left undecided fails the run. It maps with `abc -g` because `abc -liberty` fails on this cell set with Yosys 0.69: yosys-abc reports that its genlib reader finds no buffer and no AND2, NAND2, OR2 or NOR2 gate, and Yosys stops with "ABC failed with status B". `tribuf` runs before `synth`, whose first pass stops at a bus with two drivers. `atlimitarcs spef` takes r and c per micrometre of each layer from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE), and `atlimitarcs sta` fails on any error or warning line of OpenSTA. OpenSTA's SDF carries no three-state disable arcs, so those arcs keep OpenSTA's own delays after the SDF is read back. The mapped netlist and the SDF at tt_027C_1v80 are committed in `designs/samples/` and compared with the ones just built by signoff's rebuilt check.
+`atlimitarcs techmap` writes a Yosys techmap from the functions recognised in the cells' transistor netlists, never from their names: `$_NOT_` onto the inverter of least input capacitance, `$_NAND_` onto the three-input NAND with its spare input tied to 1, `$_AOI3_` onto the a21oi, `$_MUX_` onto the mux and `$_TBUF_` onto the ebufn behind an inverter, each with the pins that its truth table gives. The flow (`flows/map.tcl`, `yosys -c`) runs `proc`, `tribuf`, `synth`, `abc -g NAND,AOI3,MUX` and the techmap (a library without an a21oi or a mux is mapped with the gates that it has, for example `abc -g NAND,MUX`), and proves the result equal to the design with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`; a proof left undecided fails the run. It maps with `abc -g` because `abc -liberty` fails on this cell set with Yosys 0.69: yosys-abc reports that its genlib reader finds no buffer and no AND2, NAND2, OR2 or NOR2 gate, and Yosys stops with "ABC failed with status B". `tribuf` runs before `synth`, whose first pass stops at a bus with two drivers. `atlimitarcs spef` takes r and c per micrometre of each layer from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE), and `atlimitarcs sta` fails on any error or warning line of OpenSTA. OpenSTA's SDF carries no three-state disable arcs, so those arcs keep OpenSTA's own delays after the SDF is read back. The mapped netlist and the SDF at tt_027C_1v80 are committed in `designs/samples/` and compared with the ones just built by signoff's rebuilt check.
 
 ## Tools and packages
 
