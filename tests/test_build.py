@@ -182,3 +182,31 @@ def test_a_left_out_arc_stops_a_strict_run_and_needs_its_row(tmp_path, monkeypat
     library = (tmp_path / "kept" / "lib" / "tt_027C_1v80" / "atlimitarcs__tt_027C_1v80.lib").read_text()
     assert "/* ala_ebufn_1 TE_B->Z/three_state_disable is left out: TE_B->Z cell_fall errs by 3.88 */" in library
     assert lines[-1] == f"every part left out stands in {listed}"
+
+
+def delay_group(rise, fall, when=None, timing_type="combinational"):
+    return {"when": when, "timing_type": timing_type, "index_1": [0.01, 0.1, 1.0], "index_2": [0.001, 0.01, 0.05],
+            "cell_rise": rise, "cell_fall": fall}
+
+
+SLOW_RISE = [[1.0, 2.0, 3.0], [1.5, 2.5, 3.5], [2.0, 4.0, 8.0]]
+SLOW_FALL = [[1.0, 2.0, 3.0], [1.5, 2.5, 3.5], [2.5, 3.0, 6.0]]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_delay_at_limit_takes_the_larger_edge_at_the_largest_slew(order):
+    tables_ = [SLOW_RISE, SLOW_FALL]
+    group = delay_group(tables_[order[0]], tables_[order[1]])
+
+    # 0.03 pF lies halfway into the last load interval: 4 + (8 - 4) / 2 against 3 + (6 - 3) / 2
+    assert build.delay_at_limit([group], 0.03) == pytest.approx(6.0)
+    assert build.delay_at_limit([group], 0.05) == pytest.approx(8.0)
+    assert build.delay_at_limit([group], 0.0055) == pytest.approx(3.0)
+
+
+def test_delay_at_limit_beyond_the_index_or_without_a_group_is_none():
+    assert build.delay_at_limit([delay_group(SLOW_RISE, SLOW_FALL)], 0.0501) is None
+    others = [delay_group(SLOW_RISE, SLOW_FALL, when="!B"),
+              delay_group(SLOW_RISE, SLOW_FALL, timing_type="three_state_enable")]
+    assert build.delay_at_limit(others, 0.03) is None
+    assert build.delay_at_limit(others + [delay_group(SLOW_FALL, SLOW_FALL)], 0.03) == pytest.approx(4.5)

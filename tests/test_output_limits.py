@@ -30,7 +30,7 @@ def stand_in(monkeypatch, rout_of_top, current_load=math.inf):
         return {"ratio": 0.1, "state": "s", "edge": "rise", "load": 1e-15, "range": (1e-15, 2e-15), "points": 1}
         yield
 
-    def confirm_time(group, fits, chosen, budget, load):
+    def confirm_time(group, budget, load):
         return {"excess": 0.0}, 1e-9
         yield
 
@@ -122,7 +122,7 @@ def test_inverter_time_limit_against_its_closed_form(inverter):
 @pytest.mark.parametrize("share, above", [(0.98, False), (1.02, True)])
 def test_loads_just_below_and_above_the_time_limit(inverter, share, above):
     pool, setups, result = inverter
-    confirmed, _ = drive(pool, limits.confirm_time(setups, None, None, BUDGET, share * result["max_capacitance"]))
+    confirmed, _ = drive(pool, limits.confirm_time(setups, BUDGET, share * result["max_capacitance"]))
     assert (confirmed["excess"] > 0) == above
     assert abs(confirmed["excess"]) < 5
 

@@ -4,7 +4,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import confirm, corners, driver, kit, liberty, netlist, recognise, steps, tables
+from . import confirm, corners, driver, interpolate, kit, liberty, netlist, recognise, steps, tables
 from . import limits as limits_module
 from . import pending as pending_module
 from .flow import drive, gather
@@ -215,18 +215,29 @@ def characterise(state, header, max_transition, log=print, library=Library()):
                      "max_capacitance": maximum[output] / cap_scale,
                      "max_transition": first[output][0][-1] / time_scale,
                      "timing": timing[output]})
-        limit_line = report["limits"][output]
-        for group in timing[output]:
-            if group["when"] is None and group["timing_type"] == "combinational":
-                for edge in ("rise", "fall"):
-                    corner_value = group[f"cell_{edge}"][-1][-1]
-                    limit_line["delay_at_limit"] = max(limit_line.get("delay_at_limit", 0.0), corner_value)
+        report["limits"][output]["delay_at_limit"] = delay_at_limit(timing[output], maximum[output] / cap_scale)
     # a cell with no arc left has nothing to time
     excluded = None
     if left_out and len(left_out) == len(by_arc):
         excluded = "; ".join(entry["reason"] for entry in left_out)
     return {"cell": cell.name, "corner": corner.name, "area": area(cell), "rails": dict(cell.subckt.rails),
             "pins": pins, "excluded": excluded, "report": report}
+
+
+def delay_at_limit(groups, load):
+    """The largest delay at max_capacitance and the largest index slew over the unconditional combinational
+    groups, or None where the load index stops short of max_capacitance. A reference library's index is the
+    kit's, whose loads run past the limit."""
+    delays = []
+    for group in groups:
+        if group["when"] is not None or group["timing_type"] != "combinational":
+            continue
+        slews, loads = group["index_1"], group["index_2"]
+        if load > loads[-1] * (1 + 1e-9):
+            return None
+        for edge in ("rise", "fall"):
+            delays.append(interpolate.bilinear(slews, loads, group[f"cell_{edge}"], slews[-1], load))
+    return max(delays) if delays else None
 
 
 def limits_report(result, time_scale, cap_scale):

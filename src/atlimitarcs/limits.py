@@ -272,7 +272,7 @@ class Budget:
         return self.current_density * self.wire_width
 
 
-def confirm_time(group, fits, chosen, budget, load):
+def confirm_time(group, budget, load):
     """Direct runs at max_capacitance in every state: the worst delay over eta T, in percent above it."""
     results = yield [tables.job(setup, [(tables.FIRST_SLEW, load)]) for setup in group]
     budget_delay = driver.ETA * budget.period
@@ -317,12 +317,12 @@ def output_limits(group, top, budget):
     unseen = yield from driver.held_out(group, fits)
     played = yield from driver.playback(group, fits)
     if binds == "time":
-        confirmed, transition = yield from confirm_time(group, fits, timing, budget, maximum)
+        confirmed, transition = yield from confirm_time(group, budget, maximum)
     else:
         settled = yield from rms_at(group, maximum, budget.period)
         confirmed = {"excess": (settled.current / budget.current - 1) * 100, "state": settled.label,
                      "current": settled.current}
-        _, transition = yield from confirm_time(group, fits, timing, budget, maximum)
+        _, transition = yield from confirm_time(group, budget, maximum)
     return {"fits": {label: {edge: {"rout": fit.rout, "cout": fit.cout} for edge, fit in edges.items()}
                      for label, edges in fits.items()},
             "time": timing, "current": {"load": current.load, "state": current.state,

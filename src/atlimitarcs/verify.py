@@ -47,7 +47,7 @@ def verify_output(group, fits, maximum, binding, budget):
     unseen = yield from driver.held_out(group, model)
     played = yield from driver.playback(group, model)
     if binding == "time":
-        confirmed, _ = yield from limits.confirm_time(group, model, None, budget, maximum)
+        confirmed, _ = yield from limits.confirm_time(group, budget, maximum)
     else:
         settled = yield from limits.rms_at(group, maximum, budget.period)
         confirmed = {"excess": (settled.current / budget.current - 1) * 100}
