@@ -106,8 +106,8 @@ Findings of the second review
    * - R12
      - signoff pools every kit cell of a corner into one median, so leaving out a cell whose own median misses turns the check into a filter.
      - high
-     - The six cells are characterised and judged together at each corner. A cell leaves the reference library only for the reasons that leave an own cell out (its confirmation or its own tables), never for its error against the kit, and a corner whose median misses is left out whole and listed with its median.
-     - ``make kitref`` and ``signoff run signoff/kitref.toml`` in ``make check``; the medians per corner in ``doc/kitref.rst``.
+     - The six cells are characterised and judged together at each corner. A cell leaves the reference library only for the reasons that leave an own cell out (its confirmation), and an arc only for its own table, never for its error against the kit. A corner whose median misses is left out whole and listed with its median.
+     - ``make kitref`` (which fails unless every part left out has its row in ``signoff/pending``) and ``signoff run signoff/kitref.toml`` in ``make check``; ``tests/test_pending_parts.py``; the medians per corner in ``doc/kitref.rst``.
    * - R13
      - A step rule allowed a tenth of the bound errs alike on grid points and probes, so a probe judged at 0.95 of the bound could lie past it.
      - high
