@@ -191,6 +191,52 @@ combined models' ss corner is therefore stronger than that behind the kit's slow
 inv_1's slow rise, keeps ss_100C_1v60 above 10%. No definition of this project sets it, and it stays as
 measured.
 
+The binned models of the kit's ``libs.tech/ngspice`` do not reproduce the kit's tables either. The run
+``python doc/runs/kit_models.py 1 tt_025C_1v80,ss_n40C_1v60,ss_100C_1v60
+sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__nand3_1`` (2026-12-20, 12:07 to 12:27 UTC)
+measured each cell's first arc at three points of the kit's index under both sets. At the large point
+(slew index 3, load index 5) it gave, against the kit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - combined models, cell_rise and cell_fall
+     - binned models, cell_rise and cell_fall
+   * - inv_1
+     - tt_025C_1v80
+     - +27.9%, -3.0%
+     - +16.2%, -12.8%
+   * - inv_1
+     - ss_n40C_1v60
+     - +24.1%, -12.6%
+     - +38.7%, -12.0%
+   * - inv_1
+     - ss_100C_1v60
+     - +19.7%, -19.8%
+     - +29.1%, -13.7%
+   * - inv_4
+     - tt_025C_1v80
+     - +1.2%, -3.9%
+     - -7.5%, -12.9%
+   * - inv_4
+     - ss_100C_1v60
+     - -10.1%, -18.5%
+     - -3.3%, -12.1%
+   * - nand3_1
+     - tt_025C_1v80
+     - +10.9%, +9.1%
+     - +1.0%, -9.9%
+   * - nand3_1
+     - ss_100C_1v60
+     - -2.0%, -21.7%
+     - +5.1%, -9.2%
+
+The binned set brings the slow falls nearer the kit's but moves the tt falls 10 to 13% fast and inv_1's
+slow rise further off, so neither set is the one behind the kit's tables. The sign-off simulates with the
+combined models, and the reference library uses them too.
+
 Side states against the kit's single group
 ------------------------------------------
 
