@@ -78,8 +78,9 @@ VDD sqrt(C (1/Rout_rise + 1/Rout_fall) / (4 T)) of an RC.
 Results
 -------
 
-From ``atlimitarcs limits --jobs 6 --temp 150``, run on 2026-12-20 at 01:54 UTC on an empty cache with
-the step rule tight_8_400. Rout and Cout are those of the state and edge that set the time limit. The
+From ``atlimitarcs limits --jobs 6 --temp 150``, run on 2026-12-20 from 14:31 to 14:33 UTC with the step
+rule fine_3_200, on the cache of the ``make lib`` build made just before it with the same rule (3,629
+points taken from that cache and 888 transients simulated). Rout and Cout are those of the state and edge that set the time limit. The
 transition is the largest over the states and edges at max_capacitance with a 0.01 ns input, and the
 delay the slowest there with an input at the top of the slew index (1.5 ns at every corner).
 
@@ -98,57 +99,57 @@ delay the slowest there with an input at the top of the slew index (1.5 ns at ev
      - delay (ns)
    * - ala_a21oi_1
      - tt_027C_1v80
-     - 10.823
+     - 10.822
      - 9.29
      - 87.13
      - time binds
      - 87.13
      - time
-     - 0.9360
-     - 1.3488
+     - 0.9361
+     - 1.3487
    * - ala_ebufn_1
      - tt_027C_1v80
-     - 10.830
-     - 7.45
-     - 88.90
+     - 10.822
+     - 7.47
+     - 88.96
      - time binds
-     - 88.90
+     - 88.96
      - time
-     - 0.9303
-     - 0.8004
+     - 0.9307
+     - 0.8005
    * - ala_inv_1
      - tt_027C_1v80
-     - 10.662
-     - 2.73
-     - 95.14
+     - 10.665
+     - 2.72
+     - 95.12
      - time binds
-     - 95.14
+     - 95.12
      - time
-     - 1.0077
-     - 1.4157
+     - 1.0075
+     - 1.4156
    * - ala_inv_4
      - tt_027C_1v80
      - 2.725
-     - 8.62
-     - 374.28
-     - 61.64
-     - 61.64
+     - 8.63
+     - 374.26
+     - 61.67
+     - 61.67
      - current
      - 0.1701
-     - 0.6624
+     - 0.6623
    * - ala_mux2_1
      - tt_027C_1v80
-     - 10.683
-     - 13.56
-     - 84.12
+     - 10.685
+     - 13.55
+     - 84.10
      - time binds
-     - 84.12
+     - 84.10
      - time
-     - 0.8935
+     - 0.8930
      - 1.0757
    * - ala_nand3_1
      - tt_027C_1v80
-     - 11.038
+     - 11.037
      - 5.62
      - 88.92
      - time binds
@@ -158,184 +159,184 @@ delay the slowest there with an input at the top of the slew index (1.5 ns at ev
      - 1.4013
    * - ala_a21oi_1
      - ss_n40C_1v60
-     - 21.640
+     - 21.639
      - 8.35
      - 39.87
      - time binds
      - 39.87
      - time
-     - 0.8506
-     - 1.5567
+     - 0.8505
+     - 1.5566
    * - ala_ebufn_1
      - ss_n40C_1v60
-     - 21.631
+     - 21.637
      - 5.92
-     - 42.32
+     - 42.31
      - time binds
-     - 42.32
+     - 42.31
      - time
-     - 0.8559
-     - 1.1098
+     - 0.8554
+     - 1.1097
    * - ala_inv_1
      - ss_n40C_1v60
-     - 20.320
+     - 20.321
      - 2.44
      - 48.91
      - time binds
      - 48.91
      - time
-     - 0.9530
-     - 1.6188
+     - 0.9524
+     - 1.6194
    * - ala_inv_4
      - ss_n40C_1v60
-     - 4.920
-     - 8.31
-     - 203.79
-     - 128.63
-     - 128.63
+     - 4.924
+     - 8.28
+     - 203.63
+     - 128.60
+     - 128.60
      - current
-     - 0.6067
-     - 1.3580
+     - 0.6061
+     - 1.3578
    * - ala_mux2_1
      - ss_n40C_1v60
-     - 20.444
-     - 13.27
-     - 37.77
+     - 20.452
+     - 13.26
+     - 37.76
      - time binds
-     - 37.77
+     - 37.76
      - time
-     - 0.7426
-     - 1.5066
+     - 0.7419
+     - 1.5062
    * - ala_nand3_1
      - ss_n40C_1v60
-     - 20.469
+     - 20.468
      - 6.23
      - 44.75
      - time binds
      - 44.75
      - time
-     - 0.9237
+     - 0.9240
      - 1.6200
    * - ala_a21oi_1
      - ss_027C_1v60
-     - 18.045
+     - 18.044
      - 8.88
      - 48.94
      - time binds
      - 48.94
      - time
-     - 0.8719
-     - 1.4553
+     - 0.8718
+     - 1.4552
    * - ala_ebufn_1
      - ss_027C_1v60
-     - 18.025
+     - 18.030
      - 6.82
-     - 51.07
+     - 51.05
      - time binds
-     - 51.07
+     - 51.05
      - time
-     - 0.8692
-     - 1.0198
+     - 0.8687
+     - 1.0197
    * - ala_inv_1
      - ss_027C_1v60
-     - 17.184
+     - 17.193
      - 2.57
-     - 58.16
+     - 58.13
      - time binds
-     - 58.16
+     - 58.13
      - time
-     - 0.9674
-     - 1.5455
+     - 0.9666
+     - 1.5453
    * - ala_inv_4
      - ss_027C_1v60
-     - 4.194
-     - 8.69
-     - 240.09
-     - 116.73
-     - 116.73
+     - 4.196
+     - 8.68
+     - 240.00
+     - 116.69
+     - 116.69
      - current
      - 0.4763
      - 1.1786
    * - ala_mux2_1
      - ss_027C_1v60
-     - 17.266
-     - 14.43
-     - 46.01
+     - 17.254
+     - 14.44
+     - 46.03
      - time binds
-     - 46.01
+     - 46.03
      - time
-     - 0.7714
-     - 1.3490
+     - 0.7713
+     - 1.3492
    * - ala_nand3_1
      - ss_027C_1v60
-     - 17.310
+     - 17.309
      - 6.43
      - 53.85
      - time binds
      - 53.85
      - time
-     - 0.9426
-     - 1.5461
+     - 0.9430
+     - 1.5462
    * - ala_a21oi_1
      - ss_125C_1v60
-     - 14.675
+     - 14.674
      - 9.55
      - 61.56
      - time binds
      - 61.56
      - time
-     - 0.9113
+     - 0.9110
      - 1.3392
    * - ala_ebufn_1
      - ss_125C_1v60
-     - 14.665
+     - 14.657
      - 8.15
-     - 63.01
+     - 63.04
      - time binds
-     - 63.01
+     - 63.04
      - time
-     - 0.8976
+     - 0.8978
      - 0.9385
    * - ala_inv_1
      - ss_125C_1v60
-     - 14.131
-     - 2.73
-     - 71.11
+     - 14.139
+     - 2.72
+     - 71.08
      - time binds
-     - 71.11
+     - 71.08
      - time
-     - 0.9994
-     - 1.4421
+     - 0.9988
+     - 1.4416
    * - ala_inv_4
      - ss_125C_1v60
-     - 3.477
-     - 9.16
-     - 290.93
-     - 117.24
-     - 117.24
+     - 3.481
+     - 9.13
+     - 290.63
+     - 117.23
+     - 117.23
      - current
-     - 0.4091
-     - 0.9788
+     - 0.4090
+     - 0.9785
    * - ala_mux2_1
      - ss_125C_1v60
-     - 14.202
-     - 17.14
-     - 56.33
+     - 14.211
+     - 17.13
+     - 56.30
      - time binds
-     - 56.33
+     - 56.30
      - time
-     - 0.7971
-     - 1.1182
+     - 0.7964
+     - 1.1186
    * - ala_nand3_1
      - ss_125C_1v60
-     - 19.568
+     - 19.563
      - 5.68
-     - 47.65
+     - 47.66
      - time binds
-     - 47.65
+     - 47.66
      - time
-     - 0.9133
-     - 1.2563
+     - 0.9129
+     - 1.2565
 
 Above 125 C
 -----------
@@ -344,7 +345,7 @@ Above 125 C
 trend of Rout and Cout of every state and edge over the three ss corners (a quadratic through -40, 27
 and 125 C) to 150 C. Every line and file that it writes for that temperature is marked "extrapolated
 beyond 125 C", and nothing of it joins a library. In the run above, the simulated C_time at 150 C and the one from the trend differ by 0.0%
-(ala_nand3_1) to 1.1% (ala_a21oi_1, ala_ebufn_1). ala_inv_4 stays current-bound at 117.6 fF.
+(ala_nand3_1) to 1.1% (ala_a21oi_1, ala_ebufn_1, ala_mux2_1). ala_inv_4 stays current-bound at 117.6 fF.
 
 .. list-table::
    :header-rows: 1
@@ -356,38 +357,38 @@ beyond 125 C", and nothing of it joins a library. In the run above, the simulate
      - C_time from the trend (fF)
      - difference
    * - ala_a21oi_1
-     - 14.039
-     - 14.175
-     - 64.64
-     - 63.92
+     - 14.035
+     - 14.173
+     - 64.65
+     - 63.93
      - -1.1%
    * - ala_ebufn_1
-     - 14.030
-     - 14.171
-     - 65.91
-     - 65.15
+     - 14.023
+     - 14.159
+     - 65.93
+     - 65.21
      - -1.1%
    * - ala_inv_1
-     - 13.566
-     - 13.645
-     - 74.18
-     - 73.70
-     - -0.6%
+     - 13.563
+     - 13.649
+     - 74.20
+     - 73.69
+     - -0.7%
    * - ala_inv_4
-     - 3.341
-     - 3.360
-     - 303.13
-     - 301.32
-     - -0.6%
+     - 3.340
+     - 3.365
+     - 303.17
+     - 300.86
+     - -0.8%
    * - ala_mux2_1
-     - 13.613
-     - 13.719
-     - 58.81
-     - 58.20
-     - -1.0%
+     - 13.627
+     - 13.743
+     - 58.76
+     - 58.10
+     - -1.1%
    * - ala_nand3_1
-     - 20.227
-     - 20.219
+     - 20.223
+     - 20.213
      - 45.93
-     - 45.91
+     - 45.92
      - -0.0%

@@ -5,7 +5,7 @@ Every table point is one ngspice transient. Its ``tran`` line and solver toleran
 rule (``steps.StepRule``), which takes two figures of the point: the input ramp R, the rail-to-rail
 length of the straight input edge, and the expected output transition T, the load search's straight
 line at the point's load (at least 5 ps). The tables use the rule named by ``steps.DEFAULT``, which is
-tight_8_400. Each rule's worst error against the reference in the studies below is held in
+fine_3_200. Each rule's worst error against the reference in the studies below is held in
 ``steps.MEASURED_ERROR``, and that of the rule in use is taken off the bound when a final table is
 judged (see :doc:`tables`).
 
@@ -56,6 +56,15 @@ of the same deck. The defaults are ngspice's own (reltol 1e-3, trtol 7, chgtol 1
    * - tight_10_400
      - max(T / 10, R / 400)
      - trtol 0.07, chgtol 1e-17 C
+   * - fine_2_200
+     - max(T / 2, R / 200)
+     - reltol 1e-4, trtol 0.3, chgtol 1e-16 C
+   * - fine_3_200
+     - max(T / 3, R / 200)
+     - reltol 1e-4, trtol 0.3, chgtol 1e-16 C
+   * - finer_3_200
+     - max(T / 3, R / 200)
+     - reltol 1e-4, trtol 0.2, chgtol 1e-16 C
    * - reference_long
      - max(0.05 ps, T / 2000, R / 20000)
      - reltol 1e-5
@@ -69,6 +78,10 @@ lies far below the tolerance, so the truncation-error control does not shorten t
 Under a slow input ramp the output edge of a lightly loaded cell is short against the ramp and is then
 crossed in a few steps of tmax. The tight rules lower chgtol and trtol so that the control acts on such
 edges.
+
+The fine rules lower reltol to 1e-4 instead of trtol. reltol sets the Newton tolerance as well as the
+charge error that the truncation-error control allows, and it bounds most of the error that remains
+under the tight rules. Its margin lets the fine rules take a looser trtol and a longer tmax.
 
 Study
 -----
@@ -227,10 +240,48 @@ against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at 5 ns, 35 fF), because 
 167 ps on an 8.3 ns ramp. Rules that tie the maximum step to a finer share of the ramp were added, and
 the first range was run again with them, on the decks of the present windows and measurements.
 
-The last two runs, both started on 2026-12-20 at 01:08 UTC on four ngspice runs each, give the choice:
-``atlimitarcs study --jobs 4`` over the first range, and ``atlimitarcs study --limit 6.5 --slew-limit 5
---reference reference_long --jobs 4`` over the slow range. The worst share is the larger of the delay and
-slew shares.
+Two runs started on 2026-12-20 at 01:08 UTC on four ngspice runs each, ``atlimitarcs study --jobs 4``
+and ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 4``, made
+tight_8_400 the rule of the tables, at 0.098 of the bound over the first range and 0.093 over the slow
+range. It took 22.3 ngspice seconds over the first range against 32.5 s for fixed, 1.46 times lower.
+
+Cost
+----
+
+A deck spends about 0.4 s reading the kit's models before its first point. A point whose transient
+stops at 1 ps costs about 1 ms more than its ``alter`` lines alone, and the rest of a point's time is
+its transient. Over the first range a transient of tight_8_400 takes 509 time points and 1,369 Newton
+iterations on average, and one of fixed takes 1,005 and 2,601. Most time points of a bounded rule lie on
+the output edges, where trtol 0.07 holds the step near a thirteenth of the edge, and every corner of the
+input PWL restarts the step near 4 fs. Raising tmax from T / 8 to T took one light-load point only from
+503 to 343 time points. Gear integration took about a third more time points than trapezoidal
+integration at the same tolerances and is not used.
+
+The pool puts up to 64 points in a deck (``pool.CHUNK``, 32 before), so the 40 points of a study arc run
+in one deck instead of two. This halves the start-up of every rule alike, to about 5 s over the 400
+points, and changes no value, because every point sets its own load, edges and options.
+
+Four runs were made on 2026-12-20 from the project folder on three ngspice runs at once, with the fine
+rules and decks of up to 64 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - start and end (UTC)
+   * - ``atlimitarcs study --jobs 3``
+     - 12:25 to 12:55
+   * - ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 3``
+     - 13:00 to 13:11
+   * - ``atlimitarcs study --jobs 3``
+     - 13:19 to 13:48
+   * - ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 3``
+     - 13:48 to 13:57
+
+The two runs of a range simulated the same decks and measured the same errors. Their ngspice seconds
+differ, because another characterisation shared the machine during the first two runs. In the first two
+runs fixed took 42.3 s and 49.1 s, and in the last two 32.4 s and 32.0 s. The table gives the errors and
+the seconds of the last two runs. The worst share is the larger of the delay and slew shares.
 
 .. list-table::
    :header-rows: 1
@@ -242,48 +293,64 @@ slew shares.
      - slow range, ngspice seconds
    * - fixed
      - 0.122
-     - 32.5
+     - 32.4
      - 0.120
-     - 48.7
+     - 32.0
    * - edge_50_200
      - 0.063
-     - 31.9
+     - 28.3
      - 0.125
-     - 31.7
+     - 28.2
    * - tight_6_50
-     - 0.113
-     - 20.0
-     - 0.346
-     - 22.4
+     - 0.116
+     - 17.9
+     - 0.345
+     - 17.2
    * - tight_6_200
-     - 0.113
-     - 20.5
+     - 0.116
+     - 19.4
      - 0.091
-     - 22.8
-   * - tight_6_400
-     - 0.113
-     - 21.9
-     - 0.091
-     - 22.2
+     - 20.2
    * - tight_8_400
      - 0.098
-     - 22.3
+     - 19.6
      - 0.093
-     - 23.5
+     - 22.6
    * - tight_10_400
      - 0.090
-     - 22.6
+     - 21.2
      - 0.090
-     - 24.4
+     - 22.4
+   * - fine_2_200
+     - 0.076
+     - 16.7
+     - 0.113
+     - 18.2
+   * - fine_3_200
+     - 0.089
+     - 17.3
+     - 0.075
+     - 19.2
+   * - finer_3_200
+     - 0.070
+     - 18.8
+     - 0.055
+     - 20.6
 
-Over the first range the tight rules' slew error now reaches 0.113 of the bound (0.87 ps, ala_nand3_1
-ss_125C_1v60 A->Y rise_transition at 0.358 ns, 6.3 fF), set by T / 6 and not by the ramp. tight_8_400,
-whose maximum step is max(T / 8, R / 400), is the cheapest rule that stays within a tenth of the bound
-over both ranges (0.098 and 0.093), and it is the rule that the tables use. ``steps.MEASURED_ERROR`` keeps,
-for each rule, the largest share that any run of the study measured, so the judging share is
-1 - 0.098 = 0.902, capped at 0.9. tight_8_400 took 22.3 ngspice seconds over the first range against
-32.5 s for fixed, 1.46 times lower, so the threefold saving that the cost issue asked of the step rule is
-not reached by the step rule alone.
+The same decks without their transients took 4.7 s over the first range and 5.1 s over the slow range.
+fine_2_200 fails the slow range (0.23 ps against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at
+5 ns, 35 fF). fine_3_200 is the cheapest rule that stays within a tenth of the bound over both ranges,
+with 0.089 at ala_nand3_1 ss_125C_1v60 A->Y rise_transition, 0.733 ns, 6.3 fF, and it is the rule that
+the tables use. Its judging share is 1 - 0.0887, capped at 0.9.
+
+fine_3_200 took 17.3 ngspice seconds over the first range against 32.4 s for fixed, 1.87 times lower,
+and 19.2 s against 32.0 s over the slow range, 1.67 times lower. The threefold saving that the cost issue
+asks is not reached. Without the deck start-up the ratios would be 2.2 and 1.9, so the transients
+themselves set the limit. The seconds of one rule varied by up to 35% between runs of the same
+decks, which is larger than the differences among the cheaper bounded rules. In the flow itself,
+``make bench`` with two jobs over the three cells at both corners (2,788 transients) took 184.5 s and
+252.9 s of ngspice under fine_3_200 against 201.5 s and 269.0 s under tight_8_400, in two pairs of runs
+made side by side on separate cores on 2026-12-20 from 14:27 UTC, the second pair with the cores swapped.
 
 Running the study
 -----------------

@@ -221,7 +221,7 @@ def test_split_gives_every_worker_a_deck():
 
 def test_split_caps_deck_at_chunk():
     decks = pool.split([(0, list(range(pool.CHUNK + 1)))], 1)
-    assert [len(deck.indices) for deck in decks] == [16, 17]
+    assert [len(deck.indices) for deck in decks] == [pool.CHUNK // 2, pool.CHUNK // 2 + 1]
 
 
 def test_default_spiceinit_is_kit_spinit(tmp_path, monkeypatch):

@@ -53,6 +53,29 @@ def test_missing_input_fails(rule):
         rule.maximum_step(None, transition)
 
 
+@pytest.mark.parametrize("name", ["fine_2_200", "fine_3_200", "finer_3_200"])
+def test_fine_rule_limits(name):
+    rule = steps.rule(name)
+    for ramp in (10e-12, 9e-9):
+        assert rule.maximum_step(ramp, 100e-12) > 0
+    for ramp in (9.99e-12, 9.01e-9):
+        with pytest.raises(steps.StepError, match="input ramp"):
+            rule.maximum_step(ramp, 100e-12)
+    for transition in (5e-12, 8e-9):
+        assert rule.maximum_step(1e-9, transition) > 0
+    for transition in (4.99e-12, 8.01e-9):
+        with pytest.raises(steps.StepError, match="expected transition"):
+            rule.maximum_step(1e-9, transition)
+
+
+def test_fine_rule_step_and_tolerances():
+    rule = steps.rule("fine_3_200")
+    assert rule.maximum_step(9e-9, 5e-12) == pytest.approx(45e-12)
+    assert rule.maximum_step(10e-12, 8e-9) == pytest.approx(8e-9 / 3)
+    assert rule.lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=0.3 chgtol=1e-16"
+    assert steps.rule("finer_3_200").lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=0.2 chgtol=1e-16"
+
+
 def test_flow_inputs_lie_inside_the_default():
     # first slew, kit limit, transition floor of Setup.transition and the load search's last guess
     rule = steps.rule()
@@ -148,12 +171,13 @@ def test_cache_key_follows_the_rule(tmp_path):
     setup = _setup()
     pool = Pool(jobs=1, cache=tmp_path / "cache", run_root=tmp_path / "run")
     keys = {}
-    for name in ("fixed", steps.DEFAULT, "tight_12", "tight_6_50"):
+    for name in ("fixed", steps.DEFAULT, "tight_12", "tight_6_50", "tight_8_400", "fine_3_200", "finer_3_200"):
         job = tables.job(setup, [(0.1e-9, 5e-15)], estimate=0.2e-9, rule=steps.rule(name))
         keys[name] = pool.key(job, job.points[0])
     again = tables.job(setup, [(0.1e-9, 5e-15)], estimate=0.2e-9, rule=steps.rule("fixed"))
     assert pool.key(again, again.points[0]) == keys["fixed"]
     assert len({keys["fixed"], keys["tight_12"], keys["tight_6_50"]}) == 3
+    assert len({keys["tight_8_400"], keys["fine_3_200"], keys["finer_3_200"]}) == 3
     if steps.DEFAULT != "fixed":
         assert keys[steps.DEFAULT] != keys["fixed"]
 

@@ -214,7 +214,7 @@
   (INSTANCE _056_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1215::0.1215) (0.1109::0.1109))
+    (IOPATH A Y (0.1216::0.1216) (0.1109::0.1109))
     (IOPATH B Y (0.1331::0.1331) (0.1196::0.1196))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -234,7 +234,7 @@
   (INSTANCE _058_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
     (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -245,7 +245,7 @@
   (INSTANCE _059_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
     (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -256,7 +256,7 @@
   (INSTANCE _060_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0909::0.0916) (0.0528::0.0548))
+    (IOPATH A Y (0.0909::0.0915) (0.0528::0.0548))
    )
   )
  )
@@ -265,7 +265,7 @@
   (INSTANCE _061_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0861::0.0861) (0.0891::0.0891))
+    (IOPATH A Y (0.0862::0.0862) (0.0891::0.0891))
     (IOPATH B Y (0.0974::0.0974) (0.0993::0.0993))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -276,8 +276,8 @@
   (INSTANCE _062_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0977) (0.0876::0.0902))
-    (IOPATH B Y (0.1139::0.1139) (0.0996::0.1021))
+    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
+    (IOPATH B Y (0.1138::0.1139) (0.0996::0.1021))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -307,8 +307,8 @@
   (INSTANCE _065_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.1305::0.1305) (0.0788::0.0788))
-    (IOPATH A2 Y (0.1424::0.1424) (0.0756::0.0781))
+    (IOPATH A1 Y (0.1304::0.1304) (0.0788::0.0788))
+    (IOPATH A2 Y (0.1423::0.1424) (0.0756::0.0781))
     (COND A1 == 1'b1 && A2 == 1'b0
      (IOPATH B1 Y (0.0996::0.1003) (0.0345::0.0345)))
     (COND A1 == 1'b0 && A2 == 1'b1
@@ -324,7 +324,7 @@
   (INSTANCE _066_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0469::0.0596) (0.0378::0.0455))
+    (IOPATH A Y (0.0469::0.0596) (0.0379::0.0455))
    )
   )
  )
@@ -344,7 +344,7 @@
   (INSTANCE _068_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0977) (0.0876::0.0902))
+    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
     (IOPATH B Y (0.0968::0.0970) (0.0894::0.0922))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -355,7 +355,7 @@
   (INSTANCE _069_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0715::0.0725) (0.0412::0.0426))
+    (IOPATH A Y (0.0715::0.0724) (0.0412::0.0426))
    )
   )
  )
@@ -364,7 +364,7 @@
   (INSTANCE _070_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0718::0.0752) (0.0758::0.0759))
+    (IOPATH A Y (0.0719::0.0752) (0.0758::0.0759))
     (IOPATH B Y (0.0845::0.0852) (0.0872::0.0873))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -375,7 +375,7 @@
   (INSTANCE _071_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1242::0.1249) (0.1158::0.1185))
+    (IOPATH A Y (0.1243::0.1250) (0.1158::0.1185))
     (IOPATH B Y (0.1342::0.1343) (0.1243::0.1270))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -395,7 +395,7 @@
   (INSTANCE _073_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0861::0.0861) (0.0891::0.0891))
+    (IOPATH A Y (0.0862::0.0862) (0.0891::0.0891))
     (IOPATH B Y (0.0974::0.0974) (0.0993::0.0993))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -407,7 +407,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.1063::0.1066) (0.0940::0.0969))
-    (IOPATH B Y (0.1139::0.1139) (0.0996::0.1021))
+    (IOPATH B Y (0.1138::0.1139) (0.0996::0.1021))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -427,7 +427,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.1127::0.1130) (0.0987::0.1017))
-    (IOPATH B Y (0.0847::0.0853) (0.0873::0.0874))
+    (IOPATH B Y (0.0847::0.0853) (0.0872::0.0874))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -455,7 +455,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0906::0.0909) (0.0778::0.0804))
-    (IOPATH B Y (0.0918::0.0951) (0.0817::0.0830))
+    (IOPATH B Y (0.0919::0.0952) (0.0817::0.0830))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -465,7 +465,7 @@
   (INSTANCE _079_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
     (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -487,7 +487,7 @@
   (INSTANCE _081_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0977) (0.0876::0.0902))
+    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
     (IOPATH B Y (0.0968::0.0970) (0.0894::0.0922))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -498,7 +498,7 @@
   (INSTANCE _082_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0715::0.0725) (0.0412::0.0426))
+    (IOPATH A Y (0.0715::0.0724) (0.0412::0.0426))
    )
   )
  )
@@ -519,7 +519,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0544::0.0667) (0.0612::0.0713))
-    (IOPATH B Y (0.0916::0.0927) (0.0803::0.0825))
+    (IOPATH B Y (0.0916::0.0926) (0.0803::0.0825))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -540,7 +540,7 @@
   (INSTANCE _086_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0634) (0.0362::0.0382))
+    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -550,7 +550,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0606::0.0613) (0.0628::0.0628))
-    (IOPATH B Y (0.0923::0.0940) (0.0808::0.0828))
+    (IOPATH B Y (0.0923::0.0939) (0.0808::0.0828))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -571,7 +571,7 @@
   (INSTANCE _089_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0634) (0.0362::0.0382))
+    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -592,7 +592,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0555::0.0680) (0.0659::0.0777))
-    (IOPATH B Y (0.0916::0.0927) (0.0803::0.0825))
+    (IOPATH B Y (0.0916::0.0926) (0.0803::0.0825))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -613,7 +613,7 @@
   (INSTANCE _093_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0634) (0.0362::0.0382))
+    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -622,8 +622,8 @@
   (INSTANCE _094_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0594::0.0594) (0.0620::0.0620))
-    (IOPATH B Y (0.0922::0.0927) (0.0803::0.0828))
+    (IOPATH A Y (0.0595::0.0595) (0.0620::0.0620))
+    (IOPATH B Y (0.0921::0.0926) (0.0803::0.0828))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -633,7 +633,7 @@
   (INSTANCE _095_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0703::0.0730) (0.0653::0.0668))
+    (IOPATH A Y (0.0703::0.0731) (0.0653::0.0668))
     (IOPATH B Y (0.0815::0.0827) (0.0739::0.0769))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -653,7 +653,7 @@
   (INSTANCE _097_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2503::0.2504) (0.1631::0.1639))
+    (IOPATH A Z (0.2502::0.2502) (0.1630::0.1639))
     (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
    )
   )
@@ -663,7 +663,7 @@
   (INSTANCE _098_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2503::0.2505) (0.1632::0.1639))
+    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
     (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
    )
   )
@@ -673,7 +673,7 @@
   (INSTANCE _099_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2503::0.2505) (0.1632::0.1639))
+    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
     (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
    )
   )
@@ -683,7 +683,7 @@
   (INSTANCE _100_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2503::0.2505) (0.1632::0.1639))
+    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
     (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
    )
   )
@@ -693,7 +693,7 @@
   (INSTANCE _101_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2544::0.2570) (0.1784::0.1796))
+    (IOPATH A Z (0.2543::0.2569) (0.1784::0.1796))
     (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
    )
   )
@@ -703,8 +703,8 @@
   (INSTANCE _102_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2663::0.2663) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2581::0.2581) (0.1806::0.1806))
+    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
+    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
    )
   )
  )
@@ -713,8 +713,8 @@
   (INSTANCE _103_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2663::0.2663) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2581::0.2581) (0.1806::0.1806))
+    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
+    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
    )
   )
  )
@@ -723,8 +723,8 @@
   (INSTANCE _104_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2663::0.2663) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2581::0.2581) (0.1806::0.1806))
+    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
+    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
    )
   )
  )
@@ -733,8 +733,8 @@
   (INSTANCE _105_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2663::0.2663) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2581::0.2581) (0.1806::0.1806))
+    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
+    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
    )
   )
  )
@@ -744,7 +744,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.0000::0.0000))
-    (IOPATH TE_B Z (0.2581::0.2581) (0.1806::0.1806))
+    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
    )
   )
  )
@@ -753,7 +753,7 @@
   (INSTANCE _107_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1857::0.1857) (0.1403::0.1403))
+    (IOPATH A Y (0.1857::0.1857) (0.1404::0.1404))
    )
   )
  )

@@ -14,7 +14,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PARSER_VERSION = "1"
-CHUNK = 32
+# a deck spends about 0.4 s reading the kit's models before its first point, so one deck holds up to 64 points
+CHUNK = 64
 LOG_LINES = 20
 
 MARKER = re.compile(r"^\s*@@point\s+(\d+)\s*$")

@@ -75,6 +75,12 @@ class StepRule:
 FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 9e-9,
                "smallest_transition": 5e-12, "largest_transition": 8e-9}
 
+# The fine rules lower reltol to 1e-4, which tightens both the Newton tolerance and the charge error that
+# the truncation-error control allows on every node. They can then take a looser trtol and a longer tmax
+# than the tight rules.
+FINE = {"reltol": 1e-4, "trtol": 0.3, "chgtol": 1e-16}
+FINER = {"reltol": 1e-4, "trtol": 0.2, "chgtol": 1e-16}
+
 # The tight rules lower chgtol from 1e-14 C, which lies far above the charge of a femtofarad output
 # node, so that ngspice's own control shortens the step on a light load's edge instead of leaving it to tmax.
 RULES = {rule.name: rule for rule in (
@@ -90,22 +96,28 @@ RULES = {rule.name: rule for rule in (
     StepRule("tight_6_400", "bounded", divisions=6, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
     StepRule("tight_8_400", "bounded", divisions=8, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
     StepRule("tight_10_400", "bounded", divisions=10, ramp_divisions=400, trtol=0.07, chgtol=1e-17, **FLOW_LIMITS),
+    StepRule("fine_2_200", "bounded", divisions=2, ramp_divisions=200, **FINE, **FLOW_LIMITS),
+    StepRule("fine_3_200", "bounded", divisions=3, ramp_divisions=200, **FINE, **FLOW_LIMITS),
+    StepRule("finer_3_200", "bounded", divisions=3, ramp_divisions=200, **FINER, **FLOW_LIMITS),
 )}
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the
 # arc bound, delay and slew together, the largest over the runs of the study in doc/time_step.rst
-DEFAULT = "tight_8_400"
+DEFAULT = "fine_3_200"
 MEASURED_ERROR = {
     "fixed": 0.1310,
     "bounded_50": 2.4050,
-    "edge_50_200": 0.1250,
+    "edge_50_200": 0.1253,
     "edge_40_150": 0.2040,
-    "tight_12": 0.3010,
+    "tight_12": 0.3020,
     "tight_6_50": 0.3460,
-    "tight_6_200": 0.1130,
-    "tight_6_400": 0.1130,
-    "tight_8_400": 0.0980,
+    "tight_6_200": 0.1155,
+    "tight_6_400": 0.1155,
+    "tight_8_400": 0.0983,
     "tight_10_400": 0.0900,
+    "fine_2_200": 0.1135,
+    "fine_3_200": 0.0887,
+    "finer_3_200": 0.0701,
 }
 
 
