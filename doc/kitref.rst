@@ -64,12 +64,12 @@ committed extraction, and the charge on a21oi_1's inner node.
 Results
 -------
 
-From a build of 2026-12-20 (``make kitref`` from 11:52 UTC, then ``signoff run signoff/kitref.toml`` and
-``atlimitarcs compare`` at 12:05 UTC). signoff's median pools the delays and slews of every cell written at
+From a build of 2026-12-20 with the step rule fine_3_200 (``make kitref`` from 14:39 UTC on an empty cache,
+then ``signoff run signoff/kitref.toml`` and ``atlimitarcs compare`` at 14:45 UTC). signoff's median pools the delays and slews of every cell written at
 a corner, interpolating where it needs to. The median at the kit's index points takes only the points of
 the kit's 7 by 7 grids, which lie on the reference library's own index. ss_100C_1v60 has no lib in
 ``signoff/kitref.toml``, so its median comes from ``signoff run --only reference`` on a copy of that file
-that gave the corner its lib, run at 12:04 UTC on the same build.
+that gave the corner its lib, run at 14:44 UTC on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ that gave the corner its lib, run at 12:04 UTC on the same build.
      - ebufn_1, 18.2%
    * - ss_n40C_1v60
      - all six
-     - 9.6% (4896 entries)
+     - 9.6% (5040 entries)
      - 10.0% (2744 points)
      - inv_1, 14.9%
    * - ss_100C_1v60
@@ -111,29 +111,29 @@ Per cell and corner, median and worst error at the kit's index points:
      - ss_n40C_1v60
      - ss_100C_1v60
    * - inv_1
-     - 8.7%, worst 170.5%
+     - 8.8%, worst 170.7%
      - 15.0%, worst 67.9%
-     - 19.1%, worst 179.9%
+     - 19.0%, worst 179.8%
    * - inv_4
-     - 2.2%, worst 80.7%
-     - 11.6%, worst 76.6%
+     - 2.1%, worst 81.7%
+     - 11.7%, worst 76.6%
      - 11.7%, worst 152.7%
    * - nand3_1
      - 9.6%, worst 28.0%
      - 8.6%, worst 45.1%
-     - 8.7%, worst 60.7%
+     - 8.8%, worst 60.8%
    * - a21oi_1
      - left out
-     - 5.1%, worst 57.5%
+     - 5.2%, worst 57.5%
      - left out
    * - mux2_1
      - 10.4%, worst 142.4%
-     - 10.5%, worst 90.2%
-     - 11.1%, worst 118.0%
+     - 10.5%, worst 90.1%
+     - 11.1%, worst 117.7%
    * - ebufn_1 (without its disable arc)
      - 18.2%, worst 97.0%
-     - 9.0%, worst 76.3%
-     - 10.6%, worst 67.9%
+     - 9.0%, worst 76.2%
+     - 10.6%, worst 67.8%
 
 Signed errors per edge
 ----------------------
@@ -151,33 +151,33 @@ table over signoff's entries, from the same runs (``models/reference.CORNER.csv`
      - ss_100C_1v60
    * - inv_1
      - cell_rise, rise_transition
-     - +26.4%, +21.1%
+     - +26.4%, +20.9%
      - +20.6%, +22.8%
-     - +19.5%, +6.1%
+     - +19.5%, +5.2%
    * - inv_1
      - cell_fall, fall_transition
-     - -3.4%, -0.8%
-     - -13.6%, -6.0%
-     - -21.1%, -7.9%
+     - -3.5%, -0.7%
+     - -13.6%, -6.1%
+     - -21.2%, -6.8%
    * - inv_4
      - cell_fall, fall_transition
-     - +0.1%, -1.5%
-     - -16.2%, -2.6%
+     - +0.0%, -1.6%
+     - -16.3%, -2.3%
      - -20.2%, -6.3%
    * - nand3_1
      - cell_fall, fall_transition
      - +8.6%, +10.3%
-     - -16.4%, -12.9%
-     - -21.6%, -18.9%
+     - -16.3%, -13.1%
+     - -21.6%, -19.0%
    * - mux2_1
      - cell_fall, fall_transition
-     - +2.3%, +5.9%
-     - -13.3%, -13.3%
-     - -15.5%, -15.0%
+     - +2.3%, +5.8%
+     - -13.4%, -13.4%
+     - -15.5%, -15.1%
    * - a21oi_1
      - cell_fall, fall_transition
      - left out
-     - -15.3%, -5.4%
+     - -15.3%, -4.7%
      - left out
    * - ebufn_1
      - cell_fall, fall_transition
