@@ -193,8 +193,8 @@ measured.
 
 The binned models of the kit's ``libs.tech/ngspice`` do not reproduce the kit's tables either. The run
 ``python doc/runs/kit_models.py 1 tt_025C_1v80,ss_n40C_1v60,ss_100C_1v60
-sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__nand3_1`` (2026-12-20, 12:07 to 12:27 UTC)
-measured each cell's first arc at three points of the kit's index under both sets. At the large point
+sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__nand3_1`` (2026-12-20, 12:07 to 12:27 UTC, under
+the step rule tight_8_400 of that time) measured each cell's first arc at three points of the kit's index under both sets. At the large point
 (slew index 3, load index 5) it gave, against the kit:
 
 .. list-table::

@@ -6,6 +6,7 @@ use. The binned set of libs.tech/ngspice is loaded with .lib, which takes severa
 values are read for this comparison only.
 """
 import functools
+import os
 import sys
 from pathlib import Path
 
@@ -15,7 +16,7 @@ from atlimitarcs import corners, decks, kit, liberty, netlist, recognise, tables
 from atlimitarcs.pool import Job, Pool
 
 ROOT = Path(__file__).parents[2]
-BINNED = Path("/opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice")
+BINNED = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "sky130.lib.spice"
 POSITIONS = ((3, 3), (3, 5), (0, 5))
 
 # rough output transition per unit load, only to size each point's window and time step
