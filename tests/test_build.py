@@ -68,6 +68,12 @@ def test_capacitance_window_takes_the_slowest_setup(order):
     assert build.capacitance_window(fast) == (0.1e-9, 0.01e-9)
 
 
+def idle_pool():
+    """A pool that simulates nothing, for runs whose steps are all replaced."""
+    return SimpleNamespace(progress=None, run=lambda jobs: [], report_line=lambda label: label,
+                           seconds_by_label={})
+
+
 def test_keep_going_leaves_a_refused_cell_out_with_its_reason(tmp_path, monkeypatch):
     from pathlib import Path
     from atlimitarcs import corners, liberty
@@ -78,8 +84,7 @@ def test_keep_going_leaves_a_refused_cell_out_with_its_reason(tmp_path, monkeypa
 
     monkeypatch.setattr(build, "characterise_limits", refused)
     cells_dir = Path(__file__).parents[1] / "cells"
-    pool = SimpleNamespace(progress=None, run=lambda jobs: [], report_line=lambda label: label,
-                           seconds_by_label={})
+    pool = idle_pool()
     with pytest.raises(build.BuildError, match="leaves its rail"):
         build.run(pool, ["ala_inv_1"], ["tt_027C_1v80"], cells_dir, tmp_path / "strict", log=lambda text: None)
     lines = []
@@ -166,8 +171,7 @@ def test_a_left_out_arc_stops_a_strict_run_and_needs_its_row(tmp_path, monkeypat
     monkeypatch.setattr(build, "characterise_limits", limits)
     monkeypatch.setattr(build, "corner_transition", lambda states, header: 1.5e-9)
     monkeypatch.setattr(build, "characterise", characterise)
-    pool = SimpleNamespace(progress=None, run=lambda jobs: [], report_line=lambda label: label,
-                           seconds_by_label={})
+    pool = idle_pool()
     arguments = (pool, ["ala_ebufn_1"], ["tt_027C_1v80"], root / "cells")
     with pytest.raises(build.BuildError, match="arc TE_B->Z/three_state_disable left out"):
         build.run(*arguments, tmp_path / "strict", log=lambda text: None)

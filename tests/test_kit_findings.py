@@ -73,7 +73,7 @@ def test_a21oi_glitch_is_charge_from_the_inner_node(corner, pool):
     [[values]] = pool.run([job])
 
     # the node between A1's and A2's n devices keeps a charge from Y's high state and meets Y when A1 rises
-    assert values["inner_before"] > 0.5 and values["inner_after"] < 0.05
+    assert values["inner_before"] == pytest.approx(0.72, abs=0.03) and values["inner_after"] < 0.05
     assert values[f"high_{rising}_Y"] > confirm.TOLERANCE * corner.vdd
     with pytest.raises(confirm.ConfirmError, match=r"Y at A1=1 A2=0 B1=1 leaves its rail"):
         confirm.judge(a21oi, corner, segments, values)
