@@ -49,7 +49,7 @@ Findings of the first review
      - Refinement re-ran whole tables under new deck hashes, 694 and 1,585 transients for one inverter's tables.
      - high
      - The cache holds one entry a point, so a round simulates only its new points. Both output edges are measured in one transient, one index serves every edge and state of an arc, and refinement and judging share one set of probes on every other grid line (``doc/tables.rst``). Each point sets its edges and load with ``alter``, without a reset that parsed the models again, and the time step follows the rule that the step study chose (``doc/time_step.rst``).
-     - ``make bench JOBS=2 CELLS=ala_inv_1,ala_inv_4,ala_nand3_1 CORNERS=tt_027C_1v80,ss_125C_1v60`` on 2026-12-20 from 14:27 UTC, with the step rule fine_3_200 and, at the same time on two other cores, with tight_8_400, then again with the cores swapped: 2,788 transients under either rule, the fits and RMS runs of the load limits included, and 184.5 s and 252.9 s of ngspice with fine_3_200 against 201.5 s and 269.0 s with tight_8_400. The first release took 8,736 transients and 628 s without load limits. A run on 2026-12-19 before the load limits gave 2,627 transients and 127 s. ``tests/test_pool.py`` (hits, corrupt entries, failed runs, two processes on one cache) and ``tests/test_tables.py`` (transients of a refined stand-in table).
+     - The commands of ``make bench JOBS=2 CELLS=ala_inv_1,ala_inv_4,ala_nand3_1 CORNERS=tt_027C_1v80,ss_125C_1v60`` on 2026-12-20 from 18:55 UTC, with the step rule cubic_07 and, at the same time on two other cores, with fine_3_200, then again with the cores swapped: 2,788 transients in 238 decks under either rule, the fits and RMS runs of the load limits included, and 220.2 s and 212.3 s of ngspice with cubic_07 against 210.4 s and 223.5 s with fine_3_200. Runs from 14:27 UTC gave 184.5 s and 252.9 s with fine_3_200 against 201.5 s and 269.0 s with tight_8_400. The first release took 8,736 transients and 628 s without load limits. A run on 2026-12-19 before the load limits gave 2,627 transients and 127 s. ``tests/test_pool.py`` (hits, corrupt entries, failed runs, two processes on one cache) and ``tests/test_tables.py`` (transients of a refined stand-in table).
    * - R8
      - A table judged at half the bound after the cap on points was left out although it met the full bound.
      - high
@@ -122,4 +122,4 @@ Findings of the second review
      - A projection from one average transient reads about half of the cost of the mux and the tri-state buffer.
      - medium
      - Each run reports the transients and ngspice seconds of every table, so the budget is projected per arc and side state from a table of each cell type.
-     - The run report of ``make lib`` and the projection in the closing note of the cost issue.
+     - The run report of ``make lib`` and the projection in the closing note of the cost issue. The share of the deck start-up in the ngspice seconds of ``make lib`` is in ``doc/time_step.rst`` (Cost).

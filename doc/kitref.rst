@@ -48,8 +48,11 @@ The glitch of a21oi_1 is charge sharing. The n device of A1 lies between Y and a
 ground through the n device of A2. In the state before the failing one (A2 = 0, B1 = 0) Y is high, and
 when A1 is high the inner node charges through it. B1 then pulls Y low with A1 and A2 low, which leaves the
 inner node at 0.72 V, and when A1 rises that charge reaches Y. The confirmation's order of vectors sets
-that history, and a history that left the inner node higher would raise the glitch further. The own
-ala_a21oi_1 passes the same check.
+that history. With the side states of each input taken in reverse order, A2 = 1 discharges the inner node
+first, and the same edge lifts Y by 0.101 V (5.6% of VDD), which the check would pass. The verdict on
+this cell therefore depends on the order of the vectors. ``tests/test_kit_findings.py`` holds this as a
+listed miss (an expected failure): a check that does not depend on the order would have to start each
+edge from the worst charge on every inner node. The own ala_a21oi_1 passes the check in the built order.
 
 At tt_025C_1v80 the cell_fall of ebufn_1's disable arc (1 to Z) jumps from 45.4 ps at a 0.0231 ns slew to
 26.2 ps at 0.0249 ns. The current that the stage drives into the held output falls to about 6% of its
@@ -69,7 +72,10 @@ then ``signoff run signoff/kitref.toml`` and ``atlimitarcs compare`` at 14:45 UT
 a corner, interpolating where it needs to. The median at the kit's index points takes only the points of
 the kit's 7 by 7 grids, which lie on the reference library's own index. ss_100C_1v60 has no lib in
 ``signoff/kitref.toml``, so its median comes from ``signoff run --only reference`` on a copy of that file
-that gave the corner its lib, run at 14:44 UTC on the same build.
+that gave the corner its lib, run at 14:44 UTC on the same build. A build with the step rule cubic_07
+(``make kitref`` at 18:42 UTC, on a cache that held the points that had not changed) gave signoff's
+medians of 8.5% at tt_025C_1v80 and 9.6% at ss_n40C_1v60 (``signoff run signoff/kitref.toml``) and 11.7% at
+ss_100C_1v60 (the same copy, at 18:52 UTC).
 
 .. list-table::
    :header-rows: 1

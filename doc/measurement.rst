@@ -28,7 +28,22 @@ Combinational arcs
        output, divided by VDD, the largest over the side states, rise and fall apart
 
 The input rises and then falls in the same transient, so one transient gives both output edges. The
-output must settle within 1% of its rail after each edge, or the point fails.
+output must settle within 1% of its rail after each edge, or the point fails. The level is read when the
+next edge starts and 1 ps before the end of the transient, whatever the step rule.
+
+Crossings
+---------
+
+ngspice's ``meas`` finds each crossing on the straight line between the two time points around it. The
+step rule of the tables (:doc:`time_step`) has cubic crossings: the deck also echoes the four time points
+around every output crossing, as offsets in time from it and in value from the level, and
+``crossing.py`` moves the crossing to the root of the cubic through them. This holds for the output
+voltage of combinational and enable points and for the held current of disable points. The straight line
+misses the crossing by about the square of the step times the edge's curvature, and the cubic by its
+fourth power, so the step can be longer at the same error. A point whose samples do not bracket the
+crossing fails. The input crossings stay on the straight line, because the input is straight there.
+The charge of an input capacitance is the integral of the source current over the time points, which a
+cubic crossing does not help, so it is measured under the straight-line rule fine_3_200.
 
 Three-state arcs
 ----------------

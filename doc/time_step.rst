@@ -5,7 +5,7 @@ Every table point is one ngspice transient. Its ``tran`` line and solver toleran
 rule (``steps.StepRule``), which takes two figures of the point: the input ramp R, the rail-to-rail
 length of the straight input edge, and the expected output transition T, the load search's straight
 line at the point's load (at least 5 ps). The tables use the rule named by ``steps.DEFAULT``, which is
-fine_3_200. Each rule's worst error against the reference in the studies below is held in
+cubic_07, and the charge of an input capacitance keeps fine_3_200 (:doc:`measurement`). Each rule's worst error against the reference in the studies below is held in
 ``steps.MEASURED_ERROR``, and that of the rule in use is taken off the bound when a final table is
 judged (see :doc:`tables`).
 
@@ -68,6 +68,9 @@ of the same deck. The defaults are ngspice's own (reltol 1e-3, trtol 7, chgtol 1
    * - reference_long
      - max(0.05 ps, T / 2000, R / 20000)
      - reltol 1e-5
+   * - cubic_07, cubic_10, cubic_15
+     - max(T, R / 5)
+     - reltol 1e-4, trtol 0.7, 1 or 1.5, chgtol 1e-16 C, cubic crossings
 
 The rules fixed and the references take ramps and transitions from 1 ps to 100 ns. The other rules
 take ramps from 10 ps to 9 ns and transitions from 5 ps to 8 ns, which holds the kit's slow tables
@@ -83,205 +86,62 @@ The fine rules lower reltol to 1e-4 instead of trtol. reltol sets the Newton tol
 charge error that the truncation-error control allows, and it bounds most of the error that remains
 under the tight rules. Its margin lets the fine rules take a looser trtol and a longer tmax.
 
+The cubic rules keep the fine rules' reltol and chgtol and read every output crossing off the cubic
+through the four nearest time points (:doc:`measurement`). At the fine rules' steps most of the
+remaining error is the straight line that ``meas`` draws between two time points, so the cubic rules
+can loosen trtol to 0.7, 1 or 1.5 and cap the step only at T and R / 5.
+
 Study
 -----
 
-The study that chose the rule was run from the project folder on 2026-12-19, from 23:38 to 23:53 UTC,
-with ``atlimitarcs study --jobs 4 --out /tmp/study2``, on the decks that set each point with ``alter``.
-It covered ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and ss_125C_1v60, ten arcs with one
-side state each. The top load of each output came from ``tables.load_search`` at the 1.5 ns limit.
+``atlimitarcs study`` runs every rule over ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and
+ss_125C_1v60, ten arcs with one side state each. Each arc gets 8 slews and 5 loads, spaced
+geometrically from 0.01 ns and 0.5 fF to the slew top and to the load at which ``tables.load_search``
+puts the output transition at the limit, which gives 40 points an arc with the four corners of its range
+and 400 points in all. The first range takes the kit header's 1.5 ns for both tops. The slow range
+(``--limit 6.5 --slew-limit 5``) covers the kit's slow tables, with slews to 5 ns and loads to the one
+whose output reaches 6.5 ns, and uses the reference reference_long, because a 0.05 ps step over windows
+of tens of nanoseconds would take hours.
+
+Every rule runs every point on an empty cache of its own. The ngspice seconds are the sum over a rule's
+decks, the deck start-up included. An error is the difference from the reference in cell_rise or
+cell_fall (delay) and in rise_transition or fall_transition (slew), as a share of the arc bound at that
+point, which is 5% of the reference value or 2 ps, whichever is larger. The worst share is the larger
+of the delay and slew shares over the 400 points. Before any rule is judged, the reference is run again
+at half its step on the four corners of every arc's range and must move no value by more than a
+hundredth of the bound.
+
+Results
+-------
+
+Two runs were made from the project folder on 2026-12-20 on four ngspice runs at once, with no other
+simulation on the machine: ``atlimitarcs study --jobs 4`` from 17:41 to 18:07 UTC and ``atlimitarcs study
+--limit 6.5 --slew-limit 5 --reference reference_long --jobs 4`` from 18:07 to 18:15 UTC.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - top load at tt_027C_1v80
-     - top load at ss_125C_1v60
-   * - ala_inv_1
-     - 142.1 fF
-     - 107.3 fF
-   * - ala_inv_4
-     - 567.5 fF
-     - 438.7 fF
-   * - ala_nand3_1
-     - 139.1 fF
+     - top load, first range
+     - top load, slow range
+   * - ala_inv_1 tt_027C_1v80
+     - 142.2 fF
+     - 619.7 fF
+   * - ala_inv_4 tt_027C_1v80
+     - 567.9 fF
+     - 2,471 fF
+   * - ala_nand3_1 tt_027C_1v80
+     - 139.2 fF
+     - 616.1 fF
+   * - ala_inv_1 ss_125C_1v60
+     - 107.4 fF
+     - 469.4 fF
+   * - ala_inv_4 ss_125C_1v60
+     - 438.9 fF
+     - 1,913 fF
+   * - ala_nand3_1 ss_125C_1v60
      - 80.0 fF
-
-Each arc had 8 slews from 0.01 ns to 1.5 ns and 5 loads from 0.5 fF to its top load, both spaced
-geometrically, which gives 40 points an arc with the four corners of its range, and 400 points in all.
-Every rule ran every point on an empty cache of its own, four ngspice runs at a time. The ngspice seconds
-are the sum over a rule's decks, start-up included, measured once on a shared machine. An error is the
-difference from the reference in cell_rise or cell_fall (delay) and in rise_transition or
-fall_transition (slew), taken as a share of the arc bound at that point, which is 5% of the reference
-value or 2 ps, whichever is larger. The table gives each rule's worst share and the error in ps at that
-point.
-
-.. list-table::
-   :header-rows: 1
-
-   * - rule
-     - worst delay error
-     - share of bound
-     - worst slew error
-     - share of bound
-     - ngspice seconds
-   * - reference
-     - 0
-     - 0
-     - 0
-     - 0
-     - 2584.0
-   * - fixed
-     - 3.596 ps
-     - 0.122
-     - 0.424 ps
-     - 0.079
-     - 27.3
-   * - bounded_50
-     - 1.141 ps
-     - 0.571
-     - 7.799 ps
-     - 1.241
-     - 20.9
-   * - edge_50_200
-     - 1.506 ps
-     - 0.063
-     - 0.318 ps
-     - 0.057
-     - 25.8
-   * - edge_40_150
-     - 1.200 ps
-     - 0.083
-     - 0.618 ps
-     - 0.110
-     - 22.0
-   * - tight_12
-     - 0.185 ps
-     - 0.093
-     - 2.299 ps
-     - 0.123
-     - 18.6
-   * - tight_6_50
-     - 0.293 ps
-     - 0.095
-     - 0.733 ps
-     - 0.095
-     - 18.4
-
-.. list-table::
-   :header-rows: 1
-
-   * - rule
-     - worst delay at
-     - worst slew at
-   * - fixed
-     - ala_inv_1 ss_125C_1v60 cell_fall, 0.0856 ns, 107.3 fF
-     - ala_inv_4 tt_027C_1v80 fall_transition, 0.0856 ns, 97.8 fF
-   * - bounded_50
-     - ala_inv_4 ss_125C_1v60 cell_fall, 1.5 ns, 0.5 fF
-     - ala_inv_4 tt_027C_1v80 rise_transition, 1.5 ns, 0.5 fF
-   * - edge_50_200
-     - ala_inv_4 tt_027C_1v80 cell_fall, 0.0419 ns, 567.5 fF
-     - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
-   * - edge_40_150
-     - ala_nand3_1 ss_125C_1v60 C->Y cell_rise, 0.01 ns, 22.5 fF
-     - ala_inv_4 tt_027C_1v80 fall_transition, 1.5 ns, 0.5 fF
-   * - tight_12
-     - ala_inv_1 tt_027C_1v80 cell_fall, 1.5 ns, 2.05 fF
-     - ala_nand3_1 ss_125C_1v60 B->Y rise_transition, 1.5 ns, 6.32 fF
-   * - tight_6_50
-     - ala_nand3_1 tt_027C_1v80 A->Y cell_fall, 1.5 ns, 0.5 fF
-     - ala_nand3_1 ss_125C_1v60 A->Y rise_transition, 0.358 ns, 6.32 fF
-
-The same 400 points with every line after the stimulus left out, which leaves the deck start-up and
-the ``alter`` lines of each point, took 8.5 ngspice seconds. A first run of the study on 2026-12-19,
-with decks that set each point with ``alterparam`` and a ``reset``, chose the same rule at 0.0962 of the
-bound. Those decks took 17.0 s without their transients, and the rules fixed and tight_6_50 took 37.5 s
-and 26.4 s.
-
-Reference check
----------------
-
-The reference was run again at half its step (0.025 ps, reltol 1e-5) on the four corners of every arc's
-range, 40 transients in 816.5 ngspice seconds. No value moved by more than 0.0016 ps, which is 0.0004 of
-the bound (ala_nand3_1 tt_027C_1v80 C->Y cell_fall at 1.5 ns, 0.5 fF). The study requires less than a
-hundredth of the bound, so the reference was not tightened. The reference itself took 6.5 ngspice
-seconds a transient.
-
-Choice
-------
-
-The study picks the cheapest rule whose worst delay and slew errors both stay within a tenth of the
-bound at every point. Over this range that rule was tight_6_50, with 0.095 of the bound at 18.4 ngspice
-seconds, which the slow tables below replaced. Its
-margin to the tenth is small, and edge_50_200 holds 0.063 at 25.8 s. The rule used before the study,
-fixed, misses the tenth by its delay error of 0.122 at ala_inv_1 ss_125C_1v60, 0.0856 ns, 107.3 fF, and
-so do edge_40_150, tight_12 and bounded_50. ``steps.MEASURED_ERROR`` holds 0.0962 for tight_6_50, the
-larger figure of the two runs, so the judging share is 1 - 0.0962 = 0.904, capped at 0.9.
-
-The cost issue asks for a rule whose ngspice seconds over the study points are at least 3 times lower
-than those of rule fixed, with its worst error within a tenth of the bound. The error condition is
-met. The cost condition is not met: tight_6_50 took 18.4 s against 27.3 s for fixed, 1.48 times lower.
-Above the 8.5 s that the decks take without their transients, fixed took 18.8 s and tight_6_50 took
-9.9 s, 1.9 times lower. The transient counts, which the probes of :doc:`tables` cut, and the reset that
-``alter`` removed bring the larger saving (``make bench`` in :doc:`design_review`, row R7).
-
-Slow tables
------------
-
-The kit's slow tables, which the kit reference library reproduces, run to input slews of 5 ns and output
-transitions of 5 ns, past the range of the first study, where tight_6_50 refuses a point. The study was
-therefore run again over that range with ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference
-reference_long`` (slews from 0.01 to 5 ns, loads up to the one whose output reaches 6.5 ns). Its
-reference, reference_long, takes a maximum step of max(0.05 ps, T / 2000, R / 20000) at reltol 1e-5,
-because a 0.05 ps step over windows of tens of nanoseconds would take hours. At half that step it moved
-no value by more than 0.09 ps, 0.0008 of the bound. There tight_6_50 reached 0.346 of the bound (0.69 ps
-against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at 5 ns, 35 fF), because a step of R / 50 is
-167 ps on an 8.3 ns ramp. Rules that tie the maximum step to a finer share of the ramp were added, and
-the first range was run again with them, on the decks of the present windows and measurements.
-
-Two runs started on 2026-12-20 at 01:08 UTC on four ngspice runs each, ``atlimitarcs study --jobs 4``
-and ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 4``, made
-tight_8_400 the rule of the tables, at 0.098 of the bound over the first range and 0.093 over the slow
-range. It took 22.3 ngspice seconds over the first range against 32.5 s for fixed, 1.46 times lower.
-
-Cost
-----
-
-A deck spends about 0.4 s reading the kit's models before its first point. A point whose transient
-stops at 1 ps costs about 1 ms more than its ``alter`` lines alone, and the rest of a point's time is
-its transient. Over the first range a transient of tight_8_400 takes 509 time points and 1,369 Newton
-iterations on average, and one of fixed takes 1,005 and 2,601. Most time points of a bounded rule lie on
-the output edges, where trtol 0.07 holds the step near a thirteenth of the edge, and every corner of the
-input PWL restarts the step near 4 fs. Raising tmax from T / 8 to T took one light-load point only from
-503 to 343 time points. Gear integration took about a third more time points than trapezoidal
-integration at the same tolerances and is not used.
-
-The pool puts up to 64 points in a deck (``pool.CHUNK``, 32 before), so the 40 points of a study arc run
-in one deck instead of two. This halves the start-up of every rule alike, to about 5 s over the 400
-points, and changes no value, because every point sets its own load, edges and options.
-
-Four runs were made on 2026-12-20 from the project folder on three ngspice runs at once, with the fine
-rules and decks of up to 64 points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - command
-     - start and end (UTC)
-   * - ``atlimitarcs study --jobs 3``
-     - 12:25 to 12:55
-   * - ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 3``
-     - 13:00 to 13:11
-   * - ``atlimitarcs study --jobs 3``
-     - 13:19 to 13:48
-   * - ``atlimitarcs study --limit 6.5 --slew-limit 5 --reference reference_long --jobs 3``
-     - 13:48 to 13:57
-
-The two runs of a range simulated the same decks and measured the same errors. Their ngspice seconds
-differ, because another characterisation shared the machine during the first two runs. In the first two
-runs fixed took 42.3 s and 49.1 s, and in the last two 32.4 s and 32.0 s. The table gives the errors and
-the seconds of the last two runs. The worst share is the larger of the delay and slew shares.
+     - 355.7 fF
 
 .. list-table::
    :header-rows: 1
@@ -293,64 +153,163 @@ the seconds of the last two runs. The worst share is the larger of the delay and
      - slow range, ngspice seconds
    * - fixed
      - 0.122
-     - 32.4
+     - 30.1
      - 0.120
-     - 32.0
+     - 46.0
+   * - bounded_50
+     - 1.241
+     - 23.4
+     - 2.405
+     - 21.6
    * - edge_50_200
      - 0.063
-     - 28.3
+     - 28.0
      - 0.125
-     - 28.2
+     - 29.4
+   * - edge_40_150
+     - 0.110
+     - 24.3
+     - 0.204
+     - 24.8
+   * - tight_12
+     - 0.128
+     - 14.7
+     - 0.302
+     - 19.2
    * - tight_6_50
-     - 0.116
-     - 17.9
-     - 0.345
-     - 17.2
+     - 0.107
+     - 17.6
+     - 0.346
+     - 18.1
    * - tight_6_200
-     - 0.116
-     - 19.4
-     - 0.091
-     - 20.2
+     - 0.102
+     - 19.8
+     - 0.090
+     - 19.8
+   * - tight_6_400
+     - 0.102
+     - 19.8
+     - 0.090
+     - 21.4
    * - tight_8_400
      - 0.098
-     - 19.6
+     - 19.5
      - 0.093
-     - 22.6
-   * - tight_10_400
-     - 0.090
-     - 21.2
-     - 0.090
      - 22.4
+   * - tight_10_400
+     - 0.092
+     - 22.3
+     - 0.090
+     - 22.5
    * - fine_2_200
-     - 0.076
-     - 16.7
-     - 0.113
-     - 18.2
+     - 0.073
+     - 17.6
+     - 0.110
+     - 20.7
    * - fine_3_200
-     - 0.089
-     - 17.3
-     - 0.075
-     - 19.2
+     - 0.086
+     - 19.9
+     - 0.076
+     - 20.1
    * - finer_3_200
-     - 0.070
-     - 18.8
-     - 0.055
-     - 20.6
+     - 0.065
+     - 18.7
+     - 0.060
+     - 23.6
+   * - cubic_07
+     - 0.040
+     - 17.0
+     - 0.087
+     - 18.1
+   * - cubic_10
+     - 0.047
+     - 16.5
+     - 0.112
+     - 16.8
+   * - cubic_15
+     - 0.074
+     - 18.6
+     - 0.138
+     - 19.0
 
-The same decks without their transients took 4.7 s over the first range and 5.1 s over the slow range.
-fine_2_200 fails the slow range (0.23 ps against a 2 ps bound, ala_inv_4 tt_027C_1v80 cell_fall at
-5 ns, 35 fF). fine_3_200 is the cheapest rule that stays within a tenth of the bound over both ranges,
-with 0.089 at ala_nand3_1 ss_125C_1v60 A->Y rise_transition, 0.733 ns, 6.3 fF, and it is the rule that
-the tables use. Its judging share is 1 - 0.0887, capped at 0.9.
+The references took 3,376.6 s (reference) and 902.5 s (reference_long). At half their step they moved
+no value by more than 0.0010 ps (0.0005 of the bound) and 0.080 ps (0.0007 of the bound). The same decks
+with every line after the stimulus left out took 5.7 s over either range.
 
-fine_3_200 took 17.3 ngspice seconds over the first range against 32.4 s for fixed, 1.87 times lower,
-and 19.2 s against 32.0 s over the slow range, 1.67 times lower. The threefold saving that the cost issue
-asks is not reached. Without the deck start-up the ratios would be 2.2 and 1.9, so the transients
-themselves set the limit. The seconds of one rule varied by up to 35% between runs of the same
-decks, which is larger than the differences among the cheaper bounded rules. In the flow itself,
-``make bench`` with two jobs over the three cells at both corners (2,788 transients) took 184.5 s and
-252.9 s of ngspice under fine_3_200 against 201.5 s and 269.0 s under tight_8_400, in two pairs of runs
-made side by side on separate cores on 2026-12-20 from 14:27 UTC, the second pair with the cores swapped.
+Two earlier runs of the same commands on three ngspice runs, from 17:01 to 17:39 UTC while other
+simulations shared the machine, gave the same errors to the last digit. Their seconds differ by up to
+30% for the same rule (fine_3_200 took 13.9 s and 20.4 s, fixed 27.7 s and 55.7 s), which is more than
+the differences among the rules that pass.
+
+Choice
+------
+
+The study picks the cheapest rule whose worst share stays within a tenth of the bound at every point.
+Over the first range that was cubic_10 (0.047, 16.5 s) and over the slow range cubic_07 (0.087, 18.1 s).
+cubic_10 misses the slow range with 0.112 (0.22 ps against the 2 ps bound, ala_nand3_1 tt_027C_1v80
+A->Y cell_fall at a 5 ns slew and 2.96 fF), where a short output edge under a long input ramp is left
+to the truncation-error control. cubic_07 holds both ranges and is the rule of the tables. Its worst
+points are ala_inv_1 ss_125C_1v60 fall_transition at 0.733 ns and 28.1 fF (0.60 ps, 0.040 of the bound)
+and ala_nand3_1 tt_027C_1v80 C->Y cell_fall at 5 ns and 2.96 fF (0.175 ps, 0.087). ``steps.MEASURED_ERROR``
+holds 0.0873 for it, so its judging share is 1 - 0.0873, capped at 0.9.
+
+The cost issue asks for a rule at least 3 times cheaper than fixed, the rule before the study, within a
+tenth of the bound. cubic_07 took 17.0 s against 30.1 s over the first range, 1.77 times lower, and
+18.1 s against 46.0 s over the slow range, 2.54 times lower. The threefold saving is not reached over
+the first range, and no rule of the study reaches it there.
+
+Cost
+----
+
+``doc/runs/control_cost.py``, run on 2026-12-20 at 19:00 UTC with no other simulation on the machine,
+splits the cost of a point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - cost
+   * - deck start-up, reading the kit's models (ala_inv_1, tt_027C_1v80)
+     - 401 ms a deck
+   * - one ``meas``, ``let`` or ``echo`` line
+     - 0.06 to 0.07 ms
+   * - the four sample lines of one cubic crossing
+     - 0.34 ms, six crossings a point
+   * - 40 points of ala_inv_1 A->Y over the first range, one deck, fixed
+     - 2.06 s, 1,179 time points and 3,016 Newton iterations a transient
+   * - the same under fine_3_200
+     - 1.14 s, 323 time points and 1,058 Newton iterations a transient
+   * - the same under cubic_07
+     - 0.88 s, 212 time points and 757 Newton iterations a transient
+
+Above the deck start-up, that arc costs 3.5 times less under cubic_07 than under fixed, and with it 2.3
+times less. Each of the four corners of the input PWL restarts the step far below the last one and at
+first order, and the step then at most doubles, so the corners alone take tens of time points a
+transient whatever the rule. Over the study's 400 points the decks without their transients took 5.7 s,
+and the control lines add about 0.7 s, or 1.5 s with cubic crossings. A threefold saving over the first
+range, 10.0 s against fixed's 30.1 s, would leave 2.8 s for the transients, 8 times less than fixed's
+23.7 s, where cubic_07's took 9.8 s. Gear integration took about a third more time points than trapezoidal integration at the same
+tolerances and is not used.
+
+In the flow the deck start-up weighs more, because the load search, the input capacitances, the RMS runs
+and each round of refinement ask a few points at a time. The commands of ``make bench`` with two jobs
+(ala_inv_1, ala_inv_4 and ala_nand3_1 at tt_027C_1v80 and ss_125C_1v60 from an empty cache) were run on
+2026-12-20 from 18:55 UTC under cubic_07 and, at the same time on two other cores, under fine_3_200 (the
+code of commit e952186), then again with the cores swapped. Both rules took 2,788 transients in 238
+decks, about 12 a deck. cubic_07 took 220.2 s and 212.3 s of ngspice, fine_3_200 210.4 s and 223.5 s,
+which is no difference beyond the noise. At 0.4 s a deck, the start-up is about 95 s of those 215 s. In
+the CI run of 2026-12-20 from 15:27 UTC, ``make lib`` simulated 17,314 transients in 1,337 decks, about 530
+s of start-up in its 1,773 ngspice seconds. Putting the arcs and side states of a cell in one deck, with
+every input driven by a source that each point sets, is the next saving.
+
+Earlier runs
+------------
+
+The rule of the tables was tight_6_50 from a study on 2026-12-19, tight_8_400 from two runs on
+2026-12-20 at 01:08 UTC, and fine_3_200 from four runs on 2026-12-20 between 12:25 and 13:57 UTC. The
+figures of :doc:`limits`, :doc:`kitref` and row R7 of :doc:`design_review` name the rule of the run
+that made them. Those runs measured the rules of the table above before the cubic rules existed, with the
+same errors to within 0.03 of the bound and ngspice seconds that moved by up to 35% between runs.
 
 Running the study
 -----------------

@@ -70,3 +70,13 @@ def test_unsettled_output_fails(level, fails):
         with pytest.raises(StopIteration) as stop:
             task.send([[values] for _ in jobs])
         assert stop.value.value["A"]["rise"] == pytest.approx(2e-15)
+
+
+def test_charge_keeps_the_fine_rule_under_any_table_rule(monkeypatch):
+    corner = corners.load(LIMITS, ["tt_027C_1v80"])[0]
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    cell = recognise.recognise(netlist.read(CASES / "inv_plain.spice"))
+    monkeypatch.setattr(tables.steps, "DEFAULT", "cubic_07")
+    point = tables.capacitance_point(cell, "A", corner, thresholds, ["Y"])
+    assert "* step rule fine_3_200\noption reltol=0.0001 trtol=0.3 chgtol=1e-16\n" in point.lines
+    assert point.finish is None

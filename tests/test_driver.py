@@ -287,7 +287,7 @@ def test_playback_follows_the_output_edge():
     point = job.points[0].lines
     assert "vin_A A 0 pwl(0 1.8 " in job.fixed and "vdrive drive 0 pwl(0 0 " in job.fixed
     assert "rout drive Y 5000" in job.fixed and "cout Y 0 2e-15" in job.fixed
-    assert "trig v(A) val=0.9 fall=1 targ v(Y) val=0.9 rise=1" in point
+    assert "input_1 when v(A)=0.9 fall=1" in point and "output_1 when v(Y)=0.9 rise=1" in point
     assert "alter @vin_A[pwl] = [ 0 1.8 " in point and "alter @vdrive[pwl] = [ 0 0 " in point
 
 

@@ -77,3 +77,27 @@ def test_a21oi_glitch_is_charge_from_the_inner_node(corner, pool):
     assert values[f"high_{rising}_Y"] > confirm.TOLERANCE * corner.vdd
     with pytest.raises(confirm.ConfirmError, match=r"Y at A1=1 A2=0 B1=1 leaves its rail"):
         confirm.judge(a21oi, corner, segments, values)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the confirmation's glitch check depends on the order of its "
+                                       "vectors, which sets the charge that the a21oi_1 inner node holds")
+def test_a21oi_glitch_does_not_depend_on_the_vector_order(corner, pool, monkeypatch):
+    # the built order toggles A1 at A2=0 B1=0 just before A1=1 A2=0 B1=1, which leaves the inner node
+    # charged from Y's high state; with the side states in reverse order A2=1 discharges it first
+    a21oi = cell(A21OI)
+    found = {}
+    for order in ("built", "states reversed"):
+        if order == "states reversed":
+            segments = confirm.sequence(a21oi)
+            blocks = [segments[start:start + 3] for start in range(0, len(segments), 3)]
+            pins = [block[0][0] for block in blocks]
+            reordered = []
+            for pin in dict.fromkeys(pins):
+                reordered += [segment for block in reversed([b for b in blocks if b[0][0] == pin]) for segment in block]
+            monkeypatch.setattr(confirm, "sequence", lambda cell, segments=reordered: list(segments))
+        job, built = confirm.build(a21oi, corner)
+        [[values]] = pool.run([job])
+        for number, (pin, state, vector) in enumerate(built):
+            if pin == "A1" and state == {"A2": 0, "B1": 1} and vector["A1"] == 1:
+                found[order] = values[f"high_{number}_Y"]
+    assert found["built"] == pytest.approx(found["states reversed"], abs=0.01 * corner.vdd), found

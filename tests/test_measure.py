@@ -87,3 +87,29 @@ def test_reference_step_agrees(pool):
     for name in coarse:
         bound = max(tables.BOUND_FRACTION * abs(fine[name]), tables.BOUND_TIME)
         assert abs(fine[name] - coarse[name]) < 0.1 * bound
+
+
+@pytest.mark.parametrize("name", ["cubic_07", "cubic_10", "cubic_15"])
+def test_ideal_rc_by_hand_under_the_cubic_rules(pool, name):
+    setup = rc_setup()
+    point = tables.point(setup, 0.01e-9, 1e-21, rule=tables.steps.rule(name))
+    assert "let index_output_1 = mean(time le output_1) * length(time)" in point.lines
+    assert "let output_1_time = time[index_output_1 - 2, index_output_1 + 1] - output_1" in point.lines
+    values = pool.run([tables.Job(setup.fixed, [point], setup.includes, name)])[0][0]
+    result = tables.assign(setup, values)
+    assert result["cell_rise"] == pytest.approx(math.log(2) * RC, rel=0.005)
+    assert result["cell_fall"] == pytest.approx(math.log(2) * RC, rel=0.005)
+    assert result["rise_transition"] == pytest.approx(math.log(4) * RC, rel=0.005)
+    assert result["fall_transition"] == pytest.approx(math.log(4) * RC, rel=0.005)
+
+
+
+def test_settled_level_is_read_at_the_end_under_every_rule():
+    # a rule with a long step must not move the settling check earlier into the output's edge
+    setup = rc_setup()
+    ramp, start, second, stop = tables.window(setup.thresholds.ramp(1e-9), setup.transition(1e-21),
+                                              setup.delay(1e-21))
+    for name in ("fixed", "fine_3_200", "cubic_07"):
+        lines = tables.point(setup, 1e-9, 1e-21, rule=tables.steps.rule(name)).lines
+        assert f"meas tran settle_2 find v(Y) at={tables.decks.number(stop - 1e-12)}" in lines
+        assert f"meas tran settle_1 find v(Y) at={tables.decks.number(second)}" in lines

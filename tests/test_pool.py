@@ -254,3 +254,39 @@ def test_report_line_counts(tmp_path):
     line = runner.report_line("rc")
     assert line.startswith("rc: wall ")
     assert "1 decks, 2 transients, 1 cache hits" in line
+
+
+def test_vector_echo_gives_one_result_a_value(tmp_path):
+    lines = 'let pair = vector(2) * 1.5 + 0.25\necho "pair = $&pair"\necho "one = 2"'
+    [[result]] = make_pool(tmp_path).run([Job(FIXED, [Point(lines, ["pair_0", "pair_1", "one"])], [], "vector")])
+    assert (result["pair_0"], result["pair_1"], result["one"]) == (0.25, 1.75, 2.0)
+
+
+def test_garbled_vector_echo_leaves_its_names_missing():
+    results, _ = pool.parse('@@point 0\n"pair = 0.25 x"\n"other = 1 2"\n', [0])
+    assert results[0] == {"other_0": 1.0, "other_1": 2.0}
+
+
+def test_finish_works_on_the_echoed_values_and_the_cache_keeps_them(tmp_path):
+    def double(values):
+        return {**values, "tdel": 2 * values["tdel"]}
+
+    point = rc_point(1e-12)
+    point.finish = double
+    made = make_pool(tmp_path)
+    [[result]] = made.run([Job(FIXED, [point], [], "finish")])
+    assert result["tdel"] == pytest.approx(2 * hand_delay(1e-12), rel=0.01)
+    [entry] = entries(tmp_path)
+    assert json.loads(entry.read_text())["results"]["tdel"] == pytest.approx(hand_delay(1e-12), rel=0.01)
+    [[again]] = made.run([Job(FIXED, [point], [], "finish")])
+    assert again == result
+
+
+def test_finish_that_refuses_fails_the_point(tmp_path):
+    def refuse(values):
+        raise ValueError("samples do not bracket the crossing")
+
+    point = rc_point(1e-12)
+    point.finish = refuse
+    with pytest.raises(SimulationError, match="measurement: samples do not bracket the crossing"):
+        make_pool(tmp_path).run([Job(FIXED, [point], [], "refuse")])

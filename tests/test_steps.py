@@ -53,7 +53,7 @@ def test_missing_input_fails(rule):
         rule.maximum_step(None, transition)
 
 
-@pytest.mark.parametrize("name", ["fine_2_200", "fine_3_200", "finer_3_200"])
+@pytest.mark.parametrize("name", ["fine_2_200", "fine_3_200", "finer_3_200", "cubic_07", "cubic_10", "cubic_15"])
 def test_fine_rule_limits(name):
     rule = steps.rule(name)
     for ramp in (10e-12, 9e-9):
@@ -74,6 +74,23 @@ def test_fine_rule_step_and_tolerances():
     assert rule.maximum_step(10e-12, 8e-9) == pytest.approx(8e-9 / 3)
     assert rule.lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=0.3 chgtol=1e-16"
     assert steps.rule("finer_3_200").lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=0.2 chgtol=1e-16"
+
+
+def test_cubic_rule_step_and_tolerances():
+    rule = steps.rule("cubic_10")
+    assert rule.crossing == "cubic"
+    assert rule.maximum_step(9e-9, 5e-12) == pytest.approx(1.8e-9)
+    assert rule.maximum_step(10e-12, 8e-9) == pytest.approx(8e-9)
+    assert rule.maximum_step(1e-9, 300e-12) == pytest.approx(300e-12)
+    assert rule.maximum_step(2e-9, 300e-12) == pytest.approx(400e-12)
+    assert rule.lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=1 chgtol=1e-16"
+    assert steps.rule("cubic_07").lines(1e-9, 300e-12, 8e-9)[1] == "option reltol=0.0001 trtol=0.7 chgtol=1e-16"
+    assert steps.rule("fine_3_200").crossing == "linear"
+
+
+def test_unknown_crossing_fails():
+    with pytest.raises(steps.StepError, match="crossing 'quadratic' is not one of linear, cubic"):
+        steps.StepRule("odd", "bounded", divisions=1, crossing="quadratic")
 
 
 def test_flow_inputs_lie_inside_the_default():

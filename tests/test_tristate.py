@@ -121,6 +121,23 @@ def test_disable_delay_against_a_pull_resistor(pool):
         assert abs(math.log(ratio)) < abs(math.log(swapped)), (name, held, pulled)
 
 
+@pytest.mark.parametrize("driven", [0, 1])
+def test_cubic_disable_agrees_with_the_straight_line_at_a_short_step(pool, driven):
+    # under fine_3_200 the current's crossings lie between close time points, so the cubic rule's disable
+    # delay and slew at the same point agree with them within a tenth of the bound
+    setup = ebufn_setups()[("three_state_disable", driven)]
+    setup.estimate = (20e-12, 2e3)
+    point = tables.point(setup, SLEW, LOAD, rule=tables.steps.rule("cubic_07"))
+    assert "meas tran output_1 when i(vhold_Z)=$&current_off cross=last" in point.lines
+    assert "let current_off_level" not in point.lines and "- current_lower" in point.lines
+    cubic = tables.assign(setup, pool.run([tables.Job(setup.fixed, [point], setup.includes, "cubic")])[0][0])
+    fine = tables.steps.rule("fine_3_200")
+    straight = tables.assign(setup, pool.run([tables.job(setup, [(SLEW, LOAD)], rule=fine)])[0][0])
+    for name, value in straight.items():
+        bound = max(tables.BOUND_FRACTION * abs(value), tables.BOUND_TIME)
+        assert abs(cubic[name] - value) < 0.1 * bound, (name, cubic, straight)
+
+
 def test_z_capacitance_of_an_added_capacitor(pool):
     corner = corners.load(LIMITS, ["tt_027C_1v80"])[0]
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)

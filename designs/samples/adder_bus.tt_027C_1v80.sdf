@@ -133,7 +133,7 @@
   (INSTANCE _047_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0812::0.0812) (0.0454::0.0454))
+    (IOPATH A Y (0.0812::0.0812) (0.0455::0.0455))
    )
   )
  )
@@ -151,7 +151,7 @@
   (INSTANCE _049_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0812::0.0812) (0.0454::0.0454))
+    (IOPATH A Y (0.0812::0.0812) (0.0455::0.0455))
    )
   )
  )
@@ -169,7 +169,7 @@
   (INSTANCE _051_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0812::0.0812) (0.0454::0.0454))
+    (IOPATH A Y (0.0812::0.0812) (0.0455::0.0455))
    )
   )
  )
@@ -187,7 +187,7 @@
   (INSTANCE _053_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0812::0.0812) (0.0454::0.0454))
+    (IOPATH A Y (0.0812::0.0812) (0.0455::0.0455))
    )
   )
  )
@@ -196,7 +196,7 @@
   (INSTANCE _054_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0812::0.0812) (0.0454::0.0454))
+    (IOPATH A Y (0.0812::0.0812) (0.0455::0.0455))
    )
   )
  )
@@ -214,8 +214,8 @@
   (INSTANCE _056_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1216::0.1216) (0.1109::0.1109))
-    (IOPATH B Y (0.1331::0.1331) (0.1196::0.1196))
+    (IOPATH A Y (0.1215::0.1215) (0.1109::0.1109))
+    (IOPATH B Y (0.1332::0.1332) (0.1196::0.1196))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -225,7 +225,7 @@
   (INSTANCE _057_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1002::0.1005) (0.0576::0.0597))
+    (IOPATH A Y (0.1001::0.1005) (0.0576::0.0597))
    )
   )
  )
@@ -234,8 +234,8 @@
   (INSTANCE _058_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
-    (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
+    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH B Y (0.1177::0.1177) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -245,8 +245,8 @@
   (INSTANCE _059_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
-    (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
+    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH B Y (0.1177::0.1177) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -256,7 +256,7 @@
   (INSTANCE _060_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0909::0.0915) (0.0528::0.0548))
+    (IOPATH A Y (0.0908::0.0915) (0.0529::0.0548))
    )
   )
  )
@@ -265,7 +265,7 @@
   (INSTANCE _061_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0862::0.0862) (0.0891::0.0891))
+    (IOPATH A Y (0.0861::0.0861) (0.0891::0.0891))
     (IOPATH B Y (0.0974::0.0974) (0.0993::0.0993))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -276,7 +276,7 @@
   (INSTANCE _062_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
+    (IOPATH A Y (0.0970::0.0977) (0.0876::0.0902))
     (IOPATH B Y (0.1138::0.1139) (0.0996::0.1021))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -287,7 +287,7 @@
   (INSTANCE _063_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0720::0.0725) (0.0412::0.0428))
+    (IOPATH A Y (0.0719::0.0724) (0.0412::0.0428))
    )
   )
  )
@@ -296,8 +296,8 @@
   (INSTANCE _064_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0901::0.0901) (0.0780::0.0780))
-    (IOPATH B Y (0.0692::0.0700) (0.0717::0.0718))
+    (IOPATH A Y (0.0901::0.0901) (0.0781::0.0781))
+    (IOPATH B Y (0.0692::0.0700) (0.0717::0.0717))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -310,12 +310,12 @@
     (IOPATH A1 Y (0.1304::0.1304) (0.0788::0.0788))
     (IOPATH A2 Y (0.1423::0.1424) (0.0756::0.0781))
     (COND A1 == 1'b1 && A2 == 1'b0
-     (IOPATH B1 Y (0.0996::0.1003) (0.0345::0.0345)))
+     (IOPATH B1 Y (0.0996::0.1003) (0.0344::0.0345)))
     (COND A1 == 1'b0 && A2 == 1'b1
-     (IOPATH B1 Y (0.0835::0.0842) (0.0343::0.0343)))
+     (IOPATH B1 Y (0.0834::0.0841) (0.0343::0.0343)))
     (COND A1 == 1'b0 && A2 == 1'b0
      (IOPATH B1 Y (0.0674::0.0681) (0.0340::0.0340)))
-    (IOPATH B1 Y (0.0996::0.1003) (0.0345::0.0345))
+    (IOPATH B1 Y (0.0996::0.1003) (0.0344::0.0345))
    )
   )
  )
@@ -324,7 +324,7 @@
   (INSTANCE _066_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0469::0.0596) (0.0379::0.0455))
+    (IOPATH A Y (0.0469::0.0596) (0.0379::0.0456))
    )
   )
  )
@@ -333,8 +333,8 @@
   (INSTANCE _067_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0595::0.0595) (0.0620::0.0620))
-    (IOPATH B Y (0.0709::0.0709) (0.0723::0.0723))
+    (IOPATH A Y (0.0594::0.0594) (0.0619::0.0619))
+    (IOPATH B Y (0.0708::0.0708) (0.0723::0.0723))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -344,7 +344,7 @@
   (INSTANCE _068_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
+    (IOPATH A Y (0.0970::0.0977) (0.0876::0.0902))
     (IOPATH B Y (0.0968::0.0970) (0.0894::0.0922))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -364,8 +364,8 @@
   (INSTANCE _070_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0719::0.0752) (0.0758::0.0759))
-    (IOPATH B Y (0.0845::0.0852) (0.0872::0.0873))
+    (IOPATH A Y (0.0718::0.0751) (0.0758::0.0759))
+    (IOPATH B Y (0.0845::0.0852) (0.0871::0.0873))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -375,7 +375,7 @@
   (INSTANCE _071_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1243::0.1250) (0.1158::0.1185))
+    (IOPATH A Y (0.1242::0.1249) (0.1158::0.1185))
     (IOPATH B Y (0.1342::0.1343) (0.1243::0.1270))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -395,7 +395,7 @@
   (INSTANCE _073_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0862::0.0862) (0.0891::0.0891))
+    (IOPATH A Y (0.0861::0.0861) (0.0891::0.0891))
     (IOPATH B Y (0.0974::0.0974) (0.0993::0.0993))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -406,7 +406,7 @@
   (INSTANCE _074_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1063::0.1066) (0.0940::0.0969))
+    (IOPATH A Y (0.1062::0.1066) (0.0940::0.0968))
     (IOPATH B Y (0.1138::0.1139) (0.0996::0.1021))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -417,7 +417,7 @@
   (INSTANCE _075_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0722::0.0737) (0.0415::0.0428))
+    (IOPATH A Y (0.0721::0.0736) (0.0416::0.0428))
    )
   )
  )
@@ -437,12 +437,12 @@
   (INSTANCE _077_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.1206::0.1208) (0.0752::0.0780))
+    (IOPATH A1 Y (0.1205::0.1207) (0.0752::0.0780))
     (IOPATH A2 Y (0.1265::0.1266) (0.0681::0.0704))
     (COND A1 == 1'b1 && A2 == 1'b0
      (IOPATH B1 Y (0.0852::0.0859) (0.0299::0.0299)))
     (COND A1 == 1'b0 && A2 == 1'b1
-     (IOPATH B1 Y (0.0691::0.0698) (0.0296::0.0297)))
+     (IOPATH B1 Y (0.0690::0.0698) (0.0296::0.0297)))
     (COND A1 == 1'b0 && A2 == 1'b0
      (IOPATH B1 Y (0.0575::0.0583) (0.0293::0.0294)))
     (IOPATH B1 Y (0.0852::0.0859) (0.0299::0.0299))
@@ -455,7 +455,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0906::0.0909) (0.0778::0.0804))
-    (IOPATH B Y (0.0919::0.0952) (0.0817::0.0830))
+    (IOPATH B Y (0.0918::0.0951) (0.0817::0.0830))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -465,8 +465,8 @@
   (INSTANCE _079_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1061::0.1061) (0.0948::0.0948))
-    (IOPATH B Y (0.1176::0.1176) (0.1034::0.1034))
+    (IOPATH A Y (0.1060::0.1060) (0.0948::0.0948))
+    (IOPATH B Y (0.1177::0.1177) (0.1034::0.1034))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -476,8 +476,8 @@
   (INSTANCE _080_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0595::0.0595) (0.0620::0.0620))
-    (IOPATH B Y (0.0709::0.0709) (0.0723::0.0723))
+    (IOPATH A Y (0.0594::0.0594) (0.0619::0.0619))
+    (IOPATH B Y (0.0708::0.0708) (0.0723::0.0723))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -487,7 +487,7 @@
   (INSTANCE _081_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0971::0.0978) (0.0876::0.0902))
+    (IOPATH A Y (0.0970::0.0977) (0.0876::0.0902))
     (IOPATH B Y (0.0968::0.0970) (0.0894::0.0922))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -507,8 +507,8 @@
   (INSTANCE _083_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0865::0.0891) (0.0810::0.0828))
-    (IOPATH B Y (0.0845::0.0852) (0.0872::0.0873))
+    (IOPATH A Y (0.0865::0.0890) (0.0809::0.0828))
+    (IOPATH B Y (0.0845::0.0852) (0.0871::0.0873))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -518,7 +518,7 @@
   (INSTANCE _084_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0544::0.0667) (0.0612::0.0713))
+    (IOPATH A Y (0.0544::0.0666) (0.0612::0.0713))
     (IOPATH B Y (0.0916::0.0926) (0.0803::0.0825))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -529,7 +529,7 @@
   (INSTANCE _085_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0802::0.0803) (0.0710::0.0737))
+    (IOPATH A Y (0.0802::0.0802) (0.0710::0.0737))
     (IOPATH B Y (0.0815::0.0827) (0.0739::0.0769))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -540,7 +540,7 @@
   (INSTANCE _086_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
+    (IOPATH A Y (0.0617::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -560,7 +560,7 @@
   (INSTANCE _088_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0802::0.0834) (0.0723::0.0737))
+    (IOPATH A Y (0.0802::0.0834) (0.0722::0.0737))
     (IOPATH B Y (0.0815::0.0827) (0.0739::0.0770))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -571,7 +571,7 @@
   (INSTANCE _089_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
+    (IOPATH A Y (0.0617::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -580,7 +580,7 @@
   (INSTANCE _090_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0816::0.0823) (0.0719::0.0743))
+    (IOPATH A Y (0.0816::0.0822) (0.0719::0.0743))
     (IOPATH B Y (0.0918::0.0919) (0.0805::0.0830))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -591,7 +591,7 @@
   (INSTANCE _091_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0555::0.0680) (0.0659::0.0777))
+    (IOPATH A Y (0.0554::0.0680) (0.0659::0.0777))
     (IOPATH B Y (0.0916::0.0926) (0.0803::0.0825))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -602,8 +602,8 @@
   (INSTANCE _092_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0801::0.0802) (0.0710::0.0737))
-    (IOPATH B Y (0.0819::0.0845) (0.0739::0.0769))
+    (IOPATH A Y (0.0801::0.0802) (0.0709::0.0737))
+    (IOPATH B Y (0.0819::0.0844) (0.0739::0.0769))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -613,7 +613,7 @@
   (INSTANCE _093_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0633) (0.0362::0.0382))
+    (IOPATH A Y (0.0617::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -622,7 +622,7 @@
   (INSTANCE _094_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0595::0.0595) (0.0620::0.0620))
+    (IOPATH A Y (0.0594::0.0594) (0.0619::0.0619))
     (IOPATH B Y (0.0921::0.0926) (0.0803::0.0828))
     (IOPATH C Y (0.0000::0.0000))
    )
@@ -633,8 +633,8 @@
   (INSTANCE _095_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0703::0.0731) (0.0653::0.0668))
-    (IOPATH B Y (0.0815::0.0827) (0.0739::0.0769))
+    (IOPATH A Y (0.0703::0.0730) (0.0653::0.0667))
+    (IOPATH B Y (0.0814::0.0827) (0.0739::0.0769))
     (IOPATH C Y (0.0000::0.0000))
    )
   )
@@ -644,7 +644,7 @@
   (INSTANCE _096_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0618::0.0620) (0.0358::0.0382))
+    (IOPATH A Y (0.0617::0.0620) (0.0358::0.0382))
    )
   )
  )
@@ -654,7 +654,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2502::0.2502) (0.1630::0.1639))
-    (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
+    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
    )
   )
  )
@@ -664,7 +664,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
+    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
    )
   )
  )
@@ -674,7 +674,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
+    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
    )
   )
  )
@@ -684,7 +684,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
+    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
    )
   )
  )
@@ -694,7 +694,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2543::0.2569) (0.1784::0.1796))
-    (IOPATH TE_B Z (0.2525::0.2525) (0.1751::0.1751))
+    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
    )
   )
  )
@@ -704,7 +704,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
    )
   )
  )
@@ -714,7 +714,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
    )
   )
  )
@@ -724,7 +724,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
    )
   )
  )
@@ -734,7 +734,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
    )
   )
  )
@@ -744,7 +744,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.0000::0.0000))
-    (IOPATH TE_B Z (0.2580::0.2580) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
    )
   )
  )
@@ -753,7 +753,7 @@
   (INSTANCE _107_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1857::0.1857) (0.1404::0.1404))
+    (IOPATH A Y (0.1855::0.1855) (0.1404::0.1404))
    )
   )
  )
@@ -762,7 +762,7 @@
   (INSTANCE _108_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.2051::0.2051) (0.1086::0.1086))
+    (IOPATH A Y (0.2049::0.2049) (0.1086::0.1086))
    )
   )
  )

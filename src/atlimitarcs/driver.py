@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from . import decks, steps, tables
+from .crossing import Refinement, sample_lines
 from .pool import Job, Point
 
 ELMORE = 0.69
@@ -228,7 +229,6 @@ def playback_point(setup, edge, chosen, load, rule=None):
     estimate = max(math.log(4) * chosen.rout * (chosen.cout + load), 5e-12)
     ramp, start, _, _ = tables.window(levels.ramp(tables.FIRST_SLEW), estimate)
     stop = start + ramp + 0.1e-9 + 6 * estimate
-    step = rule.maximum_step(ramp, estimate)
 
     # the source follows the output's edge, not the input's, so an inverting arc is played back the right way
     low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
@@ -239,13 +239,22 @@ def playback_point(setup, edge, chosen, load, rule=None):
                          {output_pin: load}),
         f"alter @vdrive[pwl] = [ {' '.join(decks.number(value) for value in drive)} ]",
         *rule.lines(ramp, estimate, stop),
-        f"meas tran delay_1 trig v({input_pin}) val={decks.number(levels.delay_input * vdd)} {input_edge}=1 "
-        f"targ v({output_pin}) val={decks.number(levels.delay_output * vdd)} {edge}=1",
-        f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}",
+        f"meas tran input_1 when v({input_pin})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
+        f"meas tran output_1 when v({output_pin})={decks.number(levels.delay_output * vdd)} {edge}=1",
+    ]
+    names = list(PLAYBACK_NAMES)
+    finish = None
+    if rule.crossing == "cubic":
+        lines += sample_lines("output_1", f"v({output_pin})", decks.number(levels.delay_output * vdd))
+        finish = Refinement((("delay_1", (("output_1", 1),)),))
+        names += finish.names()
+    lines += [
+        "let delay_1 = output_1 - input_1",
+        f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - tables.SETTLE_MARGIN)}",
     ]
     lines += [f'echo "{name} = $&{name}"' for name in PLAYBACK_NAMES]
     lines.append("destroy all")
-    return Point("\n".join(lines), list(PLAYBACK_NAMES), f"{edge}, load {load * 1e15:.4g} fF")
+    return Point("\n".join(lines), names, f"{edge}, load {load * 1e15:.4g} fF", finish)
 
 
 def playback_job(setup, edge, chosen, rule=None):

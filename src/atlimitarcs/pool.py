@@ -21,6 +21,8 @@ LOG_LINES = 20
 MARKER = re.compile(r"^\s*@@point\s+(\d+)\s*$")
 PROGRESS = re.compile(r"^\s*Reference value")
 RESULT = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+# echo prints a vector of several values inside quotes
+VECTOR = re.compile(r'^\s*"([A-Za-z_][\w.]*)\s*=\s*([^"]*\S)\s*"\s*$')
 ERROR = re.compile(r"Error|ERROR|error:|not a valid .* line")
 ERROR_ANY_CASE = re.compile(
     r"no such vector|no such command|simulation\(s\) aborted|timestep too small|^\s*meas\b.*\bfailed",
@@ -45,9 +47,12 @@ class SimulationError(Exception):
 
 @dataclass
 class Point:
+    """One transient's control lines and the names it echoes. finish, when given, takes the echoed values
+    and returns the results, so the cache keeps what ngspice printed."""
     lines: str
     names: list[str]
     where: str = ""
+    finish: object = None
 
 
 @dataclass
@@ -136,6 +141,15 @@ def parse(stdout, indices):
                 results[current][match.group(1)] = float(match.group(2))
             except ValueError:
                 pass
+            continue
+        match = VECTOR.match(line)
+        if match:
+            try:
+                values = [float(word) for word in match.group(2).split()]
+            except ValueError:
+                continue
+            for number, value in enumerate(values):
+                results[current][f"{match.group(1)}_{number}"] = value
     return results, sections
 
 
@@ -334,6 +348,14 @@ class Pool:
                         if name not in values:
                             raise failure(job, index, f"no result {name}", [])
                     results[job_index][index] = dict(values)
+
+        for job_index, job in enumerate(jobs):
+            for index, point in enumerate(job.points):
+                if point.finish is not None:
+                    try:
+                        results[job_index][index] = point.finish(results[job_index][index])
+                    except ValueError as error:
+                        raise failure(job, index, f"measurement: {error}", [])
         return results
 
     def _simulate(self, jobs, keys, decks, results):

@@ -14,6 +14,9 @@ DEFAULT_RELTOL = 1e-3
 DEFAULT_TRTOL = 7.0
 DEFAULT_CHGTOL = 1e-14
 
+# how a measured crossing is read between two time points
+CROSSINGS = ("linear", "cubic")
+
 
 class StepError(Exception):
     pass
@@ -27,6 +30,8 @@ class StepRule:
     kind "bounded" lets ngspice choose the step under
     tmax = max(floor, transition / divisions, ramp / ramp_divisions).
     kind "constant" caps the step at floor.
+    crossing "linear" takes meas's straight line between the two time points around an output crossing,
+    "cubic" the cubic through the four nearest (crossing.py).
     """
     name: str
     kind: str
@@ -40,6 +45,11 @@ class StepRule:
     longest_ramp: float = LONGEST_RAMP
     smallest_transition: float = SMALLEST_TRANSITION
     largest_transition: float = LARGEST_TRANSITION
+    crossing: str = "linear"
+
+    def __post_init__(self):
+        if self.crossing not in CROSSINGS:
+            raise StepError(f"step rule {self.name}: crossing {self.crossing!r} is not one of {', '.join(CROSSINGS)}")
 
     def maximum_step(self, ramp, transition):
         if not self.shortest_ramp <= ramp <= self.longest_ramp:
@@ -81,6 +91,11 @@ FLOW_LIMITS = {"shortest_ramp": 10e-12, "longest_ramp": 9e-9,
 FINE = {"reltol": 1e-4, "trtol": 0.3, "chgtol": 1e-16}
 FINER = {"reltol": 1e-4, "trtol": 0.2, "chgtol": 1e-16}
 
+# The cubic rules read each output crossing off the cubic through the four nearest time points. The
+# straight line of meas bends away from the edge by the square of the step, the cubic by its fourth power,
+# so these rules leave the step to ngspice's own control at a looser trtol and cap it only at T and R / 5.
+CUBIC = {"reltol": 1e-4, "chgtol": 1e-16, "crossing": "cubic"}
+
 # The tight rules lower chgtol from 1e-14 C, which lies far above the charge of a femtofarad output
 # node, so that ngspice's own control shortens the step on a light load's edge instead of leaving it to tmax.
 RULES = {rule.name: rule for rule in (
@@ -99,11 +114,14 @@ RULES = {rule.name: rule for rule in (
     StepRule("fine_2_200", "bounded", divisions=2, ramp_divisions=200, **FINE, **FLOW_LIMITS),
     StepRule("fine_3_200", "bounded", divisions=3, ramp_divisions=200, **FINE, **FLOW_LIMITS),
     StepRule("finer_3_200", "bounded", divisions=3, ramp_divisions=200, **FINER, **FLOW_LIMITS),
+    StepRule("cubic_07", "bounded", divisions=1, ramp_divisions=5, trtol=0.7, **CUBIC, **FLOW_LIMITS),
+    StepRule("cubic_10", "bounded", divisions=1, ramp_divisions=5, trtol=1.0, **CUBIC, **FLOW_LIMITS),
+    StepRule("cubic_15", "bounded", divisions=1, ramp_divisions=5, trtol=1.5, **CUBIC, **FLOW_LIMITS),
 )}
 
 # the rule that the tables use, and each rule's worst error against the reference as a share of the
 # arc bound, delay and slew together, the largest over the runs of the study in doc/time_step.rst
-DEFAULT = "fine_3_200"
+DEFAULT = "cubic_07"
 MEASURED_ERROR = {
     "fixed": 0.1310,
     "bounded_50": 2.4050,
@@ -118,6 +136,9 @@ MEASURED_ERROR = {
     "fine_2_200": 0.1135,
     "fine_3_200": 0.0887,
     "finer_3_200": 0.0701,
+    "cubic_07": 0.0873,
+    "cubic_10": 0.1115,
+    "cubic_15": 0.1378,
 }
 
 

@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 
 from . import decks, steps
+from .crossing import Refinement, sample_lines
 from .interpolate import bilinear
 from .pool import Job, Point
 from .recognise import vector_index
@@ -17,10 +18,13 @@ BOUND_TIME = 2e-12
 SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.002
 SETTLE_TOLERANCE = 0.01
+# a level that must have settled is read this long before the transient's end, whatever the step rule
+SETTLE_MARGIN = 1e-12
 CAPACITANCE_SLEW = 0.1e-9
 CAPACITANCE_LOAD = 5e-15
 # transition and delay that size the window of a charge measurement when no load search has run
 CAPACITANCE_ESTIMATE = (0.1e-9, 0.0)
+CHARGE_RULE = "fine_3_200"
 JUDGING_CAP = 0.9
 NAMES = ("delay_1", "slew_1", "delay_2", "slew_2", "settle_1", "settle_2")
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -200,25 +204,45 @@ def stimulus(pin, start_level, vdd, ramp, first, second, loads):
     return lines
 
 
-def crossings(number, input_pin, output_pin, input_edge, output_edge, window, levels):
+def crossings(number, input_pin, output_pin, input_edge, output_edge, window, levels, cubic=False):
     """Delay and slew of one output edge from the last crossing of each level inside the edge's own window,
     so that a glitch before the final edge, or the other edge, is never taken for it."""
     vdd = levels.vdd
     start, end = (decks.number(value) for value in window)
     first, last = ((levels.slew_lower, levels.slew_upper) if output_edge == "rise"
                    else (levels.slew_upper, levels.slew_lower))
-    return [
+    lines = [
         f"meas tran input_{number} when v({input_pin})={decks.number(levels.delay_input * vdd)} "
         f"{input_edge}=1 from={start} to={end}",
-        f"meas tran output_{number} when v({output_pin})={decks.number(levels.delay_output * vdd)} "
-        f"{output_edge}=last from={start} to={end}",
-        f"meas tran first_{number} when v({output_pin})={decks.number(first * vdd)} "
-        f"{output_edge}=last from={start} to={end}",
-        f"meas tran last_{number} when v({output_pin})={decks.number(last * vdd)} "
-        f"{output_edge}=last from={start} to={end}",
+    ]
+    for name, fraction in (("output", levels.delay_output), ("first", first), ("last", last)):
+        level = decks.number(fraction * vdd)
+        lines.append(f"meas tran {name}_{number} when v({output_pin})={level} {output_edge}=last "
+                     f"from={start} to={end}")
+        if cubic:
+            lines += sample_lines(f"{name}_{number}", f"v({output_pin})", level)
+    lines += [
         f"let delay_{number} = output_{number} - input_{number}",
         f"let slew_{number} = last_{number} - first_{number}",
     ]
+    return lines
+
+
+def refinement(numbers):
+    """The cubic's correction of the delays and slews of the numbered edges."""
+    terms = []
+    for number in numbers:
+        terms.append((f"delay_{number}", ((f"output_{number}", 1),)))
+        terms.append((f"slew_{number}", ((f"last_{number}", 1), (f"first_{number}", -1))))
+    return Refinement(tuple(terms))
+
+
+def measured(lines, names, where, rule, numbers):
+    """The point of a transient whose edges were measured by crossings under the rule."""
+    if rule.crossing != "cubic":
+        return Point("\n".join(lines), list(names), where)
+    refine = refinement(numbers)
+    return Point("\n".join(lines), list(names) + refine.names(), where, refine)
 
 
 def point(setup, slew, load, estimate=None, rule=None):
@@ -230,7 +254,6 @@ def point(setup, slew, load, estimate=None, rule=None):
     rule = rule or steps.rule()
     levels = setup.thresholds
     ramp, start, second, stop = window(levels.ramp(slew), estimate, setup.delay(load))
-    step = rule.maximum_step(ramp, estimate)
     vdd = levels.vdd
     first_edge, second_edge = setup.edges()
     input_pin, output_pin = setup.arc.input, setup.arc.output
@@ -240,12 +263,13 @@ def point(setup, slew, load, estimate=None, rule=None):
     ]
     windows = ((0.0, second), (second, stop))
     for number, (input_edge, output_edge, at) in enumerate(
-            (("rise", first_edge, second), ("fall", second_edge, stop - step)), start=1):
-        lines += crossings(number, input_pin, output_pin, input_edge, output_edge, windows[number - 1], levels)
+            (("rise", first_edge, second), ("fall", second_edge, stop - SETTLE_MARGIN)), start=1):
+        lines += crossings(number, input_pin, output_pin, input_edge, output_edge, windows[number - 1], levels,
+                           rule.crossing == "cubic")
         lines.append(f"meas tran settle_{number} find v({output_pin}) at={decks.number(at)}")
     lines += [f'echo "{name} = $&{name}"' for name in NAMES]
     lines.append("destroy all")
-    return Point("\n".join(lines), list(NAMES), f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF")
+    return measured(lines, NAMES, f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF", rule, (1, 2))
 
 
 def _where(slew, load=None):
@@ -257,14 +281,13 @@ def _single_edge(setup, slew, estimate, rule, load=None):
     rule = rule or steps.rule()
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
     stop = start + ramp + settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
-    step = rule.maximum_step(ramp, estimate)
     loads = {setup.arc.output: load} if load is not None else {}
     lines = [
         *stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads),
         *rule.lines(ramp, estimate, stop),
     ]
     edge = "fall" if setup.start() else "rise"
-    return lines, start, stop, step, edge
+    return lines, start, stop, edge
 
 
 def enable_point(setup, slew, load, estimate=None, rule=None):
@@ -286,7 +309,6 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     pull_off = pull_on + HISTORY_EDGE + held
     edge = pull_off + HISTORY_EDGE + RELEASE_WAIT
     stop = edge + ramp + settling(estimate, setup.delay(load))
-    step = rule.maximum_step(ramp, estimate)
 
     enabling = vdd if setup.start() == 0 else 0.0
     disabling = vdd - enabling
@@ -304,12 +326,13 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     ]
     input_edge = "fall" if setup.start() else "rise"
     output_edge = "rise" if setup.driven() == "1" else "fall"
-    lines += crossings(1, input_pin, output_pin, input_edge, output_edge, (edge, stop), levels)
-    lines.append(f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - step)}")
+    lines += crossings(1, input_pin, output_pin, input_edge, output_edge, (edge, stop), levels,
+                       rule.crossing == "cubic")
+    lines.append(f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - SETTLE_MARGIN)}")
     names = ["delay_1", "slew_1", "settle_1", "released"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return Point("\n".join(lines), names, _where(slew, load))
+    return measured(lines, names, _where(slew, load), rule, (1,))
 
 
 def disable_point(setup, slew, estimate=None, rule=None):
@@ -321,24 +344,27 @@ def disable_point(setup, slew, estimate=None, rule=None):
     transient serves a row.
     """
     estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
-    lines, start, stop, step, input_edge = _single_edge(setup, slew, estimate, rule)
+    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule)
     levels, vdd = setup.thresholds, setup.thresholds.vdd
     source = f"i(vhold_{setup.arc.output})"
     lines += [
         f"meas tran current_before find {source} at={decks.number(start)}",
-        f"meas tran current_after find {source} at={decks.number(stop - step)}",
+        f"meas tran current_after find {source} at={decks.number(stop - SETTLE_MARGIN)}",
         "let current_off = current_before * " + decks.number(DISABLE_SHARE),
         "let current_upper = current_before * " + decks.number(levels.slew_upper),
         "let current_lower = current_before * " + decks.number(levels.slew_lower),
-        f"meas tran delay_1 trig v({setup.arc.input}) val={decks.number(levels.delay_input * vdd)} "
-        f"{input_edge}=1 targ {source} val=$&current_off cross=last",
-        f"meas tran slew_1 trig {source} val=$&current_upper cross=last "
-        f"targ {source} val=$&current_lower cross=last",
+        f"meas tran input_1 when v({setup.arc.input})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
     ]
+    cubic = (rule or steps.rule()).crossing == "cubic"
+    for name, level in (("output_1", "current_off"), ("first_1", "current_upper"), ("last_1", "current_lower")):
+        lines.append(f"meas tran {name} when {source}=$&{level} cross=last")
+        if cubic:
+            lines += sample_lines(name, source, level)
+    lines += ["let delay_1 = output_1 - input_1", "let slew_1 = last_1 - first_1"]
     names = ["delay_1", "slew_1", "current_before", "current_after"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return Point("\n".join(lines), names, _where(slew))
+    return measured(lines, names, _where(slew), rule or steps.rule(), (1,))
 
 
 def assign(setup, values):
@@ -400,7 +426,7 @@ def disable_by_pull(setup, slew, load, resistance, rule=None):
                                  setup.label + " pulled", setup.start(), extra)
     # the departure can take as long as the pull's time constant with the cell's own output capacitance
     estimate = max(setup.transition(load), resistance * (load + PULL_CAPACITANCE))
-    lines, start, stop, step, input_edge = _single_edge(setup, slew, estimate, rule, load)
+    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, load)
     levels = setup.thresholds
     departure = -DISABLE_SHARE * vdd if setup.driven() == "1" else DISABLE_SHARE * vdd
     output = f"v({setup.arc.output})"
@@ -634,10 +660,11 @@ def judge(group, measured, slews, loads, share):
 
 
 def capacitance_point(cell, pin, corner, thresholds, watched, estimate=CAPACITANCE_ESTIMATE):
-    rule = steps.rule()
+    # the charge is the integral of the source current over its time points, which a cubic crossing does
+    # not help, so the charge keeps the fine rule's short step
+    rule = steps.rule(CHARGE_RULE)
     transition, delay = estimate
     ramp, start, second, stop = window(thresholds.ramp(CAPACITANCE_SLEW), transition, delay)
-    step = rule.maximum_step(ramp, transition)
     source = f"vin_{pin}"
     loads = {output: CAPACITANCE_LOAD for output in cell.outputs if output != pin}
     lines = [
@@ -647,7 +674,7 @@ def capacitance_point(cell, pin, corner, thresholds, watched, estimate=CAPACITAN
         f"meas tran charge_fall integ i({source}) from={decks.number(second)} to={decks.number(stop)}",
     ]
     names = ["charge_rise", "charge_fall"]
-    for number, at in ((1, second), (2, stop - step)):
+    for number, at in ((1, second), (2, stop - SETTLE_MARGIN)):
         for output in watched:
             name = f"settle_{number}_{output}"
             lines.append(f"meas tran {name} find v({output}) at={decks.number(at)}")
