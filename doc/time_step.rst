@@ -237,9 +237,10 @@ no value by more than 0.0010 ps (0.0005 of the bound) and 0.080 ps (0.0007 of th
 with every line after the stimulus left out took 5.7 s over either range.
 
 Two earlier runs of the same commands on three ngspice runs, from 17:01 to 17:39 UTC while other
-simulations shared the machine, gave the same errors to the last digit. Their seconds differ by up to
-30% for the same rule (fine_3_200 took 13.9 s and 20.4 s, fixed 27.7 s and 55.7 s), which is more than
-the differences among the rules that pass.
+simulations shared the machine, gave the same errors to the last digit. Their seconds differ from those
+of the later runs by up to 43% for the same rule (over the first range fine_3_200 took 13.9 s against
+19.9 s, over the slow range fixed took 55.7 s against 46.0 s), which is more than the differences among
+the rules that pass.
 
 Choice
 ------

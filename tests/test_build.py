@@ -214,3 +214,13 @@ def test_delay_at_limit_beyond_the_index_or_without_a_group_is_none():
               delay_group(SLOW_RISE, SLOW_FALL, timing_type="three_state_enable")]
     assert build.delay_at_limit(others, 0.03) is None
     assert build.delay_at_limit(others + [delay_group(SLOW_FALL, SLOW_FALL)], 0.03) == pytest.approx(4.5)
+
+
+def test_a_refused_cell_is_named_once():
+    named = "sky130_fd_sc_hd__a21oi_1 tt_025C_1v80: Y at A1=1 A2=0 B1=1 leaves its rail"
+    assert build.failure_line("sky130_fd_sc_hd__a21oi_1", "tt_025C_1v80", Exception(named)) == named
+    assert (build.failure_line("ala_inv_1", "tt_027C_1v80", Exception("no positive load reaches 1.5e-09 s"))
+            == "ala_inv_1 tt_027C_1v80: no positive load reaches 1.5e-09 s")
+    # another corner of the same cell is no prefix of this one
+    assert (build.failure_line("ala_inv_1", "ss_125C_1v60", Exception("ala_inv_1 tt_027C_1v80: odd"))
+            == "ala_inv_1 ss_125C_1v60: ala_inv_1 tt_027C_1v80: odd")

@@ -261,6 +261,13 @@ def arc_name(arc):
     return f"{arc.input}->{arc.output}/{arc.kind}"
 
 
+def failure_line(cell, corner, error):
+    """The line of a refused cell, named once: most errors already start with the cell and corner."""
+    text = str(error)
+    where = f"{cell} {corner}"
+    return text if text.startswith(where) else f"{where}: {text}"
+
+
 def miss(arc, worst, share):
     """The reason to leave an arc out when its final table misses the judging share of the bound."""
     if worst["ratio"] <= share:
@@ -335,7 +342,7 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
     for (cell, corner), result in zip(pairs, outcome):
         target = Path(out) / "cells" / corner.name / f"{cell.name}.json"
         if isinstance(result, Exception):
-            failures.append(f"{cell.name} {corner.name}: {result}")
+            failures.append(failure_line(cell.name, corner.name, result))
             cells_left_out.append((cell.name, corner.name))
             if target.exists():
                 target.unlink()
