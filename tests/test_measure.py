@@ -29,10 +29,14 @@ def pool(tmp_path_factory):
     return Pool(jobs=2, cache=folder / "cache", run_root=folder / "run")
 
 
-def test_ideal_rc_by_hand(pool):
+@pytest.mark.parametrize("name", ["fine_3_200", "cubic_07", "cubic_10", "cubic_15"])
+def test_ideal_rc_by_hand(pool, name):
     setup = rc_setup()
+    point = tables.point(setup, 0.01e-9, 1e-21, rule=tables.steps.rule(name))
+    sampled = "let output_1_time = time[index_output_1 - 2, index_output_1 + 1] - output_1" in point.lines
+    assert sampled == name.startswith("cubic")
     # no load beyond the subcircuit's own 100 fF
-    values = pool.run([tables.job(setup, [(0.01e-9, 1e-21)])])[0][0]
+    values = pool.run([tables.Job(setup.fixed, [point], setup.includes, name)])[0][0]
     result = tables.assign(setup, values)
     # a step through RC crosses 50% at ln 2 RC and goes from 20% to 80% in ln 4 RC; the 16.7 ps ramp
     # shifts both crossings by half its length, which the 50% input point already absorbs
@@ -87,21 +91,6 @@ def test_reference_step_agrees(pool):
     for name in coarse:
         bound = max(tables.BOUND_FRACTION * abs(fine[name]), tables.BOUND_TIME)
         assert abs(fine[name] - coarse[name]) < 0.1 * bound
-
-
-@pytest.mark.parametrize("name", ["cubic_07", "cubic_10", "cubic_15"])
-def test_ideal_rc_by_hand_under_the_cubic_rules(pool, name):
-    setup = rc_setup()
-    point = tables.point(setup, 0.01e-9, 1e-21, rule=tables.steps.rule(name))
-    assert "let index_output_1 = mean(time le output_1) * length(time)" in point.lines
-    assert "let output_1_time = time[index_output_1 - 2, index_output_1 + 1] - output_1" in point.lines
-    values = pool.run([tables.Job(setup.fixed, [point], setup.includes, name)])[0][0]
-    result = tables.assign(setup, values)
-    assert result["cell_rise"] == pytest.approx(math.log(2) * RC, rel=0.005)
-    assert result["cell_fall"] == pytest.approx(math.log(2) * RC, rel=0.005)
-    assert result["rise_transition"] == pytest.approx(math.log(4) * RC, rel=0.005)
-    assert result["fall_transition"] == pytest.approx(math.log(4) * RC, rel=0.005)
-
 
 
 def test_settled_level_is_read_at_the_end_under_every_rule():

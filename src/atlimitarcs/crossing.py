@@ -15,8 +15,8 @@ def sample_lines(name, vector, level):
     offsets in time from it and in value from the level.
 
     meas reads a crossing off the straight line between two time points. The two points on either side
-    let a cubic correct it, which keeps the error of a long step small where the edge bends. A control
-    line costs 0.05 to 0.2 ms, so one echo carries all eight values.
+    let a cubic correct it, which keeps the error of a long step small where the edge bends. Every control
+    line costs time (doc/runs/control_cost.py), so one echo carries all eight values.
     """
     index = f"index_{name}"
     window = f"[{index} - 2, {index} + 1]"
@@ -26,6 +26,13 @@ def sample_lines(name, vector, level):
         f"let {name}_level = {vector}{window} - {level}",
         f'echo "{name}_samples = $&{name}_time $&{name}_level"',
     ]
+
+
+def measure_lines(name, vector, level, condition, cubic, variable=False):
+    """A meas line that stores the crossing of vector through level in name, with its samples if cubic.
+    A variable level is the name of a vector, which meas reads through $&."""
+    lines = [f"meas tran {name} when {vector}={'$&' if variable else ''}{level} {condition}"]
+    return lines + sample_lines(name, vector, level) if cubic else lines
 
 
 def sample_names(name):

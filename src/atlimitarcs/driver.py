@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass
 
 from . import decks, steps, tables
-from .crossing import Refinement, sample_lines
-from .pool import Job, Point
+from .crossing import measure_lines
+from .pool import Job
 
 ELMORE = 0.69
 ETA = 0.9
@@ -240,21 +240,15 @@ def playback_point(setup, edge, chosen, load, rule=None):
         f"alter @vdrive[pwl] = [ {' '.join(decks.number(value) for value in drive)} ]",
         *rule.lines(ramp, estimate, stop),
         f"meas tran input_1 when v({input_pin})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
-        f"meas tran output_1 when v({output_pin})={decks.number(levels.delay_output * vdd)} {edge}=1",
-    ]
-    names = list(PLAYBACK_NAMES)
-    finish = None
-    if rule.crossing == "cubic":
-        lines += sample_lines("output_1", f"v({output_pin})", decks.number(levels.delay_output * vdd))
-        finish = Refinement((("delay_1", (("output_1", 1),)),))
-        names += finish.names()
-    lines += [
+        *measure_lines("output_1", f"v({output_pin})", decks.number(levels.delay_output * vdd), f"{edge}=1",
+                       rule.crossing == "cubic"),
         "let delay_1 = output_1 - input_1",
         f"meas tran settle_1 find v({output_pin}) at={decks.number(stop - tables.SETTLE_MARGIN)}",
     ]
     lines += [f'echo "{name} = $&{name}"' for name in PLAYBACK_NAMES]
     lines.append("destroy all")
-    return Point("\n".join(lines), names, f"{edge}, load {load * 1e15:.4g} fF", finish)
+    return tables.measured(lines, PLAYBACK_NAMES, f"{edge}, load {load * 1e15:.4g} fF", rule,
+                           tables.refinement((1,), slews=False))
 
 
 def playback_job(setup, edge, chosen, rule=None):

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 
 from . import decks, steps
-from .crossing import Refinement, sample_lines
+from .crossing import Refinement, measure_lines
 from .interpolate import bilinear
 from .pool import Job, Point
 from .recognise import vector_index
@@ -216,11 +216,8 @@ def crossings(number, input_pin, output_pin, input_edge, output_edge, window, le
         f"{input_edge}=1 from={start} to={end}",
     ]
     for name, fraction in (("output", levels.delay_output), ("first", first), ("last", last)):
-        level = decks.number(fraction * vdd)
-        lines.append(f"meas tran {name}_{number} when v({output_pin})={level} {output_edge}=last "
-                     f"from={start} to={end}")
-        if cubic:
-            lines += sample_lines(f"{name}_{number}", f"v({output_pin})", level)
+        lines += measure_lines(f"{name}_{number}", f"v({output_pin})", decks.number(fraction * vdd),
+                               f"{output_edge}=last from={start} to={end}", cubic)
     lines += [
         f"let delay_{number} = output_{number} - input_{number}",
         f"let slew_{number} = last_{number} - first_{number}",
@@ -228,20 +225,20 @@ def crossings(number, input_pin, output_pin, input_edge, output_edge, window, le
     return lines
 
 
-def refinement(numbers):
-    """The cubic's correction of the delays and slews of the numbered edges."""
+def refinement(numbers, slews=True):
+    """The cubic's correction of the delays, and of the slews unless told not to, of the numbered edges."""
     terms = []
     for number in numbers:
         terms.append((f"delay_{number}", ((f"output_{number}", 1),)))
-        terms.append((f"slew_{number}", ((f"last_{number}", 1), (f"first_{number}", -1))))
+        if slews:
+            terms.append((f"slew_{number}", ((f"last_{number}", 1), (f"first_{number}", -1))))
     return Refinement(tuple(terms))
 
 
-def measured(lines, names, where, rule, numbers):
+def measured(lines, names, where, rule, refine):
     """The point of a transient whose edges were measured by crossings under the rule."""
     if rule.crossing != "cubic":
         return Point("\n".join(lines), list(names), where)
-    refine = refinement(numbers)
     return Point("\n".join(lines), list(names) + refine.names(), where, refine)
 
 
@@ -269,7 +266,8 @@ def point(setup, slew, load, estimate=None, rule=None):
         lines.append(f"meas tran settle_{number} find v({output_pin}) at={decks.number(at)}")
     lines += [f'echo "{name} = $&{name}"' for name in NAMES]
     lines.append("destroy all")
-    return measured(lines, NAMES, f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF", rule, (1, 2))
+    return measured(lines, NAMES, f"slew {slew * 1e9:.4g} ns, load {load * 1e15:.4g} fF", rule,
+                    refinement((1, 2)))
 
 
 def _where(slew, load=None):
@@ -332,7 +330,7 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     names = ["delay_1", "slew_1", "settle_1", "released"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return measured(lines, names, _where(slew, load), rule, (1,))
+    return measured(lines, names, _where(slew, load), rule, refinement((1,)))
 
 
 def disable_point(setup, slew, estimate=None, rule=None):
@@ -344,6 +342,7 @@ def disable_point(setup, slew, estimate=None, rule=None):
     transient serves a row.
     """
     estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
+    rule = rule or steps.rule()
     lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule)
     levels, vdd = setup.thresholds, setup.thresholds.vdd
     source = f"i(vhold_{setup.arc.output})"
@@ -355,16 +354,13 @@ def disable_point(setup, slew, estimate=None, rule=None):
         "let current_lower = current_before * " + decks.number(levels.slew_lower),
         f"meas tran input_1 when v({setup.arc.input})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
     ]
-    cubic = (rule or steps.rule()).crossing == "cubic"
     for name, level in (("output_1", "current_off"), ("first_1", "current_upper"), ("last_1", "current_lower")):
-        lines.append(f"meas tran {name} when {source}=$&{level} cross=last")
-        if cubic:
-            lines += sample_lines(name, source, level)
+        lines += measure_lines(name, source, level, "cross=last", rule.crossing == "cubic", variable=True)
     lines += ["let delay_1 = output_1 - input_1", "let slew_1 = last_1 - first_1"]
     names = ["delay_1", "slew_1", "current_before", "current_after"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return measured(lines, names, _where(slew), rule or steps.rule(), (1,))
+    return measured(lines, names, _where(slew), rule, refinement((1,)))
 
 
 def assign(setup, values):
