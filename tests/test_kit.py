@@ -13,7 +13,7 @@ ROOT = Path(__file__).parent.parent
 FIXTURES = Path(__file__).parent / "fixtures"
 INV_1 = "sky130_fd_sc_hd__inv_1"
 KIT_CELLS = ("inv_1", "inv_4", "nand3_1", "a21oi_1", "mux2_1", "ebufn_1")
-KIT_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60")
+KIT_CORNERS = ("tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ss_100C_1v60")
 SUPPLIES = {"VGND", "VNB", "VPB", "VPWR"}
 
 

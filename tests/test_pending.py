@@ -7,8 +7,8 @@ from atlimitarcs.pending import PendingError, rows
 
 PENDING = Path(__file__).parents[1] / "signoff" / "pending"
 # accuracy gates of the sign-off: signoff's own arcs and reference checks and the project's spec rows
-ACCURACY = re.compile(r":(arcs|reference)\b|\b(fit_unseen|playback|limits_confirmed|paths|kit_median)",
-                      re.IGNORECASE)
+ACCURACY = re.compile(r":(arcs|reference)\b|\b(fit_unseen|playback|limits_confirmed|paths|kit_median"
+                      r"|three_state_tables|wire_unseen)", re.IGNORECASE)
 
 
 def accuracy_rows(text):

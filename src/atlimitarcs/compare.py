@@ -101,7 +101,7 @@ def run(argv):
                                      description="compare a reference library with the kit's tables at the "
                                                  "kit's own index points")
     parser.add_argument("--built", type=Path, default=Path("build/kitref"))
-    parser.add_argument("--corners", default="tt_025C_1v80,ss_n40C_1v60,ss_100C_1v60")
+    parser.add_argument("--corners", default="tt_025C_1v80,tt_100C_1v80,ss_n40C_1v60,ss_100C_1v60")
     args = parser.parse_args(argv)
     try:
         for corner_name in args.corners.split(","):
