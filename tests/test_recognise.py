@@ -315,6 +315,51 @@ def test_mux_arcs_and_side_states(path):
     assert (select.states, select.levels) == ([{"A0": 0, "A1": 1}, {"A0": 1, "A1": 0}], [("0", "1"), ("1", "0")])
 
 
+@pytest.mark.parametrize("path", [
+    CELLS / "ala_mux2_1.spice",
+    CASES / "mux2_tg_buffered_data.spice",
+    CASES / "mux2_tg_data_on_channels.spice",
+], ids=lambda path: path.stem)
+def test_each_select_state_has_the_sense_of_its_truth_table(path):
+    cell = recognise(netlist.read(path))
+    [select] = [arc for arc in cell.arcs if arc.input == "S"]
+    senses = {}
+    for state, levels in zip(select.states, select.levels):
+        low = cell.truth["X"][vector_index([{**state, "S": 0}[pin] for pin in cell.inputs])]
+        high = cell.truth["X"][vector_index([{**state, "S": 1}[pin] for pin in cell.inputs])]
+        expected = "positive_unate" if (low, high) == ("0", "1") else "negative_unate"
+        assert recognition.state_sense("combinational", levels) == expected
+        senses[when(state)] = expected
+    assert senses == {"!A0&A1": "positive_unate", "A0&!A1": "negative_unate"}
+    assert select.sense == "non_unate"
+
+
+@pytest.mark.parametrize("kind, levels, sense", [
+    ("combinational", ("0", "1"), "positive_unate"),
+    ("combinational", ("1", "0"), "negative_unate"),
+    ("three_state_enable", ("Z", "1"), "positive_unate"),
+    ("three_state_enable", ("0", "Z"), "negative_unate"),
+    ("three_state_disable", ("Z", "0"), "negative_unate"),
+    ("three_state_disable", ("1", "Z"), "positive_unate"),
+])
+def test_state_sense(kind, levels, sense):
+    assert recognition.state_sense(kind, levels) == sense
+
+
+@pytest.mark.parametrize("kind, levels", [
+    ("combinational", ("1", "1")), ("combinational", ("0", "Z")), ("three_state_enable", ("0", "1")),
+    ("three_state_disable", ("Z", "Z")), ("sequential", ("0", "1"))])
+def test_state_sense_refuses_levels_of_another_kind(kind, levels):
+    with pytest.raises(RecognitionError):
+        recognition.state_sense(kind, levels)
+
+
+def test_joined_sense_in_both_orders():
+    assert recognition.joined_sense("combinational", [("0", "1"), ("1", "0")]) == "non_unate"
+    assert recognition.joined_sense("combinational", [("1", "0"), ("0", "1")]) == "non_unate"
+    assert recognition.joined_sense("combinational", [("1", "0"), ("1", "0")]) == "negative_unate"
+
+
 def test_own_ebufn():
     cell = own("ala_ebufn_1")
     assert (cell.inputs, cell.outputs) == (["A", "TE_B"], ["Z"])

@@ -196,7 +196,8 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         timing[arc.output].append(entry)
         if state_groups(by_state):
             for setup in group:
-                conditional = {"related_pin": arc.input, "timing_type": arc.kind, "timing_sense": arc.sense,
+                conditional = {"related_pin": arc.input, "timing_type": arc.kind,
+                               "timing_sense": recognise.state_sense(arc.kind, setup.levels),
                                "when": recognise.when(setup.state), "sdf_cond": recognise.sdf_cond(setup.state),
                                "index_1": slews_lib, "index_2": loads_lib}
                 conditional.update(by_state[setup.label])

@@ -381,27 +381,39 @@ def _arcs(inputs, output, table):
             bucket[1].append(levels)
 
         if driven[0]:
-            follows = {levels == ("0", "1") for levels in driven[1]}
-            if follows == {True}:
-                sense = "positive_unate"
-            elif follows == {False}:
-                sense = "negative_unate"
-            else:
-                sense = "non_unate"
+            sense = joined_sense("combinational", driven[1])
             arcs.append(Arc(name, output, "combinational", sense, driven[0], driven[1]))
 
         if switching[0]:
-            # enable follows the edge into the driven level, disable the edge out of it
-            driven_high = {levels[0] == "Z" for levels in switching[1]}
-            if driven_high == {True}:
-                enable, disable = "positive_unate", "negative_unate"
-            elif driven_high == {False}:
-                enable, disable = "negative_unate", "positive_unate"
-            else:
-                enable = disable = "non_unate"
-            arcs.append(Arc(name, output, "three_state_enable", enable, list(switching[0]), list(switching[1])))
-            arcs.append(Arc(name, output, "three_state_disable", disable, list(switching[0]), list(switching[1])))
+            for kind in ("three_state_enable", "three_state_disable"):
+                arcs.append(Arc(name, output, kind, joined_sense(kind, switching[1]), list(switching[0]),
+                                list(switching[1])))
     return arcs
+
+
+def state_sense(kind, levels):
+    """The sense of an arc in one side state, from the output's levels at the input's 0 and 1."""
+    low, high = levels
+    if kind == "combinational":
+        if (low, high) not in (("0", "1"), ("1", "0")):
+            raise RecognitionError(f"levels {low}{high} are not a combinational arc")
+        return "positive_unate" if high == "1" else "negative_unate"
+
+    # enable follows the edge into the driven level, disable the edge out of it
+    if sorted((low, high)) not in (["0", "Z"], ["1", "Z"]):
+        raise RecognitionError(f"levels {low}{high} are not a three-state arc")
+    enabled_by_rise = low == "Z"
+    if kind == "three_state_enable":
+        return "positive_unate" if enabled_by_rise else "negative_unate"
+    if kind == "three_state_disable":
+        return "negative_unate" if enabled_by_rise else "positive_unate"
+    raise RecognitionError(f"{kind} is not an arc kind")
+
+
+def joined_sense(kind, levels):
+    """The sense over all side states: one sense where every state agrees, else non_unate."""
+    senses = {state_sense(kind, state_levels) for state_levels in levels}
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
 def recognise(subckt):
