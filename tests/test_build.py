@@ -117,15 +117,16 @@ def characterised(monkeypatch, missed):
                 "share": 0.9, "rounds": 1, "transients": 4, "probes": 2}
         yield
 
-    def input_capacitance(cell, corner, thresholds, window):
-        return {pin: {"rise": 2e-15, "fall": 2e-15} for pin in cell.inputs + cell.outputs}
+    def input_capacitance(cell, corner, thresholds, window, pins):
+        return {pin: {"rise": 2e-15, "fall": 2e-15} for pin in pins}
         yield
 
     monkeypatch.setattr(tables, "arc_tables", arc_tables)
     monkeypatch.setattr(tables, "input_capacitance", input_capacitance)
     monkeypatch.setattr(build, "limits_report", lambda result, time_scale, cap_scale: {})
     state = {"cell": cell, "corner": corner, "setups": setups, "segments": 1,
-             "top_load": {"Z": 1e-13}, "limits": {"Z": {"max_capacitance": 1e-13}}}
+             "top_load": {"Z": 1e-13}, "limits": {"Z": {"max_capacitance": 1e-13}},
+             "owned": {"Z": {"rise": 2e-15, "fall": 2e-15}}}
     task = build.characterise(state, header, 1.5e-9, log=lambda text: None)
     try:
         task.send(None)

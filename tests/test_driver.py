@@ -77,6 +77,13 @@ def test_fit_loads_are_geometric():
     assert ratios == pytest.approx([20 ** 0.2] * 5)
 
 
+def test_fit_loads_of_a_three_state_output_add_its_pin():
+    loads = driver.fit_loads(TOP + 4e-15, 4e-15)
+    assert loads == pytest.approx([4e-15 + load for load in driver.fit_loads(TOP)])
+    with pytest.raises(DriverError, match="not above"):
+        driver.fit_loads(4e-15, 4e-15)
+
+
 @pytest.mark.parametrize("top", [0.0, -1e-15, math.nan, None])
 def test_fit_loads_need_a_positive_top(top):
     with pytest.raises(DriverError):

@@ -47,7 +47,7 @@ def stand_in(monkeypatch, rout_of_top, current_load=math.inf):
     return tops
 
 
-GROUP = [SimpleNamespace(kind="combinational", label="s")]
+GROUP = [SimpleNamespace(kind="combinational", label="s", pin_capacitance=0.0)]
 
 
 def run_limits(top):

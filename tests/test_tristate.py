@@ -176,3 +176,26 @@ def test_searched_arcs_prefer_combinational_ones():
     assert [setup.kind for setup in build.searched_setups(group[:2])] == ["three_state_enable"]
     with pytest.raises(build.BuildError, match="no arc drives"):
         build.searched_setups(group[:1])
+
+
+def test_a_three_state_load_places_the_index_less_the_pin():
+    setups = ebufn_setups()
+    for setup in setups.values():
+        setup.estimate = (20e-12, 0.0)
+        setup.pin_capacitance = 4e-15
+    data = setups[("combinational", None)]
+    enable = setups[("three_state_enable", 1)]
+    assert "alter cload_Z = 6e-15" in tables.point(data, 0.1e-9, 10e-15).lines
+    assert "alter cload_Z = 6e-15" in tables.point(enable, 0.1e-9, 10e-15).lines
+    assert "alter cload_Z = 0\n" in tables.point(data, 0.1e-9, 4e-15).lines + "\n"
+    with pytest.raises(tables.TablesError, match="below the output's own 4 fF"):
+        tables.point(data, 0.1e-9, 3.99e-15)
+
+
+def test_a_three_state_index_starts_half_a_femtofarad_above_the_pin():
+    plain = tables.first_loads(60e-15)
+    owned = tables.first_loads(64e-15, 4e-15)
+    assert owned[0] == pytest.approx(4.5e-15) and owned[-1] == pytest.approx(64e-15)
+    assert owned == pytest.approx([4e-15 + load for load in plain])
+    with pytest.raises(tables.TablesError, match="not above"):
+        tables.first_loads(4.5e-15, 4e-15)

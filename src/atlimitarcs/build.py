@@ -86,6 +86,13 @@ def characterise_limits(cell, corner, header, budget, log=print):
     log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {segments} segments")
 
     setups = tables.setups(cell, corner, thresholds)
+
+    # a three-state output's own capacitance is part of every load of its index, so it is measured first
+    owned = yield from tables.input_capacitance(cell, corner, thresholds, pins=tables.three_state_outputs(cell))
+    for setup in setups:
+        if setup.arc.output in owned:
+            setup.pin_capacitance = pin_capacitance(owned[setup.arc.output])
+
     by_output = _grouped(setups, lambda setup: setup.arc.output)
     searched = {output: searched_setups(group) for output, group in by_output.items()}
     searches = yield from gather(tables.load_search(group, limit) for group in searched.values())
@@ -106,7 +113,12 @@ def characterise_limits(cell, corner, header, budget, log=print):
         log(f"{cell.name} {corner.name} {output}: max_capacitance {result['max_capacitance'] * 1e15:.4g} fF "
             f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
     return {"cell": cell, "corner": corner, "setups": setups, "segments": segments, "top_load": top_load,
-            "limits": outputs}
+            "limits": outputs, "owned": owned}
+
+
+def pin_capacitance(measured):
+    """The capacitance that Liberty gives a pin, and OpenSTA adds to its net: the larger of rise and fall."""
+    return max(measured["rise"], measured["fall"])
 
 
 def capacitance_window(setups):
@@ -140,12 +152,14 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         first = {output: ([value * time_scale for value in kit_slews], [value * cap_scale for value in kit_loads])
                  for output in maximum}
     else:
-        first = {output: (tables.first_slews(max_transition), tables.first_loads(maximum[output]))
+        own = {output: setups_of[0].pin_capacitance
+               for output, setups_of in _grouped(setups, lambda setup: setup.arc.output).items()}
+        first = {output: (tables.first_slews(max_transition), tables.first_loads(maximum[output], own[output]))
                  for output in maximum}
     outcome = yield from gather(
         [tables.arc_tables(group, *first[key[1]]) for key, group in by_arc.items()]
-        + [tables.input_capacitance(cell, corner, thresholds, capacitance_window(setups))])
-    arc_results, capacitance = outcome[:-1], outcome[-1]
+        + [tables.input_capacitance(cell, corner, thresholds, capacitance_window(setups), pins=cell.inputs)])
+    arc_results, capacitance = outcome[:-1], {**outcome[-1], **state["owned"]}
 
     report = {"confirm_segments": segments, "tables": [], "transients": 0,
               "top_load": {output: load / cap_scale for output, load in top_load.items()},
@@ -212,7 +226,7 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         off = capacitance.get(output)
         pins.append({"name": output, "direction": "output", "function": cell.functions[output],
                      "three_state": cell.three_state.get(output),
-                     "capacitance": max(off["rise"], off["fall"]) / cap_scale if off else None,
+                     "capacitance": pin_capacitance(off) / cap_scale if off else None,
                      "max_capacitance": maximum[output] / cap_scale,
                      "max_transition": first[output][0][-1] / time_scale,
                      "timing": timing[output]})

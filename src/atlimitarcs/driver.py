@@ -41,11 +41,13 @@ def _finite(name, value):
     return number
 
 
-def fit_loads(top):
+def fit_loads(top, own=0.0):
+    """Six loads up to top, geometric in the load outside the output pin from a twentieth of the top's."""
     top = _finite("top load", top)
-    if top <= 0:
-        raise DriverError(f"top load {top:.4g} F is not positive")
-    return tables.geometric(top / FIT_SPAN, top, FIT_POINTS)
+    own = _finite("pin capacitance", own)
+    if own < 0 or top <= own:
+        raise DriverError(f"top load {top:.4g} F is not above the output's own {own:.4g} F")
+    return [own + load for load in tables.geometric((top - own) / FIT_SPAN, top - own, FIT_POINTS)]
 
 
 def fit(loads, delays):
@@ -110,7 +112,7 @@ def _edges(fits, label):
 def fit_arcs(group, top, rule=None):
     """Rout and Cout of every setup of one output and both its edges, at the first slew and six loads."""
     _combinational(group)
-    loads = fit_loads(top)
+    loads = fit_loads(top, group[0].pin_capacitance)
     jobs = [tables.job(setup, [(tables.FIRST_SLEW, load) for load in loads], rule=rule) for setup in group]
     results = yield jobs
     _received(jobs, results)

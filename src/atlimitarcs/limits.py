@@ -120,7 +120,7 @@ def rms_point(setup, load, period, estimate=None):
     output = setup.arc.output
     sensed = f"i(vsense_{output})"
     lines = [
-        f"alter cload_{output} = {decks.number(load)}",
+        f"alter cload_{output} = {decks.number(setup.external(load))}",
         f"option reltol={decks.number(RELTOL)} trtol={decks.number(TRTOL)} chgtol={decks.number(CHGTOL)}",
         f"tran {decks.number(step)} {decks.number(stop)} 0 {decks.number(step)}",
     ]
@@ -300,7 +300,7 @@ def output_limits(group, top, budget):
         fits = yield from driver.fit_arcs(group, top)
         timing = driver.output_time_limit(fits, budget.period)
         time_load = timing["capacitance"]
-        scan = [load for load in tables.first_loads(time_load) if load < time_load]
+        scan = [load for load in tables.first_loads(time_load, group[0].pin_capacitance) if load < time_load]
         current = yield from current_limit(group, scan, budget.current, budget.period, time_load)
         maximum, binds = binding(time_load, current.load)
         rounds.append({"top": top, "time": time_load, "current": current.load, "max_capacitance": maximum,

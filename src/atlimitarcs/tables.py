@@ -89,6 +89,7 @@ class Setup:
     label: str
     estimate: tuple = (0.1e-9, 0.0)
     delay_estimate: tuple = (0.0, 0.0)
+    pin_capacitance: float = 0.0
 
     @property
     def kind(self):
@@ -123,6 +124,15 @@ class Setup:
             return TABLE_NAMES
         edge = TRISTATE_EDGE[(self.kind, self.driven())]
         return (f"cell_{edge}", f"{edge}_transition")
+
+    def external(self, load):
+        """The capacitor placed at the output for a load of the index, which is the whole net: OpenSTA adds
+        the output pin's own capacitance to the net, and the cell's transistors already hold its charge."""
+        external = load - self.pin_capacitance
+        if external < 0:
+            raise TablesError(f"{self.label}: load {load * 1e15:.4g} fF is below the output's own "
+                              f"{self.pin_capacitance * 1e15:.4g} fF")
+        return external
 
     def transition(self, load):
         intercept, slope = self.estimate
@@ -255,7 +265,7 @@ def point(setup, slew, load, estimate=None, rule=None):
     first_edge, second_edge = setup.edges()
     input_pin, output_pin = setup.arc.input, setup.arc.output
     lines = [
-        *stimulus(input_pin, 0, vdd, ramp, start, second, {output_pin: load}),
+        *stimulus(input_pin, 0, vdd, ramp, start, second, {output_pin: setup.external(load)}),
         *rule.lines(ramp, estimate, stop),
     ]
     windows = ((0.0, second), (second, stop))
@@ -279,7 +289,7 @@ def _single_edge(setup, slew, estimate, rule, load=None):
     rule = rule or steps.rule()
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
     stop = start + ramp + settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
-    loads = {setup.arc.output: load} if load is not None else {}
+    loads = {setup.arc.output: setup.external(load)} if load is not None else {}
     lines = [
         *stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads),
         *rule.lines(ramp, estimate, stop),
@@ -316,7 +326,7 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
                pull_off + HISTORY_EDGE, 0.0]
     input_pin, output_pin = setup.arc.input, setup.arc.output
     lines = [
-        f"alter cload_{output_pin} = {decks.number(load)}",
+        f"alter cload_{output_pin} = {decks.number(setup.external(load))}",
         f"alter @vin_{input_pin}[pwl] = [ {' '.join(decks.number(value) for value in stimulus_points)} ]",
         f"alter @v_pull_control_{output_pin}[pwl] = [ {' '.join(decks.number(value) for value in control)} ]",
         *rule.lines(ramp, estimate, stop),
@@ -466,9 +476,14 @@ def first_slews(high):
     return halve(values, {GEOMETRIC_POINTS - 3, GEOMETRIC_POINTS - 2})
 
 
-def first_loads(high):
-    values = geometric(FIRST_LOAD, high, GEOMETRIC_POINTS)
-    return halve(values, {0, 1})
+def first_loads(high, own=0.0):
+    """Loads of the first index up to high: from 0.5 fF above the output's own capacitance, geometric in the
+    load outside the pin, as the kit's index of a three-state output is."""
+    if high - own <= FIRST_LOAD:
+        raise TablesError(f"top load {high * 1e15:.4g} fF is not above the output's own {own * 1e15:.4g} fF "
+                          f"by more than {FIRST_LOAD * 1e15:.2g} fF")
+    values = geometric(FIRST_LOAD, high - own, GEOMETRIC_POINTS)
+    return [own + value for value in halve(values, {0, 1})]
 
 
 def midpoints(values):
@@ -477,7 +492,8 @@ def midpoints(values):
 
 def load_search(group, limit):
     """Load at which the slower output edge reaches the transition limit, at the first slew."""
-    probes = (1e-15, 30e-15)
+    own = _own_capacitance(group)
+    probes = (own + 1e-15, own + 30e-15)
     guesses = (0.1e-9, 1.0e-9)
     results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, guess)
                                        for load, guess in zip(probes, guesses)],
@@ -504,8 +520,8 @@ def load_search(group, limit):
             if slope <= 0:
                 raise TablesError(f"{setup.label}: output transition does not grow with load")
             target = load_b + (limit - trans_b) / slope
-            if target <= 0:
-                raise TablesError(f"{setup.label}: no positive load reaches {limit:.3g} s")
+            if target <= own:
+                raise TablesError(f"{setup.label}: no load above the output's own reaches {limit:.3g} s")
             asked.append((setup, target))
         results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, 1.2 * limit)],
                              setup.includes, setup.label, setup.corner.name) for setup, load in asked]
@@ -527,6 +543,14 @@ def load_search(group, limit):
         raise TablesError(f"{active[0].label}: load search did not reach {limit:.3g} s "
                           f"in {SEARCH_STEPS} steps")
     return min(found.values()), history
+
+
+def _own_capacitance(group):
+    """The one pin capacitance of the output that a group of setups drives."""
+    owns = {setup.pin_capacitance for setup in group}
+    if len(owns) != 1:
+        raise TablesError(f"{group[0].label}: setups of one output disagree on its pin capacitance")
+    return owns.pop()
 
 
 def _transitions(setup, values):
@@ -692,13 +716,18 @@ def _capacitance_states(cell, pin):
         yield state
 
 
-def input_capacitance(cell, corner, thresholds, estimate=CAPACITANCE_ESTIMATE):
+def three_state_outputs(cell):
+    return [output for output in cell.outputs if cell.three_state.get(output)]
+
+
+def input_capacitance(cell, corner, thresholds, estimate=CAPACITANCE_ESTIMATE, pins=None):
     """Charge drawn from each pin's source over an edge, over VDD, the largest over side states.
 
     Inputs are measured in every state of the other inputs, and each three-state output with its driver off.
+    pins names the pins to measure, by default all of these.
     """
     asked = []
-    measured_pins = list(cell.inputs) + [output for output in cell.outputs if cell.three_state.get(output)]
+    measured_pins = list(cell.inputs) + three_state_outputs(cell) if pins is None else list(pins)
     for pin in measured_pins:
         for state in _capacitance_states(cell, pin):
             label = f"{cell.name} {corner.name} capacitance {pin}"

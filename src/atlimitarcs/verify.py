@@ -15,13 +15,16 @@ class VerifyError(Exception):
 
 
 def written_limits(path, output):
-    """The driver model and max_capacitance of one output as the build wrote them, in SI units."""
+    """The driver model, max_capacitance and binding limit of one output as the build wrote them, in SI units,
+    with the pin capacitance that its loads include (zero for an output that is never Z)."""
     try:
         result = json.loads(Path(path).read_text())
         entry = result["report"]["limits"][output]
         fits = {label: {edge: (values["rout"] * 1e3, values["cout"] * 1e-12) for edge, values in edges.items()}
                 for label, edges in entry["fits"].items()}
-        return fits, entry["max_capacitance"] * 1e-12, entry["binding"]
+        [pin] = [pin for pin in result["pins"] if pin["name"] == output]
+        own = pin["capacitance"] * 1e-12 if pin.get("three_state") else 0.0
+        return fits, entry["max_capacitance"] * 1e-12, entry["binding"], own
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise VerifyError(f"{path}: no driver model for output {output} ({error!r})")
 
@@ -30,12 +33,14 @@ def verify_output(group, fits, maximum, binding, budget):
     """Fresh runs against the written model: loads it never saw, the playback and the direct run at
     max_capacitance."""
     group = [setup for setup in group if setup.kind == "combinational"]
+    if not group:
+        raise VerifyError("no combinational arc drives the output, so no driver model was written")
     missing = [setup.label for setup in group if setup.label not in fits]
     if missing:
         raise VerifyError(f"no written fit for {', '.join(missing)}")
 
     # the written Rout and Cout, with the cell's own delays at the fit loads measured again
-    loads = driver.fit_loads(maximum)
+    loads = driver.fit_loads(maximum, group[0].pin_capacitance)
     results = yield [tables.job(setup, [(tables.FIRST_SLEW, load) for load in loads]) for setup in group]
     model = {}
     for setup, measured in zip(group, results):
@@ -85,7 +90,10 @@ def run(argv):
             cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
             setups = tables.setups(cell, corner, thresholds)
             for output, group in build._grouped(setups, lambda setup: setup.arc.output).items():
-                fits, maximum, binding = written_limits(args.built / "cells" / corner.name / f"{name}.json", output)
+                fits, maximum, binding, own = written_limits(args.built / "cells" / corner.name / f"{name}.json",
+                                                             output)
+                for setup in group:
+                    setup.pin_capacitance = own
                 tasks.append(checked(group, fits, maximum, binding, budget, limit))
                 names.append(f"{name} {output}")
         figures = drive(pool, gather(tasks))
