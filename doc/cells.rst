@@ -135,7 +135,9 @@ ngspice at every corner before it is measured.
 
 A combinational arc with more than one side state is written as one timing group without ``when``,
 whose every entry is the slowest state at that point, and one group per state with ``when`` and
-``sdf_cond``. Each state of a three-state arc fills the tables of one output edge only (Z to 1 or 1 to
+``sdf_cond``. Each state group carries the sense that the arc has in its own state, and the
+unconditional group the sense over all states: S of ala_mux2_1 is non_unate, positive_unate under
+``!A0&A1`` and negative_unate under ``A0&!A1``. Each state of a three-state arc fills the tables of one output edge only (Z to 1 or 1 to
 Z with A high, Z to 0 or 0 to Z with A low), so its single group holds exactly what each state
 measured and no state groups are written. With the states counted, a corner has 21 tables: one each
 for the inverters, three for ala_nand3_1, five for ala_a21oi_1, six for ala_mux2_1 and five for

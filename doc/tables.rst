@@ -11,6 +11,15 @@ edge reaches that transition with a 0.01 ns input slew. Six points are spaced ge
 last two slew intervals and the first two load intervals are halved, because bilinear interpolation
 misses most at large slews and small loads. One index serves every edge and side state of an arc.
 
+An output that carries a capacitance of its own (the three-state Z of ala_ebufn_1, 4.13 fF at
+tt_027C_1v80) is indexed by the whole capacitance of its net. OpenSTA sums every pin on a net, the
+driving pin included, while the cell's transistors already hold the charge of their own output, so each
+point places the index value less the pin capacitance as its load capacitor. Such an index starts at the
+pin capacitance plus 0.5 fF and is geometric in the load outside the pin, and max_capacitance, the load
+search, the driver fit, the RMS current and ``atlimitarcs verify`` count loads the same way. The kit's
+ebufn_1 follows the same rule: its index_2 starts at 2.76 fF over a Z capacitance of 2.26 fF. The pin
+capacitance is measured before the load search, with the driver off and a 0.1 ns ramp at the output.
+
 Probes
 ------
 
