@@ -12,6 +12,7 @@ and pin capacitances at every corner of the specification, and writes one Libert
    measurement
    tables
    limits
+   three_state_check
    kitref
    kit_inv1
    time_step

@@ -17,7 +17,7 @@ commands:
   limits   print the driver model and the load limits of each output; --temp 150 extrapolates
   study    compare step rules against tight-tolerance reference runs
   centres  simulate the cell centres of built tables and compare them with the judge
-  verify   simulate the written driver models and load limits again, for the sign-off
+  verify   simulate the written driver models, load limits and three-state tables again, for the sign-off
   compare  compare the kit reference library with the kit's tables at the kit's index points
   techmap  write a Yosys techmap from the recognised functions and map designs/adder_bus.v with it
   spef     write the wires of a mapped netlist as SPEF from the kit's technology LEF

@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables
+from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables, three_state_check
 from .flow import drive, gather
 from .pool import Pool, PoolError, SimulationError
 
@@ -56,7 +56,7 @@ def verify_output(group, fits, maximum, binding, budget):
 
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs verify",
-                                     description="simulate the written driver models and load limits again")
+                                     description="simulate the written driver models, load limits and three-state tables again")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="corner name (default: $SIGNOFF_CORNER)")
     parser.add_argument("--cells", default=",".join(build.CELLS))
@@ -80,18 +80,30 @@ def run(argv):
         corner = corners.load(corners.LIMITS, [args.corner])[0]
         limit = float(header["default_max_transition"]) * header["time_scale"]
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
-        tasks, names = [], []
+        tasks, names, three_state_tasks = [], [], []
         for name in args.cells.split(","):
             cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
+            results = args.built / "cells" / corner.name / f"{name}.json"
             setups = tables.setups(cell, corner, thresholds)
             for output, group in build._grouped(setups, lambda setup: setup.arc.output).items():
-                fits, maximum, binding = written_limits(args.built / "cells" / corner.name / f"{name}.json", output)
+                fits, maximum, binding = written_limits(results, output)
                 tasks.append(checked(group, fits, maximum, binding, budget, limit))
                 names.append(f"{name} {output}")
-        figures = drive(pool, gather(tasks))
+            if any(cell.three_state.get(output) for output in cell.outputs):
+                outputs = three_state_check.read_results(results, cell, corner, header)
+                three_state_tasks.append(three_state_check.check_outputs(outputs, cell, corner, thresholds))
+        outcome = drive(pool, gather(tasks + three_state_tasks))
+        figures, three_state = outcome[:len(tasks)], outcome[len(tasks):]
+
+        # a run whose cells have no three-state output prints no three-state figure
+        three_state_lines = []
+        if three_state:
+            seconds = sum(pool.seconds_by_label.get(label, 0.0) for result in three_state
+                          for label in result["labels"])
+            three_state_lines = three_state_check.report(corner, three_state, seconds)
     except (VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
-            limits.LimitsError, steps.StepError) as error:
+            limits.LimitsError, steps.StepError, three_state_check.ThreeStateError) as error:
         print(f"atlimitarcs verify: {error}", file=sys.stderr)
         return 1
 
@@ -101,6 +113,8 @@ def run(argv):
     print(f"fit_unseen = {max(figure[0] for figure in figures):.6g}")
     print(f"playback = {max(figure[1] for figure in figures):.6g}")
     print(f"limits_confirmed = {max(figure[2] for figure in figures):.6g}")
+    for line in three_state_lines:
+        print(line)
     return 0
 
 
