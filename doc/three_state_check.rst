@@ -212,4 +212,5 @@ moves that point by more than the bound. In the run of ``pytest -s tests/test_th
 hand`` on 2026-12-20 at 23:17 UTC, A rising at 0.05 ns into 1 fF at tt_027C_1v80 took 72.708 ps by hand
 and 72.711 ps in the check, and the hand deck moved by 9.27 times the bound at the whole index (5.13 fF)
 and by 2.32 times at twice the load (2 fF). A copy with the fault patch applied gives a figure above 1
-on tables that the clean check passes.
+on tables that the clean check passes, and so does a swap of the rise and fall tables of the enable
+group or of the disable group.

@@ -453,6 +453,25 @@ def figure(root, path, shared, run):
     return float(re.search(r"^three_state_tables = (\S+)$", result.stdout, re.MULTILINE).group(1))
 
 
+@pytest.mark.parametrize("group", [1, 2])
+def test_swapped_rise_and_fall_tables_exceed_the_bound(shared, group):
+    # a swap of rise and fall where the table code assigns an enable or a disable measurement
+    corner, header, thresholds = corner_and_levels()
+    path = filled(shared)
+    data = json.loads(path.read_text())
+    timing = data["pins"][2]["timing"][group]
+    for rise, fall in (("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")):
+        timing[rise], timing[fall] = timing[fall], timing[rise]
+    swapped = shared.folder / f"swapped_{group}.json"
+    swapped.write_text(json.dumps(data))
+    (output,) = check.read_results(swapped, ebufn(), corner, header)
+    result = drive(shared.pool, check.check_outputs([output], ebufn(), corner, thresholds))
+    worst = {entry["table"].label: entry["worst"]["ratio"] for entry in result["tables"]}
+    kind = "three_state_enable" if group == 1 else "three_state_disable"
+    assert all(ratio > 1 for label, ratio in worst.items() if kind in label and "cell_" in label), worst
+    assert all(ratio < 1 for label, ratio in worst.items() if kind not in label), worst
+
+
 def test_the_fault_patch_says_that_it_is_a_deliberate_bug():
     assert FAULT.read_text().splitlines()[0].startswith("deliberate test bug: ")
 
