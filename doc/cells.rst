@@ -57,7 +57,7 @@ Arcs
 
 Each arc is listed with its side states, the assignments of the other inputs under which the output
 follows the input, and the output levels at the input's 0 and 1. Every arc and state is confirmed in
-ngspice at every corner before it is measured.
+ngspice at every corner before it is measured (see Confirmation below).
 
 .. list-table::
    :header-rows: 1
@@ -144,3 +144,120 @@ ala_ebufn_1.
 The Verilog models carry ``specify`` delays at tt_027C_1v80 with a 0.1 ns input slew into 5 fF, the
 slowest state of each combinational arc, rounded to 1 ps. ``tests/test_specify.py`` simulates each of
 them again. The TE_B arcs of ala_ebufn_1 are not in its ``specify`` block.
+
+Confirmation
+------------
+
+One ngspice deck per cell and corner checks what recognition found before any table is measured. The
+inputs of the cell step through a list of vectors with 20 ps edges, and every output carries 1 fF. The
+list starts with the arc sequence, in which every input toggles 0, 1, 0 in every state of the other
+inputs, so that each arc and side state makes both of its edges. The held walk follows it. A vector
+lasts 2 ns in the arc sequence and 1 ns in the held walk, and 60 ns wherever an output is Z, so that the
+output can follow the weak pull. The first disagreement refuses the cell at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - rule
+   * - settled level
+     - at the end of every vector, a driven output lies within 10% of VDD of the rail that the truth
+       table gives
+   * - Z output
+     - a 1 Mohm resistor pulls the output to 0.3 VDD over the first half of the vector and to 0.7 VDD
+       over the second, and the output follows each level within 10% of VDD
+   * - sense
+     - each arc's sense agrees with the output levels of every side state
+   * - held output
+     - an output that the truth table keeps at one driven level while exactly one input switches stays
+       on its side of the delay threshold (the kit header's output threshold, 50% of VDD)
+
+A held toggle is a switch of one input from vector v to vector v' under which an output is driven at the
+same level in both. The held walk runs every held toggle after every input vector u of the cell as the
+vector before v, so that every level to which one earlier vector drives an inner node is met, and the
+verdict does not depend on the order of the vectors. The walk is built greedily. At each step it
+appends, in this order of preference, a vector that closes an open triple (u, v, v') with its last two
+vectors, the v and v' of an open triple whose u is its last vector, or the whole of the first open
+triple. ala_nand3_1 needs 248 vectors of held walk for its 144 triples. A node that floats under both u
+and v keeps the charge of older vectors, which one earlier vector does not set. In the deck of
+``tests/cases/nand2_shared_node.spice`` at tt_027C_1v80 (``tests/test_confirm.py``), the held Y dips to
+0.962 V and to 0.802 V at two places that both follow A=0 B=0 as u.
+
+A held output that reaches the threshold stops the cell with a message that names the vector, the
+switching input, v and u, for example::
+
+  nand2_shared_node tt_027C_1v80: Y at A=1 B=0 reaches 0.802 V, across the delay threshold 0.900 V,
+  as A switches from A=0 B=0 after A=0 B=1; recognition holds it at 1
+
+Short of the threshold, the largest excursion of a held output from its rail towards the threshold is
+reported as a share of VDD, without a verdict, because charge sharing moves the held output of a correct
+cell by more than a tenth of VDD under a 20 ps edge and 1 fF. The kit's a21oi_1 is lifted by 0.193 V
+(10.7% of VDD) at tt_025C_1v80 when A1 rises at A2=0 B1=1 after the inner node between the n devices of A1
+and A2 was charged from a high Y (:doc:`kitref`). The excursion of an output that moves away from the
+threshold (above VDD while held high) is not counted. ``atlimitarcs lib`` prints the excursion on the line
+of the confirmation and writes it into the cell's run report (``build/cells/CORNER/CELL.json``) under
+``report.held_excursion``, or null for a cell without held toggles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - content
+   * - output
+     - the held output
+   * - volts, share
+     - the excursion in volts and as a share of VDD
+   * - vector, input
+     - the vector v' and the input that switched into it
+   * - from, after
+     - the vectors v and u
+
+``python doc/runs/held_excursions.py``, run on 2026-12-20 at 23:23 UTC on an empty cache with two
+workers while other simulations shared the machine, gave the excursions below. The confirmations of the
+six cells took 93.1 s of ngspice over the four corners, one transient a deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - vectors
+     - tt_027C_1v80
+     - ss_n40C_1v60
+     - ss_027C_1v60
+     - ss_125C_1v60
+     - largest at
+   * - ala_inv_1, ala_inv_4
+     - 3
+     - none held
+     - none held
+     - none held
+     - none held
+     -
+   * - ala_nand3_1
+     - 284
+     - 14.8%
+     - 15.1%
+     - 14.4%
+     - 13.5%
+     - Y at A=1 B=1 C=0 as A rises, after A=1 B=1 C=1
+   * - ala_a21oi_1
+     - 233
+     - 10.6%
+     - 9.4%
+     - 11.1%
+     - 10.6%
+     - Y at A1=1 A2=1 B1=0 as B1 falls, after A1=0 A2=0 B1=0
+   * - ala_mux2_1
+     - 205
+     - 0.2%
+     - 0.1%
+     - 0.1%
+     - 0.1%
+     - X at A0=1 A1=1 S=1 as S rises, after A0=1 A1=0 S=0
+   * - ala_ebufn_1
+     - 12
+     - none held
+     - none held
+     - none held
+     - none held
+     -

@@ -79,20 +79,24 @@ def test_keep_going_leaves_a_refused_cell_out_with_its_reason(tmp_path, monkeypa
     from atlimitarcs import corners, liberty
 
     def refused(cell, corner, header, budget, log=print):
-        raise build.confirm.ConfirmError(f"{cell.name} {corner.name}: Y at A=1 leaves its rail")
+        raise build.confirm.ConfirmError(f"{cell.name} {corner.name}: Y at A=1 settles at 0.950 V")
         yield
 
     monkeypatch.setattr(build, "characterise_limits", refused)
     cells_dir = Path(__file__).parents[1] / "cells"
     pool = idle_pool()
-    with pytest.raises(build.BuildError, match="leaves its rail"):
+    with pytest.raises(build.BuildError, match="settles at"):
         build.run(pool, ["ala_inv_1"], ["tt_027C_1v80"], cells_dir, tmp_path / "strict", log=lambda text: None)
     lines = []
     build.run(pool, ["ala_inv_1"], ["tt_027C_1v80"], cells_dir, tmp_path / "kept", log=lines.append,
               keep_going=True)
     kept = json.loads((tmp_path / "kept" / "cells" / "tt_027C_1v80" / "ala_inv_1.json").read_text())
-    assert kept["excluded"] == "refused: ala_inv_1 tt_027C_1v80: Y at A=1 leaves its rail"
+    assert kept["excluded"] == "refused: ala_inv_1 tt_027C_1v80: Y at A=1 settles at 0.950 V"
     assert any(line.startswith("left out of the libraries") for line in lines)
+
+
+HELD = {"output": "Z", "volts": 0.02, "share": 0.011, "vector": "A=1 TE_B=0", "input": "A", "from": "A=0 TE_B=0",
+        "after": "A=0 TE_B=1"}
 
 
 def characterised(monkeypatch, missed):
@@ -124,7 +128,7 @@ def characterised(monkeypatch, missed):
     monkeypatch.setattr(tables, "arc_tables", arc_tables)
     monkeypatch.setattr(tables, "input_capacitance", input_capacitance)
     monkeypatch.setattr(build, "limits_report", lambda result, time_scale, cap_scale: {})
-    state = {"cell": cell, "corner": corner, "setups": setups, "segments": 1,
+    state = {"cell": cell, "corner": corner, "setups": setups, "segments": 1, "held_excursion": HELD,
              "top_load": {"Z": 1e-13}, "limits": {"Z": {"max_capacitance": 1e-13}}}
     task = build.characterise(state, header, 1.5e-9, log=lambda text: None)
     try:
@@ -144,6 +148,7 @@ def test_a_missed_arc_is_left_out_and_its_cell_kept(monkeypatch):
     kinds = {(group["related_pin"], group["timing_type"]) for group in output["timing"]}
     assert kinds == {("A", "combinational"), ("TE_B", "three_state_enable")}
     assert len(result["report"]["tables"]) == 3
+    assert result["report"]["held_excursion"] == HELD and result["report"]["confirm_segments"] == 1
 
 
 def test_a_cell_with_every_arc_missed_is_left_out(monkeypatch):
@@ -217,7 +222,7 @@ def test_delay_at_limit_beyond_the_index_or_without_a_group_is_none():
 
 
 def test_a_refused_cell_is_named_once():
-    named = "sky130_fd_sc_hd__a21oi_1 tt_025C_1v80: Y at A1=1 A2=0 B1=1 leaves its rail"
+    named = "sky130_fd_sc_hd__a21oi_1 tt_025C_1v80: Y at A1=1 A2=0 B1=1 settles at 0.950 V"
     assert build.failure_line("sky130_fd_sc_hd__a21oi_1", "tt_025C_1v80", Exception(named)) == named
     assert (build.failure_line("ala_inv_1", "tt_027C_1v80", Exception("no positive load reaches 1.5e-09 s"))
             == "ala_inv_1 tt_027C_1v80: no positive load reaches 1.5e-09 s")

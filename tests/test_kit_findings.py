@@ -1,8 +1,10 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
 from atlimitarcs import confirm, corners, liberty, netlist, recognise, tables
+from atlimitarcs.flow import drive
 from atlimitarcs.pool import Job, Point, Pool
 
 ROOT = Path(__file__).parents[1]
@@ -61,43 +63,55 @@ def test_ebufn_disable_jumps_under_either_crossing(disable_delays):
 def test_a21oi_glitch_is_charge_from_the_inner_node(corner, pool):
     a21oi = cell(A21OI)
     job, segments = confirm.build(a21oi, corner)
-    rising = next(number for number, (pin, state, vector) in enumerate(segments)
-                  if pin == "A1" and state == {"A2": 0, "B1": 1} and vector["A1"] == 1)
-    start = rising * confirm.SEGMENT
-    extra = (f"meas tran inner_before find v(xcell.a_199_47) at={start - confirm.EDGE}\n"
-             f"meas tran inner_after find v(xcell.a_199_47) at={start + 5 * confirm.EDGE}\n"
-             'echo "inner_before = $&inner_before"\necho "inner_after = $&inner_after"\n')
+    starts = list(itertools.accumulate((segment.length for segment in segments), initial=0.0))
+    rising = [number for number, segment in enumerate(segments)
+              if segment.pin == "A1" and segment.vector == {"A1": 1, "A2": 0, "B1": 1}]
+    extra = []
+    for number in rising:
+        extra += [f"meas tran inner_before_{number} find v(xcell.a_199_47) at={starts[number] - confirm.EDGE}",
+                  f"meas tran inner_after_{number} find v(xcell.a_199_47) at={starts[number] + 5 * confirm.EDGE}",
+                  f'echo "inner_before_{number} = $&inner_before_{number}"',
+                  f'echo "inner_after_{number} = $&inner_after_{number}"']
     [point] = job.points
-    job.points = [Point(point.lines.replace("destroy all", extra + "destroy all"),
-                        point.names + ["inner_before", "inner_after"], point.where)]
+    names = [f"inner_{when}_{number}" for number in rising for when in ("before", "after")]
+    job.points = [Point(point.lines.replace("destroy all", "\n".join(extra) + "\ndestroy all"),
+                        point.names + names, point.where)]
     [[values]] = pool.run([job])
 
-    # the node between A1's and A2's n devices keeps a charge from Y's high state and meets Y when A1 rises
-    assert values["inner_before"] == pytest.approx(0.72, abs=0.03) and values["inner_after"] < 0.05
-    assert values[f"high_{rising}_Y"] > confirm.TOLERANCE * corner.vdd
-    with pytest.raises(confirm.ConfirmError, match=r"Y at A1=1 A2=0 B1=1 leaves its rail"):
-        confirm.judge(a21oi, corner, segments, values)
+    # the node between A1's and A2's n devices keeps a charge from Y's high state and meets Y when A1 rises;
+    # the held Y rises by 0.193 V there, short of the delay threshold
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    excursion = confirm.judge(a21oi, corner, segments, values, thresholds.delay_output)
+    [worst] = [number for number in rising if values[f"held_{number}_Y"] == excursion.volts]
+    assert values[f"inner_before_{worst}"] == pytest.approx(0.72, abs=0.03)
+    assert values[f"inner_after_{worst}"] < 0.05
+    assert (excursion.output, excursion.vector, excursion.pin) == ("Y", "A1=1 A2=0 B1=1", "A1")
+    assert 0.185 < excursion.volts < 0.200 and 0.10 < excursion.share < 0.11
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the confirmation's glitch check depends on the order of its "
-                                       "vectors, which sets the charge that the a21oi_1 inner node holds")
-def test_a21oi_glitch_does_not_depend_on_the_vector_order(corner, pool, monkeypatch):
+def reversed_states(a21oi):
+    """The arc sequence with the side states of each input in reverse order."""
+    vectors = confirm.sequence(a21oi)
+    blocks = [vectors[start:start + 3] for start in range(0, len(vectors), 3)]
+    reordered = []
+    for first in range(0, len(blocks), len(blocks) // len(a21oi.inputs)):
+        for block in reversed(blocks[first:first + len(blocks) // len(a21oi.inputs)]):
+            reordered += block
+    return reordered
+
+
+def test_a21oi_confirmation_does_not_depend_on_the_vector_order(corner, pool, monkeypatch):
     # the built order toggles A1 at A2=0 B1=0 just before A1=1 A2=0 B1=1, which leaves the inner node
-    # charged from Y's high state; with the side states in reverse order A2=1 discharges it first
+    # charged from Y's high state; with the side states in reverse order A2=1 discharges it first, and the
+    # held walk brings the charged node back after A1=1 A2=0 B1=0
     a21oi = cell(A21OI)
-    found = {}
-    for order in ("built", "states reversed"):
-        if order == "states reversed":
-            segments = confirm.sequence(a21oi)
-            blocks = [segments[start:start + 3] for start in range(0, len(segments), 3)]
-            pins = [block[0][0] for block in blocks]
-            reordered = []
-            for pin in dict.fromkeys(pins):
-                reordered += [segment for block in reversed([b for b in blocks if b[0][0] == pin]) for segment in block]
-            monkeypatch.setattr(confirm, "sequence", lambda cell, segments=reordered: list(segments))
-        job, built = confirm.build(a21oi, corner)
-        [[values]] = pool.run([job])
-        for number, (pin, state, vector) in enumerate(built):
-            if pin == "A1" and state == {"A2": 0, "B1": 1} and vector["A1"] == 1:
-                found[order] = values[f"high_{number}_Y"]
-    assert found["built"] == pytest.approx(found["states reversed"], abs=0.01 * corner.vdd), found
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    found = {"built": drive(pool, confirm.confirm(a21oi, corner, thresholds))}
+    reordered = reversed_states(a21oi)
+    assert reordered != confirm.sequence(a21oi)
+    monkeypatch.setattr(confirm, "sequence", lambda cell: [dict(vector) for vector in reordered])
+    found["states reversed"] = drive(pool, confirm.confirm(a21oi, corner, thresholds))
+
+    built, reversed_ = found["built"].excursion, found["states reversed"].excursion
+    assert (built.vector, built.pin) == (reversed_.vector, reversed_.pin) == ("A1=1 A2=0 B1=1", "A1")
+    assert built.volts == pytest.approx(reversed_.volts, abs=0.01 * corner.vdd), found

@@ -82,8 +82,9 @@ def characterise_limits(cell, corner, header, budget, log=print):
     thresholds = tables.Thresholds.from_header(header, corner.vdd)
     limit = float(header["default_max_transition"]) * header["time_scale"]
 
-    segments = yield from confirm.confirm(cell, corner)
-    log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {segments} segments")
+    confirmed = yield from confirm.confirm(cell, corner, thresholds)
+    log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {confirmed.segments} segments, "
+        f"{confirmed.held_line()}")
 
     setups = tables.setups(cell, corner, thresholds)
     by_output = _grouped(setups, lambda setup: setup.arc.output)
@@ -105,8 +106,9 @@ def characterise_limits(cell, corner, header, budget, log=print):
     for output, result in outputs.items():
         log(f"{cell.name} {corner.name} {output}: max_capacitance {result['max_capacitance'] * 1e15:.4g} fF "
             f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
-    return {"cell": cell, "corner": corner, "setups": setups, "segments": segments, "top_load": top_load,
-            "limits": outputs}
+    held = confirmed.excursion.report() if confirmed.excursion else None
+    return {"cell": cell, "corner": corner, "setups": setups, "segments": confirmed.segments,
+            "held_excursion": held, "top_load": top_load, "limits": outputs}
 
 
 def capacitance_window(setups):
@@ -147,7 +149,8 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         + [tables.input_capacitance(cell, corner, thresholds, capacitance_window(setups))])
     arc_results, capacitance = outcome[:-1], outcome[-1]
 
-    report = {"confirm_segments": segments, "tables": [], "transients": 0,
+    report = {"confirm_segments": segments, "held_excursion": state["held_excursion"], "tables": [],
+              "transients": 0,
               "top_load": {output: load / cap_scale for output, load in top_load.items()},
               "limits": {output: limits_report(result, time_scale, cap_scale)
                          for output, result in state["limits"].items()},
