@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from atlimitarcs import tables
+
 ROOT = Path(__file__).parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
@@ -91,21 +93,26 @@ def test_doubled_channel_length_reaches_the_deck(tmp_path):
     assert faulty.count(" l=0.3 ") == 6 and " l=0.15 " not in faulty
 
 
-CONFIRM = """
-from atlimitarcs import confirm, corners, netlist, recognise
+DELAY = """
+from atlimitarcs import confirm, corners, liberty, netlist, recognise, tables
 from atlimitarcs.flow import drive
 from atlimitarcs.pool import Pool
 corner = corners.load(corners.LIMITS, ["tt_027C_1v80"])[0]
+thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
 cell = recognise.recognise(netlist.read("cells/ala_nand3_1.spice"))
-try:
-    drive(Pool(jobs=1, cache="build/fault-cache", run_root="build/fault-run"), confirm.confirm(cell, corner))
-    print("confirmed")
-except confirm.ConfirmError as error:
-    print(error)
+pool = Pool(jobs=1, cache="build/fault-cache", run_root="build/fault-run")
+confirmed = drive(pool, confirm.confirm(cell, corner, thresholds))
+[setup] = [setup for setup in tables.setups(cell, corner, thresholds) if setup.arc.input == "A"]
+[[values]] = pool.run([tables.job(setup, [(tables.FIRST_SLEW, tables.FIRST_LOAD)])])
+print(confirmed.segments, tables.assign(setup, values)["cell_fall"])
 """
 
 
-def test_doubled_channel_length_is_refused_by_the_confirmation(tmp_path):
-    assert run_copy(patched_copy(tmp_path / "clean"), CONFIRM).strip() == "confirmed"
-    faulty = run_copy(patched_copy(tmp_path / "faulty", "doubled_channel_length"), CONFIRM).strip()
-    assert faulty.startswith("ala_nand3_1 tt_027C_1v80: Y at A=1 B=0 C=1 leaves its rail")
+def test_doubled_channel_length_is_confirmed_and_moves_the_delay(tmp_path):
+    # the rebuild is no longer refused by the confirmation, so the fault shows in the delays it writes
+    clean = run_copy(patched_copy(tmp_path / "clean"), DELAY).split()
+    faulty = run_copy(patched_copy(tmp_path / "faulty", "doubled_channel_length"), DELAY).split()
+    assert clean[0] == faulty[0] == "284"
+    before, after = float(clean[1]), float(faulty[1])
+    bound = max(tables.BOUND_FRACTION * before, tables.BOUND_TIME)
+    assert after - before > 5 * bound
