@@ -101,6 +101,7 @@ def _values(cell, segments):
             values[f"end_{number}_{output}"] = rail
             if output in segment.held:
                 values[f"held_{number}_{output}"] = rail
+                values[f"outward_{number}_{output}"] = rail
     return values
 
 
@@ -149,7 +150,29 @@ def test_rail_levels_give_no_excursion_past_zero():
     assert excursion.volts == 0.0
 
 
-@pytest.mark.parametrize("prefix", ["held", "end"])
+def test_a_bump_away_from_the_threshold_is_an_excursion_too():
+    cell = own("ala_nand3_1")
+    segments = confirm.plan(cell)
+    values = _values(cell, segments)
+    inward, outward = _held(cell, segments, "A=1 B=0 C=0", "A")[0], _held(cell, segments, "A=1 B=1 C=0", "A")[-1]
+    values[f"held_{inward}_Y"] = CORNER.vdd * 0.9
+    values[f"outward_{outward}_Y"] = CORNER.vdd * 1.12
+    excursion = confirm.judge(cell, CORNER, segments, values, THRESHOLD)
+    assert excursion.share == pytest.approx(0.12)
+    assert excursion.vector == "A=1 B=1 C=0"
+
+
+def test_a_deck_past_the_segment_limit_is_refused(monkeypatch):
+    cell = own("ala_nand3_1")
+    count = len(confirm.plan(cell))
+    monkeypatch.setattr(confirm, "MAX_SEGMENTS", count)
+    assert len(confirm.plan(cell)) == count
+    monkeypatch.setattr(confirm, "MAX_SEGMENTS", count - 1)
+    with pytest.raises(confirm.ConfirmError, match=f"needs {count} vectors, more than the limit of {count - 1}"):
+        confirm.plan(cell)
+
+
+@pytest.mark.parametrize("prefix", ["held", "outward", "end"])
 @pytest.mark.parametrize("value", [None, math.nan])
 def test_missing_or_garbled_measurement_fails(prefix, value):
     cell = own("ala_nand3_1")

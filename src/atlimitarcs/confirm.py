@@ -16,6 +16,8 @@ PULL = 1e6
 PULL_LOW = 0.3
 PULL_HIGH = 0.7
 TOLERANCE = 0.1
+# the held walk grows as n 4^n with n inputs, so a deck longer than this is refused before it is written
+MAX_SEGMENTS = 4096
 
 
 class ConfirmError(Exception):
@@ -36,7 +38,7 @@ class Segment:
 
 @dataclass(frozen=True)
 class Excursion:
-    """The largest departure of a held output from its rail towards the delay threshold."""
+    """The largest departure of a held output from its rail, towards the delay threshold or away from it."""
     output: str
     volts: float
     share: float
@@ -164,6 +166,9 @@ def plan(cell):
     numbers = [vector_number(cell, values) for values in vectors]
     arcs = len(vectors)
     vectors += [vector_values(cell, number) for number in held_walk(cell, numbers)]
+    if len(vectors) > MAX_SEGMENTS:
+        raise ConfirmError(f"{cell.name}: the confirmation needs {len(vectors)} vectors, more than the limit of "
+                           f"{MAX_SEGMENTS}")
 
     found = []
     for number, vector in enumerate(vectors):
@@ -227,9 +232,10 @@ def build(cell, corner, segments=None):
                 measures.append((f"middle_{number}_{output}",
                                  f"find v({output}) at={decks.number(start + segment.length / 2 - EDGE)}"))
             if output in segment.held:
-                extreme = "min" if cell.truth[output][index] == "1" else "max"
-                measures.append((f"held_{number}_{output}",
-                                 f"{extreme} v({output}) from={decks.number(start)} to={decks.number(end)}"))
+                inward, outward = ("min", "max") if cell.truth[output][index] == "1" else ("max", "min")
+                window = f"v({output}) from={decks.number(start)} to={decks.number(end)}"
+                measures += [(f"held_{number}_{output}", f"{inward} {window}"),
+                             (f"outward_{number}_{output}", f"{outward} {window}")]
             for name, text in measures:
                 lines.append(f"meas tran {name} {text}")
                 names.append(name)
@@ -280,7 +286,8 @@ def judge(cell, corner, segments, values, threshold):
                     raise ConfirmError(f"{where} reaches {extreme:.3f} V, across the delay threshold "
                                        f"{level:.3f} V, as {segment.pin} switches from {previous} after {before}; "
                                        f"recognition holds it at {expected}")
-                volts = abs(extreme - rail)
+                outward = _measured(values, f"outward_{number}_{output}", where)
+                volts = max(abs(extreme - rail), abs(outward - rail))
                 if worst is None or volts > worst.volts:
                     worst = Excursion(output, volts, volts / vdd, vector, segment.pin, previous, before)
     return worst
