@@ -11,8 +11,8 @@ CORNER = "tt_025C_1v80"
 EBUFN = "sky130_fd_sc_hd__ebufn_1"
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 
-# slews in ns around the two jumps of the disable delay of the kit's ebufn_1 (1 to Z)
-SLEWS = (0.0155, 0.0192, 0.0231, 0.0249, 0.0297)
+# slews in ns where the held current's last crossing jumped by 19 ps, and where the charge delay jumps
+SLEWS = (0.0231, 0.0249, 0.100, 0.105)
 ESTIMATE = 30e-12
 
 
@@ -32,30 +32,36 @@ def cell(name):
 
 
 @pytest.fixture(scope="module")
-def disable_delays(corner, pool):
-    """Last crossing (the library's definition) and first crossing of a tenth of the held current, in ps."""
+def disable_points(corner, pool):
+    """Disable delay and transition of both edges of the kit's ebufn_1 at SLEWS, by driven level."""
     thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
-    [setup] = [setup for setup in tables.setups(cell(EBUFN), corner, thresholds)
-               if setup.kind == "three_state_disable" and setup.driven() == "1"]
-    points = []
-    for slew in SLEWS:
-        point = tables.disable_point(setup, slew * 1e-9, estimate=ESTIMATE)
-        first = (f"meas tran delay_first trig v(TE_B) val={corner.vdd / 2} rise=1 "
-                 f"targ i(vhold_Z) val=$&current_off cross=1\n"
-                 'echo "delay_first = $&delay_first"\n')
-        points.append(Point(point.lines.replace("destroy all", first + "destroy all"),
-                            point.names + ["delay_first"], point.where))
-    [values] = pool.run([Job(setup.fixed, points, setup.includes, setup.label)])
-    return ([value["delay_1"] * 1e12 for value in values], [value["delay_first"] * 1e12 for value in values])
+    setups = [setup for setup in tables.setups(cell(EBUFN), corner, thresholds)
+              if setup.kind == "three_state_disable"]
+    jobs = [Job(setup.fixed, [tables.disable_point(setup, slew * 1e-9, estimate=ESTIMATE) for slew in SLEWS],
+                setup.includes, setup.label) for setup in setups]
+    return {setup.driven(): [tables.assign(setup, values) for values in measured]
+            for setup, measured in zip(setups, pool.run(jobs))}
 
 
-def test_ebufn_disable_jumps_under_either_crossing(disable_delays):
-    last, first = disable_delays
+def within_bound(first, second):
+    return all(abs(second[name] - value) <= max(tables.BOUND_FRACTION * abs(value), tables.BOUND_TIME)
+               for name, value in first.items())
 
-    # the held current falls to about 6% and a later pulse takes it back to about a tenth
-    assert last[2] - last[3] > 15 and abs(last[3] - last[4]) < 3 and abs(last[0] - last[2]) < 3
-    assert first[0] - first[1] > 15 and abs(first[1] - first[3]) < 3
-    assert last[2] == pytest.approx(45.4, abs=1) and last[3] == pytest.approx(26.2, abs=1)
+
+@pytest.mark.parametrize("driven", ["0", "1"])
+def test_ebufn_disable_holds_across_the_current_crossing_jump(disable_points, driven):
+    # the held current's last crossing of a tenth moved by 19 ps here on the 1 to Z edge
+    at_0231, at_0249 = disable_points[driven][:2]
+    assert within_bound(at_0231, at_0249), (at_0231, at_0249)
+
+
+@pytest.mark.parametrize("driven", ["0", pytest.param("1", marks=pytest.mark.xfail(
+    strict=True, reason="listed miss: the node between the output stage's two p devices discharges into Z "
+                        "after the stage lets go and brings about half of the 1 to Z charge, so half of the "
+                        "charge moves from about 40 to 67 ps between slews of 0.100 and 0.105 ns"))])
+def test_ebufn_disable_charge_delay_is_continuous_near_0_1_ns(disable_points, driven):
+    at_100, at_105 = disable_points[driven][2:]
+    assert within_bound(at_100, at_105), (at_100, at_105)
 
 
 def test_a21oi_glitch_is_charge_from_the_inner_node(corner, pool):

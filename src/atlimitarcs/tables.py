@@ -39,6 +39,11 @@ HISTORY_START = 0.05e-9
 HISTORY_EDGE = 20e-12
 DISABLE_WAIT = 0.05e-9
 RELEASE_WAIT = 0.5e-9
+# a disable edge must deliver at least its driving current's charge over this time after the input's 50%
+# crossing, because a shorter course has no half that the step can resolve
+MIN_CHARGE_TIME = 1e-12
+# shortest time after a disable edge over which its total charge is read
+DISABLE_WINDOW = 1.5e-9
 
 # Liberty times Z to 1 and 0 to Z as rise, Z to 0 and 1 to Z as fall
 TRISTATE_EDGE = {("three_state_enable", "1"): "rise", ("three_state_enable", "0"): "fall",
@@ -274,11 +279,14 @@ def _where(slew, load=None):
     return f"slew {slew * 1e9:.4g} ns" + (f", load {load * 1e15:.4g} fF" if load is not None else "")
 
 
-def _single_edge(setup, slew, estimate, rule, load=None):
-    """Window and control lines of a point whose input makes one edge, away from its start level."""
+def _single_edge(setup, slew, estimate, rule, load=None, after=None):
+    """Window and control lines of a point whose input makes one edge, away from its start level; the
+    transient runs on for after, else for the output's settling time, once the edge is over."""
     rule = rule or steps.rule()
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
-    stop = start + ramp + settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
+    if after is None:
+        after = settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
+    stop = start + ramp + after
     loads = {setup.arc.output: load} if load is not None else {}
     lines = [
         *stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads),
@@ -333,34 +341,46 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
     return measured(lines, names, _where(slew, load), rule, refinement((1,)))
 
 
-def disable_point(setup, slew, estimate=None, rule=None):
-    """Disable edge into an output held at VDD/2: the time until the stage's current falls below a tenth
-    for good, and the time it takes from 80% to 20% of its value before the edge.
+def disable_point(setup, slew, estimate=None, rule=None, window=DISABLE_WINDOW):
+    """Disable edge into an output held at VDD/2: the charge that the stage delivers into the held output,
+    counted from the input's 50% crossing, reaches half of its total at the delay, and the transition runs
+    from 20% to 80% of it. The total is read at the end of the transient, which runs on after the input edge
+    for window, or for the output's settling time where that is longer.
 
-    The gate's coupling into the held output adds a pulse while the input ramps, so the last crossing of
-    each level is taken. The held output makes the load irrelevant, so the point has no load and one
-    transient serves a row.
+    A stage that lets go exponentially delivers its charge along the curve of an RC's voltage, so the
+    charge levels follow the delay and slew thresholds. The charge is an integral over the time points,
+    which a cubic crossing does not help, so the point runs under the straight-line CHARGE_RULE. The held
+    output makes the load irrelevant, so the point has no load and one transient serves a row.
     """
     estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
-    rule = rule or steps.rule()
-    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule)
+    rule = rule or steps.rule(CHARGE_RULE)
+    if rule.crossing != "linear":
+        raise TablesError(f"{setup.label}: a disable point reads its charge on the straight line, "
+                          f"not under the {rule.crossing} rule {rule.name}")
+    after = max(window, settling(estimate, setup.delay(FIRST_LOAD)))
+    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, after=after)
     levels, vdd = setup.thresholds, setup.thresholds.vdd
     source = f"i(vhold_{setup.arc.output})"
     lines += [
         f"meas tran current_before find {source} at={decks.number(start)}",
         f"meas tran current_after find {source} at={decks.number(stop - SETTLE_MARGIN)}",
-        "let current_off = current_before * " + decks.number(DISABLE_SHARE),
-        "let current_upper = current_before * " + decks.number(levels.slew_upper),
-        "let current_lower = current_before * " + decks.number(levels.slew_lower),
         f"meas tran input_1 when v({setup.arc.input})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
+        f"let charge = integ({source})",
+        "meas tran charge_start find charge at=$&input_1",
+        "let delivered = charge - charge_start",
+        "let charge_total = delivered[length(delivered) - 1]",
     ]
-    for name, level in (("output_1", "current_off"), ("first_1", "current_upper"), ("last_1", "current_lower")):
-        lines += measure_lines(name, source, level, "cross=last", rule.crossing == "cubic", variable=True)
+    for level, fraction in (("charge_delay", levels.delay_output), ("charge_lower", levels.slew_lower),
+                            ("charge_upper", levels.slew_upper)):
+        lines.append(f"let {level} = charge_total * {decks.number(fraction)}")
+    for name, level in (("output_1", "charge_delay"), ("first_1", "charge_lower"), ("last_1", "charge_upper")):
+        lines += measure_lines(name, "delivered", level, f"cross=last from={decks.number(start)}", False,
+                               variable=True)
     lines += ["let delay_1 = output_1 - input_1", "let slew_1 = last_1 - first_1"]
-    names = ["delay_1", "slew_1", "current_before", "current_after"]
+    names = ["delay_1", "slew_1", "current_before", "current_after", "charge_total"]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     lines.append("destroy all")
-    return measured(lines, names, _where(slew), rule, refinement((1,)))
+    return Point("\n".join(lines), names, _where(slew))
 
 
 def assign(setup, values):
@@ -400,29 +420,39 @@ def _assign_enable(setup, values):
 
 def _assign_disable(setup, values):
     # a stage driving high pushes current into the held output, which the source sinks
-    before, after = values["current_before"], values["current_after"]
+    before, after, total = values["current_before"], values["current_after"], values["charge_total"]
     expected = 1.0 if setup.driven() == "1" else -1.0
     if before * expected < MIN_DRIVE_CURRENT:
         raise TablesError(f"{setup.label}: the enabled output drives {before:.4g} A into the held output, "
                           f"not a current of the driven level's sign above {MIN_DRIVE_CURRENT:.0e} A")
     if abs(after) > DISABLE_SHARE * abs(before):
         raise TablesError(f"{setup.label}: the output stage still drives {after:.4g} A after the disable edge")
+    least = MIN_CHARGE_TIME * abs(before)
+    if total * expected < least:
+        raise TablesError(f"{setup.label}: the stage delivers {total:.4g} C into the held output after the "
+                          f"disable edge, not a charge of the driven level's sign above {least:.4g} C")
     delay, transition = setup.names()
     return {delay: values["delay_1"], transition: values["slew_1"] / setup.thresholds.derate}
 
 
-def disable_by_pull(setup, slew, load, resistance, rule=None):
+def pull_estimate(setup, load, resistance):
+    """Expected transition of a pulled output: the departure can take as long as the pull's time constant
+    with the cell's own output capacitance."""
+    return max(setup.transition(load), resistance * (load + PULL_CAPACITANCE))
+
+
+def disable_by_pull(setup, slew, load, resistance, rule=None, window=None):
     """The second definition of a disable delay: the output, pulled to the opposite rail through a resistor,
-    departs by a tenth of VDD from its driven level. Returns the job of one point."""
+    departs by a tenth of VDD from its driven level. Returns the job of one point, whose transient runs on
+    for window after the input edge, else for the settling time of the pull."""
     vdd = setup.corner.vdd
     opposite = "VGND_pull" if setup.driven() == "1" else "VPWR_pull"
     extra = [f"v_{opposite} {opposite} 0 {decks.number(0.0 if setup.driven() == '1' else vdd)}",
              f"rpull_{setup.arc.output} {setup.arc.output} {opposite} {decks.number(resistance)}"]
     fixed, includes = fixed_deck(setup.cell, setup.arc.input, setup.state, setup.corner, [setup.arc.output],
                                  setup.label + " pulled", setup.start(), extra)
-    # the departure can take as long as the pull's time constant with the cell's own output capacitance
-    estimate = max(setup.transition(load), resistance * (load + PULL_CAPACITANCE))
-    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, load)
+    estimate = pull_estimate(setup, load, resistance)
+    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, load, after=window)
     levels = setup.thresholds
     departure = -DISABLE_SHARE * vdd if setup.driven() == "1" else DISABLE_SHARE * vdd
     output = f"v({setup.arc.output})"
