@@ -54,15 +54,18 @@ this cell therefore depends on the order of the vectors. ``tests/test_kit_findin
 listed miss (an expected failure): a check that does not depend on the order would have to start each
 edge from the worst charge on every inner node. The own ala_a21oi_1 passes the check in the built order.
 
-At tt_025C_1v80 the cell_fall of ebufn_1's disable arc (1 to Z) jumps from 45.4 ps at a 0.0231 ns slew to
-26.2 ps at 0.0249 ns. The current that the stage drives into the held output falls to about 6% of its
-value before the edge, and a later pulse, about 45 ps after TE_B crosses half the supply, takes it back
-to about a tenth. Whether that pulse crosses a tenth depends on the slew, so the last crossing jumps by
-19 ps between 0.0231 and 0.0249 ns. Taking the first crossing instead moves the jump, and does not
-remove it: at 0.0155 ns the current does not fall below a tenth before the pulse, and the first crossing
-jumps by 20 ps between 0.0155 and 0.0192 ns. No bilinear table can follow either. The own ala_ebufn_1 has
-no such pulse in its tables. ``tests/test_kit_findings.py`` runs both crossings over these slews on the
-committed extraction, and the charge on a21oi_1's inner node.
+Under the disable definition that the tables used before the delivered charge, the last crossing of a
+tenth of the held current, the cell_fall of ebufn_1's disable arc (1 to Z) at tt_025C_1v80 jumped from
+45.4 ps at a 0.0231 ns slew to 26.2 ps at 0.0249 ns. The current that the stage drives into the held
+output falls to about 6% of its value before the edge, and a later pulse, about 45 ps after TE_B crosses
+half the supply, takes it back to about a tenth. Whether that pulse crosses a tenth depends on the slew,
+so the last crossing jumped by 19 ps between 0.0231 and 0.0249 ns. Taking the first crossing instead
+moved the jump, and did not remove it: at 0.0155 ns the current does not fall below a tenth before the
+pulse, and the first crossing jumped by 20 ps between 0.0155 and 0.0192 ns. No bilinear table can follow
+either. The charge definition (:doc:`measurement`) holds across that pair, and jumps instead between
+0.100 and 0.105 ns, where half of the charge lies at the border between the stage letting go and the
+discharge of the node between its p devices. ``tests/test_kit_findings.py`` runs the charge definition
+at these slews on the committed extraction, and the charge on a21oi_1's inner node.
 
 Results
 -------
