@@ -191,12 +191,11 @@ switching input, v and u, for example::
   nand2_shared_node tt_027C_1v80: Y at A=1 B=0 reaches 0.802 V, across the delay threshold 0.900 V,
   as A switches from A=0 B=0 after A=0 B=1; recognition holds it at 1
 
-Short of the threshold, the largest excursion of a held output from its rail towards the threshold is
-reported as a share of VDD, without a verdict, because charge sharing moves the held output of a correct
+Short of the threshold, the largest excursion of a held output from its rail, towards the threshold or
+away from it, is reported as a share of VDD, without a verdict, because charge sharing moves the held output of a correct
 cell by more than a tenth of VDD under a 20 ps edge and 1 fF. The kit's a21oi_1 is lifted by 0.193 V
 (10.7% of VDD) at tt_025C_1v80 when A1 rises at A2=0 B1=1 after the inner node between the n devices of A1
-and A2 was charged from a high Y (:doc:`kitref`). The excursion of an output that moves away from the
-threshold (above VDD while held high) is not counted. ``atlimitarcs lib`` prints the excursion on the line
+and A2 was charged from a high Y (:doc:`kitref`). ``atlimitarcs lib`` prints the excursion on the line
 of the confirmation and writes it into the cell's run report (``build/cells/CORNER/CELL.json``) under
 ``report.held_excursion``, or null for a cell without held toggles.
 
@@ -214,9 +213,9 @@ of the confirmation and writes it into the cell's run report (``build/cells/CORN
    * - from, after
      - the vectors v and u
 
-``python doc/runs/held_excursions.py``, run on 2026-12-20 at 23:23 UTC on an empty cache with two
-workers while other simulations shared the machine, gave the excursions below. The confirmations of the
-six cells took 93.1 s of ngspice over the four corners, one transient a deck.
+``python doc/runs/held_excursions.py --jobs 3``, run on 2026-12-20 at 23:41 UTC on an empty cache while
+other simulations shared the machine, gave the excursions below. The confirmations of the six cells took
+89.0 s of ngspice over the four corners, one transient a deck.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +253,7 @@ six cells took 93.1 s of ngspice over the four corners, one transient a deck.
      - 0.2%
      - 0.1%
      - 0.1%
-     - 0.1%
+     - 0.2%
      - X at A0=1 A1=1 S=1 as S rises, after A0=1 A1=0 S=0
    * - ala_ebufn_1
      - 12

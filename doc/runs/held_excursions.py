@@ -1,5 +1,5 @@
 """The confirmation of cells at every corner of a limits file: its vectors, its ngspice seconds and the
-largest excursion of a held output towards the delay threshold.
+largest excursion of a held output from its rail.
 
 python doc/runs/held_excursions.py [--jobs N] [--limits FILE] [NETLIST ...], from the project folder, on an
 empty cache of its own. Each netlist holds one cell. Without netlists the own cells are confirmed at the
