@@ -12,9 +12,10 @@ ACCURACY = re.compile(r":(arcs|reference)\b|\b(fit_unseen|playback|limits_confir
 
 
 def accuracy_rows(text):
-    """Rows that hold an accuracy figure; a gate that is not built yet may stand on the list."""
+    """Rows that hold an accuracy figure. A gate that is not built yet may stand on the list, and so may an
+    item of signoff's that signoff itself cannot judge ('tool:'), whose own stand-in check gates CI."""
     return [(number, key) for number, key, reason in rows(text)
-            if ACCURACY.search(f"{key} {reason}") and not reason.startswith("not built yet:")]
+            if ACCURACY.search(f"{key} {reason}") and not reason.startswith(("not built yet:", "tool:"))]
 
 
 def test_pending_names_no_accuracy_figure():
@@ -36,6 +37,12 @@ def test_tool_rows_say_what_was_seen():
 ])
 def test_accuracy_rows_are_found(row):
     assert accuracy_rows(row + "\n") == [(1, row.split()[0])]
+
+
+def test_a_tool_row_names_its_stand_in():
+    for number, key, reason in rows(PENDING.read_text()):
+        if reason.startswith("tool:") and ":arcs:" in key:
+            assert "three_state_tables" in reason, f"line {number}"
 
 
 def test_a_gate_not_built_yet_may_stand():
