@@ -6,6 +6,16 @@ The cells are transistor netlists in ``cells/NAME.spice``, drawn from ``sky130_f
 ``cells/NAME.v``, written by hand, whose function recognition must reproduce (``atlimitarcs arcs
 cells/NAME.spice --expect cells/NAME.v``). Every cell has the supply pins VPWR, VGND, VPB and VNB.
 
+Device sizes are read in micrometres, in the kit's scaled form (w=650000u is 0.65 um) or bare (w=0.65),
+because the kit's model files set ``.option scale=1.0u``. ngspice picks a model bin by the length and by the
+width of one finger (w/nf), taking a bin as lmin <= size < lmax, and stops on a device that falls in no bin
+with a message that names neither the netlist nor its line. The reader therefore holds each device to the
+bins of its kit model (the ``.model NAME.N`` lines that the device's subcircuit places, through a wrapper
+where there is one) and refuses one that falls in none with its file, line, size and the bins' range. The
+commands that simulate check every corner's process, and ``atlimitarcs arcs``, which has no corner, checks
+the tt section. The combined models share one ``models_fet.spice`` over all sections, so the bins are the same
+at every corner of this kit (nfet_01v8 and pfet_01v8_hvt: l 0.15 to 20.2 um, w 0.42 to 1010 um a finger).
+
 .. list-table::
    :header-rows: 1
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from atlimitarcs import build, cli, corners, liberty, tables
+from atlimitarcs import build, cli, corners, liberty, options, tables
 from atlimitarcs.pool import Pool, SimulationError
 from atlimitarcs.progress import Progress
 
@@ -64,7 +64,7 @@ def test_budget_options_must_be_positive(capsys, option, value, fails):
 
 
 def test_budget_units():
-    budget = cli.budget(cli.lib_options(["--period", "2", "--current-density", "0.5", "--wire-width", "0.2"]))
+    budget = options.budget(cli.lib_options(["--period", "2", "--current-density", "0.5", "--wire-width", "0.2"]))
     assert budget.period == pytest.approx(2e-9)
     # 0.5 mA/um over 0.2 um is 0.1 mA
     assert budget.current == pytest.approx(0.1e-3)

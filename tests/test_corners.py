@@ -44,3 +44,15 @@ def test_model_section_lists_the_process_files():
     assert all(path.exists() for path in includes)
     with pytest.raises(corners.CornerError, match="nokit"):
         corners.model_section("nokit")
+
+
+def test_process_the_kit_lacks_names_the_limits_file():
+    path = CASES / "nokit_process.limits.toml"
+    with pytest.raises(corners.CornerError, match=rf"^{path}: corner nokit_027C_1v80: process 'nokit' is not a "
+                                                  r"section of .*sky130\.lib\.spice$"):
+        corners.load(path)
+
+
+def test_corner_named_twice_fails():
+    with pytest.raises(corners.CornerError, match="^corner ss_125C_1v60 is named twice$"):
+        corners.load(LIMITS, ["ss_125C_1v60", "tt_027C_1v80", "ss_125C_1v60"])

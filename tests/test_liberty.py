@@ -10,7 +10,7 @@ from liberty.parser import parse_liberty
 from liberty.types import select_cell, select_pin
 
 from atlimitarcs.corners import Corner
-from atlimitarcs.liberty import LibertyError, assemble, read_kit_header, write_library
+from atlimitarcs.liberty import LibertyError, assemble, parse, read_kit_header, write_library
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = Corner("tt_027C_1v80", "tt", 1.8, 27.0)
@@ -209,3 +209,19 @@ def test_default_max_transition_is_the_largest_pin_limit(tmp_path, header, order
     assert library["default_max_transition"] == 1.62
     pin = select_pin(select_cell(library, "ala_ebufn_1"), "Z")
     assert (pin["max_transition"], pin["max_capacitance"]) == (1.55, 0.05)
+
+
+GARBLED = 'library (x) {\n  a : 1;\n  b c d;\n}\n'
+
+
+@pytest.mark.parametrize("text, first_line, message", [
+    ("", 1, "x.lib: cannot parse the Liberty file, it is empty"),
+    ("hello world\n", 1, "x.lib:1: cannot parse the Liberty file, 'world' is not expected there"),
+    (GARBLED, 1, "x.lib:3: cannot parse the Liberty file, 'c' is not expected there"),
+    (GARBLED, 40, "x.lib:42: cannot parse the Liberty file, 'c' is not expected there"),
+    ('library (x) {\n  cell (y) {\n', 1, "x.lib:2: cannot parse the Liberty file, the file ends unexpectedly"),
+])
+def test_garbled_liberty_is_named_at_its_line(text, first_line, message):
+    with pytest.raises(LibertyError) as error:
+        parse(text, "x.lib", first_line)
+    assert str(error.value) == message

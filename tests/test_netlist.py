@@ -79,7 +79,7 @@ def test_kit_model_names_need_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(CornerError, match="PDK_ROOT is not set"):
         corners.mosfet_models("tt")
-    with pytest.raises(NetlistError, match=r"ala_inv_1\.spice:0: cannot read the kit's device models: PDK_ROOT"):
+    with pytest.raises(NetlistError, match=r"^cannot read the kit's device models: PDK_ROOT is not set"):
         netlist.read(CELLS / "ala_inv_1.spice")
 
 
@@ -88,7 +88,7 @@ def test_kit_model_names_need_pdk_root(monkeypatch):
     [
         (None, "nokit", "no section 'nokit'"),
         (NOKIT_ROOT, "nokit", "no section 'nokit'"),
-        (NOKIT_ROOT / "nokit", "tt", r"sky130\.lib\.spice: no such file"),
+        (NOKIT_ROOT / "nokit", "tt", r"nokit_pdk/nokit holds no sky130A \(it must name the folder that holds "),
         (NOKIT_ROOT, "missing_file", r"no_such_models\.spice: No such file"),
         (NOKIT_ROOT, "garbled_file", r"garbled_nokit\.spice: not a text file"),
         (NOKIT_ROOT, "no_mosfets", "section no_mosfets defines no 4-terminal MOSFET"),
@@ -99,6 +99,13 @@ def test_kit_model_names_faults(monkeypatch, root, section, text):
         monkeypatch.setenv("PDK_ROOT", str(root))
     with pytest.raises(CornerError, match=text):
         corners.mosfet_models(section)
+
+
+def test_kit_without_its_model_library(monkeypatch, tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CornerError, match=r"sky130A/libs\.tech/combined/sky130\.lib\.spice: no such file"):
+        corners.mosfet_models("tt")
 
 
 def test_missing_include_names_the_include():
@@ -220,3 +227,63 @@ def test_kit_library_reads_one_cell_quickly(kit_spice):
     assert time.perf_counter() - start < 0.5
     assert subckt.pins == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert len(subckt.devices) == 6
+
+
+def one_device(tmp_path, model, sizes):
+    path = tmp_path / "device.spice"
+    path.write_text(f"* one device\n.subckt device D G S B\nX0 D G S B {model} {sizes}\n.ends\n")
+    return netlist.read(path, models={model: model.split("__")[1][0]})
+
+
+@pytest.mark.parametrize(
+    "model, sizes, refused",
+    [
+        # the bins' edges, and just past each: the bins run over l 0.15 to 20 um and w 0.42 to 10 um
+        ("sky130_fd_pr__nfet_bins", "w=0.42 l=0.15", None),
+        ("sky130_fd_pr__nfet_bins", "w=0.4199 l=0.15", "w = 0.4199 um lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=0.42 l=0.1499", "l = 0.1499 um lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=9.99 l=0.15", None),
+        ("sky130_fd_pr__nfet_bins", "w=10 l=0.15", "w = 10 um lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=0.5 l=19.99", None),
+        ("sky130_fd_pr__nfet_bins", "w=0.5 l=20", "l = 20 um lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=650000u l=150000u", None),
+        ("sky130_fd_pr__nfet_bins", "w=1u l=0.15", "w = 1e-06 um lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=-1 l=0.15", "w = -1 um lies outside"),
+        # the fourth bin lacks wmax, so wide and long devices fall in none
+        ("sky130_fd_pr__nfet_bins", "w=2 l=5", "w = 2 um with l = 5 um falls in none of"),
+        ("sky130_fd_pr__nfet_bins", "w=3.6 nf=4 l=5", None),
+        ("sky130_fd_pr__nfet_bins", "w=4 nf=4 l=5", "w/nf = 1 um (w = 4 um, nf = 4) with l = 5 um falls in none of"),
+        ("sky130_fd_pr__nfet_bins", "w=0.8 nf=2 l=0.15", "w/nf = 0.4 um (w = 0.8 um, nf = 2) lies outside"),
+        ("sky130_fd_pr__nfet_bins", "w=0.84 nf=0 l=0.15", "nf = 0 is not a count of fingers"),
+        # the wrapper's bins and its default length of 0.5 um
+        ("sky130_fd_pr__pfet_bins_wrapped", "w=9", None),
+        ("sky130_fd_pr__pfet_bins_wrapped", "w=11", "w = 11 um lies outside the bins of "
+                                                    "sky130_fd_pr__pfet_bins_wrapped in the kit's bins section "
+                                                    "(w 0.42 to 10 um a finger, l 0.15 to 1 um, model nokit_pbins"),
+        ("sky130_fd_pr__nfet_bins_unbinned", "w=2000 l=100", None),
+        ("sky130_fd_pr__nfet_bins_unbinned", "w=-1 l=0.15", "l = 0.15 um and w = -1 um must both be positive"),
+        ("sky130_fd_pr__pfet_bins_doubled", "w=1 l=0.15", "cannot check its size against the kit's "
+                                                          "sky130_fd_pr__pfet_bins_doubled: "),
+    ],
+)
+def test_sizes_against_the_bins_of_a_made_up_kit(monkeypatch, tmp_path, model, sizes, refused):
+    monkeypatch.setenv("PDK_ROOT", str(NOKIT_ROOT))
+    subckt = one_device(tmp_path, model, sizes)
+    if refused is None:
+        netlist.check_sizes(subckt, "bins")
+        return
+    with pytest.raises(NetlistError) as error:
+        netlist.check_sizes(subckt, "bins")
+    assert str(error.value).startswith(f"{tmp_path}/device.spice:3: X0: {refused}")
+    if "doubled" in model:
+        assert str(error.value).endswith("does not hand its own l, w and nf to its transistor, so its bins are "
+                                         "not known")
+
+
+def test_bins_of_the_kit_devices_in_use():
+    nfet = corners.device_bins("tt", "sky130_fd_pr__nfet_01v8")
+    pfet = corners.device_bins("ss", "SKY130_FD_PR__PFET_01V8_HVT")
+    assert (nfet.model, len(nfet.sizes), nfet.span()) == ("nshort_model", 48, ((0.15, 20.2), (0.42, 1010.0)))
+    assert (pfet.model, len(pfet.sizes), pfet.span()) == ("phighvt_model", 48, ((0.15, 20.2), (0.42, 1010.0)))
+    for name in ("ala_inv_1", "ala_inv_4", "ala_nand3_1", "ala_a21oi_1", "ala_mux2_1", "ala_ebufn_1"):
+        netlist.check_sizes(netlist.read(CELLS / f"{name}.spice"), "ss")

@@ -70,15 +70,24 @@ def test_second_run_is_all_cache_hits(tmp_path, monkeypatch):
     assert again.stats["decks"] == 0 and again.stats["transients"] == 0
 
 
-@pytest.mark.parametrize("damage", ["garbled", "other key"])
+@pytest.mark.parametrize("damage", ["garbled", "other key", "not utf-8", "changed value", "no digest"])
 def test_corrupt_entry_is_deleted_and_rerun(tmp_path, damage):
     job = rc_job([1e-12])
     make_pool(tmp_path).run([job])
     [path] = entries(tmp_path)
+    entry = json.loads(path.read_text())
     if damage == "garbled":
         path.write_text('{"key": "' + path.stem[:10])
-    else:
+    elif damage == "other key":
         path.write_text(json.dumps({"key": "0" * 64, "results": {"tdel": 1.0}, "log": []}))
+    elif damage == "not utf-8":
+        path.write_bytes(b"\xff\xfe" + path.read_bytes()[2:])
+    elif damage == "changed value":
+        entry["results"]["tdel"] *= 1.3
+        path.write_text(json.dumps(entry))
+    else:
+        del entry["digest"]
+        path.write_text(json.dumps(entry))
 
     again = make_pool(tmp_path)
     [[result]] = again.run([job])
@@ -234,7 +243,11 @@ def test_default_spiceinit_is_kit_spinit(tmp_path, monkeypatch):
 
 def test_missing_spinit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(PoolError, match="spinit"):
+    with pytest.raises(PoolError, match="nokit holds no sky130A"):
+        Pool(jobs=1)
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(PoolError, match="combined/spinit: no such file"):
         Pool(jobs=1)
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(PoolError, match="PDK_ROOT"):

@@ -3,10 +3,15 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, confirm, corners, liberty, netlist, recognise, tables
+from . import build, corners, liberty, netlist, options, recognise, steps, tables
 from .flow import drive, gather
 from .interpolate import bilinear
-from .pool import Pool
+from .options import UsageError
+from .pool import Pool, PoolError, SimulationError
+
+
+class CentresError(Exception):
+    pass
 
 
 def centre_errors(pool, cell, corner, header, result):
@@ -48,25 +53,56 @@ def centre_errors(pool, cell, corner, header, result):
     return lines
 
 
+def built_result(built, corner, name):
+    """The cell's result from the lib run, which holds its final tables."""
+    path = Path(built) / "cells" / corner.name / f"{name}.json"
+    again = f"atlimitarcs lib --cells {name} --corners {corner.name} --out {built}"
+    try:
+        result = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise CentresError(f"{path}: no such file, so {name} is not built at {corner.name} ({again} builds it)")
+    except (OSError, UnicodeDecodeError, ValueError) as error:
+        raise CentresError(f"{path}: cannot be read ({error}), and {again} builds it again")
+    if not isinstance(result, dict) or result.get("excluded"):
+        reason = result.get("excluded") if isinstance(result, dict) else "not a cell result"
+        raise CentresError(f"{path}: {name} has no tables at {corner.name} ({reason})")
+    return result
+
+
 def run(argv):
     parser = argparse.ArgumentParser(
         prog="atlimitarcs centres",
         description="simulate the cell centres of built tables, which the probes leave out, and compare them "
                     "with the judge's estimate")
-    parser.add_argument("--cells", required=True)
-    parser.add_argument("--corners", required=True)
+    parser.add_argument("--cells", type=options.names, required=True)
+    parser.add_argument("--corners", type=options.names, required=True)
     parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
     args = parser.parse_args(argv)
-    pool = Pool(jobs=args.jobs)
-    header = liberty.read_kit_header()
-    for corner in corners.load(corners.LIMITS, args.corners.split(",")):
-        for name in args.cells.split(","):
-            cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
-            result = json.loads((args.built / "cells" / corner.name / f"{name}.json").read_text())
+    try:
+        options.chosen(args.cells, "--cells", "cell")
+        options.chosen(args.corners, "--corners", "corner")
+        options.jobs(args.jobs)
+        header = liberty.read_kit_header()
+        work = []
+        for corner in corners.load(corners.LIMITS, args.corners):
+            for name in args.cells:
+                subckt = netlist.read(args.cells_dir / f"{name}.spice", cell=name)
+                netlist.check_sizes(subckt, corner.process)
+                work.append((recognise.recognise(subckt), corner, built_result(args.built, corner, name)))
+        pool = Pool(jobs=args.jobs)
+        options.pool_folders(pool)
+        for cell, corner, result in work:
             for line in centre_errors(pool, cell, corner, header, result):
                 print(line)
+    except (CentresError, UsageError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
+            netlist.NetlistError, recognise.RecognitionError, tables.TablesError, steps.StepError) as error:
+        print(f"atlimitarcs centres: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs centres: {options.file_error(error)}", file=sys.stderr)
+        return 1
     print(pool.report_line("centres"))
     return 0
 

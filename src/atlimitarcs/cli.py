@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist,
-               pending, recognise, spef, sta, steps, study, techmap, verify)
+               options, pending, recognise, spef, sta, steps, study, techmap, verify)
+from .options import UsageError, budget, budget_options
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
 
@@ -27,18 +28,10 @@ commands:
 """
 
 
-class UsageError(Exception):
-    pass
-
-
-def _names(text):
-    return [name.strip() for name in text.split(",") if name.strip()]
-
-
 def lib_parser():
     parser = argparse.ArgumentParser(prog="atlimitarcs lib", description="characterise cells and write Liberty")
-    parser.add_argument("--cells", type=_names, default=build.CELLS, help="comma-separated cell names")
-    parser.add_argument("--corners", type=_names, default=None,
+    parser.add_argument("--cells", type=options.names, default=build.CELLS, help="comma-separated cell names")
+    parser.add_argument("--corners", type=options.names, default=None,
                         help="comma-separated corner names (default: every corner of the limits file)")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--out", type=Path, default=Path("build"))
@@ -59,23 +52,6 @@ def lib_parser():
                              "every row of a built cell still holds")
     budget_options(parser)
     return parser
-
-
-def budget_options(parser):
-    parser.add_argument("--period", type=float, default=limits.DEFAULT_PERIOD * 1e9,
-                        help="clock period T in ns, whose 0.9 sets the time limit (default %(default)g)")
-    parser.add_argument("--current-density", type=float, default=limits.DEFAULT_CURRENT_DENSITY * 1e3 / 1e6,
-                        help="RMS current density J per unit wire width in mA/um (default %(default)g)")
-    parser.add_argument("--wire-width", type=float, default=limits.DEFAULT_WIRE_WIDTH * 1e6,
-                        help="wire width w in um, so the current limit is J w (default %(default)g)")
-
-
-def budget(args):
-    for name in ("period", "current_density", "wire_width"):
-        value = getattr(args, name)
-        if not value > 0 or value == float("inf"):
-            raise UsageError(f"--{name.replace('_', '-')} must be a positive number, not {value}")
-    return limits.Budget(args.period * 1e-9, args.current_density * 1e-3 / 1e-6, args.wire_width * 1e-6)
 
 
 def command_line(args):
@@ -102,27 +78,35 @@ def command_line(args):
 
 def lib_options(argv):
     args = lib_parser().parse_args(argv)
-    if not args.cells:
-        raise UsageError("no cell was named (--cells is empty)")
+    options.chosen(args.cells, "--cells", "cell")
     if args.corners is None:
         try:
             args.corners = [corner.name for corner in corners.load(args.limits)]
         except corners.CornerError as error:
             raise UsageError(str(error))
-    if not args.corners:
-        raise UsageError("no corner was named (--corners is empty)")
+    options.chosen(args.corners, "--corners", "corner")
     if args.pending is not None and not args.keep_going:
         raise UsageError("--pending needs --keep-going, without which any part left out stops the run")
-    if args.jobs is not None and args.jobs < 1:
-        raise UsageError(f"--jobs must be at least 1, not {args.jobs}")
+    options.jobs(args.jobs)
     budget(args)
     return args
+
+
+def check_cells(names, cells_dir, chosen):
+    """Read every cell and hold its device sizes to the bins of each corner's models, before any simulation."""
+    for name in names:
+        subckt = netlist.read(Path(cells_dir) / f"{name}.spice", cell=name)
+        for process in sorted({corner.process for corner in chosen}):
+            netlist.check_sizes(subckt, process)
 
 
 def lib(argv):
     try:
         args = lib_options(argv)
+        check_cells(args.cells, args.cells_dir, corners.load(args.limits, args.corners))
+        options.writable(args.out, "--out")
         pool = Pool(jobs=args.jobs, progress=Progress())
+        options.pool_folders(pool)
         library = build.Library(args.library, args.lib_folder, args.kit_index, not args.unconditional_only)
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
                   command=command_line(args), budget=budget(args), library=library, keep_going=args.keep_going,
@@ -131,6 +115,9 @@ def lib(argv):
             liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError, limits.LimitsError,
             driver.DriverError, steps.StepError) as error:
         print(f"atlimitarcs lib: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs lib: {options.file_error(error)}", file=sys.stderr)
         return 1
     return 0
 

@@ -6,7 +6,10 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import kit, tables
+from . import corners, kit, options, tables
+from .options import UsageError
+
+KIT_LIMITS = Path("signoff/kitref.limits.toml")
 
 # a kit value this close to zero (a disable delay at its sign change) has no meaningful relative error
 SMALLEST_VALUE = 2e-3
@@ -101,10 +104,15 @@ def run(argv):
                                      description="compare a reference library with the kit's tables at the "
                                                  "kit's own index points")
     parser.add_argument("--built", type=Path, default=Path("build/kitref"))
-    parser.add_argument("--corners", default="tt_025C_1v80,tt_100C_1v80,ss_n40C_1v60,ss_100C_1v60")
+    parser.add_argument("--corners", type=options.names,
+                        default=["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
+    parser.add_argument("--limits", type=Path, default=KIT_LIMITS,
+                        help="limits file of the reference library, whose corners --corners names")
     args = parser.parse_args(argv)
     try:
-        for corner_name in args.corners.split(","):
+        options.chosen(args.corners, "--corners", "corner")
+        corners.load(args.limits, args.corners)
+        for corner_name in args.corners:
             files = sorted((args.built / "cells" / corner_name).glob("*.json"))
             if not files:
                 raise CompareError(f"{args.built / 'cells' / corner_name}: no cell results")
@@ -127,7 +135,7 @@ def run(argv):
                 raise CompareError(f"{corner_name}: no cell of the library to compare")
             print(f"{corner_name}: median {statistics.median(pooled) * 100:.1f}% over {len(pooled)} points of the "
                   f"kit's index")
-    except (CompareError, kit.KitError, OSError, ValueError, KeyError) as error:
+    except (CompareError, UsageError, corners.CornerError, kit.KitError, OSError, ValueError, KeyError) as error:
         print(f"atlimitarcs compare: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from liberty.parser import ExceptionWithLineNum, parse_liberty
 
 KIT_HEADER = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -34,6 +34,29 @@ PREFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 class LibertyError(Exception):
     pass
+
+
+def parse(text, path, first_line=1):
+    """parse_liberty, with a failure given at its line of the file. first_line is the file's line of the text's
+    first line, for a group cut out of a library."""
+    if not text.strip():
+        raise LibertyError(f"{path}: cannot parse the Liberty file, it is empty")
+    try:
+        return parse_liberty(text)
+    except ExceptionWithLineNum as error:
+        # the parser counts the newlines it has read, and it reads one token past the fault
+        line = first_line + error.line_num - (1 if error.char_num == 0 and error.line_num else 0)
+        cause = error.e
+        actual = getattr(cause, "actual", "")
+        if actual is None or type(cause).__name__ == "UnexpectedEndOfFile":
+            reason = "the file ends unexpectedly"
+        elif actual:
+            reason = f"{actual!r} is not expected there"
+        else:
+            reason = type(cause).__name__
+        raise LibertyError(f"{path}:{line}: cannot parse the Liberty file, {reason}")
+    except Exception as error:
+        raise LibertyError(f"{path}: cannot parse the Liberty file, {error}")
 
 
 def kit_header_path():
@@ -84,10 +107,7 @@ def read_kit_header(path=None):
     first_cell = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     if first_cell:
         text = text[:first_cell.start()] + "\n}\n"
-    try:
-        library = parse_liberty(text)
-    except Exception as error:
-        raise LibertyError(f"{path}: header cannot be parsed: {error}")
+    library = parse(text, path)
     if getattr(library, "group_name", None) != "library":
         raise LibertyError(f"{path}: no library group")
 

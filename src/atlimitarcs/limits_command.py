@@ -1,15 +1,18 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables
+from . import build, corners, driver, liberty, limits, netlist, options, recognise, steps, tables
 from .corners import Corner
 from .flow import drive, gather
+from .options import UsageError, budget, budget_options
 from .pool import Pool, PoolError, SimulationError
 
 MARK = "extrapolated beyond 125 C"
 TREND_CORNERS = ("ss_n40C_1v60", "ss_027C_1v60", "ss_125C_1v60")
 HIGHEST_SIGNED_OFF = 125.0
+LOWEST_SIGNED_OFF = -40.0
 
 
 class LimitsCommandError(Exception):
@@ -97,29 +100,44 @@ def extrapolate(trend_rows, simulated, period):
             "state": chosen["state"], "edge": chosen["edge"]}
 
 
+def check_temperature(temp):
+    """--temp takes only a temperature above the hottest corner, which the trend of the ss corners reaches."""
+    if temp is None:
+        return
+    if not math.isfinite(temp):
+        raise UsageError(f"--temp {temp:g} is not a temperature")
+    if LOWEST_SIGNED_OFF <= temp <= HIGHEST_SIGNED_OFF:
+        raise UsageError(f"--temp {temp:g} lies within the signed-off corners ({LOWEST_SIGNED_OFF:g} to "
+                         f"{HIGHEST_SIGNED_OFF:g} C), and only a temperature above {HIGHEST_SIGNED_OFF:g} C is "
+                         f"extrapolated")
+    if temp < LOWEST_SIGNED_OFF:
+        raise UsageError(f"--temp {temp:g} lies below the coldest corner ({LOWEST_SIGNED_OFF:g} C), and only a "
+                         f"temperature above {HIGHEST_SIGNED_OFF:g} C is extrapolated")
+
+
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs limits",
                                      description="print the driver model and the load limits of each output")
-    parser.add_argument("--cells", default=",".join(build.CELLS))
-    parser.add_argument("--corners", default=None, help="default: every corner of the limits file")
+    parser.add_argument("--cells", type=options.names, default=build.CELLS)
+    parser.add_argument("--corners", type=options.names, default=None,
+                        help="default: every corner of the limits file")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
     parser.add_argument("--temp", type=float, default=None,
                         help="also simulate ss at 1.60 V and this temperature, above 125 C, and extend the "
                              "trend of the three ss corners to it")
     parser.add_argument("--out", type=Path, default=Path("build"))
-    from .cli import budget, budget_options, UsageError
     budget_options(parser)
     args = parser.parse_args(argv)
     try:
         chosen_budget = budget(args)
-        if args.temp is not None and args.temp <= HIGHEST_SIGNED_OFF:
-            raise UsageError(f"--temp {args.temp:g} lies within the signed-off corners; it takes a "
-                             f"temperature above {HIGHEST_SIGNED_OFF:g} C")
-        pool = Pool(jobs=args.jobs)
+        options.chosen(args.cells, "--cells", "cell")
+        if args.corners is not None:
+            options.chosen(args.corners, "--corners", "corner")
+        options.jobs(args.jobs)
+        check_temperature(args.temp)
         header = liberty.read_kit_header()
-        names = args.corners.split(",") if args.corners else None
-        chosen = corners.load(corners.LIMITS, names)
+        chosen = corners.load(corners.LIMITS, args.corners)
         extra = None
         if args.temp is not None:
             trend_corners = corners.load(corners.LIMITS, list(TREND_CORNERS))
@@ -127,8 +145,15 @@ def run(argv):
             base = trend_corners[0]
             extra = Corner(f"ss_{args.temp:03.0f}C_1v60", base.process, base.vdd, args.temp)
             chosen.append(extra)
-        cells = [recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
-                 for name in args.cells.split(",")]
+            options.writable(args.out / "limits", "--out")
+        cells = []
+        for name in args.cells:
+            subckt = netlist.read(args.cells_dir / f"{name}.spice", cell=name)
+            for process in sorted({corner.process for corner in chosen}):
+                netlist.check_sizes(subckt, process)
+            cells.append(recognise.recognise(subckt))
+        pool = Pool(jobs=args.jobs)
+        options.pool_folders(pool)
         pairs = [(cell, corner) for corner in chosen for cell in cells]
         states = drive(pool, gather(build.characterise_limits(cell, corner, header, chosen_budget, lambda text: None)
                                     for cell, corner in pairs))
@@ -140,6 +165,9 @@ def run(argv):
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
             limits.LimitsError, LimitsCommandError, steps.StepError) as error:
         print(f"atlimitarcs limits: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs limits: {options.file_error(error)}", file=sys.stderr)
         return 1
 
     print(f"period {chosen_budget.period * 1e9:g} ns, J w = {chosen_budget.current * 1e3:g} mA")

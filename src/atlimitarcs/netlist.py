@@ -65,6 +65,7 @@ class Subckt:
 class _Models:
     kinds: dict
     source: str
+    kit: bool = False
 
 
 @dataclass
@@ -316,11 +317,55 @@ def _models(path, models):
             if kind not in ("n", "p"):
                 raise NetlistError(f"given model {name} must be of kind n or p, not {kind!r}")
         return _Models(kinds, "the given model list")
+    # a kit that cannot be read is no fault of the netlist, so the message does not name it
     try:
         kinds = corners.mosfet_models(KIT_SECTION)
     except corners.CornerError as error:
-        raise NetlistError(_where(path, 0) + f"cannot read the kit's device models: {error}")
-    return _Models(kinds, f"the kit's {KIT_SECTION} model section")
+        raise NetlistError(f"cannot read the kit's device models: {error}")
+    return _Models(kinds, f"the kit's {KIT_SECTION} model section", kit=True)
+
+
+def _size(value):
+    return f"{value:.6g}"
+
+
+def check_sizes(subckt, process=KIT_SECTION):
+    """Refuse a device whose length, or width of one finger, lies in no bin of its kit model. ngspice stops on
+    such a device with a message that names neither the netlist nor its line."""
+    for device in subckt.devices:
+        where = _where(device.path, device.line) + f"{device.name}: "
+        try:
+            bins = corners.device_bins(process, device.model)
+        except corners.CornerError as error:
+            raise NetlistError(where + f"cannot check its size against the kit's {device.model}: {error}")
+        values = {**bins.defaults, **device.params}
+        if "l" not in values or "w" not in values:
+            raise NetlistError(where + f"gives no {'l' if 'l' not in values else 'w'}, and the kit's "
+                                       f"{device.model} has no default for it")
+        length, width, fingers = values["l"], values["w"], values.get("nf", 1.0)
+        if not fingers >= 1:
+            raise NetlistError(where + f"nf = {_size(fingers)} is not a count of fingers")
+        finger = width / fingers
+        if not bins.sizes:
+            if not (length > 0 and finger > 0):
+                raise NetlistError(where + f"l = {_size(length)} um and w = {_size(width)} um must both be "
+                                           f"positive")
+            continue
+        if bins.holds(length, finger):
+            continue
+
+        (short, long), (narrow, wide) = bins.span()
+        width_text = f"w = {_size(width)} um" if fingers == 1 else \
+            f"w/nf = {_size(finger)} um (w = {_size(width)} um, nf = {_size(fingers)})"
+        if not corners.within(finger, narrow, wide):
+            found = f"{width_text} lies outside"
+        elif not corners.within(length, short, long):
+            found = f"l = {_size(length)} um lies outside"
+        else:
+            found = f"{width_text} with l = {_size(length)} um falls in none of"
+        raise NetlistError(where + f"{found} the bins of {device.model} in the kit's {process} section "
+                                   f"(w {_size(narrow)} to {_size(wide)} um a finger, l {_size(short)} to "
+                                   f"{_size(long)} um, model {bins.model} in {bins.path})")
 
 
 def read(path, cell=None, rails=None, models=None):
@@ -341,10 +386,17 @@ def read(path, cell=None, rails=None, models=None):
             if len(matches) != 1:
                 raise NetlistError(_where(path, 0) + f"no .subckt {cell}")
             block = matches[0]
-    return _build(block, models, rails)
+    subckt = _build(block, models, rails)
+    if models.kit:
+        check_sizes(subckt)
+    return subckt
 
 
 def read_all(path, models=None):
     blocks = _blocks(path)
     models = _models(path, models)
-    return {name: _build(block, models) for name, block in blocks.items()}
+    found = {name: _build(block, models) for name, block in blocks.items()}
+    if models.kit:
+        for subckt in found.values():
+            check_sizes(subckt)
+    return found

@@ -13,6 +13,8 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import corners
+
 PARSER_VERSION = "1"
 # a deck spends about 0.4 s reading the kit's models before its first point, so one deck holds up to 64 points
 CHUNK = 64
@@ -71,10 +73,10 @@ class Deck:
 
 
 def kit_spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise PoolError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "spinit"
+    try:
+        path = corners.combined_dir() / "spinit"
+    except corners.CornerError as error:
+        raise PoolError(str(error))
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -97,6 +99,12 @@ def ngspice_version():
 @functools.cache
 def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def value_digest(results, log):
+    """SHA-256 of a cache entry's value, so an entry whose value was changed after it was written is found."""
+    text = json.dumps({"results": results, "log": log}, sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def render(job, indices):
@@ -220,6 +228,7 @@ class Pool:
         self.spiceinit = kit_spiceinit() if spiceinit is None else spiceinit
         self.progress = progress
         self.stats = {"decks": 0, "transients": 0, "cache_hits": 0, "ngspice_seconds": 0.0, "wall_seconds": 0.0}
+        self.started = time.monotonic()
         self.seconds_by_label = {}
 
     def key(self, job, point):
@@ -233,8 +242,10 @@ class Pool:
         return digest.hexdigest()
 
     def report_line(self, label):
-        stats = self.stats
-        return (f"{label}: wall {stats['wall_seconds']:.1f} s, ngspice {stats['ngspice_seconds']:.1f} s, "
+        """The run's one summary line. Its wall time counts from the making of the pool, which a command does
+        at its start, so the line gives the whole run and not only the time spent in the pool."""
+        stats, wall = self.stats, time.monotonic() - self.started
+        return (f"{label}: wall {wall:.1f} s, ngspice {stats['ngspice_seconds']:.1f} s, "
                 f"{stats['decks']} decks, {stats['transients']} transients, {stats['cache_hits']} cache hits")
 
     # cache entries
@@ -244,15 +255,16 @@ class Pool:
 
     def _load(self, key, names):
         path = self.entry_path(key)
+
+        # an entry that is not text, does not parse, or whose value no longer matches its digest is run again
         try:
-            text = path.read_text()
-        except FileNotFoundError:
-            return None
-        try:
-            entry = json.loads(text)
+            entry = json.loads(path.read_text())
             results = entry["results"]
             valid = (entry["key"] == key and isinstance(results, dict)
-                     and all(isinstance(value, (int, float)) and math.isfinite(value) for value in results.values()))
+                     and all(isinstance(value, (int, float)) and math.isfinite(value) for value in results.values())
+                     and entry["digest"] == value_digest(results, entry["log"]))
+        except FileNotFoundError:
+            return None
         except (ValueError, KeyError, TypeError):
             valid = False
         if not valid:
@@ -270,7 +282,8 @@ class Pool:
         handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".", suffix=".tmp")
         try:
             with os.fdopen(handle, "w") as stream:
-                json.dump({"key": key, "results": results, "log": log}, stream, indent=1)
+                json.dump({"key": key, "results": results, "log": log, "digest": value_digest(results, log)},
+                          stream, indent=1)
             os.replace(temporary, path)
         except BaseException:
             Path(temporary).unlink(missing_ok=True)

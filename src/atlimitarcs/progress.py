@@ -31,6 +31,8 @@ class Progress:
 
     def show(self):
         self.shown = self.clock()
+        if not self.counts:
+            return
         if self.terminal:
             self.stream.write("\r" + self.text() + "\033[K")
             self.open_line = True

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 from importlib import metadata
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from . import liberty
+from .options import UsageError, file_error, writable_file
 
 TECH_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 DIRECTIONS = {"input": "I", "output": "O", "inout": "B"}
@@ -348,9 +349,11 @@ def pin_directions(liberty_path, cells):
     if not liberty_path.is_file():
         raise SpefError(f"{liberty_path}: no such Liberty file")
     try:
-        library = parse_liberty(liberty_path.read_text())
-    except Exception as error:
-        raise SpefError(f"{liberty_path}: cannot parse the Liberty file: {error}")
+        library = liberty.parse(liberty_path.read_text(), liberty_path)
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpefError(f"{liberty_path}: cannot be read ({error})")
+    except liberty.LibertyError as error:
+        raise SpefError(str(error))
     found = {}
     for group in library.get_groups("cell"):
         name = str(group.args[0]).strip('"')
@@ -564,10 +567,14 @@ def run(argv):
     except SystemExit as error:
         return error.code
     try:
+        writable_file(options.out, "--out")
         found, wires, layers = build(options.netlist, options.liberty, options.wires, options.out, options.design,
                                      options.lef)
-    except SpefError as error:
+    except (SpefError, UsageError) as error:
         print(f"atlimitarcs spef: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs spef: {file_error(error)}", file=sys.stderr)
         return 1
     used = sorted({wire.layer for wire in wires.values()})
     for name in used:

@@ -7,9 +7,8 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from . import limits, spef
+from . import liberty, limits, spef
+from . import options as options_module
 
 SCRIPT = Path(__file__).resolve().parents[2] / "flows" / "sta.tcl"
 DONE = "sta flow done"
@@ -50,7 +49,7 @@ def _run(script, environment, timeout):
 
 def three_state_pins(liberty_path, cells):
     """{cell: {(enable pin, output pin)}} of the tri-state outputs of the named cells."""
-    library = parse_liberty(Path(liberty_path).read_text())
+    library = liberty.parse(Path(liberty_path).read_text(), liberty_path)
     found = {}
     for group in library.get_groups("cell"):
         name = str(group.args[0]).strip('"')
@@ -131,9 +130,9 @@ def _path_report(lines):
     return "\n".join(body) + "\n"
 
 
-def run_sta(liberty, netlist, spef_path, sdf, design="adder_bus", period=limits.DEFAULT_PERIOD * 1e9,
+def run_sta(liberty_path, netlist, spef_path, sdf, design="adder_bus", period=limits.DEFAULT_PERIOD * 1e9,
             input_transition=0.1, load=0.01, script=SCRIPT, timeout=600.0, log=None):
-    _check_inputs({"Liberty file": liberty, "netlist": netlist, "spef": spef_path, "sta script": script})
+    _check_inputs({"Liberty file": liberty_path, "netlist": netlist, "spef": spef_path, "sta script": script})
     for name, value in (("period", period), ("input transition", input_transition), ("load", load),
                         ("timeout", timeout)):
         if not 0 < value < float("inf"):
@@ -141,12 +140,14 @@ def run_sta(liberty, netlist, spef_path, sdf, design="adder_bus", period=limits.
 
     netlist_cells = {name: cell for name, cell, _ in spef.read_netlist(netlist, design).instances}
     try:
-        tri_states = three_state_pins(liberty, set(netlist_cells.values()))
-    except Exception as error:
-        raise StaError(f"{liberty}: cannot parse the Liberty file: {error}")
+        tri_states = three_state_pins(liberty_path, set(netlist_cells.values()))
+    except (OSError, UnicodeDecodeError) as error:
+        raise StaError(f"{liberty_path}: cannot be read ({error})")
+    except liberty.LibertyError as error:
+        raise StaError(str(error))
 
     Path(sdf).parent.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, STA_LIBERTY=str(liberty), STA_NETLIST=str(netlist), STA_DESIGN=design,
+    environment = dict(os.environ, STA_LIBERTY=str(liberty_path), STA_NETLIST=str(netlist), STA_DESIGN=design,
                        STA_SPEF=str(spef_path), STA_SDF=str(sdf), STA_PERIOD=f"{period:g}",
                        STA_INPUT_TRANSITION=f"{input_transition:g}", STA_LOAD=f"{load:g}")
     output, code = _run(script, environment, timeout)
@@ -192,11 +193,17 @@ def run(argv):
     except SystemExit as error:
         return error.code
     try:
+        options_module.writable_file(options.sdf, "--sdf")
+        if options.log is not None:
+            options_module.writable_file(options.log, "--log")
         result = run_sta(options.liberty, options.netlist, options.spef, options.sdf, options.design,
                          options.period, options.input_transition, options.load, options.script, options.timeout,
                          options.log)
-    except (StaError, spef.SpefError) as error:
+    except (StaError, spef.SpefError, options_module.UsageError) as error:
         print(f"atlimitarcs sta: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs sta: {options_module.file_error(error)}", file=sys.stderr)
         return 1
     print(result.report, end="")
     total, done, left = result.annotated["cell arcs"]

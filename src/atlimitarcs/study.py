@@ -7,9 +7,10 @@ import tempfile
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import corners, liberty, netlist, recognise, steps, tables
+from . import corners, liberty, netlist, options, recognise, steps, tables
 from .flow import drive, gather
-from .pool import Job, Point, Pool, SimulationError
+from .options import UsageError
+from .pool import Job, Point, Pool, PoolError, SimulationError
 
 SLEW_POINTS = 8
 LOAD_POINTS = 5
@@ -248,15 +249,12 @@ STUDIED_CELLS = ["ala_inv_1", "ala_inv_4", "ala_nand3_1"]
 STUDIED_CORNERS = ["tt_027C_1v80", "ss_125C_1v60"]
 
 
-def _names(text):
-    return [name for name in text.split(",") if name]
-
-
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs study",
                                      description="measure each time-step rule against the reference")
-    parser.add_argument("--cells", type=_names, default=STUDIED_CELLS, help="comma-separated cell names")
-    parser.add_argument("--corners", type=_names, default=STUDIED_CORNERS, help="comma-separated corner names")
+    parser.add_argument("--cells", type=options.names, default=STUDIED_CELLS, help="comma-separated cell names")
+    parser.add_argument("--corners", type=options.names, default=STUDIED_CORNERS,
+                        help="comma-separated corner names")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     parser.add_argument("--out", type=Path, default=Path("build/study"), help="folder for the report")
     parser.add_argument("--limit", type=float, default=None,
@@ -268,18 +266,33 @@ def run(argv):
     command = " ".join(["atlimitarcs study"] + list(argv))
     day = datetime.date.today().isoformat()
     try:
+        options.chosen(args.cells, "--cells", "cell")
+        options.chosen(args.corners, "--corners", "corner")
+        options.jobs(args.jobs)
+        options.positive(args.limit, "--limit")
+        options.positive(args.slew_limit, "--slew-limit")
+        steps.rule(args.reference)
+        options.writable(args.out, "--out")
         header = liberty.read_kit_header()
         chosen = corners.load(corners.LIMITS, args.corners)
-        cells = [recognise.recognise(netlist.read(Path("cells") / f"{name}.spice", cell=name))
-                 for name in args.cells]
+        cells = []
+        for name in args.cells:
+            subckt = netlist.read(Path("cells") / f"{name}.spice", cell=name)
+            for process in sorted({corner.process for corner in chosen}):
+                netlist.check_sizes(subckt, process)
+            cells.append(recognise.recognise(subckt))
         rules = [rule for name, rule in steps.RULES.items() if not name.startswith("reference")]
-        limit = args.limit * 1e-9 if args.limit else None
+        limit = args.limit * 1e-9 if args.limit is not None else None
+        slew_top = args.slew_limit * 1e-9 if args.slew_limit is not None else None
         with tempfile.TemporaryDirectory(prefix="atlimitarcs-study-") as folder:
             outcome = study(cells, chosen, header, args.jobs, rules, folder, limit=limit, reference=args.reference,
-                            slew_top=args.slew_limit * 1e-9 if args.slew_limit else None)
-    except (StudyError, SimulationError, steps.StepError, tables.TablesError, corners.CornerError,
-            liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
+                            slew_top=slew_top)
+    except (StudyError, UsageError, PoolError, SimulationError, steps.StepError, tables.TablesError,
+            corners.CornerError, liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
         print(f"atlimitarcs study: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs study: {options.file_error(error)}", file=sys.stderr)
         return 1
 
     choice = decide(outcome)

@@ -9,9 +9,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import kit, netlist, recognise
+from . import liberty as liberty_module
+from . import options as options_module
 
 FLOW = Path("flows/map.tcl")
 DESIGN = Path("designs/adder_bus.v")
@@ -104,11 +104,10 @@ def library_cells(path):
 
 def input_capacitance(path, text, cell_name, pins):
     try:
-        group = parse_liberty(kit._cut_cell(path, text, cell_name))
-    except kit.KitError as error:
+        cut = kit._cut_cell(path, text, cell_name)
+        group = liberty_module.parse(cut, path, first_line=text.count("\n", 0, text.index(cut)) + 1)
+    except (kit.KitError, liberty_module.LibertyError) as error:
         raise TechmapError(str(error))
-    except Exception as error:
-        raise TechmapError(f"{path}: the group of cell {cell_name} cannot be parsed: {error}")
     found = {}
     for pin in group.get_groups("pin"):
         values = pin.get_attributes("capacitance")
@@ -292,10 +291,6 @@ def map_design(liberty, techmap, mapped, design=DESIGN, top=TOP, flow=FLOW, log=
 
 # command
 
-def _names(text):
-    return [name.strip() for name in text.split(",") if name.strip()]
-
-
 def parser():
     arguments = argparse.ArgumentParser(
         prog="atlimitarcs techmap",
@@ -303,7 +298,7 @@ def parser():
                     "and optionally map a design onto the library and prove the result equal to it.")
     arguments.add_argument("--cells-dir", type=Path, default=Path("cells"),
                            help="folder of the cell netlists, one CELL.spice a cell (default %(default)s)")
-    arguments.add_argument("--cells", type=_names, default=None,
+    arguments.add_argument("--cells", type=options_module.names, default=None,
                            help="comma-separated cell names (default: the cells of --liberty, "
                                 "or every netlist in --cells-dir)")
     arguments.add_argument("--liberty", type=Path, default=None,
@@ -330,6 +325,11 @@ def run(argv):
     try:
         if options.map and not options.liberty:
             raise TechmapError("--map needs --liberty")
+        if options.cells is not None:
+            options_module.chosen(options.cells, "--cells", "cell")
+        options_module.writable_file(options.out, "--out")
+        if options.map:
+            options_module.writable_file(options.map, "--map")
         names = options.cells
         if names is None:
             if options.liberty:
@@ -355,7 +355,10 @@ def run(argv):
             for name, count in sorted(counts.items()):
                 print(f"{name:24} {count}")
             print(f"cells {sum(counts.values())}; {proven} $equiv cells proven; netlist written to {options.map}")
-    except TechmapError as error:
+    except (TechmapError, options_module.UsageError) as error:
         print(f"atlimitarcs techmap: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs techmap: {options_module.file_error(error)}", file=sys.stderr)
         return 1
     return 0

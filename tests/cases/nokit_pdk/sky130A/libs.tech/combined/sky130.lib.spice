@@ -15,3 +15,7 @@
 .lib garbled_file
 .include "garbled_nokit.spice"
 .endl garbled_file
+
+.lib bins
+.include "bins_nokit.spice"
+.endl bins
