@@ -250,8 +250,6 @@ def test_cached_run_prints_no_empty_progress_line(built):
     assert len(report) == 1 and ", 0 decks, 0 transients, " in report[0]
 
 
-@pytest.mark.xfail(strict=True, reason="build.run logs a 'wall time' line of its own after the pool's report line; "
-                                       "build.py is left to the lead")
 def test_cached_run_prints_one_wall_time(built):
     lines, _ = rebuilt(built)
     assert len([line for line in lines if "wall" in line]) == 1

@@ -129,6 +129,7 @@ def characterised(monkeypatch, missed):
     monkeypatch.setattr(tables, "input_capacitance", input_capacitance)
     monkeypatch.setattr(build, "limits_report", lambda result, time_scale, cap_scale: {})
     state = {"cell": cell, "corner": corner, "setups": setups, "segments": 1, "held_excursion": HELD,
+             "budget": {"period": 0.8, "current_density": 1.0, "wire_width": 0.3},
              "top_load": {"Z": 1e-13}, "limits": {"Z": {"max_capacitance": 1e-13}},
              "owned": {"Z": {"rise": 2e-15, "fall": 2e-15}}}
     task = build.characterise(state, header, 1.5e-9, log=lambda text: None)

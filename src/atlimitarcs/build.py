@@ -1,6 +1,5 @@
 import json
 import os
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -115,7 +114,9 @@ def characterise_limits(cell, corner, header, budget, log=print):
             f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
     held = confirmed.excursion.report() if confirmed.excursion else None
     return {"cell": cell, "corner": corner, "setups": setups, "segments": confirmed.segments,
-            "held_excursion": held, "top_load": top_load, "limits": outputs, "owned": owned}
+            "held_excursion": held, "top_load": top_load, "limits": outputs, "owned": owned,
+            "budget": {"period": budget.period * 1e9, "current_density": budget.current_density * 1e-3,
+                       "wire_width": budget.wire_width * 1e6}}
 
 
 def pin_capacitance(measured):
@@ -163,7 +164,8 @@ def characterise(state, header, max_transition, log=print, library=Library()):
         + [tables.input_capacitance(cell, corner, thresholds, capacitance_window(setups), pins=cell.inputs)])
     arc_results, capacitance = outcome[:-1], {**outcome[-1], **state["owned"]}
 
-    report = {"confirm_segments": segments, "held_excursion": state["held_excursion"], "tables": [],
+    report = {"confirm_segments": segments, "held_excursion": state["held_excursion"],
+              "budget": state["budget"], "tables": [],
               "transients": 0,
               "top_load": {output: load / cap_scale for output, load in top_load.items()},
               "limits": {output: limits_report(result, time_scale, cap_scale)
@@ -322,7 +324,6 @@ def _failed(error):
 def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build"), limits=corners.LIMITS,
         log=print, command=None, budget=None, library=Library(), keep_going=False, pending=None):
     budget = budget or default_budget()
-    start = time.monotonic()
     command = command or (f"atlimitarcs lib --cells {','.join(cell_names)} --corners {','.join(corner_names)}")
     if pool.progress is not None:
         plain = log
@@ -404,7 +405,6 @@ def run(pool, cell_names, corner_names, cells_dir=Path("cells"), out=Path("build
             + (f", left out {', '.join(left_out)}" if left_out else ""))
 
     log(pool.report_line(f"lib {len(cell_names)} cells x {len(chosen)} corners"))
-    log(f"wall time {time.monotonic() - start:.1f} s")
     if failures and not keep_going:
         raise BuildError("\n".join(failures))
     if failures:

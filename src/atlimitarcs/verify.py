@@ -1,13 +1,21 @@
 import argparse
 import json
+import math
 import os
+import shutil
 import sys
 import tempfile
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, recognise, steps, tables, three_state_check
+from . import build, corners, driver, liberty, limits, netlist, options, recognise, steps, tables
+from . import three_state_check
 from .flow import drive, gather
+from .options import UsageError
 from .pool import Pool, PoolError, SimulationError
+
+BUDGET_NAMES = ("period", "current_density", "wire_width")
+# the budget is written with full float precision, so only rounding in the option's text may differ
+BUDGET_TOLERANCE = 1e-9
 
 
 class VerifyError(Exception):
@@ -59,36 +67,67 @@ def verify_output(group, fits, maximum, binding, budget):
     return unseen["ratio"], played["ratio"], confirmed["excess"]
 
 
+def written_budget(path):
+    """The budget that a built cell's limits were set with: period in ns, J in mA/um, w in um."""
+    try:
+        written = json.loads(Path(path).read_text())["report"]["budget"]
+        return {name: float(written[name]) for name in BUDGET_NAMES}
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise VerifyError(f"{path}: no budget of the build ({error!r}); build the cell again")
+
+
+def same_budget(path, written, args):
+    """Refuse a budget other than the one the library was built with."""
+    for name in BUDGET_NAMES:
+        given = getattr(args, name)
+        if not math.isclose(given, written[name], rel_tol=BUDGET_TOLERANCE):
+            option = "--" + name.replace("_", "-")
+            raise VerifyError(f"{option} {given:g} is not the {written[name]:g} that {path} was built with")
+
+
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs verify",
                                      description="simulate the written driver models, load limits and three-state tables again")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"),
                         help="corner name (default: $SIGNOFF_CORNER)")
-    parser.add_argument("--cells", default=",".join(build.CELLS))
+    parser.add_argument("--cells", type=options.names, default=build.CELLS)
     parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
-    parser.add_argument("--period", type=float, default=limits.DEFAULT_PERIOD * 1e9)
-    parser.add_argument("--current-density", type=float, default=limits.DEFAULT_CURRENT_DENSITY * 1e-3)
-    parser.add_argument("--wire-width", type=float, default=limits.DEFAULT_WIRE_WIDTH * 1e6)
+    options.budget_options(parser)
     args = parser.parse_args(argv)
     if not args.corner:
         print("atlimitarcs verify: no corner (--corner or $SIGNOFF_CORNER)", file=sys.stderr)
         return 2
-    budget = limits.Budget(args.period * 1e-9, args.current_density * 1e3, args.wire_width * 1e-6)
 
-    # a private cache, so that every figure comes from runs made here
+    # a private cache, so that every figure comes from runs made here; a folder of its own goes afterwards
+    own_folder = not os.environ.get("SIGNOFF_DIR")
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="atlimitarcs-verify-"))
     try:
+        return verified(args, folder)
+    finally:
+        if own_folder:
+            shutil.rmtree(folder, ignore_errors=True)
+
+
+def verified(args, folder):
+    try:
+        options.chosen(args.cells, "--cells", "cell")
+        options.jobs(args.jobs)
+        budget = options.budget(args)
         pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run")
+        options.pool_folders(pool)
         header = liberty.read_kit_header()
         corner = corners.load(corners.LIMITS, [args.corner])[0]
         limit = float(header["default_max_transition"]) * header["time_scale"]
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
         tasks, names, three_state_tasks = [], [], []
-        for name in args.cells.split(","):
-            cell = recognise.recognise(netlist.read(args.cells_dir / f"{name}.spice", cell=name))
+        for name in args.cells:
             results = args.built / "cells" / corner.name / f"{name}.json"
+            same_budget(results, written_budget(results), args)
+            subckt = netlist.read(args.cells_dir / f"{name}.spice", cell=name)
+            netlist.check_sizes(subckt, corner.process)
+            cell = recognise.recognise(subckt)
             setups = tables.setups(cell, corner, thresholds)
             for output, group in build._grouped(setups, lambda setup: setup.arc.output).items():
                 fits, maximum, binding, own = written_limits(results, output)
@@ -108,10 +147,13 @@ def run(argv):
             seconds = sum(pool.seconds_by_label.get(label, 0.0) for result in three_state
                           for label in result["labels"])
             three_state_lines = three_state_check.report(corner, three_state, seconds)
-    except (VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
+    except (UsageError, VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
             limits.LimitsError, steps.StepError, three_state_check.ThreeStateError) as error:
         print(f"atlimitarcs verify: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs verify: {options.file_error(error)}", file=sys.stderr)
         return 1
 
     for name, (unseen, played, excess) in zip(names, figures):
