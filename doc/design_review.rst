@@ -123,3 +123,39 @@ Findings of the second review
      - medium
      - Each run reports the transients and ngspice seconds of every table, so the budget is projected per arc and side state from a table of each cell type.
      - The run report of ``make lib`` and the projection in the closing note of the cost issue. The share of the deck start-up in the ngspice seconds of ``make lib`` is in ``doc/time_step.rst`` (Cost).
+
+Findings of the third review
+----------------------------
+
+The third review ran the third release against separate testbenches, the kit reference library, a probe
+of whole timed paths and signoff's arcs check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - The kit's a21oi_1, a correct cell, was refused because charge sharing lifts its held Y by 0.193 V (10.7% of VDD) under a 20 ps edge and 1 fF, the verdict depended on the order of the vectors (0.101 V in reverse order), and the doubled-channel-length fault was caught only by the same 10% rule.
+     - high
+     - A held output is judged against the delay threshold, every held toggle runs after every input vector of the cell as the one before it, and the largest excursion from the rail is reported per cell and corner without a verdict (``doc/cells.rst``, Confirmation). The doubled-channel-length fault is a rebuild judged by signoff's arcs check.
+     - ``tests/test_confirm.py`` (``tests/cases/nand2_shared_node.spice`` refused after one earlier vector with both vectors named, the threshold just inside and just past, the worst excursion in both orders, a missing or garbled measurement, the vector limit), ``tests/test_kit_findings.py`` (the kit's a21oi_1 confirmed at tt_025C_1v80 with 0.193 V, the same in both orders of its side states), ``tests/test_faults.py`` and the ``[[fault]]`` doubled_channel_length with ``fails = "arcs"``.
+   * - R18
+     - OpenSTA adds the Z capacitance of the driving ebufn_1 to its net while the tables already hold the driver's own charge, so a path through the bus driver came out 17.6% slow. signoff's arcs check places the whole index value as the load.
+     - high
+     - Every table of an output with a capacitance is measured at the index less that capacitance, its index starts 0.5 fF above it, and max_capacitance, the load search, the driver fit, the RMS current and ``verify`` count loads the same way (``doc/tables.rst``). signoff's ebufn_1 items stand on ``signoff/pending`` as 'tool:' rows, and the spec row three_state_tables stands in for them.
+     - ``tests/test_tristate.py`` (the capacitor placed at the index less the pin, the index start), ``tests/test_driver.py`` (fit loads above the pin), ``tests/test_three_state_check.py`` (a hand-written single-cell deck at the index less the pin, and a deliberate test bug that places the whole index, which the figure catches), and the spec row three_state_tables of ``atlimitarcs verify`` at every corner.
+   * - R19
+     - The S groups of ala_mux2_1 under ``!A0&A1`` and ``A0&!A1`` were written non_unate.
+     - medium
+     - Each state group carries the sense of its own state (``recognise.state_sense``), and the unconditional group keeps the sense over all states.
+     - ``tests/test_recognise.py`` (each S state's sense against the truth table for all three mux topologies, every arc kind and level pair, levels of another kind refused, the joined sense in both orders) and signoff's liberty check on the rebuilt library.
+   * - R24
+     - A swap of rise and fall planted in the three-state assignment of the table code would be repeated by a stand-in check that measured through the same set-up, so nothing would fail.
+     - high
+     - The stand-in check (``three_state_check.py``) runs one hand-written template a three-state arc and edge, which names the output's starting level and the input edge, and finds the edge from the truth table, apart from the table code (``doc/three_state_check.rst``).
+     - The ``[[fault]]`` entries swapped_enable_edge and swapped_disable_edge with ``fails = "spec:three_state_tables"``, ``tests/test_faults.py``, and ``tests/test_three_state_check.py`` (the template for each group type and table, the edge in both polarities of the enable).
