@@ -33,15 +33,31 @@ def cell(name):
     return recognise.recognise(netlist.read(FIXTURES / f"{name}.extracted.spice", cell=name))
 
 
+def disable_setups(corner):
+    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+    return [setup for setup in tables.setups(cell(EBUFN), corner, thresholds) if setup.kind == "three_state_disable"]
+
+
 @pytest.fixture(scope="module")
 def disable_points(corner, pool):
     """Disable delay and transition of both edges of the kit's ebufn_1 at SLEWS, by driven level."""
-    thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
-    setups = [setup for setup in tables.setups(cell(EBUFN), corner, thresholds)
-              if setup.kind == "three_state_disable"]
+    setups = disable_setups(corner)
     jobs = [Job(setup.fixed, [tables.disable_point(setup, slew * 1e-9, estimate=ESTIMATE) for slew in SLEWS],
                 setup.includes, setup.label) for setup in setups]
     return {setup.driven(): [tables.assign(setup, values) for values in measured]
+            for setup, measured in zip(setups, pool.run(jobs))}
+
+
+@pytest.fixture(scope="module")
+def charge_points(corner, pool):
+    """The same by the charge definition."""
+    setups = disable_setups(corner)
+    jobs = []
+    for setup in setups:
+        job = tables.disable_by_charge(setup, SLEWS[0] * 1e-9, estimate=ESTIMATE)
+        job.points = [tables.charge_point(setup, slew * 1e-9, estimate=ESTIMATE) for slew in SLEWS]
+        jobs.append(job)
+    return {setup.driven(): [tables.assign_charge(setup, values) for values in measured]
             for setup, measured in zip(setups, pool.run(jobs))}
 
 
@@ -51,19 +67,25 @@ def within_bound(first, second):
 
 
 @pytest.mark.parametrize("driven", ["0", "1"])
-def test_ebufn_disable_holds_across_the_current_crossing_jump(disable_points, driven):
-    # the held current's last crossing of a tenth moved by 19 ps here on the 1 to Z edge
-    at_0231, at_0249 = disable_points[driven][:2]
-    assert within_bound(at_0231, at_0249), (at_0231, at_0249)
+@pytest.mark.parametrize("pair", [(0, 1), (2, 3)], ids=["0.0231-0.0249", "0.100-0.105"])
+def test_ebufn_disable_is_continuous_where_other_definitions_jump(disable_points, driven, pair):
+    first, second = (disable_points[driven][k] for k in pair)
+    assert within_bound(first, second), (first, second)
 
 
-@pytest.mark.parametrize("driven", ["0", pytest.param("1", marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: the node between the output stage's two p devices discharges into Z "
-                        "after the stage lets go and brings about half of the 1 to Z charge, so half of the "
-                        "charge moves from about 40 to 67 ps between slews of 0.100 and 0.105 ns"))])
-def test_ebufn_disable_charge_delay_is_continuous_near_0_1_ns(disable_points, driven):
-    at_100, at_105 = disable_points[driven][2:]
-    assert within_bound(at_100, at_105), (at_100, at_105)
+CHARGE_JUMP = pytest.mark.xfail(strict=True, reason="listed miss of the charge definition: the node between the "
+                                                    "output stage's two p devices discharges into Z after the "
+                                                    "stage lets go and brings about half of the 1 to Z charge, so "
+                                                    "half of the charge moves from 40.2 to 67.2 ps between slews "
+                                                    "of 0.100 and 0.105 ns")
+
+
+@pytest.mark.parametrize("driven, pair", [
+    ("0", (0, 1)), ("1", (0, 1)), ("0", (2, 3)), pytest.param("1", (2, 3), marks=CHARGE_JUMP)],
+    ids=["0-0.0231-0.0249", "1-0.0231-0.0249", "0-0.100-0.105", "1-0.100-0.105"])
+def test_ebufn_charge_delay_across_the_same_pairs(charge_points, driven, pair):
+    first, second = (charge_points[driven][k] for k in pair)
+    assert within_bound(first, second), (first, second)
 
 
 def test_a21oi_glitch_is_charge_from_the_inner_node(corner, pool):

@@ -41,8 +41,12 @@ def test_each_state_fills_the_tables_of_its_edge():
     assert setups[("three_state_disable", 1)].start() == 0
     assert "v_pull_rail_Z pull_rail_Z 0 0\n" in setups[("three_state_enable", 1)].fixed
     assert "v_pull_rail_Z pull_rail_Z 0 1.8\n" in setups[("three_state_enable", 0)].fixed
-    assert "vhold_Z Z 0 0.9" in setups[("three_state_disable", 0)].fixed
-    assert "cload_Z" not in setups[("three_state_disable", 0)].fixed
+    # a disable deck holds Z at VDD/2 through rhold and pulls it to the opposite rail through rpull
+    for driven, opposite in ((0, "1.8"), (1, "0")):
+        fixed = setups[("three_state_disable", driven)].fixed
+        assert "rhold_Z Z hold_Z 1e+12\nvhold_Z hold_Z 0 0.9\n" in fixed
+        assert f"rpull_Z Z pull_rail_Z 1e+12\nv_pull_rail_Z pull_rail_Z 0 {opposite}\n" in fixed
+        assert "cload_Z Z 0 'load'" in fixed
 
 
 def test_disable_point_ignores_the_load():
@@ -51,46 +55,54 @@ def test_disable_point_ignores_the_load():
     assert tables.point(setup, 0.1e-9, 1e-15).lines == tables.point(setup, 0.1e-9, 50e-15).lines
 
 
-def disable_values(before, after, total):
-    return {"delay_1": 30e-12, "slew_1": 10e-12, "current_before": before, "current_after": after,
-            "charge_total": total}
+def disable_values(current=1e-4, before=1.6, after=0.0):
+    return {"delay_1": 30e-12, "slew_1": 10e-12, "current_before": current, "pull_resistance": 5.4e4,
+            "level_before": before, "level_after": after}
 
 
-@pytest.mark.parametrize("before, fails", [(1.01e-6, False), (0.99e-6, True), (-1e-4, True)])
-def test_disable_needs_a_driving_current_of_the_right_sign(before, fails):
-    setup = ebufn_setups()[("three_state_disable", 1)]
+def driven_values(driven, current=1e-4, before=0.1 * 1.8, after=0.9 * 1.8):
+    """Values of a point of the given driven level, from distances to its driven rail."""
+    if driven:
+        return disable_values(current, 1.8 - before, 1.8 - after)
+    return disable_values(-current, before, after)
+
+
+@pytest.mark.parametrize("driven", [0, 1])
+@pytest.mark.parametrize("current, fails", [(1.01e-6, False), (0.99e-6, True), (-1e-4, True)])
+def test_disable_needs_a_driving_current_of_the_right_sign(driven, current, fails):
+    setup = ebufn_setups()[("three_state_disable", driven)]
+    values = driven_values(driven, current)
     if fails:
         with pytest.raises(tables.TablesError, match="drives"):
-            tables.assign(setup, disable_values(before, 0.0, 1e-14))
-    else:
-        assert tables.assign(setup, disable_values(before, 0.0, 1e-14)) == {"cell_fall": 30e-12,
-                                                                            "fall_transition": 10e-12}
-
-
-@pytest.mark.parametrize("after, fails", [(0.099e-4, False), (0.101e-4, True), (-0.101e-4, True)])
-def test_disable_needs_the_stage_off_at_the_end(after, fails):
-    setup = ebufn_setups()[("three_state_disable", 0)]
-    values = disable_values(-1e-4, after, -1e-14)
-    if fails:
-        with pytest.raises(tables.TablesError, match="still drives"):
             tables.assign(setup, values)
     else:
-        assert tables.assign(setup, values)["cell_rise"] == 30e-12
+        delay, transition = setup.names()
+        assert tables.assign(setup, values) == {delay: 30e-12, transition: 10e-12}
 
 
-# 1e-4 A over MIN_CHARGE_TIME is 1e-16 C
-@pytest.mark.parametrize("driven, total, fails", [
-    (1, 1.01e-16, False), (1, 0.99e-16, True), (1, -1e-14, True),
-    (0, -1.01e-16, False), (0, -0.99e-16, True), (0, 1e-14, True)])
-def test_disable_needs_a_charge_of_the_driven_sign(driven, total, fails):
+@pytest.mark.parametrize("driven", [0, 1])
+@pytest.mark.parametrize("share, fails", [(0.199, False), (0.201, True)])
+def test_disable_needs_the_pulled_output_near_its_driven_rail(driven, share, fails):
+    # a pull that moves the output by more than a fifth of VDD outweighs the stage
     setup = ebufn_setups()[("three_state_disable", driven)]
-    before = 1e-4 if driven else -1e-4
-    values = disable_values(before, 0.0, total)
+    values = driven_values(driven, before=share * 1.8, after=0.95 * 1.8)
     if fails:
-        with pytest.raises(tables.TablesError, match="delivers"):
+        with pytest.raises(tables.TablesError, match="stands at"):
             tables.assign(setup, values)
     else:
         assert tables.assign(setup, values)[setup.names()[0]] == 30e-12
+
+
+@pytest.mark.parametrize("driven", [0, 1])
+@pytest.mark.parametrize("departed, fails", [(0.101, False), (0.099, True), (-0.05, True)])
+def test_disable_needs_the_output_past_the_threshold_at_the_end(driven, departed, fails):
+    setup = ebufn_setups()[("three_state_disable", driven)]
+    values = driven_values(driven, before=0.15 * 1.8, after=(0.15 + departed) * 1.8)
+    if fails:
+        with pytest.raises(tables.TablesError, match="did not let go"):
+            tables.assign(setup, values)
+    else:
+        assert tables.assign(setup, values)[setup.names()[1]] == 10e-12
 
 
 def tran_stop(lines):
@@ -98,25 +110,42 @@ def tran_stop(lines):
     return float(tran.split()[2])
 
 
-def test_disable_lines_read_the_charge_at_the_header_levels():
-    setup = ebufn_setups()[("three_state_disable", 1)]
+@pytest.mark.parametrize("driven, sign, edge", [(1, "-", "fall"), (0, "+", "rise")])
+def test_disable_lines_read_the_departures_of_the_pulled_output(driven, sign, edge):
+    setup = ebufn_setups()[("three_state_disable", driven)]
     setup.estimate = (20e-12, 2e3)
-    point = tables.point(setup, 0.1e-9, 1e-15)
+    setup.pin_capacitance = 4e-15
+    point = tables.point(setup, 0.1e-9, 10e-15)
     lines = point.lines.splitlines()
-    for level, fraction in (("charge_delay", "0.5"), ("charge_lower", "0.2"), ("charge_upper", "0.8")):
-        assert f"let {level} = charge_total * {fraction}" in lines
-    assert "let charge = integ(i(vhold_Z))" in lines and "meas tran charge_start find charge at=$&input_1" in lines
-    assert "meas tran output_1 when delivered=$&charge_delay cross=last from=5e-11" in lines
-    assert "let slew_1 = last_1 - first_1" in lines
-    assert "meas tran last_1 when delivered=$&charge_upper cross=last from=5e-11" in lines
 
-    # straight-line crossings under the charge rule, with no cubic samples
-    assert f"* step rule {tables.CHARGE_RULE}" in lines
-    assert point.finish is None and "_samples" not in point.lines
+    # 0.5 fF outside the pin, whatever the load and the pin capacitance
+    assert "alter cload_Z = 5e-16" in lines
+
+    # the op holds Z at VDD/2 and sizes the pull from its current, and the transient runs with rhold open
+    order = ["alter rpull_Z = 1e+12", "alter rhold_Z = 0.001", "op", "let current_before = i(vhold_Z)",
+             "let pull_resistance = 5.4 / abs(current_before)", "alter rhold_Z = 1e+12",
+             "alter rpull_Z = $&pull_resistance"]
+    assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
+    [tran] = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    assert lines.index("alter rpull_Z = $&pull_resistance") < tran
+    [option] = [number for number, line in enumerate(lines) if line.startswith("option ")]
+    assert option < lines.index("op")
+
+    # 10% of VDD for the delay, 2% and 8% for the transition, each the first crossing after the edge starts
+    for name, volts in (("output_1", "0.18"), ("first_1", "0.036"), ("last_1", "0.144")):
+        assert f"let {name}_departed = level_before {sign} {volts}" in lines
+        assert f"meas tran {name} when v(Z)=$&{name}_departed {edge}=1 from=5e-11" in lines
+    assert "meas tran level_before find v(Z) at=5e-11" in lines
+    assert "let delay_1 = output_1 - input_1" in lines and "let slew_1 = last_1 - first_1" in lines
+
+    # cubic crossings under the tables' rule
+    assert f"* step rule {tables.steps.DEFAULT}" in lines
+    assert point.finish is not None and "output_1_samples" in point.lines
 
     # the window runs at least DISABLE_WINDOW past the input edge, and a test can double it
     ramp = setup.thresholds.ramp(0.1e-9)
     assert tran_stop(point.lines) == pytest.approx(0.05e-9 + ramp + tables.DISABLE_WINDOW)
+    assert f"meas tran level_after find v(Z) at={tran_stop(point.lines) - 1e-12:.10g}" in lines
     doubled = tables.disable_point(setup, 0.1e-9, window=2 * tables.DISABLE_WINDOW)
     assert tran_stop(doubled.lines) == pytest.approx(0.05e-9 + ramp + 2 * tables.DISABLE_WINDOW)
 
@@ -127,34 +156,30 @@ def test_disable_lines_read_the_charge_at_the_header_levels():
     assert tran_stop(slow.lines) == pytest.approx(0.05e-9 + ramp + settling)
 
 
-def test_disable_refuses_cubic_crossings():
-    setup = ebufn_setups()[("three_state_disable", 0)]
-    with pytest.raises(tables.TablesError, match="straight line"):
-        tables.point(setup, 0.1e-9, 1e-15, rule=tables.steps.rule("cubic_07"))
-
-
 def echoed(values, tail=""):
     return "@@point 0\n" + "".join(f"{name} = {value}\n" for name, value in values.items()) + tail
 
 
 @pytest.mark.parametrize("damage", ["none", "garbled", "missing", "meas failed"])
 def test_disable_point_with_a_bad_measurement_fails(damage):
+    # the straight-line rule keeps the echoed names to those below, without the cubic's samples
     setup = ebufn_setups()[("three_state_disable", 1)]
-    job = Job(setup.fixed, [tables.point(setup, 0.1e-9, 1e-15)], [], setup.label)
-    values = {"delay_1": "3.1e-11", "slew_1": "9.0e-11", "current_before": "1.1e-04",
-              "current_after": "2e-10", "charge_total": "1.3e-15"}
+    job = Job(setup.fixed, [tables.disable_point(setup, 0.1e-9, rule=tables.steps.rule(tables.CHARGE_RULE))], [],
+              setup.label)
+    values = {"delay_1": "3.2e-11", "slew_1": "2.8e-11", "level_before": "1.65", "level_after": "0.004",
+              "current_before": "1.1e-04", "pull_resistance": "4.9e+04"}
     tail = ""
     if damage == "garbled":
-        values["charge_total"] = "1.3e-15e"
+        values["current_before"] = "1.1e-04e"
     elif damage == "missing":
-        del values["charge_total"]
+        del values["current_before"]
     elif damage == "meas failed":
-        tail = "meas tran output_1 when delivered=6.5e-16 cross=last from=5e-11 failed!\n"
+        tail = "meas tran output_1 when v(Z)=1.47 fall=1 from=5e-11 failed!\n"
     if damage == "none":
         results, _ = pool_module.check(job, [0], 0, echoed(values), "")
-        assert results[0]["charge_total"] == 1.3e-15
+        assert tables.assign(setup, results[0]) == {"cell_fall": 3.2e-11, "fall_transition": 2.8e-11}
     else:
-        with pytest.raises(pool_module.SimulationError, match="charge_total|failed"):
+        with pytest.raises(pool_module.SimulationError, match="current_before|failed"):
             pool_module.check(job, [0], 0, echoed(values, tail), "")
 
 
@@ -180,10 +205,44 @@ def test_enable_needs_the_driven_level(level, fails):
         assert tables.assign(setup, values) == {"cell_rise": 50e-12, "rise_transition": 30e-12}
 
 
-SLEW, LOAD = 0.1e-9, 0.5e-15
-# the largest ratio of the pulled output's delay to the charge delay, 2.74 on 0 to Z at SLEW and LOAD
-PULL_FACTOR = 3.0
+SLEW = 0.1e-9
+# the largest ratio of the tables' disable delay to the charge delay of ala_ebufn_1 at SLEW, either way round,
+# 2.74 on 0 to Z (doc/measurement.rst)
+CHARGE_FACTOR = 3.0
 WINDOW_SLEWS = (0.01e-9, 0.0742e-9, 0.2021e-9, 0.5506e-9, 1.5e-9)
+
+
+def stage_deck(setup, stage, extra=()):
+    """The setup's deck with the cell replaced by behavioural lines."""
+    lines = [line for line in setup.fixed.splitlines() if not line.startswith("xcell ")]
+    return "\n".join(lines + list(stage) + list(extra) + [""])
+
+
+@pytest.mark.parametrize("driven", [0, 1])
+def test_disable_departures_of_a_switched_resistor(pool, driven):
+    # a stage of 10 kohm to the driven rail drives 90 uA into Z held at 0.9 V, so the pull is 60 kohm and Z
+    # stands 1/7 of VDD from the rail; switched off at the input's 50% crossing, Z leaves that level with the
+    # time constant of 60 kohm and 5 fF, and departs by d at -tau ln(1 - d / (6/7 VDD))
+    setup = ebufn_setups()[("three_state_disable", driven)]
+    setup.estimate = (100e-12, 0.0)
+    vdd, stage, capacitance = 1.8, 10e3, 5e-15
+    crossing = 0.05e-9 + setup.thresholds.ramp(SLEW) / 2
+    current = f"(1.8 - v(Z)) / {stage}" if driven else f"v(Z) / {stage}"
+    fixed = stage_deck(setup, [
+        f"v_off off 0 pwl(0 0 {crossing} 0 {crossing + 1e-15} 1)",
+        f"b_stage {'0 Z' if driven else 'Z 0'} i = {current} * (1 - v(off))",
+        f"c_stage Z 0 {capacitance - tables.FIRST_LOAD}"])
+    [[values]] = pool.run([Job(fixed, [tables.disable_point(setup, SLEW)], setup.includes, "switched resistor")])
+    assert values["pull_resistance"] == pytest.approx(6 * stage, rel=1e-4)
+    standing = 6 / 7 * vdd
+    assert abs(values["level_before"] - (standing if driven else vdd - standing)) < 1e-4
+
+    tau = 6 * stage * capacitance
+    departed = {share: -tau * math.log(1 - share * vdd / standing) for share in (0.02, 0.08, 0.1)}
+    delay, transition = setup.names()
+    measured = tables.assign(setup, values)
+    assert measured[delay] == pytest.approx(departed[0.1], abs=0.05e-12)
+    assert measured[transition] == pytest.approx(departed[0.08] - departed[0.02], abs=0.05e-12)
 
 
 @pytest.mark.parametrize("driven", ["0", "1"])
@@ -201,74 +260,109 @@ def test_disable_charge_of_an_exponential_stage(pool, driven):
         "vhold_Z Z 0 0.9",
         f"bstage {nodes} i = {current} * (time < {crossing} ? 1 : exp(-(time - {crossing}) / {tau}))",
         ""])
-    [[values]] = pool.run([Job(fixed, [tables.disable_point(setup, SLEW)], [], "exponential stage")])
+    [[values]] = pool.run([Job(fixed, [tables.charge_point(setup, SLEW)], [], "exponential stage")])
     assert values["charge_total"] == pytest.approx(current * tau * (1 if driven == "1" else -1), rel=0.01)
-    measured = tables.assign(setup, values)
+    measured = tables.assign_charge(setup, values)
     delay, transition = setup.names()
     assert measured[delay] == pytest.approx(tau * math.log(2), abs=0.3e-12)
     assert measured[transition] == pytest.approx(tau * math.log(4), abs=0.3e-12)
 
 
-@pytest.fixture(scope="module")
-def held_and_pulled(pool):
-    """Charge delay and pulled-output delay of both edges of ala_ebufn_1 at SLEW and LOAD, by table name.
+def charge_values(before, after, total):
+    return {"delay_1": 30e-12, "slew_1": 10e-12, "current_before": before, "current_after": after,
+            "charge_total": total}
 
-    The pulled output carries LOAD and is pulled to the opposite rail through R = 3 VDD / I, I being the
-    current that the stage drives into the held output, and departs by a tenth of VDD from its driven level.
-    """
-    held, pulled = {}, {}
-    fine = tables.steps.rule(tables.CHARGE_RULE)
+
+@pytest.mark.parametrize("before, after, total, match", [
+    (1.01e-6, 0.0, 1e-14, None), (0.99e-6, 0.0, 1e-14, "drives"), (-1e-4, 0.0, 1e-14, "drives"),
+    (1e-4, 0.099e-4, 1e-14, None), (1e-4, 0.101e-4, 1e-14, "still drives"), (1e-4, -0.101e-4, 1e-14, "still drives"),
+    # 1e-4 A over MIN_CHARGE_TIME is 1e-16 C
+    (1e-4, 0.0, 1.01e-16, None), (1e-4, 0.0, 0.99e-16, "delivers"), (1e-4, 0.0, -1e-14, "delivers")])
+def test_charge_checks_of_the_other_definition(before, after, total, match):
+    setup = ebufn_setups()[("three_state_disable", 1)]
+    values = charge_values(before, after, total)
+    if match:
+        with pytest.raises(tables.TablesError, match=match):
+            tables.assign_charge(setup, values)
+    else:
+        assert tables.assign_charge(setup, values) == {"cell_fall": 30e-12, "fall_transition": 10e-12}
+
+
+def test_charge_point_refuses_cubic_crossings():
+    setup = ebufn_setups()[("three_state_disable", 0)]
+    with pytest.raises(tables.TablesError, match="straight line"):
+        tables.charge_point(setup, SLEW, rule=tables.steps.rule("cubic_07"))
+    job = tables.disable_by_charge(setup, SLEW)
+    assert "vhold_Z Z 0 0.9\n" in job.fixed and "rpull" not in job.fixed and "cload_Z" not in job.fixed
+
+
+@pytest.fixture(scope="module")
+def charge_and_tables(pool):
+    """Charge delay and the tables' disable delay of both edges of ala_ebufn_1 at SLEW, by table name."""
+    charge, pulled = {}, {}
     for driven in (0, 1):
         setup = ebufn_setups()[("three_state_disable", driven)]
         setup.estimate = (20e-12, 2e3)
-        values = pool.run([tables.job(setup, [(SLEW, LOAD)])])[0][0]
         name = setup.names()[0]
-        held[name] = tables.assign(setup, values)[name]
-        resistance = 3 * setup.corner.vdd / abs(values["current_before"])
-        pulled[name] = pool.run([tables.disable_by_pull(setup, SLEW, LOAD, resistance, fine)])[0][0]["delay_1"]
-    return held, pulled
+        [[held]] = pool.run([tables.disable_by_charge(setup, SLEW)])
+        charge[name] = tables.assign_charge(setup, held)[name]
+        [[values]] = pool.run([tables.job(setup, [(SLEW, None)])])
+        pulled[name] = tables.assign(setup, values)[name]
+    return charge, pulled
 
 
-def test_disable_delay_against_a_pull_resistor(held_and_pulled):
-    held, pulled = held_and_pulled
+def test_disable_delay_against_the_charge(charge_and_tables):
+    charge, pulled = charge_and_tables
     for name in ("cell_rise", "cell_fall"):
-        assert 1 / PULL_FACTOR < pulled[name] / held[name] < PULL_FACTOR, (name, held, pulled)
+        assert 1 / CHARGE_FACTOR < pulled[name] / charge[name] < CHARGE_FACTOR, (name, charge, pulled)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at 0.1 ns the charge definition puts ala_ebufn_1's 1 to Z "
-                                       "(40 ps) after its 0 to Z (20 ps), the pulled output puts it before "
-                                       "(32 against 54 ps), so on 0 to Z a swap of the two edges lies nearer "
-                                       "the pull")
-def test_pull_check_tells_a_swapped_edge(held_and_pulled):
-    held, pulled = held_and_pulled
+                                       "(40.30 ps) after its 0 to Z (19.74 ps), the pulled output puts it before "
+                                       "(32.34 against 54.04 ps), so on 0 to Z the swapped charge delay lies "
+                                       "nearer (ratio 1.34 against 2.74)")
+def test_charge_check_tells_a_swapped_edge(charge_and_tables):
+    charge, pulled = charge_and_tables
     for name, other in (("cell_rise", "cell_fall"), ("cell_fall", "cell_rise")):
-        ratio = pulled[name] / held[name]
-        swapped = pulled[name] / held[other]
-        assert abs(math.log(ratio)) < abs(math.log(swapped)), (name, held, pulled)
+        ratio = pulled[name] / charge[name]
+        swapped = pulled[name] / charge[other]
+        assert abs(math.log(ratio)) < abs(math.log(swapped)), (name, charge, pulled)
 
 
-WINDOW_MISS = pytest.mark.xfail(strict=True, reason="listed miss: on the 1 to Z edge, a doubled window moves "
-                                                   "the disable transition by 0.17 (own) and 0.34 (kit) of the "
-                                                   "bound, and the kit's delay by 0.17")
+CHARGE_WINDOW_MISS = pytest.mark.xfail(strict=True, reason="listed miss of the charge definition: on the 1 to Z "
+                                                          "edge a doubled window moves its transition by 0.17 "
+                                                          "(own, at 0.01 ns) and 0.34 (kit, at 0.2021 ns) of "
+                                                          "the bound")
 
 
-@pytest.mark.parametrize("cell, driven", [
-    (OWN_EBUFN, 0), pytest.param(OWN_EBUFN, 1, marks=WINDOW_MISS),
-    (KIT_EBUFN, 0), pytest.param(KIT_EBUFN, 1, marks=WINDOW_MISS)], ids=["own-0", "own-1", "kit-0", "kit-1"])
-def test_doubled_window_moves_no_disable_point(pool, cell, driven):
-    name, path, limits, corner = cell
-    setup = ebufn_setups(corner, path, limits, name)[("three_state_disable", driven)]
-    setup.estimate = (20e-12, 2e3)
-    jobs = [Job(setup.fixed, [tables.disable_point(setup, slew, window=window) for slew in WINDOW_SLEWS],
-                setup.includes, setup.label)
+def window_moves(pool, setup, definition):
+    """Moves of every table of a setup at WINDOW_SLEWS with the window doubled, over the bound."""
+    if definition == "tables":
+        fixed, point, assign = setup.fixed, tables.disable_point, tables.assign
+    else:
+        fixed, point, assign = tables.disable_by_charge(setup, SLEW).fixed, tables.charge_point, tables.assign_charge
+    jobs = [Job(fixed, [point(setup, slew, window=window) for slew in WINDOW_SLEWS], setup.includes, setup.label)
             for window in (tables.DISABLE_WINDOW, 2 * tables.DISABLE_WINDOW)]
     single, doubled = pool.run(jobs)
     moves = []
     for slew, first, second in zip(WINDOW_SLEWS, single, doubled):
-        first, second = tables.assign(setup, first), tables.assign(setup, second)
+        first, second = assign(setup, first), assign(setup, second)
         for table, value in first.items():
             bound = max(tables.BOUND_FRACTION * abs(value), tables.BOUND_TIME)
             moves.append((abs(second[table] - value) / bound, table, slew))
+    return moves
+
+
+@pytest.mark.parametrize("definition, cell, driven", [
+    ("tables", OWN_EBUFN, 0), ("tables", OWN_EBUFN, 1), ("tables", KIT_EBUFN, 0), ("tables", KIT_EBUFN, 1),
+    ("charge", OWN_EBUFN, 0), pytest.param("charge", OWN_EBUFN, 1, marks=CHARGE_WINDOW_MISS),
+    ("charge", KIT_EBUFN, 0), pytest.param("charge", KIT_EBUFN, 1, marks=CHARGE_WINDOW_MISS)],
+    ids=["own-0", "own-1", "kit-0", "kit-1", "charge-own-0", "charge-own-1", "charge-kit-0", "charge-kit-1"])
+def test_doubled_window_moves_no_disable_point(pool, definition, cell, driven):
+    name, path, limits, corner = cell
+    setup = ebufn_setups(corner, path, limits, name)[("three_state_disable", driven)]
+    setup.estimate = (20e-12, 2e3)
+    moves = window_moves(pool, setup, definition)
     assert max(moves)[0] <= 0.1, sorted(moves)[-3:]
 
 

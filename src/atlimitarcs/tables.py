@@ -39,11 +39,17 @@ HISTORY_START = 0.05e-9
 HISTORY_EDGE = 20e-12
 DISABLE_WAIT = 0.05e-9
 RELEASE_WAIT = 0.5e-9
-# a disable edge must deliver at least its driving current's charge over this time after the input's 50%
-# crossing, because a shorter course has no half that the step can resolve
-MIN_CHARGE_TIME = 1e-12
-# shortest time after a disable edge over which its total charge is read
+# the disable pull is DISABLE_PULL VDD over the current that the stage drives into the output held at VDD/2
+DISABLE_PULL = 3.0
+# the pulled output must stand within this share of VDD of its driven rail before the disable edge
+STANDING_SHARE = 0.2
+HOLD_CLOSED = 1e-3
+OPEN = 1e12
+# shortest time after a disable edge that its transient runs on
 DISABLE_WINDOW = 1.5e-9
+# a charge definition's edge must deliver at least its driving current's charge over this time after the
+# input's 50% crossing, because a shorter course has no half that the step can resolve
+MIN_CHARGE_TIME = 1e-12
 
 # Liberty times Z to 1 and 0 to Z as rise, Z to 0 and 1 to Z as fall
 TRISTATE_EDGE = {("three_state_enable", "1"): "rise", ("three_state_enable", "0"): "fall",
@@ -185,7 +191,14 @@ def setups(cell, corner, thresholds):
                          f"v_pull_control_{out} pull_control_{out} 0 0",
                          f".model pull_switch sw vt=0.5 vh=0 ron={decks.number(PULL_RESISTANCE)} roff=1e12"]
             elif arc.kind == "three_state_disable":
-                loads, extra = [], [f"vhold_{arc.output} {arc.output} 0 {decks.number(corner.vdd / 2)}"]
+                # the output is held at VDD/2 through rhold for the op that sizes the pull, then pulled
+                # towards the opposite rail through rpull; each point sets both
+                opposite = 0.0 if setup.driven() == "1" else corner.vdd
+                out = arc.output
+                extra = [f"rhold_{out} {out} hold_{out} {decks.number(OPEN)}",
+                         f"vhold_{out} hold_{out} 0 {decks.number(corner.vdd / 2)}",
+                         f"rpull_{out} {out} pull_rail_{out} {decks.number(OPEN)}",
+                         f"v_pull_rail_{out} pull_rail_{out} 0 {decks.number(opposite)}"]
             setup.fixed, setup.includes = fixed_deck(cell, arc.input, state, corner, loads, label,
                                                      setup.start(), extra)
             result.append(setup)
@@ -289,21 +302,13 @@ def _where(slew, load=None):
     return f"slew {slew * 1e9:.4g} ns" + (f", load {load * 1e15:.4g} fF" if load is not None else "")
 
 
-def _single_edge(setup, slew, estimate, rule, load=None, after=None):
-    """Window and control lines of a point whose input makes one edge, away from its start level; the
-    transient runs on for after, else for the output's settling time, once the edge is over."""
-    rule = rule or steps.rule()
+def _single_edge(setup, slew, estimate, after, loads):
+    """Stimulus of a point whose input makes one edge, away from its start level, and runs on for after."""
     ramp, start, _, _ = window(setup.thresholds.ramp(slew), estimate)
-    if after is None:
-        after = settling(estimate, setup.delay(load if load is not None else FIRST_LOAD))
     stop = start + ramp + after
-    loads = {setup.arc.output: setup.external(load)} if load is not None else {}
-    lines = [
-        *stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads),
-        *rule.lines(ramp, estimate, stop),
-    ]
+    lines = stimulus(setup.arc.input, setup.start(), setup.thresholds.vdd, ramp, start, 2 * stop, loads)
     edge = "fall" if setup.start() else "rise"
-    return lines, start, stop, edge
+    return lines, ramp, start, stop, edge
 
 
 def enable_point(setup, slew, load, estimate=None, rule=None):
@@ -352,45 +357,51 @@ def enable_point(setup, slew, load, estimate=None, rule=None):
 
 
 def disable_point(setup, slew, estimate=None, rule=None, window=DISABLE_WINDOW):
-    """Disable edge into an output held at VDD/2: the charge that the stage delivers into the held output,
-    counted from the input's 50% crossing, reaches half of its total at the delay, and the transition runs
-    from 20% to 80% of it. The total is read at the end of the transient, which runs on after the input edge
-    for window, or for the output's settling time where that is longer.
+    """Disable edge into an output pulled towards the opposite rail: the delay runs from the input's 50%
+    crossing to the output departing by DISABLE_SHARE of VDD from its level before the edge, and the
+    transition between its departures by the slew thresholds' shares of that.
 
-    A stage that lets go exponentially delivers its charge along the curve of an RC's voltage, so the
-    charge levels follow the delay and slew thresholds. The charge is an integral over the time points,
-    which a cubic crossing does not help, so the point runs under the straight-line CHARGE_RULE. The held
-    output makes the load irrelevant, so the point has no load and one transient serves a row.
+    The output carries FIRST_LOAD outside its pin, so the point has no load of its own and one transient
+    serves a row. An op with the input at its start level and the output held at VDD/2 through rhold reads
+    the current I that the enabled stage drives, and rpull is set to DISABLE_PULL VDD / I before the
+    transient, so the pull scales with the stage. A departure before the input's 50% crossing gives a
+    negative delay, which is kept. The transient runs on after the input edge for window, or for the
+    output's settling time where that is longer.
     """
     estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
-    rule = rule or steps.rule(CHARGE_RULE)
-    if rule.crossing != "linear":
-        raise TablesError(f"{setup.label}: a disable point reads its charge on the straight line, "
-                          f"not under the {rule.crossing} rule {rule.name}")
+    rule = rule or steps.rule()
+    levels, vdd, out = setup.thresholds, setup.thresholds.vdd, setup.arc.output
     after = max(window, settling(estimate, setup.delay(FIRST_LOAD)))
-    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, after=after)
-    levels, vdd = setup.thresholds, setup.thresholds.vdd
-    source = f"i(vhold_{setup.arc.output})"
+    lines, ramp, start, stop, input_edge = _single_edge(setup, slew, estimate, after, {out: FIRST_LOAD})
+    *options, tran = rule.lines(ramp, estimate, stop)
     lines += [
-        f"meas tran current_before find {source} at={decks.number(start)}",
-        f"meas tran current_after find {source} at={decks.number(stop - SETTLE_MARGIN)}",
+        *options,
+        f"alter rpull_{out} = {decks.number(OPEN)}",
+        f"alter rhold_{out} = {decks.number(HOLD_CLOSED)}",
+        "op",
+        f"let current_before = i(vhold_{out})",
+        f"let pull_resistance = {decks.number(DISABLE_PULL * vdd)} / abs(current_before)",
+        'echo "current_before = $&current_before"',
+        'echo "pull_resistance = $&pull_resistance"',
+        f"alter rhold_{out} = {decks.number(OPEN)}",
+        f"alter rpull_{out} = $&pull_resistance",
+        tran,
         f"meas tran input_1 when v({setup.arc.input})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
-        f"let charge = integ({source})",
-        "meas tran charge_start find charge at=$&input_1",
-        "let delivered = charge - charge_start",
-        "let charge_total = delivered[length(delivered) - 1]",
+        f"meas tran level_before find v({out}) at={decks.number(start)}",
+        f"meas tran level_after find v({out}) at={decks.number(stop - SETTLE_MARGIN)}",
     ]
-    for level, fraction in (("charge_delay", levels.delay_output), ("charge_lower", levels.slew_lower),
-                            ("charge_upper", levels.slew_upper)):
-        lines.append(f"let {level} = charge_total * {decks.number(fraction)}")
-    for name, level in (("output_1", "charge_delay"), ("first_1", "charge_lower"), ("last_1", "charge_upper")):
-        lines += measure_lines(name, "delivered", level, f"cross=last from={decks.number(start)}", False,
-                               variable=True)
+    high = setup.driven() == "1"
+    output_edge = "fall" if high else "rise"
+    for name, fraction in (("output_1", 1.0), ("first_1", levels.slew_lower), ("last_1", levels.slew_upper)):
+        departure = fraction * DISABLE_SHARE * vdd
+        lines.append(f"let {name}_departed = level_before {'-' if high else '+'} {decks.number(departure)}")
+        lines += measure_lines(name, f"v({out})", f"{name}_departed", f"{output_edge}=1 from={decks.number(start)}",
+                               rule.crossing == "cubic", variable=True)
     lines += ["let delay_1 = output_1 - input_1", "let slew_1 = last_1 - first_1"]
-    names = ["delay_1", "slew_1", "current_before", "current_after", "charge_total"]
-    lines += [f'echo "{name} = $&{name}"' for name in names]
+    echoed = ["delay_1", "slew_1", "level_before", "level_after"]
+    lines += [f'echo "{name} = $&{name}"' for name in echoed]
     lines.append("destroy all")
-    return Point("\n".join(lines), names, _where(slew))
+    return measured(lines, echoed + ["current_before", "pull_resistance"], _where(slew), rule, refinement((1,)))
 
 
 def assign(setup, values):
@@ -429,7 +440,81 @@ def _assign_enable(setup, values):
 
 
 def _assign_disable(setup, values):
+    vdd = setup.thresholds.vdd
+    high = setup.driven() == "1"
+
     # a stage driving high pushes current into the held output, which the source sinks
+    current = values["current_before"]
+    if (current if high else -current) < MIN_DRIVE_CURRENT:
+        raise TablesError(f"{setup.label}: the enabled output drives {current:.4g} A into the output held at "
+                          f"VDD/2, not a current of the driven level's sign above {MIN_DRIVE_CURRENT:.0e} A")
+    rail = vdd if high else 0.0
+    standing = values["level_before"]
+    if abs(standing - rail) > STANDING_SHARE * vdd:
+        raise TablesError(f"{setup.label}: the pulled output stands at {standing:.4g} V before the disable "
+                          f"edge, more than {STANDING_SHARE:.0%} of VDD from its driven rail")
+    departed = (standing - values["level_after"]) * (1.0 if high else -1.0)
+    if departed <= DISABLE_SHARE * vdd:
+        raise TablesError(f"{setup.label}: the pulled output has departed by {departed:.4g} V at the end of "
+                          f"the transient, not past {DISABLE_SHARE:.0%} of VDD, so the stage did not let go "
+                          f"within the window")
+    delay, transition = setup.names()
+    return {delay: values["delay_1"], transition: values["slew_1"] / setup.thresholds.derate}
+
+
+def charge_point(setup, slew, estimate=None, rule=None, window=DISABLE_WINDOW):
+    """The other definition of a disable edge, for comparison: the charge that the stage delivers into an
+    output held at VDD/2 by the source vhold, counted from the input's 50% crossing, reaches half of its
+    total at the delay and runs from 20% to 80% of it over the transition. The total is read at the end
+    of the transient, which runs on for window after the input edge, or for the settling time if longer.
+
+    The charge is an integral over the time points, which a cubic crossing does not help, so the point runs
+    under the straight-line CHARGE_RULE.
+    """
+    estimate = setup.transition(FIRST_LOAD) if estimate is None else estimate
+    rule = rule or steps.rule(CHARGE_RULE)
+    if rule.crossing != "linear":
+        raise TablesError(f"{setup.label}: a charge point reads its charge on the straight line, "
+                          f"not under the {rule.crossing} rule {rule.name}")
+    after = max(window, settling(estimate, setup.delay(FIRST_LOAD)))
+    lines, ramp, start, stop, input_edge = _single_edge(setup, slew, estimate, after, {})
+    levels, vdd = setup.thresholds, setup.thresholds.vdd
+    source = f"i(vhold_{setup.arc.output})"
+    lines += [
+        *rule.lines(ramp, estimate, stop),
+        f"meas tran current_before find {source} at={decks.number(start)}",
+        f"meas tran current_after find {source} at={decks.number(stop - SETTLE_MARGIN)}",
+        f"meas tran input_1 when v({setup.arc.input})={decks.number(levels.delay_input * vdd)} {input_edge}=1",
+        f"let charge = integ({source})",
+        "meas tran charge_start find charge at=$&input_1",
+        "let delivered = charge - charge_start",
+        "let charge_total = delivered[length(delivered) - 1]",
+    ]
+    for level, fraction in (("charge_delay", levels.delay_output), ("charge_lower", levels.slew_lower),
+                            ("charge_upper", levels.slew_upper)):
+        lines.append(f"let {level} = charge_total * {decks.number(fraction)}")
+    for name, level in (("output_1", "charge_delay"), ("first_1", "charge_lower"), ("last_1", "charge_upper")):
+        lines += measure_lines(name, "delivered", level, f"cross=last from={decks.number(start)}", False,
+                               variable=True)
+    lines += ["let delay_1 = output_1 - input_1", "let slew_1 = last_1 - first_1"]
+    names = ["delay_1", "slew_1", "current_before", "current_after", "charge_total"]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    lines.append("destroy all")
+    return Point("\n".join(lines), names, _where(slew))
+
+
+def disable_by_charge(setup, slew, estimate=None, rule=None, window=DISABLE_WINDOW):
+    """The job of one charge point, in a deck whose output a source holds at VDD/2."""
+    out = setup.arc.output
+    extra = [f"vhold_{out} {out} 0 {decks.number(setup.corner.vdd / 2)}"]
+    fixed, includes = fixed_deck(setup.cell, setup.arc.input, setup.state, setup.corner, [], setup.label + " held",
+                                 setup.start(), extra)
+    return Job(fixed, [charge_point(setup, slew, estimate, rule, window)], includes, setup.label + " held",
+               setup.corner.name)
+
+
+def assign_charge(setup, values):
+    """Delay and transition of a charge point, by table name, after the checks of its currents and charge."""
     before, after, total = values["current_before"], values["current_after"], values["charge_total"]
     expected = 1.0 if setup.driven() == "1" else -1.0
     if before * expected < MIN_DRIVE_CURRENT:
@@ -443,40 +528,6 @@ def _assign_disable(setup, values):
                           f"disable edge, not a charge of the driven level's sign above {least:.4g} C")
     delay, transition = setup.names()
     return {delay: values["delay_1"], transition: values["slew_1"] / setup.thresholds.derate}
-
-
-def pull_estimate(setup, load, resistance):
-    """Expected transition of a pulled output: the departure can take as long as the pull's time constant
-    with the cell's own output capacitance."""
-    return max(setup.transition(load), resistance * (load + PULL_CAPACITANCE))
-
-
-def disable_by_pull(setup, slew, load, resistance, rule=None, window=None):
-    """The second definition of a disable delay: the output, pulled to the opposite rail through a resistor,
-    departs by a tenth of VDD from its driven level. Returns the job of one point, whose transient runs on
-    for window after the input edge, else for the settling time of the pull."""
-    vdd = setup.corner.vdd
-    opposite = "VGND_pull" if setup.driven() == "1" else "VPWR_pull"
-    extra = [f"v_{opposite} {opposite} 0 {decks.number(0.0 if setup.driven() == '1' else vdd)}",
-             f"rpull_{setup.arc.output} {setup.arc.output} {opposite} {decks.number(resistance)}"]
-    fixed, includes = fixed_deck(setup.cell, setup.arc.input, setup.state, setup.corner, [setup.arc.output],
-                                 setup.label + " pulled", setup.start(), extra)
-    estimate = pull_estimate(setup, load, resistance)
-    lines, start, stop, input_edge = _single_edge(setup, slew, estimate, rule, load, after=window)
-    levels = setup.thresholds
-    departure = -DISABLE_SHARE * vdd if setup.driven() == "1" else DISABLE_SHARE * vdd
-    output = f"v({setup.arc.output})"
-    lines += [
-        f"meas tran level_before find {output} at={decks.number(start)}",
-        f"let level_departed = level_before + {decks.number(departure)}",
-        f"meas tran delay_1 trig v({setup.arc.input}) val={decks.number(levels.delay_input * vdd)} "
-        f"{input_edge}=1 targ {output} val=$&level_departed cross=1",
-    ]
-    names = ["delay_1", "level_before"]
-    lines += [f'echo "{name} = $&{name}"' for name in names]
-    lines.append("destroy all")
-    return Job(fixed, [Point("\n".join(lines), names, _where(slew, load))], includes, setup.label + " pulled",
-               setup.corner.name)
 
 
 def job(setup, keys, estimate=None, rule=None):
