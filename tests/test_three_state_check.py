@@ -62,10 +62,15 @@ def test_template_of_each_table_and_the_edge_it_names(kind, table, name, before,
     assert f"$output from {before} to {after}" in text.splitlines()[0]
     body = text.split(".control")[1]
     if kind == "three_state_disable":
-        # the stage's charge into the held output, never the voltage of the output
-        assert "vhold_$output $output 0 $half_vdd" in text and "v($output)" not in body
+        # held at VDD/2 for the op, then pulled to the opposite rail, and departing towards it
+        opposite, direction = ("$vdd", "rise") if before == "0" else ("0", "fall")
+        assert "rhold_$output $output hold_$output $open\nvhold_$output hold_$output 0 $half_vdd\n" in text
+        assert f"rpull_$output $output pull_rail $open\nv_pull_rail pull_rail 0 {opposite}\n" in text
         assert f"drives {before} into the output" in body and f"({before} to Z)" in body
-        assert ("let stage_charge = -total" in body) == (before == "0")
+        assert ("let stage_current = -i(vhold_$output)" in body) == (before == "0")
+        crossings = re.findall(r"meas tran output_\w+ when v\(\$output\)=\$\$&departed_\w+ (\w+)=1 ", body)
+        assert crossings == [direction] * 3
+        assert body.index("\nop\n") < body.index("alter rpull_$output = $$&pull") < body.index("$transient")
     else:
         direction = "rise" if after == "1" else "fall"
         crossings = re.findall(r"meas tran output_\w+ when v\(\$output\)=\S+ (\w+)=last", body)
@@ -290,9 +295,9 @@ def test_a_disable_deck_runs_each_slew_once(tmp_path):
     for job in disable:
         # the two grid slews and the centre's slew, for every load of the row
         assert len(job.points) == 3
-        assert all("cload" not in point.lines and "step rule fine_3_200" in point.lines for point in job.points)
-    others = [job for job in jobs if "disable" not in job.label]
-    assert all(f"step rule {tables.steps.DEFAULT}" in point.lines for job in others for point in job.points)
+        assert "cload_Z Z 0 5e-16\n" in job.fixed
+        assert all("cload" not in point.lines for point in job.points)
+    assert all(f"step rule {tables.steps.DEFAULT}" in point.lines for job in jobs for point in job.points)
 
 
 def test_each_deck_names_its_input_edge(tmp_path):
@@ -335,11 +340,12 @@ def test_a_level_more_than_one_percent_of_vdd_off_fails(name, share, fails):
 
 @pytest.mark.parametrize("change, fails", [
     ({"stage_current": 1.01e-6}, False), ({"stage_current": 0.99e-6}, True), ({"stage_current": -1e-4}, True),
-    ({"stage_charge": 5.1e-18}, False), ({"stage_charge": 4.9e-18}, True), ({"stage_charge": -1e-15}, True),
-    ({"current_left": 0.099e-4}, False), ({"current_left": 0.101e-4}, True)])
+    ({"start_error": 0.199 * 1.8}, False), ({"start_error": 0.201 * 1.8}, True),
+    ({"end_departure": 0.101 * 1.8}, False), ({"end_departure": 0.099 * 1.8}, True),
+    ({"end_departure": -0.5}, True)])
 def test_a_disable_point_needs_the_stage_to_drive_and_let_go(change, fails):
-    values = {"delay": 20e-12, "transition": 30e-12, "stage_current": 1e-4, "stage_charge": 1e-15,
-              "current_left": 0.0, **change}
+    values = {"delay": 20e-12, "transition": 30e-12, "stage_current": 1e-4, "start_error": 0.1,
+              "end_departure": 1.5, **change}
     deck = deck_of("disable")
     if fails:
         with pytest.raises(check.ThreeStateError):

@@ -40,12 +40,16 @@ HOLD_CONSTANTS = 10
 HOLD_EXTRA_CAPACITANCE = 10e-15
 RELEASE_TIME = 0.5e-9
 
-# the kit's ebufn_1 held its charge's half point within about 1 ps once the window after the edge was
-# 1.5 ns or longer
+# disable points: 0.5 fF outside the pin and a pull to the opposite rail of 3 VDD over the current that the
+# enabled stage drives into the output at VDD/2, for 1.5 ns at least after the edge
+DISABLE_LOAD = 0.5e-15
 DISABLE_WINDOW = 1.5e-9
+PULL_VOLTAGES = 3.0
+HOLD_CLOSED = 1e-3
+OPEN = 1e12
+DEPARTURE_SHARE = 0.1
+STANDING_SHARE = 0.2
 SMALLEST_STAGE_CURRENT = 1e-6
-SMALLEST_STAGE_CHARGE = 5e-18
-CURRENT_LEFT_SHARE = 0.1
 
 
 class ThreeStateError(Exception):
@@ -327,7 +331,8 @@ class Deck:
             label=self.label, models=models, temp=decks.number(corner.temp), netlist=decks.netlist(cell.subckt),
             supplies=decks.supplies(cell.subckt, vdd), sides=decks.statics(state, vdd), input=pin,
             output=output, ports=decks.ports(cell.subckt), cell=cell.subckt.name, vdd=decks.number(vdd),
-            half_vdd=decks.number(vdd / 2), hold_resistance=decks.number(HOLD_RESISTANCE), **self.levels)
+            half_vdd=decks.number(vdd / 2), hold_resistance=decks.number(HOLD_RESISTANCE),
+            disable_load=decks.number(DISABLE_LOAD), open=decks.number(OPEN), **self.levels)
         self.includes = includes + [cell.subckt.path]
         self.points = []
         self.keys = []
@@ -343,10 +348,11 @@ class Deck:
                       output_half=decks.number(levels.delay_output * vdd),
                       slew_lower=decks.number(levels.slew_lower * vdd),
                       slew_upper=decks.number(levels.slew_upper * vdd),
-                      delay_share=decks.number(levels.delay_output),
-                      slew_lower_share=decks.number(levels.slew_lower),
-                      slew_upper_share=decks.number(levels.slew_upper),
-                      derate=decks.number(levels.derate))
+                      derate=decks.number(levels.derate), open=decks.number(OPEN),
+                      closed=decks.number(HOLD_CLOSED), pull_voltage=decks.number(PULL_VOLTAGES * vdd),
+                      departure=decks.number(DEPARTURE_SHARE * vdd),
+                      departure_lower=decks.number(DEPARTURE_SHARE * levels.slew_lower * vdd),
+                      departure_upper=decks.number(DEPARTURE_SHARE * levels.slew_upper * vdd))
         if self.edge.kind == "three_state_enable":
             hold = max(HOLD_TIME, HOLD_CONSTANTS * HOLD_RESISTANCE * (load + HOLD_EXTRA_CAPACITANCE))
             disable_start = EDGE_START
@@ -360,21 +366,17 @@ class Deck:
                           release_end=decks.number(release_start + HISTORY_EDGE))
         after = settling(transition, delay)
         if self.edge.disable:
-            rule = steps.rule(tables.CHARGE_RULE)
-            if rule.crossing != "linear":
-                raise ThreeStateError(f"{self.label}: the charge is read on the straight line, not under the "
-                                      f"{rule.crossing} rule {rule.name}")
             after = max(after, DISABLE_WINDOW)
-        else:
-            rule = steps.rule()
+        rule = steps.rule()
         stop = edge_start + ramp + after
+        *options, transient = rule.lines(ramp, transition, stop)
         fields.update(load=decks.number(load) if load is not None else "", edge_start=decks.number(edge_start),
                       edge_end=decks.number(edge_start + ramp), stop=decks.number(stop),
-                      end=decks.number(stop - END_MARGIN),
-                      tran="\n".join(rule.lines(ramp, transition, stop)))
+                      end=decks.number(stop - END_MARGIN), tran="\n".join(options + [transient]),
+                      options="\n".join(options), transient=transient)
         lines = [line for line in self.control.substitute(fields).splitlines() if line]
-        names = ["delay", "transition"] + (["stage_current", "stage_charge", "current_left"] if self.edge.disable
-                                           else ["start_error", "end_error"])
+        names = ["delay", "transition", "start_error"] + (["stage_current", "end_departure"] if self.edge.disable
+                                                         else ["end_error"])
         if self.edge.kind == "three_state_enable":
             names.append("driven_error")
         where = f"slew {slew * 1e9:.4g} ns" + (f", load {load * 1e15:.4g} fF" if load is not None else "")
@@ -406,18 +408,18 @@ class Deck:
         return Job(self.fixed, list(self.points), list(self.includes), self.label, self.corner.name)
 
     def value(self, values, quantity):
-        """One measured quantity of a point, after the checks of its levels or charge."""
+        """One measured quantity of a point, after the checks of its levels, current and departure."""
         vdd = self.corner.vdd
         if self.edge.disable:
             if values["stage_current"] < SMALLEST_STAGE_CURRENT:
                 raise ThreeStateError(f"{self.label}: the enabled stage drives {values['stage_current']:.4g} A "
-                                      f"towards {self.edge.before} into the held output before the edge")
-            if values["stage_charge"] < SMALLEST_STAGE_CHARGE:
-                raise ThreeStateError(f"{self.label}: the stage delivers {values['stage_charge']:.4g} C towards "
-                                      f"{self.edge.before} after the edge")
-            if values["current_left"] > CURRENT_LEFT_SHARE * values["stage_current"]:
-                raise ThreeStateError(f"{self.label}: the stage still drives {values['current_left']:.4g} A at "
-                                      f"the end of the window")
+                                      f"towards {self.edge.before} into the output held at VDD/2")
+            if values["start_error"] > STANDING_SHARE * vdd:
+                raise ThreeStateError(f"{self.label}: the pulled output stands {values['start_error']:.4g} V from "
+                                      f"its driven level before the edge")
+            if values["end_departure"] <= DEPARTURE_SHARE * vdd:
+                raise ThreeStateError(f"{self.label}: the output has left its level by "
+                                      f"{values['end_departure']:.4g} V at the end of the window")
         else:
             for name, what in (("driven_error", "the driven level before the history"),
                                ("start_error", "the starting level"), ("end_error", "the final level")):

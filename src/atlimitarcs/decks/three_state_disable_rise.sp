@@ -8,31 +8,41 @@ $supplies
 $sides
 vin_$input $input 0 pwl(0 $enabling 1 $enabling)
 xcell $ports $cell
-vhold_$output $output 0 $half_vdd
+cload_$output $output 0 $disable_load
+rhold_$output $output hold_$output $open
+vhold_$output hold_$output 0 $half_vdd
+rpull_$output $output pull_rail $open
+v_pull_rail pull_rail 0 $vdd
 
 .control
-* one point: the enabled stage drives 0 into the output, which a source holds at VDD/2, and lets go
-* after the input's $input_edge edge (0 to Z); the stage draws current out of the held output
+* one point: the enabled stage drives 0 into the output, which a resistor pulls towards 1, and lets go
+* after the input's $input_edge edge (0 to Z); the output then rises away from the level where it stood
 alter @vin_$input[pwl] = [ 0 $enabling $edge_start $enabling $edge_end $disabling ]
-$tran
-meas tran current_start find i(vhold_$output) at=$edge_start
-meas tran current_end find i(vhold_$output) at=$end
+$options
+* the current that the stage draws out of the output held at VDD/2 sets the pull to 3 VDD over it
+alter rpull_$output = $open
+alter rhold_$output = $closed
+op
+let stage_current = -i(vhold_$output)
+let pull = $pull_voltage / abs(stage_current)
+print stage_current
+alter rhold_$output = $open
+alter rpull_$output = $$&pull
+$transient
 meas tran input_half when v($input)=$input_half $input_edge=1
-* the stage's charge, counted from the input's 50% crossing to the end of the window
-let charge = integ(i(vhold_$output))
-meas tran charge_at_input find charge when v($input)=$input_half $input_edge=1
-let delivered = charge - charge_at_input
-let total = delivered[length(delivered) - 1]
-let share = delivered / total
-meas tran share_half when share=$delay_share cross=last from=$edge_start
-meas tran share_first when share=$slew_lower_share cross=last from=$edge_start
-meas tran share_last when share=$slew_upper_share cross=last from=$edge_start
-let delay = share_half - input_half
-let transition = (share_last - share_first) / $derate
-let stage_current = -current_start
-let stage_charge = -total
-let current_left = abs(current_end)
-print delay transition stage_current stage_charge current_left
+meas tran level_start find v($output) at=$edge_start
+meas tran level_end find v($output) at=$end
+let departed_half = level_start + $departure
+let departed_first = level_start + $departure_lower
+let departed_last = level_start + $departure_upper
+meas tran output_half when v($output)=$$&departed_half rise=1 from=$edge_start
+meas tran output_first when v($output)=$$&departed_first rise=1 from=$edge_start
+meas tran output_last when v($output)=$$&departed_last rise=1 from=$edge_start
+let delay = output_half - input_half
+let transition = (output_last - output_first) / $derate
+let start_error = abs(level_start)
+let end_departure = level_end - level_start
+print delay transition start_error end_departure
 destroy all
 .endc
 .end
