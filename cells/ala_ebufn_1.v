@@ -12,7 +12,7 @@ module ala_ebufn_1 (Z, A, TE_B);
     // TE_B gives 0-1 and 1-0 only through Z, so they repeat Z-1 and Z-0
     specify
         (A => Z) = (0.119, 0.132);
-        (TE_B => Z) = (0.111, 0.115, 0.020, 0.111, 0.040, 0.115);
+        (TE_B => Z) = (0.111, 0.115, 0.054, 0.111, 0.032, 0.115);
     endspecify
 endmodule
 

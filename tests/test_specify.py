@@ -71,7 +71,7 @@ def slowest(measured):
 @pytest.fixture(scope="module")
 def pool(tmp_path_factory):
     folder = tmp_path_factory.mktemp("specify")
-    return Pool(jobs=3, cache=folder / "cache", run_root=folder / "run")
+    return Pool(jobs=2, cache=folder / "cache", run_root=folder / "run")
 
 
 @pytest.mark.parametrize("name", CELLS)
