@@ -63,10 +63,12 @@ half the supply, takes it back to about a tenth. Whether that pulse crosses a te
 so the last crossing jumped by 19 ps between 0.0231 and 0.0249 ns. Taking the first crossing instead
 moved the jump, and did not remove it: at 0.0155 ns the current does not fall below a tenth before the
 pulse, and the first crossing jumped by 20 ps between 0.0155 and 0.0192 ns. No bilinear table can follow
-either. The charge definition (:doc:`measurement`) holds across that pair, and jumps instead between
-0.100 and 0.105 ns, where half of the charge lies at the border between the stage letting go and the
-discharge of the node between its p devices. ``tests/test_kit_findings.py`` runs the charge definition
-at these slews on the committed extraction, and the charge on a21oi_1's inner node.
+either. The charge definition that followed holds across that pair, and jumps instead between 0.100 and
+0.105 ns (40.2 to 67.2 ps), where half of the charge lies at the border between the stage letting go and
+the discharge of the node between its p devices. The pulled output that the tables now use
+(:doc:`measurement`) moves by 0.87 ps over the first pair and 1.01 ps over the second on the 1 to Z edge.
+``tests/test_kit_findings.py`` runs both definitions at these slews on the committed extraction, with the
+charge definition's jump as a listed miss, and the charge on a21oi_1's inner node.
 
 Results
 -------

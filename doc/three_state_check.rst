@@ -35,9 +35,10 @@ the cells given to ``--cells``. A table of a group with ``when`` is compared wit
 side states that the ``when`` allows, and a table of a group without it with the slowest of every side
 state in which the edge occurs, as the unconditional group is defined.
 
-A disable point holds the output at VDD/2 with a source, so it does not depend on the load. Each slew of
-a disable table (grid slews and centre slews) is simulated once. A grid slew's value is compared with
-every written value of its row, and a centre slew's value with the lookup at every centre of that slew.
+A disable point places a fixed 0.5 fF outside the pin, whatever the index value, so it does not depend on
+the load. Each slew of a disable table (grid slews and centre slews) is simulated once. A grid slew's
+value is compared with every written value of its row, and a centre slew's value with the lookup at every
+centre of that slew.
 
 Templates
 ---------
@@ -109,20 +110,21 @@ header. The input is a straight ramp from rail to rail lasting slew / (0.8 - 0.2
        if longer), the switch opens and 0.5 ns later the input makes the enabling edge
      - as for data
    * - disable
-     - the enabled stage drives its level into an output held at VDD/2 by a source, and the input makes
-       the disabling edge
-     - the charge that the stage delivers into the held output, counted from the input's 50% crossing,
-       reaches 50% of its total (delay) and runs from 20% to 80% of it (transition, divided by the
-       derate); the total is read at the end of a window of at least 1.5 ns after the input ramp
+     - an ``op`` with the output held at VDD/2 through 1 milliohm reads the current I that the enabled stage
+       drives into it, the hold is opened, a resistor of 3 VDD / I pulls the output (0.5 fF) towards the
+       opposite rail, and the input makes the disabling edge
+     - input at 50% to the output departing by 10% of VDD from its level before the edge (delay); the
+       time between its departures by 2% and 8% of VDD, divided by the derate (transition)
 
 The switch holds the output as another driver on its net would hold it for a cycle. The inner node
 between the stage's two devices follows the output through the data device meanwhile, so the enable edge
-depends on that history, which an initial condition on the output alone would not give. Each output or
-charge crossing is taken as the last one of its level after the input edge starts.
+depends on that history, which an initial condition on the output alone would not give. Each output
+crossing of a data or enable point is taken as the last one of its level after the input edge starts,
+and each departure of a disable point as the first. The template names the direction of the departure
+and the rail of the pull itself, and sets the pull with ``alter rpull_$output = $$&pull`` after the op.
 
-Data and enable points run under the step rule of the tables (``steps.DEFAULT``, cubic crossings), and
-disable points under fine_3_200, because the charge is an integral over the time points that a cubic
-crossing does not help. The expected output transition that sets a rule's largest step is the slowest
+Every point runs under the step rule of the tables (``steps.DEFAULT``, cubic crossings). The expected
+output transition that sets a rule's largest step is the slowest
 written data or enable transition of the output at the first slew of each index and the point's net
 capacitance, and the expected delay is taken the same way. A point runs for 0.1 ns plus six expected
 transitions plus two expected delays after its input ramp (1.5 ns at least for a disable point).
@@ -131,9 +133,9 @@ A point fails, and with it the check, when:
 
 * the output of a data or enable point lies more than 1% of VDD from its rail before the edge, after the
   enable history drives it, or 1 ps before the end of the transient,
-* the stage of a disable point drives less than 1 uA towards its level into the held output before the
-  edge, delivers less than 5e-18 C after it, or still drives more than a tenth of its starting current
-  at the end of the window,
+* the stage of a disable point drives less than 1 uA towards its level into the output held at VDD/2,
+  the pulled output stands more than 20% of VDD from its driven level before the edge, or it has not
+  departed by more than 10% of VDD at the end of the window,
 * a crossing is missing or ngspice reports an error.
 
 Results file
@@ -205,6 +207,12 @@ tt_027C_1v80 their indices were 9 x 8 (A to Z), 8 x 8 (enable) and 14 x 8 (disab
 Every worst point lies at a cell centre, where the bilinear lookup itself errs. The disable tables of
 that build were measured by the earlier definition (the held current falling below a tenth of its value),
 and their worst points lie 9.4 to 36.0 times the bound from the check.
+
+With the disable tables measured by the pulled output, ``atlimitarcs verify --cells ala_ebufn_1 --corner
+tt_027C_1v80 --jobs 2``, run at 23:46 UTC on 2026-12-20 on the results that ``atlimitarcs lib --cells
+ala_ebufn_1`` wrote at 23:44 UTC, gave ``three_state_tables = 0.524165`` (enable cell_rise, 12 tables,
+1536 points, 520 transients, 22.6 s of ngspice). Its disable tables lay within 0.401 (cell_rise), 0.113
+(rise_transition), 0.250 (cell_fall) and 0.389 (fall_transition) of the bound, each at a centre.
 
 The tests (``tests/test_three_state_check.py``) compare one data point with a deck written by hand at
 the index less the pin capacitance, and show that the whole index, or twice the external load, each
