@@ -170,7 +170,9 @@ def results(value=0.1, capacitance=PIN / 1e-12):
             {"name": "Z", "direction": "output", "function": "A", "three_state": "TE_B",
              "capacitance": capacitance, "max_capacitance": 0.05, "timing": groups}]
     limits = {"Z": {"fits": {}, "max_capacitance": 0.05, "binding": "time"}}
-    return {"cell": "ala_ebufn_1", "corner": CORNER, "excluded": None, "pins": pins, "report": {"limits": limits}}
+    budget = {"period": 0.8, "current_density": 1.0, "wire_width": 0.3}
+    return {"cell": "ala_ebufn_1", "corner": CORNER, "excluded": None, "pins": pins,
+            "report": {"limits": limits, "budget": budget}}
 
 
 def read(tmp_path, data):
