@@ -32,7 +32,8 @@ def run_copy(copy, code):
     return result.stdout
 
 
-@pytest.mark.parametrize("name", ["removed_pulldown", "swapped_edge", "doubled_channel_length"])
+@pytest.mark.parametrize("name", ["removed_pulldown", "swapped_edge", "doubled_channel_length",
+                                  "swapped_enable_edge", "swapped_disable_edge"])
 def test_patch_says_that_it_is_a_deliberate_bug(name):
     first = (FAULTS / f"{name}.patch").read_text().splitlines()[0]
     assert first.startswith("deliberate test bug: ")
@@ -42,7 +43,8 @@ def test_every_fault_entry_names_a_patch_here():
     config = tomllib.loads((ROOT / "signoff" / "atlimitarcs.toml").read_text())
     patches = sorted(Path(entry["patch"]).name for entry in config["fault"])
     assert patches == sorted(["removed_pulldown.patch", "removed_pulldown.patch", "swapped_edge.patch",
-                              "doubled_channel_length.patch"])
+                              "doubled_channel_length.patch", "swapped_enable_edge.patch",
+                              "swapped_disable_edge.patch"])
 
 
 def test_removed_pulldown_is_reported_by_arcs_expect(tmp_path):
@@ -116,3 +118,36 @@ def test_doubled_channel_length_is_confirmed_and_moves_the_delay(tmp_path):
     before, after = float(clean[1]), float(faulty[1])
     bound = max(tables.BOUND_FRACTION * before, tables.BOUND_TIME)
     assert after - before > 5 * bound
+
+
+THREE_STATE = """
+from atlimitarcs import corners, liberty, netlist, recognise, tables
+corner = corners.load(corners.LIMITS, ["tt_027C_1v80"])[0]
+thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+cell = recognise.recognise(netlist.read("cells/ala_ebufn_1.spice"))
+for setup in tables.setups(cell, corner, thresholds):
+    if setup.kind == "three_state_enable":
+        values = {"delay_1": 1.0, "slew_1": 2.0, "settle_1": 1.8 if setup.driven() == "1" else 0.0,
+                  "released": 0.0 if setup.driven() == "1" else 1.8}
+    elif setup.kind == "three_state_disable":
+        high = setup.driven() == "1"
+        values = {"delay_1": 1.0, "slew_1": 2.0, "current_before": 1e-4 if high else -1e-4,
+                  "level_before": 1.8 if high else 0.0, "level_after": 0.0 if high else 1.8}
+    else:
+        continue
+    print(setup.kind, setup.driven(), sorted(tables.assign(setup, values)))
+"""
+
+
+@pytest.mark.parametrize("name, kind", [("swapped_enable_edge", "three_state_enable"),
+                                        ("swapped_disable_edge", "three_state_disable")])
+def test_a_three_state_swap_moves_the_measurement_to_the_other_edge(tmp_path, name, kind):
+    clean = [line.split(" ", 2) for line in run_copy(ROOT, THREE_STATE).splitlines()]
+    faulty = [line.split(" ", 2) for line in run_copy(patched_copy(tmp_path, name), THREE_STATE).splitlines()]
+    assert len(clean) == len(faulty) == 4
+    for (clean_kind, level, clean_tables), (_, _, faulty_tables) in zip(clean, faulty):
+        if clean_kind != kind:
+            assert faulty_tables == clean_tables
+            continue
+        swapped = clean_tables.replace("rise", "@").replace("fall", "rise").replace("@", "fall")
+        assert faulty_tables == swapped != clean_tables

@@ -427,3 +427,12 @@ def test_a_three_state_index_starts_half_a_femtofarad_above_the_pin():
     assert owned == pytest.approx([4e-15 + load for load in plain])
     with pytest.raises(tables.TablesError, match="not above"):
         tables.first_loads(4.5e-15, 4e-15)
+
+
+def test_a_given_index_keeps_the_loads_above_the_pin():
+    kit = [2.76e-15, 3.41e-15, 4.93e-15, 8.42e-15]
+    assert tables.loads_above_pin(kit, 0.0) == kit
+    assert tables.loads_above_pin(kit, 2.26e-15) == pytest.approx(kit)
+    assert tables.loads_above_pin(kit, 3.47e-15) == pytest.approx([3.97e-15, 4.93e-15, 8.42e-15])
+    assert tables.loads_above_pin(kit, 4.43e-15) == pytest.approx([4.93e-15, 8.42e-15])
+    assert tables.loads_above_pin(kit, 9e-15) == pytest.approx([9.5e-15])

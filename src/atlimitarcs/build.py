@@ -150,13 +150,14 @@ def characterise(state, header, max_transition, log=print, library=Library()):
     segments, top_load = state["segments"], state["top_load"]
     maximum = {output: result["max_capacitance"] for output, result in state["limits"].items()}
     by_arc = _grouped(setups, lambda setup: (setup.arc.input, setup.arc.output, setup.arc.kind))
+    own = {output: setups_of[0].pin_capacitance
+           for output, setups_of in _grouped(setups, lambda setup: setup.arc.output).items()}
     if library.kit_index:
         kit_slews, kit_loads = kit.kit_cell_index(corner.name, cell.name)
-        first = {output: ([value * time_scale for value in kit_slews], [value * cap_scale for value in kit_loads])
+        first = {output: ([value * time_scale for value in kit_slews],
+                          tables.loads_above_pin([value * cap_scale for value in kit_loads], own[output]))
                  for output in maximum}
     else:
-        own = {output: setups_of[0].pin_capacitance
-               for output, setups_of in _grouped(setups, lambda setup: setup.arc.output).items()}
         first = {output: (tables.first_slews(max_transition), tables.first_loads(maximum[output], own[output]))
                  for output in maximum}
     outcome = yield from gather(

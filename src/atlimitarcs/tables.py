@@ -567,6 +567,16 @@ def first_loads(high, own=0.0):
     return [own + value for value in halve(values, {0, 1})]
 
 
+def loads_above_pin(loads, own):
+    """Loads of a given index that an output of pin capacitance own can see: those at least 0.5 fF above it,
+    led by own plus 0.5 fF where the index starts lower."""
+    floor = own + FIRST_LOAD
+    kept = [load for load in loads if load >= floor * (1 - 1e-9)]
+    if own > 0 and (not kept or kept[0] > floor * (1 + 1e-9)):
+        kept.insert(0, floor)
+    return kept
+
+
 def midpoints(values):
     return [(a + b) / 2 for a, b in zip(values, values[1:])]
 
