@@ -144,6 +144,11 @@ of whole timed paths and signoff's arcs check.
      - high
      - A held output is judged against the delay threshold, every held toggle runs after every input vector of the cell as the one before it, and the largest excursion from the rail is reported per cell and corner without a verdict (``doc/cells.rst``, Confirmation). The doubled-channel-length fault is a rebuild judged by signoff's arcs check.
      - ``tests/test_confirm.py`` (``tests/cases/nand2_shared_node.spice`` refused after one earlier vector with both vectors named, the threshold just inside and just past, the worst excursion in both orders, a missing or garbled measurement, the vector limit), ``tests/test_kit_findings.py`` (the kit's a21oi_1 confirmed at tt_025C_1v80 with 0.193 V, the same in both orders of its side states), ``tests/test_faults.py`` and the ``[[fault]]`` doubled_channel_length with ``fails = "arcs"``.
+   * - R17
+     - The last crossing of a tenth of the held current, the disable delay of the third release, jumped by 19 ps on the kit's ebufn_1 between slews of 0.0231 and 0.0249 ns, so its disable arc missed bilinear judging by 3.9 to 8.1 times the bound and was left out.
+     - high
+     - The disable delay is the output's 10% departure from its driven level, pulled towards the opposite rail through 3 VDD / I with 0.5 fF outside the pin, I being the stage's current into VDD/2. The charge definition, the other one that the plan allows, jumped by 27 ps on the kit's 1 to Z edge between 0.100 and 0.105 ns. The run over both and the reason for the choice are in ``doc/measurement.rst``.
+     - ``tests/test_kit_findings.py`` (the kit's ebufn_1 within the bound across 0.0231 and 0.0249 ns and across 0.100 and 0.105 ns, both edges, and the charge definition's jump as a listed miss), ``tests/test_tristate.py`` (a switched resistor against the RC departures, each check of a point just inside and just past its limit, one point against the charge definition), ``doc/runs/disable_definitions.py``, and the stand-in check three_state_tables on the disable tables.
    * - R18
      - OpenSTA adds the Z capacitance of the driving ebufn_1 to its net while the tables already hold the driver's own charge, so a path through the bus driver came out 17.6% slow. signoff's arcs check places the whole index value as the load.
      - high
@@ -154,6 +159,11 @@ of whole timed paths and signoff's arcs check.
      - medium
      - Each state group carries the sense of its own state (``recognise.state_sense``), and the unconditional group keeps the sense over all states.
      - ``tests/test_recognise.py`` (each S state's sense against the truth table for all three mux topologies, every arc kind and level pair, levels of another kind refused, the joined sense in both orders) and signoff's liberty check on the rebuilt library.
+   * - R23
+     - 90% of the delivered charge moved from 73.8 to 53.8 ps on the kit's ebufn_1 as the window grew from 0.3 to 6 ns, and with a slow inner node the own ala_ebufn_1 followed it to 13 times its real let-go time.
+     - high
+     - The chosen definition reads the first departure of the pulled output, which the window does not move once it holds the departure. Every disable transient runs on for at least 1.5 ns after the input edge.
+     - ``tests/test_tristate.py::test_doubled_window_moves_no_disable_point``: doubling the window moves no point of either ebufn_1 by more than a tenth of the bound, both edges (the charge definition's 1 to Z transitions, which move by 0.17 and 0.34, stand as listed misses), and the window column of the run in ``doc/measurement.rst``.
    * - R24
      - A swap of rise and fall planted in the three-state assignment of the table code would be repeated by a stand-in check that measured through the same set-up, so nothing would fail.
      - high
