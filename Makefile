@@ -30,6 +30,14 @@ kitref: $(VENV)/installed
 	  --limits signoff/kitref.limits.toml \
 	  --out build/kitref --library kitref --lib-folder '' --kit-index --unconditional-only --keep-going \
 	  --pending signoff/pending $(JOBS_FLAG)
+	@# signoff's arcs check loads a three-state output with its whole index, so the own check stands in
+	@for corner in $(subst $(comma), ,$(KITREF_CORNERS)); do \
+	  atlimitarcs verify --corner $$corner --built build/kitref --cells-dir build/extracted \
+	    --cells sky130_fd_sc_hd__ebufn_1 --limits signoff/kitref.limits.toml --only three_state_tables \
+	    --at-most 1 $(JOBS_FLAG) > build/kitref/$$corner/three_state_tables.txt \
+	    || { cat build/kitref/$$corner/three_state_tables.txt; exit 1; }; \
+	  echo "$$corner: $$(tail -1 build/kitref/$$corner/three_state_tables.txt)"; \
+	done
 
 # the adder mapped onto every library written, its wires as SPEF, and OpenSTA's SDF read back
 map: $(VENV)/installed

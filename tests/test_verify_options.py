@@ -53,3 +53,14 @@ def test_the_run_folder_is_removed(built, tmp_path):
     verify(built, "--period", "2", tmp_path=tmp_path)
     verify(built, "--period", "-1", tmp_path=tmp_path)
     assert not list(tmp_path.glob("atlimitarcs-verify-*"))
+
+
+def test_at_most_needs_a_figure_to_bound(built, tmp_path):
+    result = verify(built, "--at-most", "1", tmp_path=tmp_path)
+    assert result.returncode == 2 and result.stderr.splitlines() == ["atlimitarcs verify: --at-most needs --only"]
+
+
+@pytest.mark.parametrize("figure, meets", [(0.999, True), (1.0, True), (1.001, False), (float("nan"), False)])
+def test_a_figure_within_its_bound(figure, meets):
+    from atlimitarcs import verify as verify_module
+    assert verify_module.within(figure, 1.0) is meets

@@ -14,6 +14,7 @@ from .options import UsageError
 from .pool import Pool, PoolError, SimulationError
 
 BUDGET_NAMES = ("period", "current_density", "wire_width")
+FIGURES = ("three_state_tables",)
 # the budget is written with full float precision, so only rounding in the option's text may differ
 BUDGET_TOLERANCE = 1e-9
 
@@ -67,6 +68,11 @@ def verify_output(group, fits, maximum, binding, budget):
     return unseen["ratio"], played["ratio"], confirmed["excess"]
 
 
+def within(figure, bound):
+    """A figure meets its bound when it is a number no larger than it; nan never does."""
+    return figure <= bound
+
+
 def written_budget(path):
     """The budget that a built cell's limits were set with: period in ns, J in mA/um, w in um."""
     try:
@@ -94,10 +100,18 @@ def run(argv):
     parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
+    parser.add_argument("--limits", type=Path, default=corners.LIMITS, help="the limits file that holds the corner")
+    parser.add_argument("--only", choices=FIGURES, default=None,
+                        help="print this figure alone, for a library whose other figures are judged elsewhere")
+    parser.add_argument("--at-most", type=float, default=None,
+                        help="with --only: exit 1 when the figure exceeds this bound")
     options.budget_options(parser)
     args = parser.parse_args(argv)
     if not args.corner:
         print("atlimitarcs verify: no corner (--corner or $SIGNOFF_CORNER)", file=sys.stderr)
+        return 2
+    if args.at_most is not None and args.only is None:
+        print("atlimitarcs verify: --at-most needs --only", file=sys.stderr)
         return 2
 
     # a private cache, so that every figure comes from runs made here; a folder of its own goes afterwards
@@ -118,7 +132,7 @@ def verified(args, folder):
         pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run")
         options.pool_folders(pool)
         header = liberty.read_kit_header()
-        corner = corners.load(corners.LIMITS, [args.corner])[0]
+        corner = corners.load(args.limits, [args.corner])[0]
         limit = float(header["default_max_transition"]) * header["time_scale"]
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
         tasks, names, three_state_tasks = [], [], []
@@ -129,7 +143,9 @@ def verified(args, folder):
             netlist.check_sizes(subckt, corner.process)
             cell = recognise.recognise(subckt)
             setups = tables.setups(cell, corner, thresholds)
-            for output, group in build._grouped(setups, lambda setup: setup.arc.output).items():
+            driver_outputs = {} if args.only == "three_state_tables" else \
+                build._grouped(setups, lambda setup: setup.arc.output)
+            for output, group in driver_outputs.items():
                 fits, maximum, binding, own = written_limits(results, output)
                 for setup in group:
                     setup.pin_capacitance = own
@@ -156,14 +172,25 @@ def verified(args, folder):
         print(f"atlimitarcs verify: {options.file_error(error)}", file=sys.stderr)
         return 1
 
-    for name, (unseen, played, excess) in zip(names, figures):
-        print(f"# {corner.name} {name}: fit_unseen {unseen:.3f}, playback {played:.3f}, "
-              f"limits_confirmed {excess:.3f} %")
-    print(f"fit_unseen = {max(figure[0] for figure in figures):.6g}")
-    print(f"playback = {max(figure[1] for figure in figures):.6g}")
-    print(f"limits_confirmed = {max(figure[2] for figure in figures):.6g}")
+    if args.only == "three_state_tables" and not three_state_lines:
+        print(f"atlimitarcs verify: no cell of --cells has a three-state output", file=sys.stderr)
+        return 1
+    if args.only is None:
+        for name, (unseen, played, excess) in zip(names, figures):
+            print(f"# {corner.name} {name}: fit_unseen {unseen:.3f}, playback {played:.3f}, "
+                  f"limits_confirmed {excess:.3f} %")
+        print(f"fit_unseen = {max(figure[0] for figure in figures):.6g}")
+        print(f"playback = {max(figure[1] for figure in figures):.6g}")
+        print(f"limits_confirmed = {max(figure[2] for figure in figures):.6g}")
     for line in three_state_lines:
         print(line)
+    if args.at_most is not None:
+        figure = three_state_check.worst(entry["worst"] for result in three_state
+                                         for entry in result["tables"])["ratio"]
+        if not within(figure, args.at_most):
+            print(f"atlimitarcs verify: {args.only} = {figure:.6g} at {corner.name} exceeds {args.at_most:g}",
+                  file=sys.stderr)
+            return 1
     return 0
 
 
