@@ -5,7 +5,8 @@ The kit reference library holds the method against the kit's own timing tables. 
 sky130_fd_sc_hd__inv_1, __inv_4, __nand3_1, __a21oi_1, __mux2_1 and __ebufn_1 are extracted from their
 layouts with their parasitic capacitance (``signoff extract signoff/kitref.toml``, into
 ``build/extracted/``), the very netlists that the sign-off simulates, and characterised by the same flow
-as the own cells at the kit's corners tt_025C_1v80, ss_n40C_1v60 and ss_100C_1v60 (``make kitref``). The
+as the own cells at the kit's corners tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ss_100C_1v60
+(``make kitref``). The
 library, ``build/kitref/CORNER/kitref__CORNER.lib``, is signed off by ``signoff/kitref.toml``, whose
 reference check holds the median error of delays and slews against the kit's tables to 10%, pooled over
 the six cells at each corner. No cell is left out to bring that median down.
@@ -29,16 +30,18 @@ row in ``signoff/pending`` (``LIBRARY:liberty:CELL/CORNER/present`` for a cell,
 ``arc:LIBRARY:CELL/CORNER/PIN->OUTPUT/TIMING_TYPE`` for an arc) and every row of a cell that the run built
 still holds. A corner that stands on the list whole covers the parts left out at it.
 
-.. list-table::
-   :header-rows: 1
+The build of 2026-12-21 under Results left no cell and no arc out at any corner. The whole corner
+ss_100C_1v60 stays out of the signed-off library for its median (below).
 
-   * - part
-     - corner
-     - reason
-   * - sky130_fd_sc_hd__ebufn_1, TE_B->Z three_state_disable
-     - all three
-     - the cell_fall table misses the judging share by 3.9 to 8.0 times the bound at slews near 0.025 ns
-       after four rounds of refinement
+The tables of ebufn_1's Z are measured at the index less the pin capacitance (:doc:`tables`). The
+extracted cell's Z capacitance is 3.2 to 3.7 fF over the four corners, above the kit's 2.26 fF, so the
+kit's first two load values (2.76 and 3.41 fF) lie below what that output can see. Its index therefore
+keeps the kit's load values from the pin capacitance plus 0.5 fF upwards and starts at that sum, and
+``atlimitarcs compare`` leaves the kit's points below it out and counts them. signoff's arcs check places
+the whole index value at Z, so its ebufn_1 items stand on ``signoff/pending`` as 'tool:' rows, and
+``make kitref`` holds the cell's three-state tables to the arc bound at every kit corner with
+``atlimitarcs verify --only three_state_tables --at-most 1`` in their place (0.47, 0.41, 0.61 and 0.48
+at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ss_100C_1v60 in the run of 00:15 UTC).
 
 The held Y of a21oi_1 moves by charge sharing. The n device of A1 lies between Y and an inner node that
 leads to ground through the n device of A2. While Y and A1 are high, the inner node charges through A1's
@@ -73,85 +76,102 @@ charge definition's jump as a listed miss, and the charge on a21oi_1's inner nod
 Results
 -------
 
-From a build of 2026-12-20 with the step rule fine_3_200 (``make kitref`` from 14:39 UTC on an empty cache,
-then ``signoff run signoff/kitref.toml`` and ``atlimitarcs compare`` at 14:45 UTC). signoff's median pools the delays and slews of every cell written at
-a corner, interpolating where it needs to. The median at the kit's index points takes only the points of
-the kit's 7 by 7 grids, which lie on the reference library's own index. ss_100C_1v60 has no lib in
-``signoff/kitref.toml``, so its median comes from ``signoff run --only reference`` on a copy of that file
-that gave the corner its lib, run at 14:44 UTC on the same build. A build with the step rule cubic_07
-(``make kitref`` at 18:42 UTC, on a cache that held the points that had not changed) gave signoff's
-medians of 8.5% at tt_025C_1v80 and 9.6% at ss_n40C_1v60 (``signoff run signoff/kitref.toml``) and 11.7% at
-ss_100C_1v60 (the same copy, at 18:52 UTC).
+From a build of 2026-12-21 with the held-output rule of the confirmation, the pulled-output disable
+delay and the three-state load rule (``make kitref JOBS=4`` from 23:59 UTC on 2026-12-20 on an empty cache,
+then ``signoff run signoff/kitref.toml`` and ``atlimitarcs compare`` at 00:18 to 00:25 UTC). signoff's
+median pools the delays and slews of every cell written at a corner, interpolating where it needs to. The
+median at the kit's index points takes only the points of the kit's 7 by 7 grids, which lie on the
+reference library's own index. ss_100C_1v60 has no lib in ``signoff/kitref.toml``, so its median comes from
+``signoff run --only reference`` on a copy of that file that gave the corner its lib, run at 00:20 UTC on
+the same build. The column before is the build of the third release with the corner tt_100C_1v80 added
+(``make kitref JOBS=4`` at 23:04 UTC on 2026-12-20 from commit 3f24ae1, and the same copy of the
+sign-off), in which a21oi_1 was refused at tt_025C_1v80, tt_100C_1v80 and ss_100C_1v60 and ebufn_1's
+disable arc was left out at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - cells written
-     - signoff's median
-     - median at the kit's index points
-     - furthest cell (signoff)
+     - signoff's median, before
+     - signoff's median, now
+     - median at the kit's index points, now
+     - furthest cell (signoff), now
    * - tt_025C_1v80
-     - ebufn_1, inv_1, inv_4, mux2_1, nand3_1
-     - 8.5% (3588 entries)
-     - 10.3% (2156 points)
-     - ebufn_1, 18.2%
+     - 8.5%
+     - 6.5% (4744 entries)
+     - 7.2% (2702 points)
+     - mux2_1, 9.3%
+   * - tt_100C_1v80
+     - 7.9%
+     - 5.6% (4532 entries)
+     - 6.1% (2702 points)
+     - inv_1, 9.2%
    * - ss_n40C_1v60
-     - all six
-     - 9.6% (5040 entries)
-     - 10.0% (2744 points)
+     - 9.6%
+     - 9.9% (4828 entries)
+     - 10.5% (2702 points)
      - inv_1, 14.9%
    * - ss_100C_1v60
-     - ebufn_1, inv_1, inv_4, mux2_1, nand3_1
-     - 11.8% (5016 entries)
-     - 11.8% (2156 points)
+     - 11.7%
+     - 11.5% (6676 entries)
+     - 12.3% (2702 points)
      - inv_1, 18.7%
 
-ss_100C_1v60 misses the 10% median, so that corner is left out of the signed-off reference library
-(``signoff/kitref.toml`` gives it no lib) and stands in ``signoff/pending`` with its median. inv_1 is the
-furthest cell at both slow corners. Its rising edge is slower than the kit's, and :doc:`kit_inv1` shows
-with runs that about half of that gap comes from the stress parameters (sa, sb, sd) that the kit's CDL
-gives its devices and the extracted netlist lacks.
+The medians at the typical corners fell because a21oi_1 came back and ebufn_1's Z tables now place the
+index less the pin capacitance. ss_100C_1v60 still misses the 10% median, so that corner is left out of
+the signed-off reference library (``signoff/kitref.toml`` gives it no lib) and stands in
+``signoff/pending`` with its median. inv_1 is the furthest cell at both slow corners. Its rising edge is
+slower than the kit's, and :doc:`kit_inv1` shows with runs that about half of that gap comes from the
+stress parameters (sa, sb, sd) that the kit's CDL gives its devices and the extracted netlist lacks.
 
-Per cell and corner, median and worst error at the kit's index points:
+Per cell and corner, median and worst error at the kit's index points (``atlimitarcs compare`` at 00:22
+UTC). ebufn_1 leaves out the 140 kit points at its first two loads:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - tt_025C_1v80
+     - tt_100C_1v80
      - ss_n40C_1v60
      - ss_100C_1v60
    * - inv_1
-     - 8.8%, worst 170.7%
+     - 8.7%, worst 170.4%
+     - 8.2%, worst 109.3%
      - 15.0%, worst 67.9%
-     - 19.0%, worst 179.8%
+     - 19.1%, worst 179.9%
    * - inv_4
-     - 2.1%, worst 81.7%
+     - 2.2%, worst 79.7%
+     - 2.1%, worst 27.1%
      - 11.7%, worst 76.6%
-     - 11.7%, worst 152.7%
+     - 11.7%, worst 152.6%
    * - nand3_1
-     - 9.6%, worst 28.0%
-     - 8.6%, worst 45.1%
-     - 8.8%, worst 60.8%
+     - 9.5%, worst 27.9%
+     - 8.4%, worst 25.1%
+     - 8.7%, worst 45.1%
+     - 8.8%, worst 60.7%
    * - a21oi_1
-     - left out
+     - 5.6%, worst 383.0%
+     - 4.7%, worst 104.8%
      - 5.2%, worst 57.5%
-     - left out
+     - 6.9%, worst 94.2%
    * - mux2_1
      - 10.4%, worst 142.4%
-     - 10.5%, worst 90.1%
-     - 11.1%, worst 117.7%
-   * - ebufn_1 (without its disable arc)
-     - 18.2%, worst 97.0%
-     - 9.0%, worst 76.2%
-     - 10.6%, worst 67.8%
+     - 9.6%, worst 142.9%
+     - 10.5%, worst 90.0%
+     - 11.1%, worst 117.8%
+   * - ebufn_1
+     - 6.0%, worst 1244.2%
+     - 5.1%, worst 289.6%
+     - 14.1%, worst 289.6%
+     - 19.7%, worst 390.3%
 
 Signed errors per edge
 ----------------------
 
 The median of the signed error (the reference library's value less the kit's, over the kit's) of each
-table over signoff's entries, from the same runs (``models/reference.CORNER.csv`` of the sign-off):
+table over signoff's entries, from the build of 2026-12-20 14:39 UTC with the step rule fine_3_200, before
+a21oi_1 came back (``models/reference.CORNER.csv`` of the sign-off):
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +273,9 @@ Side states against the kit's single group
 ------------------------------------------
 
 The reference library keeps the tables of each side state in its run report. Against the kit's one
-group, the median error of each state at the kit's index points is:
+group, the median error of each state at the kit's index points, in the build of 2026-12-20 14:39 UTC, is
+given below. In the build under Results the three B1 states of a21oi_1 gave 14.1%, 4.9% and 3.3% at
+tt_025C_1v80.
 
 .. list-table::
    :header-rows: 1

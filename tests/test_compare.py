@@ -18,6 +18,13 @@ def test_kit_values_near_zero_are_left_out_and_counted():
     assert (found, left_out) == ([pytest.approx(abs(0.02 + 0.0021) / 0.0021)], 1)
 
 
+def test_kit_loads_below_our_first_load_are_left_out_and_counted():
+    ours = ([0.01], [0.00397, 0.00493], [[0.05, 0.06]])
+    kit = ([0.01], [0.00276, 0.00341, 0.00493], [[0.04, 0.045, 0.066]])
+    found, left_out = compare.errors(ours, kit)
+    assert (found, left_out) == ([pytest.approx(abs(0.06 - 0.066) / 0.066)], 2)
+
+
 def test_a_kit_point_off_our_index_fails():
     ours = ([0.01, 0.1], [0.001, 0.01], [[0.01, 0.02], [0.03, 0.04]])
     kit = ([0.01, 0.05], [0.001], [[0.01], [0.02]])

@@ -42,12 +42,17 @@ def kit_tables(corner_name, cell_name):
 
 
 def errors(ours, theirs):
-    """Relative errors of our table against the kit's at every kit index point, and the count left out."""
+    """Relative errors of our table against the kit's at every kit index point, and the count left out: kit
+    values near zero, and kit loads below our first load, which a three-state output whose own pin
+    capacitance exceeds the kit's cannot see (tables.loads_above_pin)."""
     slews, loads, rows = ours
     kit_slews, kit_loads, kit_rows = theirs
     found, left_out = [], 0
     for i, slew in enumerate(kit_slews):
         for j, load in enumerate(kit_loads):
+            if load < loads[0] * (1 - 1e-9):
+                left_out += 1
+                continue
             try:
                 value = rows[_position(slews, slew)][_position(loads, load)]
             except ValueError:
@@ -128,7 +133,7 @@ def run(argv):
                 pooled += found
                 print(f"{corner_name} {result['cell']}: median {statistics.median(found) * 100:.1f}%, worst "
                       f"{max(found) * 100:.1f}% over {len(found)} points ({left_out} kit values under "
-                      f"{SMALLEST_VALUE * 1e3:g} ps left out)")
+                      f"{SMALLEST_VALUE * 1e3:g} ps or below our first load left out)")
                 for related, when, median in states:
                     print(f"    {related} when {when}: median {median * 100:.1f}%")
             if not pooled:
