@@ -653,8 +653,8 @@
   (INSTANCE _097_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2502::0.2502) (0.1630::0.1639))
-    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
+    (IOPATH A Z (0.2190::0.2191) (0.1493::0.1501))
+    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
    )
   )
  )
@@ -663,8 +663,8 @@
   (INSTANCE _098_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
+    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
+    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
    )
   )
  )
@@ -673,8 +673,8 @@
   (INSTANCE _099_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
+    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
+    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
    )
   )
  )
@@ -683,8 +683,8 @@
   (INSTANCE _100_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2502::0.2503) (0.1632::0.1639))
-    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
+    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
+    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
    )
   )
  )
@@ -693,8 +693,8 @@
   (INSTANCE _101_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2543::0.2569) (0.1784::0.1796))
-    (IOPATH TE_B Z (0.2524::0.2524) (0.1751::0.1751))
+    (IOPATH A Z (0.2231::0.2257) (0.1646::0.1658))
+    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
    )
   )
  )
@@ -703,8 +703,8 @@
   (INSTANCE _102_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
    )
   )
  )
@@ -713,8 +713,8 @@
   (INSTANCE _103_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
    )
   )
  )
@@ -723,8 +723,8 @@
   (INSTANCE _104_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
    )
   )
  )
@@ -733,8 +733,8 @@
   (INSTANCE _105_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2662::0.2662) (0.1979::0.1979))
-    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
    )
   )
  )
@@ -744,7 +744,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.0000::0.0000))
-    (IOPATH TE_B Z (0.2579::0.2579) (0.1805::0.1805))
+    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
    )
   )
  )
@@ -753,7 +753,7 @@
   (INSTANCE _107_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1855::0.1855) (0.1404::0.1404))
+    (IOPATH A Y (0.1857::0.1857) (0.1405::0.1405))
    )
   )
  )
@@ -762,7 +762,7 @@
   (INSTANCE _108_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.2049::0.2049) (0.1086::0.1086))
+    (IOPATH A Y (0.2051::0.2051) (0.1086::0.1086))
    )
   )
  )
