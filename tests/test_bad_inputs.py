@@ -1,10 +1,15 @@
+import contextlib
+import io
 import json
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
+
+from atlimitarcs import cli
 
 ROOT = Path(__file__).parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent"))
@@ -17,11 +22,32 @@ NETLIST = "designs/samples/adder_bus.tt_027C_1v80.v"
 
 
 def atlimitarcs(*arguments, environment=None):
-    """The command as a user runs it from the repository, with the package of this tree."""
-    env = {**os.environ, "PYTHONPATH": str(ROOT / "src"), **(environment or {})}
-    env = {name: value for name, value in env.items() if value is not None}
-    return subprocess.run([sys.executable, "-m", "atlimitarcs", *map(str, arguments)], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=600)
+    """The command's entry point as a user runs it from the repository, in this process to save the start-up
+    of an interpreter a case: its exit status and what it printed."""
+    saved_environment, saved_folder, saved_temporary = dict(os.environ), os.getcwd(), tempfile.tempdir
+    stdout, stderr = io.StringIO(), io.StringIO()
+
+    # tempfile keeps the folder it found first, so TMPDIR of a case is read again
+    tempfile.tempdir = None
+    try:
+        for name, value in (environment or {}).items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+        os.chdir(ROOT)
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            try:
+                code = cli.main([str(argument) for argument in arguments])
+            except SystemExit as error:
+                code = error.code if isinstance(error.code, int) else 1
+    finally:
+        tempfile.tempdir = saved_temporary
+        os.chdir(saved_folder)
+        os.environ.clear()
+        os.environ.update(saved_environment)
+    return subprocess.CompletedProcess(["atlimitarcs", *map(str, arguments)], code, stdout.getvalue(),
+                                       stderr.getvalue())
 
 
 @pytest.fixture

@@ -1,4 +1,5 @@
 import json
+import shutil
 
 import pytest
 
@@ -49,10 +50,15 @@ def test_a_build_without_its_budget_is_refused(built, tmp_path):
     assert result.returncode == 1 and "no budget of the build" in result.stderr
 
 
-def test_the_run_folder_is_removed(built, tmp_path):
+def test_the_run_folder_is_removed(built, tmp_path, monkeypatch):
     verify(built, "--period", "2", tmp_path=tmp_path)
     verify(built, "--period", "-1", tmp_path=tmp_path)
     assert not list(tmp_path.glob("atlimitarcs-verify-*"))
+
+    # the same run without the removal leaves its folder where the test looks
+    monkeypatch.setattr(shutil, "rmtree", lambda *arguments, **keywords: None)
+    verify(built, "--period", "2", tmp_path=tmp_path)
+    assert len(list(tmp_path.glob("atlimitarcs-verify-*"))) == 1
 
 
 def test_at_most_needs_a_figure_to_bound(built, tmp_path):
