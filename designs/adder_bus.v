@@ -1,8 +1,8 @@
 `default_nettype none
 
-module adder_bus (a, b, carry_in, en, y);
+module adder_bus (a, b, carry_in, en_sum, en_a, y);
     input [3:0] a, b;
-    input carry_in, en;
+    input carry_in, en_sum, en_a;
     output [4:0] y;
 
     wire [4:0] carry;
@@ -18,9 +18,10 @@ module adder_bus (a, b, carry_in, en, y);
         end
     endgenerate
 
-    // carry out and sum while en is high, the operand a zero-extended while it is low
-    assign y = en ? {carry[4], sum} : 5'bz;
-    assign y = en ? 5'bz : {1'b0, a};
+    // carry out and sum while en_sum is high, the operand a zero-extended while en_a is high; each group
+    // has its own enable, so that one is released before the other drives
+    assign y = en_sum ? {carry[4], sum} : 5'bz;
+    assign y = en_a ? {1'b0, a} : 5'bz;
 endmodule
 
 `default_nettype wire

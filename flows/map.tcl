@@ -34,6 +34,7 @@ yosys hierarchy -check -top $top
 yosys proc
 yosys flatten
 yosys tribuf -formal
+yosys chformal -assert -assert2assume
 yosys rename $top gold
 yosys design -stash gold
 
@@ -43,6 +44,7 @@ yosys read_verilog $netlist
 yosys hierarchy -check -top $top
 yosys flatten
 yosys tribuf -formal
+yosys chformal -assert -remove
 yosys rename $top gate
 yosys design -stash gate
 
@@ -50,6 +52,6 @@ yosys design -copy-from gold -as gold gold
 yosys design -copy-from gate -as gate gate
 yosys equiv_make gold gate equiv
 yosys hierarchy -top equiv
-yosys equiv_simple
-yosys equiv_induct
+yosys equiv_simple -set-assumes
+yosys equiv_induct -set-assumes
 yosys equiv_status -assert

@@ -33,18 +33,19 @@ def planted(folder, old, new):
 def test_design_matches_the_arithmetic_reference(tmp_path):
     status, output = simulate(tmp_path, DESIGN)
     assert status == 0, output
-    assert "1024 passed, 0 failed" in output.splitlines()
+    assert "2048 passed, 0 failed" in output.splitlines()
 
 
 @pytest.mark.parametrize("old, new, failed", [
     # the carry left out of the sum
     ("a[index] ^ b[index] ^ carry[index]", "a[index] ^ b[index]", None),
-    # carry in dropped from the chain
-    ("assign carry[0] = carry_in;", "assign carry[0] = 1'b0;", 256),
-    # both drivers on the bus while en is high, which agree only for b and carry in at 0
-    ("assign y = en ? 5'bz : {1'b0, a};", "assign y = {1'b0, a};", 512 - 16),
-    # the bus left floating while en is low
-    ("assign y = en ? 5'bz : {1'b0, a};", "", 512),
+    # carry in dropped from the chain: every vector with carry_in and en_sum high, whatever en_a
+    ("assign carry[0] = carry_in;", "assign carry[0] = 1'b0;", 512),
+    # the operand group always on the bus: 512 vectors with both enables low, and 512 - 16 with en_sum alone,
+    # where the sum and the operand agree only for b and carry in at 0
+    ("assign y = en_a ? {1'b0, a} : 5'bz;", "assign y = {1'b0, a};", 512 + 512 - 16),
+    # the operand group left out: the same counts with en_a high
+    ("assign y = en_a ? {1'b0, a} : 5'bz;", "", 512 + 512 - 16),
 ])
 def test_planted_fault_fails(tmp_path, old, new, failed):
     status, output = simulate(tmp_path, planted(tmp_path, old, new))

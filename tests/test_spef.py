@@ -99,10 +99,12 @@ def test_header_ports_and_connections(written):
 
 
 def test_designs_wires_file_names_ports_of_the_design(tech_lef, tmp_path):
-    found, wires, _ = spef.build(NETLIST, LIBERTY, ROOT / "designs/adder_bus.wires", tmp_path / "a.spef",
-                                 "adder_bus", tech_lef)
+    found, wires, _ = spef.build(ROOT / "designs/samples/adder_bus.tt_027C_1v80.v", LIBERTY,
+                                 ROOT / "designs/adder_bus.wires", tmp_path / "a.spef", "adder_bus", tech_lef)
     assert wires["y[4]"] == spef.Wire(80.0, "met2")
-    assert wires["en_n"] == spef.Wire(12.0, "met1")
+    assert wires["en_sum"] == wires["en_a"] == spef.Wire(60.0, "met1")
+    # the enable inverter's output takes the default line
+    assert wires["_046_"] == spef.Wire(12.0, "met1")
 
 
 def test_port_list_with_declarations_reads_as_the_plain_one(tmp_path):

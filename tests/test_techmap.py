@@ -261,7 +261,7 @@ def test_mapped_netlist_simulates_against_the_reference(mapped, tmp_path):
     assert compiled.returncode == 0, compiled.stderr
     result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "1024 passed, 0 failed" in result.stdout.splitlines()
+    assert "2048 passed, 0 failed" in result.stdout.splitlines()
 
 
 def test_wrong_aoi_pins_fail_the_proof(mapped, tmp_path):
@@ -299,6 +299,18 @@ def test_swapped_mux_inputs_fail_the_proof(mapped, tmp_path):
     planted.write_text(text.replace(".A0(A), .A1(B), .S(S)", ".A0(B), .A1(A), .S(S)"))
     with pytest.raises(techmap.TechmapError, match=r"unproven \$equiv cells"):
         techmap.map_design(library, planted, tmp_path / "pick_swapped.v", design, "pick", FLOW)
+
+
+def test_enable_without_its_inverter_fails_the_proof(mapped, tmp_path):
+    # the proof assumes that the design never enables both driver groups of the bus at once; a gate netlist
+    # whose groups are enabled by the wrong level must still fail it
+    library, folder, _ = mapped
+    planted = tmp_path / "techmap.v"
+    text = (folder / "techmap.v").read_text()
+    assert text.count(".TE_B(enable_low)") == 1
+    planted.write_text(text.replace(".TE_B(enable_low)", ".TE_B(E)"))
+    with pytest.raises(techmap.TechmapError, match=r"unproven \$equiv cells"):
+        techmap.map_design(library, planted, tmp_path / "adder_bus.v", DESIGN, flow=FLOW)
 
 
 def test_flow_without_a_verdict_fails(mapped, tmp_path):
