@@ -156,10 +156,10 @@ def test_number_just_past_its_limit_fails(clean_spef, tmp_path, name, value):
 @pytest.mark.parametrize("old, new, message", [
     ("report_checks -path_delay max -fields {slew cap input_pins fanout} -digits 3\n", "", "no path from a startpoint"),
     ('puts "path report"\n', "", "cannot read the unannotated arc line 'Startpoint"),
-    ('puts "sta flow done"\n', "", "stopped before the end"),
+    ('\nputs "sta flow done"\n', "\n", "stopped before the end"),
     ("report_annotated_delay -report_unannotated -max_lines 10000\n", "", "annotated delay report is missing"),
     ("report_parasitic_annotation -report_unannotated\n", "", "parasitic annotation report is missing"),
-    ("read_sdf $::env(STA_SDF)\n", "", "38 internal net arcs are not annotated from the sdf"),
+    ("read_sdf $::env(STA_READ_SDF)\n", "", "38 internal net arcs are not annotated from the sdf"),
     ("check_setup -verbose\n", "set_output_delay 0 -clock nowhere [all_outputs]\n", "Warning 138"),
     ("link_design $::env(STA_DESIGN)\n", "link_design adder\n", "Error"),
     ("check_setup -verbose\n", "exit 3\n", "exited with 3"),
@@ -180,3 +180,90 @@ def test_command_fails_on_a_warning(tmp_path, capsys):
     assert sta.run(argv) == 1
     assert "Warning 1650" in capsys.readouterr().err
     assert "net carry_out not found" in (tmp_path / "sta.log").read_text()
+
+
+# a conditional arc through the sdf
+
+def test_opensta_order_loses_a_state_value_and_the_written_order_keeps_it(clean_run):
+    result, folder = clean_run
+    probe = result.probe
+    arc = probe["arc"]
+    # the mux select under A0=1 A1=0 falls 51.5 ps sooner than its unconditional entry says
+    assert (arc["instance"], arc["from"], arc["to"], arc["sides"]) == ("_131_", "S", "X", {"A0": 1, "A1": 0})
+    assert probe["opensta_order"]["fall"] - probe["before"]["fall"] > 0.04
+    assert probe["reordered"]
+    for edge in ("rise", "fall"):
+        assert probe["after"][edge] == pytest.approx(probe["before"][edge], abs=sta.PROBE_TOLERANCE)
+
+    # OpenSTA's own file is kept beside the one that was read back, which has the plain entry first
+    own = sta.opensta_sdf(folder / "adder_bus.sdf").read_text()
+    read = (folder / "adder_bus.sdf").read_text()
+    for text, plain_first in ((own, False), (read, True)):
+        block = text[text.index("(INSTANCE _131_)"):]
+        block = block[:block.index("(CELL")]
+        # an entry under a COND is indented one space further than a plain one
+        plain = block.index("\n    (IOPATH S X")
+        assert all((plain < block.index(condition)) == plain_first
+                   for condition in ("(COND A0 == 1'b1 && A1 == 1'b0", "(COND A0 == 1'b0 && A1 == 1'b1"))
+    assert sorted(own.split()) == sorted(read.split())
+
+
+SDF = """(DELAYFILE
+ (CELL
+  (CELLTYPE "pick")
+  (INSTANCE u1)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.10::0.10) (0.20::0.20))
+    (COND A == 1'b1
+     (IOPATH S X (0.50::0.50) (0.40::0.40)))
+    (COND A == 1'b0
+     (IOPATH S X (0.80::0.80) (0.70::0.70)))
+    (IOPATH S X (0.90::0.90) (0.70::0.70))
+   )
+  )
+ )
+)
+"""
+
+
+def test_unconditional_entry_moves_ahead_of_its_conditions():
+    moved = sta.unconditional_first(SDF)
+    lines = moved.splitlines()
+    assert lines[6:12] == ["    (IOPATH A X (0.10::0.10) (0.20::0.20))", "    (IOPATH S X (0.90::0.90) (0.70::0.70))",
+                           "    (COND A == 1'b1", "     (IOPATH S X (0.50::0.50) (0.40::0.40)))",
+                           "    (COND A == 1'b0", "     (IOPATH S X (0.80::0.80) (0.70::0.70)))"]
+    assert sta.unconditional_first(moved) == moved
+    assert moved.count("\n") == SDF.count("\n")
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    ("A == 1'b1", "A == 1'b0", {"A": 1}),
+    ("A == 1'b0", "A == 1'b1", {"A": 1}),
+])
+def test_probe_takes_the_state_furthest_from_the_plain_entry_in_both_orders(first, second, chosen):
+    text = SDF.replace("COND A == 1'b1", "COND FIRST").replace("COND A == 1'b0", "COND SECOND")
+    values = {"A == 1'b1": "(0.50::0.50) (0.40::0.40)", "A == 1'b0": "(0.80::0.80) (0.70::0.70)"}
+    text = text.replace("COND FIRST\n     (IOPATH S X (0.50::0.50) (0.40::0.40))",
+                        f"COND {first}\n     (IOPATH S X {values[first]})")
+    text = text.replace("COND SECOND\n     (IOPATH S X (0.80::0.80) (0.70::0.70))",
+                        f"COND {second}\n     (IOPATH S X {values[second]})")
+    probe = sta.conditional_probe(text)
+    assert (probe["instance"], probe["from"], probe["to"], probe["sides"]) == ("u1", "S", "X", chosen)
+    assert probe["difference"] == pytest.approx(0.40)
+
+
+def test_probe_needs_a_state_that_differs_beyond_rounding():
+    same = SDF.replace("(0.50::0.50) (0.40::0.40)", "(0.90::0.90) (0.70::0.70)").replace(
+        "(0.80::0.80) (0.70::0.70)", "(0.9001::0.9001) (0.70::0.70)")
+    assert sta.conditional_probe(same) is None
+    assert sta.conditional_probe(SDF.replace("(COND A == 1'b0", "(COND A == 1'b0 || S == 1'b1"))["sides"] == {"A": 1}
+
+
+@pytest.mark.parametrize("text, message", [
+    (SDF[:-3], "1 groups are not closed"),
+    (SDF + ")\n", "closes nothing"),
+])
+def test_garbled_sdf_refused(text, message):
+    with pytest.raises(sta.StaError, match=message):
+        sta.unconditional_first(text)

@@ -1,10 +1,11 @@
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty, limits, spef
@@ -17,6 +18,10 @@ DRIVERS = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\
 ANNOTATED_ROW = re.compile(r"^(cell arcs|internal net arcs|net arcs from primary inputs|net arcs to primary outputs)"
                            r"\s+(\d+)\s+(\d+)\s+(\d+)$")
 UNANNOTATED_ARC = re.compile(r"^delay\s+(\S+)/(\S+)\s+->\s+(\S+)/(\S+)$")
+SDF_CONDITION = re.compile(r"^\s*(\w+)\s*==\s*1'b([01])\s*$")
+SDF_NUMBER = re.compile(r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?")
+# the sdf holds four digits in ns and the probe prints four, so a kept value differs by rounding alone
+PROBE_TOLERANCE = 0.0002
 
 
 class StaError(Exception):
@@ -28,6 +33,7 @@ class Result:
     output: str
     report: str
     annotated: dict
+    probe: dict = field(default_factory=dict)
 
 
 def _check_inputs(paths):
@@ -118,8 +124,9 @@ def _path_report(lines):
     if "path report" not in stripped:
         raise StaError("the path report is missing")
     after = stripped.index("path report") + 1
-    start = next((index for index in range(after, len(lines)) if stripped[index].startswith("Startpoint:")), None)
-    end = next((index for index in range(after, len(lines))
+    last = stripped.index("path report done") if "path report done" in stripped[after:] else len(lines)
+    start = next((index for index in range(after, last) if stripped[index].startswith("Startpoint:")), None)
+    end = next((index for index in range(after, last)
                 if stripped[index].endswith(("slack (MET)", "slack (VIOLATED)"))), None)
     if start is None or end is None or end < start:
         raise StaError("the path report has no path from a startpoint to a slack")
@@ -130,8 +137,206 @@ def _path_report(lines):
     return "\n".join(body) + "\n"
 
 
+# sdf entries
+
+@dataclass
+class Group:
+    start: int
+    end: int
+    words: list
+    children: list
+
+
+def sdf_tree(text, path="sdf"):
+    """The parenthesised groups of an sdf, each with its own words and the groups inside it."""
+    stack = [Group(0, len(text), [], [])]
+    for match in re.finditer(r'"[^"]*"|[()]|[^\s()"]+', text):
+        token = match.group()
+        if token == "(":
+            stack.append(Group(match.start(), None, [], []))
+        elif token == ")":
+            if len(stack) == 1:
+                raise StaError(f"{path}: a ')' at line {text.count(chr(10), 0, match.start()) + 1} closes nothing")
+            group = stack.pop()
+            group.end = match.end()
+            stack[-1].children.append(group)
+        else:
+            stack[-1].words.append(token)
+    if len(stack) != 1:
+        raise StaError(f"{path}: {len(stack) - 1} groups are not closed")
+    return stack[0]
+
+
+def _walk(group, keyword):
+    for child in group.children:
+        if child.words and child.words[0] == keyword:
+            yield child
+        yield from _walk(child, keyword)
+
+
+def _iopath(entry):
+    """The IOPATH group of an entry, plain or under a COND, with its key (ports and edges) and values."""
+    if entry.words and entry.words[0] == "COND":
+        inner = [child for child in entry.children if child.words and child.words[0] == "IOPATH"]
+        if len(inner) != 1:
+            return None
+        entry = inner[0]
+    elif not entry.words or entry.words[0] != "IOPATH":
+        return None
+    edges = tuple(" ".join(child.words) for child in entry.children
+                  if child.words and child.words[0] in ("posedge", "negedge"))
+    values = [child for child in entry.children if not (child.words and child.words[0] in ("posedge", "negedge"))]
+    return (tuple(entry.words[1:]), edges), values
+
+
+def _numbers(text, groups):
+    return [float(number) for group in groups for number in SDF_NUMBER.findall(text[group.start:group.end])]
+
+
+def _delay_blocks(tree):
+    for keyword in ("ABSOLUTE", "INCREMENT"):
+        yield from _walk(tree, keyword)
+
+
+def unconditional_first(text, path="sdf"):
+    """The sdf with every unconditional IOPATH moved ahead of the COND entries of the same ports, so that a
+    reader that lets a later entry override an earlier one keeps the values of each state."""
+    tree = sdf_tree(text, path)
+    edits = []
+    for block in _delay_blocks(tree):
+        entries = block.children
+        if not entries:
+            continue
+        first = text.rfind("\n", block.start, entries[0].start)
+        if first < 0 or text[first:entries[0].start].strip():
+            raise StaError(f"{path}: the delays at line {text.count(chr(10), 0, block.start) + 1} do not start "
+                           f"on a line of their own")
+        bounds = [first] + [entry.end for entry in entries]
+        chunks = [text[bounds[k]:entries[k].end] for k in range(len(entries))]
+        if any(text[bounds[k]:entries[k].start].strip() for k in range(len(entries))):
+            raise StaError(f"{path}: text between the delays at line {text.count(chr(10), 0, block.start) + 1}")
+
+        order = list(range(len(entries)))
+        keys = [_iopath(entry) for entry in entries]
+        for index, entry in enumerate(entries):
+            if entry.words[0] != "IOPATH" or keys[index] is None:
+                continue
+            conditional = [position for position, other in enumerate(order)
+                           if entries[other].words[0] == "COND" and keys[other] is not None
+                           and keys[other][0] == keys[index][0]]
+            here = order.index(index)
+            if conditional and conditional[0] < here:
+                order.insert(conditional[0], order.pop(here))
+        if order != sorted(order):
+            edits.append((first, entries[-1].end, "".join(chunks[k] for k in order)))
+
+    for begin, finish, replacement in sorted(edits, reverse=True):
+        text = text[:begin] + replacement + text[finish:]
+    return text
+
+
+def _condition(words):
+    """{pin: level} of a COND that is a conjunction of pins at 1'b0 or 1'b1, else None."""
+    sides = {}
+    for part in " ".join(words[1:]).split("&&"):
+        match = SDF_CONDITION.match(part)
+        if match is None or match.group(1) in sides:
+            return None
+        sides[match.group(1)] = int(match.group(2))
+    return sides
+
+
+def conditional_probe(text, path="sdf"):
+    """The COND entry whose values differ most from the unconditional IOPATH of the same ports: its instance,
+    ports, side levels and the largest difference in ns; None if no such pair differs beyond rounding."""
+    tree = sdf_tree(text, path)
+    chosen = None
+    for cell in _walk(tree, "CELL"):
+        names = [child.words for child in cell.children if child.words and child.words[0] == "INSTANCE"]
+        if len(names) != 1 or len(names[0]) != 2:
+            continue
+        instance = names[0][1]
+        for block in _delay_blocks(cell):
+            plain = {}
+            for entry in block.children:
+                found = _iopath(entry)
+                if entry.words[0] == "IOPATH" and found is not None:
+                    plain.setdefault(found[0], _numbers(text, found[1]))
+            for entry in block.children:
+                found = _iopath(entry)
+                if entry.words[0] != "COND" or found is None or found[0] not in plain:
+                    continue
+                sides = _condition(entry.words)
+                (ports, edges), values = found
+                if sides is None or edges or len(ports) != 2 or set(sides) & set(ports):
+                    continue
+                values = _numbers(text, values)
+                if len(values) != len(plain[found[0]]):
+                    continue
+                difference = max(abs(a - b) for a, b in zip(values, plain[found[0]]))
+                if chosen is None or difference > chosen["difference"]:
+                    chosen = {"instance": instance, "from": ports[0], "to": ports[1], "sides": sides,
+                              "condition": " ".join(entry.words[1:]), "difference": difference}
+    if chosen is None or chosen["difference"] <= PROBE_TOLERANCE:
+        return None
+    return chosen
+
+
+def probe_setting(probe):
+    instance = probe["instance"]
+    words = [f"{instance}/{probe['from']}", f"{instance}/{probe['to']}"]
+    for pin, level in probe["sides"].items():
+        words += [f"{instance}/{pin}", str(level)]
+    return " ".join(words)
+
+
+def probe_delays(lines, when, probe):
+    """The delays of the probed arc, rise and fall at its output, from the report after 'probe WHEN EDGE'."""
+    pin = f"{probe['instance']}/{probe['to']}"
+    row = re.compile(rf"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+([\^v])\s+{re.escape(pin)}\s+\(")
+    stripped = [line.strip() for line in lines]
+    found = {}
+    for edge, mark in (("rise", "^"), ("fall", "v")):
+        title = f"probe {when} {edge}"
+        if title not in stripped:
+            raise StaError(f"the output has no '{title}' report")
+        after = stripped.index(title) + 1
+        for line in lines[after:]:
+            if line.strip().startswith("probe "):
+                break
+            match = row.match(line)
+            if match and match.group(3) == mark:
+                found[edge] = float(match.group(1))
+                break
+        else:
+            raise StaError(f"the probe {when} the sdf found no {edge} at {pin} through {probe['instance']}/"
+                           f"{probe['from']} under {probe['condition']}")
+    return found
+
+
+def kept(before, after):
+    return all(abs(before[edge] - after[edge]) <= PROBE_TOLERANCE for edge in ("rise", "fall"))
+
+
+# runs
+
+def _checked(output, code):
+    lines = output.splitlines()
+    problems = [line.strip() for line in lines if PROBLEM.search(line)]
+    if problems:
+        raise StaError("sta printed:\n  " + "\n  ".join(problems))
+    if code != 0:
+        raise StaError(f"sta exited with {code}")
+    if DONE not in [line.strip() for line in lines]:
+        raise StaError(f"sta stopped before the end of its script (no '{DONE}' line)")
+    return lines
+
+
 def run_sta(liberty_path, netlist, spef_path, sdf, design="adder_bus", period=limits.DEFAULT_PERIOD * 1e9,
             input_transition=0.1, load=0.01, script=SCRIPT, timeout=600.0, log=None):
+    """OpenSTA writes the sdf (OPENSTA_NAME beside it), reads it back and reports the worst path. One
+    conditional arc is timed before and after the read; where OpenSTA's order loses its state value, the
+    sdf is written again with each unconditional entry ahead of its COND entries and read back once more."""
     _check_inputs({"Liberty file": liberty_path, "netlist": netlist, "spef": spef_path, "sta script": script})
     for name, value in (("period", period), ("input transition", input_transition), ("load", load),
                         ("timeout", timeout)):
@@ -146,26 +351,59 @@ def run_sta(liberty_path, netlist, spef_path, sdf, design="adder_bus", period=li
     except liberty.LibertyError as error:
         raise StaError(str(error))
 
-    Path(sdf).parent.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, STA_LIBERTY=str(liberty_path), STA_NETLIST=str(netlist), STA_DESIGN=design,
-                       STA_SPEF=str(spef_path), STA_SDF=str(sdf), STA_PERIOD=f"{period:g}",
-                       STA_INPUT_TRANSITION=f"{input_transition:g}", STA_LOAD=f"{load:g}")
-    output, code = _run(script, environment, timeout)
-    if log is not None:
-        Path(log).parent.mkdir(parents=True, exist_ok=True)
-        Path(log).write_text(output)
+    sdf = Path(sdf)
+    written = opensta_sdf(sdf)
+    sdf.parent.mkdir(parents=True, exist_ok=True)
+    base = dict(os.environ, STA_LIBERTY=str(liberty_path), STA_NETLIST=str(netlist), STA_DESIGN=design,
+                STA_SPEF=str(spef_path), STA_PERIOD=f"{period:g}", STA_INPUT_TRANSITION=f"{input_transition:g}",
+                STA_LOAD=f"{load:g}", STA_WRITE_SDF="", STA_READ_SDF="", STA_PROBE="")
+    outputs = []
 
-    lines = output.splitlines()
-    problems = [line.strip() for line in lines if PROBLEM.search(line)]
-    if problems:
-        raise StaError("sta printed:\n  " + "\n  ".join(problems))
-    if code != 0:
-        raise StaError(f"sta exited with {code}")
-    if DONE not in [line.strip() for line in lines]:
-        raise StaError(f"sta stopped before the end of its script (no '{DONE}' line)")
+    def run(**settings):
+        output, code = _run(script, dict(base, **settings), timeout)
+        outputs.append(output)
+        if log is not None:
+            Path(log).parent.mkdir(parents=True, exist_ok=True)
+            Path(log).write_text("\n".join(outputs))
+        return output, _checked(output, code)
+
+    # opensta's own sdf, then the conditional arc before and after reading it back
+    run(STA_WRITE_SDF=str(written))
+    if not written.is_file():
+        raise StaError(f"sta wrote no sdf to {written}")
+    text = written.read_text()
+    probe = conditional_probe(text, written)
+    setting = probe_setting(probe) if probe else ""
+    output, lines = run(STA_READ_SDF=str(written), STA_PROBE=setting)
+    found = {}
+    if probe:
+        found = {"arc": probe, "before": probe_delays(lines, "before", probe),
+                 "opensta_order": probe_delays(lines, "after", probe), "reordered": False}
+
+        # opensta reads its own sdf with the unconditional entry last, which overrides every state
+        if not kept(found["before"], found["opensta_order"]):
+            sdf.write_text(unconditional_first(text, written))
+            output, lines = run(STA_READ_SDF=str(sdf), STA_PROBE=setting)
+            found["reordered"] = True
+            found["after"] = probe_delays(lines, "after", probe)
+            if not kept(probe_delays(lines, "before", probe), found["after"]):
+                raise StaError(f"the sdf loses the state value of {probe['instance']} {probe['from']}->"
+                               f"{probe['to']} under {probe['condition']} even with the unconditional entry "
+                               f"first: {found['before']} before reading it, {found['after']} after")
+        else:
+            found["after"] = found["opensta_order"]
+    if not found.get("reordered"):
+        shutil.copyfile(written, sdf)
+
     _drivers(lines)
     annotated = _annotated(lines, lambda instance: tri_states.get(netlist_cells.get(instance), set()))
-    return Result(output, _path_report(lines), annotated)
+    return Result("\n".join(outputs), _path_report(lines), annotated, found)
+
+
+def opensta_sdf(sdf):
+    """Where OpenSTA's own sdf is kept beside the one that the flow reads back."""
+    sdf = Path(sdf)
+    return sdf.with_name(f"{sdf.stem}.opensta{sdf.suffix}")
 
 
 def parser():
@@ -175,7 +413,8 @@ def parser():
     parser.add_argument("netlist", type=Path, help="gate netlist (Verilog)")
     parser.add_argument("--liberty", type=Path, required=True)
     parser.add_argument("--spef", type=Path, required=True)
-    parser.add_argument("--sdf", type=Path, required=True, help="sdf to write and read back")
+    parser.add_argument("--sdf", type=Path, required=True,
+                        help="sdf to write and read back; OpenSTA's own order is kept as NAME.opensta.sdf")
     parser.add_argument("--log", type=Path, default=None, help="file for the whole output of sta")
     parser.add_argument("--design", default="adder_bus", help="module name (default %(default)s)")
     parser.add_argument("--period", type=float, default=limits.DEFAULT_PERIOD * 1e9,
@@ -206,6 +445,16 @@ def run(argv):
         print(f"atlimitarcs sta: {options_module.file_error(error)}", file=sys.stderr)
         return 1
     print(result.report, end="")
+    probe = result.probe
+    if probe:
+        arc = probe["arc"]
+        values = {name: f"rise {probe[name]['rise']:.4f} fall {probe[name]['fall']:.4f} ns"
+                  for name in ("before", "opensta_order", "after")}
+        print(f"conditional arc {arc['instance']} {arc['from']}->{arc['to']} when {arc['condition']}: "
+              f"{values['before']} before read_sdf, {values['opensta_order']} from OpenSTA's order"
+              + (f", {values['after']} with the unconditional entry first" if probe["reordered"] else ""))
+    else:
+        print("conditional arc: none whose COND entry differs from its unconditional one")
     total, done, left = result.annotated["cell arcs"]
     print(f"{options.sdf}: {done} of {total} cell arcs annotated, {left} tri-state disable arcs not written by sta")
     return 0
