@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import (arcs_command, build, centres, compare, corners, driver, liberty, limits, limits_command, netlist,
-               options, pending, recognise, spef, sta, steps, study, techmap, verify)
+               options, paths, pending, recognise, spef, sta, steps, study, techmap, verify)
 from .options import UsageError, budget, budget_options
 from .pool import Pool, PoolError, SimulationError
 from .progress import Progress
@@ -23,6 +23,7 @@ commands:
   techmap  write a Yosys techmap from the recognised functions and map designs/adder_bus.v with it
   spef     write the wires of a mapped netlist as SPEF from the kit's technology LEF
   sta      read a library, a mapped netlist and its SPEF in OpenSTA, write SDF and read it back
+  paths    time the paths of designs/adder_bus.paths in OpenSTA and in ngspice and print the worst error
 
 'atlimitarcs COMMAND --help' describes each command.
 """
@@ -126,7 +127,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     commands = {"lib": lib, "arcs": arcs_command.run, "study": study.run, "centres": centres.run,
                 "verify": verify.run, "limits": limits_command.run, "compare": compare.run,
-                "techmap": techmap.run, "spef": spef.run, "sta": sta.run}
+                "techmap": techmap.run, "spef": spef.run, "sta": sta.run, "paths": paths.run}
     if argv and argv[0] in ("-h", "--help", "help"):
         print(USAGE, end="")
         return 0

@@ -127,6 +127,8 @@ class Netlist:
     vectors: dict = field(default_factory=dict)
     instances: list = field(default_factory=list)
     aliases: list = field(default_factory=list)
+    # pins tied to a constant, {(instance, pin): "0" | "1" | "x" | "z"}
+    constants: dict = field(default_factory=dict)
 
 
 _TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d*'[sS]?[bBoOdDhH][0-9a-fA-FxXzZ_?]+|\d+|[()\[\]{}:;,.=#]|\S")
@@ -197,6 +199,31 @@ def _constant_width(word):
     return len(digits.replace("_", "")) * {"b": 1, "o": 3, "h": 4}.get(base.lower(), 32)
 
 
+def constant_levels(word):
+    """The bits of a Verilog constant, most significant first, as '0', '1', 'x' or 'z'."""
+    match = _CONSTANT.fullmatch(word)
+    if match is None:
+        return None
+    if match.lastindex is None:
+        return list(f"{int(word):032b}")
+    size, base, digits = match.groups()
+    digits = digits.replace("_", "").lower().replace("?", "z")
+    width = {"b": 1, "o": 3, "h": 4}.get(base.lower())
+    if width is None:
+        if not digits.isdigit():
+            return None
+        levels = list(f"{int(digits):b}")
+    else:
+        levels = []
+        for digit in digits:
+            levels += [digit] * width if digit in "xz" else list(f"{int(digit, 16):0{width}b}")
+    if size:
+        size = int(size)
+        pad = levels[0] if levels[0] in "xz" else "0"
+        levels = ([pad] * size + levels)[-size:]
+    return levels
+
+
 def _bits(tokens, netlist):
     """The bits of one expression, most significant first; a constant bit is None."""
     word = tokens.peek()
@@ -263,11 +290,18 @@ def _instance(tokens, netlist, cell):
         pin = tokens.name()
         tokens.take("(")
         if tokens.peek() != ")":
+            word = tokens.peek()
             bits = _bits(tokens, netlist)
             if len(bits) != 1:
                 raise SpefError(f"{tokens.path}: pin {name}.{pin} is given {len(bits)} bits, not one")
             if bits[0] is not None:
                 pins[pin] = bits[0]
+            else:
+                levels = constant_levels(word)
+                if not levels or len(levels) != 1:
+                    raise SpefError(f"{tokens.path}: pin {name}.{pin} is given the constant {word!r}, "
+                                    f"not one bit")
+                netlist.constants[(name, pin)] = levels[0]
         tokens.take(")")
         if tokens.peek() == ",":
             tokens.take(",")
@@ -583,3 +617,116 @@ def run(argv):
               f"at width {layer.width:g} um")
     print(f"wrote {options.out}: {len(found)} nets")
     return 0
+
+
+# reading a spef back
+
+CAPACITANCE_UNITS = {"FF": 1e-15, "PF": 1e-12}
+RESISTANCE_UNITS = {"OHM": 1.0, "KOHM": 1e3}
+
+
+@dataclass
+class ReadNet:
+    name: str
+    total: float
+    connections: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+
+
+@dataclass
+class Parasitics:
+    design: str
+    ports: dict
+    nets: dict
+
+
+def _spef_number(word, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise SpefError(f"{where}: {word!r} is not a number")
+    if not 0 <= value < float("inf"):
+        raise SpefError(f"{where}: {word} is not a value of zero or more")
+    return value
+
+
+def read_spef(path):
+    """The ports and the RC networks of a spef as this project writes it: capacitors to ground in farads and
+    resistors in ohms, each net with its connections as written (PORT or INSTANCE:PIN)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpefError(f"{path}: no such spef")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SpefError(f"{path}: cannot be read ({error})")
+
+    header, ports, nets = {}, {}, {}
+    section, net = "header", None
+    for number, line in enumerate(lines, 1):
+        words = line.split("//", 1)[0].split()
+        where = f"{path}:{number}"
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "*D_NET":
+            if net is not None:
+                raise SpefError(f"{where}: *D_NET {net.name} has no *END")
+            if len(words) != 3:
+                raise SpefError(f"{where}: expected *D_NET NAME TOTAL, not {line.strip()!r}")
+            if words[1] in nets:
+                raise SpefError(f"{where}: net {words[1]} is given twice")
+            if not {"c", "r"} <= set(header):
+                raise SpefError(f"{where}: *C_UNIT and *R_UNIT must come before the nets")
+            net = ReadNet(words[1], _spef_number(words[2], where) * header["c"])
+            nets[net.name] = net
+            section = "net"
+        elif keyword == "*END":
+            if net is None:
+                raise SpefError(f"{where}: *END outside a *D_NET")
+            net, section = None, "between"
+        elif keyword in ("*CONN", "*CAP", "*RES"):
+            if net is None:
+                raise SpefError(f"{where}: {keyword} outside a *D_NET")
+            section = keyword
+        elif keyword == "*PORTS":
+            section = "ports"
+        elif keyword == "*NAME_MAP":
+            raise SpefError(f"{where}: a name map is not read")
+        elif keyword in ("*C_UNIT", "*R_UNIT", "*DESIGN"):
+            if keyword == "*DESIGN":
+                header["design"] = " ".join(words[1:]).strip('"')
+                continue
+            units = CAPACITANCE_UNITS if keyword == "*C_UNIT" else RESISTANCE_UNITS
+            if len(words) != 3 or words[2].upper() not in units:
+                raise SpefError(f"{where}: {keyword} must give a number and one of {', '.join(units)}")
+            header["c" if keyword == "*C_UNIT" else "r"] = _spef_number(words[1], where) * units[words[2].upper()]
+        elif keyword.startswith("*") and section == "header":
+            continue
+        elif section == "ports":
+            if len(words) != 2 or words[1] not in ("I", "O", "B"):
+                raise SpefError(f"{where}: expected PORT DIRECTION, not {line.strip()!r}")
+            ports[words[0]] = words[1]
+        elif section == "*CONN" and keyword in ("*P", "*I"):
+            if len(words) < 3 or words[2] not in ("I", "O", "B"):
+                raise SpefError(f"{where}: expected {keyword} NODE DIRECTION, not {line.strip()!r}")
+            net.connections.append((words[1], keyword, words[2]))
+        elif section == "*CAP":
+            if len(words) == 4:
+                raise SpefError(f"{where}: coupling capacitance between {words[1]} and {words[2]} is not read")
+            if len(words) != 3:
+                raise SpefError(f"{where}: expected INDEX NODE VALUE, not {line.strip()!r}")
+            net.capacitors.append((words[1], _spef_number(words[2], where) * header["c"]))
+        elif section == "*RES":
+            if len(words) != 4:
+                raise SpefError(f"{where}: expected INDEX NODE NODE VALUE, not {line.strip()!r}")
+            net.resistors.append((words[1], words[2], _spef_number(words[3], where) * header["r"]))
+        else:
+            raise SpefError(f"{where}: cannot read {line.strip()!r}")
+
+    if net is not None:
+        raise SpefError(f"{path}: *D_NET {net.name} has no *END")
+    if not nets:
+        raise SpefError(f"{path}: no *D_NET")
+    return Parasitics(header.get("design", ""), ports, nets)
