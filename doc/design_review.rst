@@ -123,3 +123,26 @@ Findings of the second review
      - medium
      - Each run reports the transients and ngspice seconds of every table, so the budget is projected per arc and side state from a table of each cell type.
      - The run report of ``make lib`` and the projection in the closing note of the cost issue. The share of the deck start-up in the ngspice seconds of ``make lib`` is in ``doc/time_step.rst`` (Cost).
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R21
+     - With one enable for both driver groups of the adder's bus, the sum driver of y[4] turned on one inverter stage before the other driver let go, and the two drove the bus against each other: 357.8 ps in ngspice against 181.0 ps with the other driver released early (-49%), which is what OpenSTA's enable arc assumes.
+     - high
+     - ``designs/adder_bus.v`` has an enable for each driver group (``en_sum``, ``en_a``). The enable path of ``designs/adder_bus.paths`` starts at ``en_sum`` with ``en_a`` held at 0 in both tools, and its end pin starts at the rail opposite to its driven level, as the enable arc is measured. The mapping proof assumes the design's own condition that no two drivers of the bus are on at once.
+     - ``tests/test_adder_bus.py`` and ``tests/adder_bus_tb.v`` (all 2,048 vectors, contention resolved to x bit by bit, planted faults with hand counts), ``tests/test_techmap.py`` (a gate netlist enabled at the wrong level fails the proof), ``tests/test_paths.py`` (the enable path's last stage is the TE_B to Z arc) and the spec row paths at every corner (``doc/paths.rst``).
+   * - R25
+     - OpenSTA's ``write_sdf`` writes a conditional arc's COND entries before its unconditional IOPATH, and after ``read_sdf`` every state group took the unconditional value without a warning: the mux select under A0=1 A1=0 fell in 144.0 ps before the read and in 195.5 ps after it, and the B1 to Y arc of an a21oi under A1=0 A2=0 rose in 68.1 ps before and 100.4 ps after.
+     - high
+     - Paths are timed from the Liberty and the SPEF, never from an SDF read back (``flows/paths.tcl``). The map flow times the COND entry that differs most from its unconditional entry before and after ``read_sdf``; where the value is lost it writes the SDF again with each unconditional entry ahead of its COND entries and requires the value to hold after reading that file.
+     - ``tests/test_sta.py`` (OpenSTA's own order loses the mux select's state value and the rewritten order keeps it, the rewrite of a hand-written SDF, the probe's choice with two states in both orders, a garbled SDF) and ``make map`` in CI (``doc/paths.rst``, Conditional arcs and the SDF).

@@ -13,6 +13,7 @@ and pin capacitances at every corner of the specification, and writes one Libert
    tables
    limits
    three_state_check
+   paths
    kitref
    kit_inv1
    time_step

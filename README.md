@@ -29,12 +29,13 @@ For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one ce
 | `make test` | runs the tests alone (`python -m pytest -q`) |
 | `make check` | runs the tests, rebuilds every library and the kit reference library from an empty cache and runs both sign-offs |
 | `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ss_100C_1v60; a cell that its confirmation refuses, or an arc whose table misses, is left out, and the run fails unless each such part has its row in `signoff/pending` |
-| `make map` | maps `designs/adder_bus.v` onto every library written (each own corner and each built corner of the kit reference library), proves the mapped netlist equal to the design, writes its wires (`designs/adder_bus.wires`) as SPEF and has OpenSTA read the library, netlist and SPEF, write SDF and read it back, all in `build/map/LIBRARY/` |
+| `make map` | maps `designs/adder_bus.v` onto every library written (each own corner and each built corner of the kit reference library), proves the mapped netlist equal to the design, writes its wires (`designs/adder_bus.wires`) as SPEF and has OpenSTA read the library, netlist and SPEF, write SDF and read it back, all in `build/map/LIBRARY/`; one conditional arc is timed before and after the read (`doc/paths.rst`) |
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
 | `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
 | `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed, and runs every table of a three-state output against hand-written decks at the index less the pin capacitance and prints three_state_tables (`doc/three_state_check.rst`); the sign-off runs it at every corner. It refuses a budget other than the one that the library was built with. It reads the result of every cell of `--cells` (by default all six) at that corner from `build/cells/CORNER/`, so the corner's whole library must be built first (`make lib CORNERS=X`) |
+| `atlimitarcs paths [--corner X]` | times the paths of `designs/adder_bus.paths` in OpenSTA, from the library and the SPEF with the other inputs held by case analysis, and in one ngspice deck of the mapped netlist built from the cells' transistors and the SPEF's RC networks, and prints every path and edge, the stages of the worst edge, a single-cell run of its last stage and worst_error_pct (`doc/paths.rst`); the sign-off runs it at every corner after `make lib` and `make map`, whose `build/lib/CORNER/` and `build/map/CORNER/` it reads |
 | `atlimitarcs compare [--built build/kitref]` | prints, per kit reference cell and corner, the median and worst error against the kit's own tables at the kit's index points, and the median of each side state |
 | `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
 | `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
@@ -49,7 +50,7 @@ The corners come from `signoff/atlimitarcs.limits.toml`, the specification's loc
 
 ## Mapping
 
-`atlimitarcs techmap` writes a Yosys techmap from the functions recognised in the cells' transistor netlists, never from their names: `$_NOT_` onto the inverter of least input capacitance, `$_NAND_` onto the three-input NAND with its spare input tied to 1, `$_AOI3_` onto the a21oi, `$_MUX_` onto the mux and `$_TBUF_` onto the ebufn behind an inverter, each with the pins that its truth table gives. The flow (`flows/map.tcl`, `yosys -c`) runs `proc`, `tribuf`, `synth`, `abc -g NAND,AOI3,MUX` and the techmap (a library without an a21oi or a mux is mapped with the gates that it has, for example `abc -g NAND,MUX`), and proves the result equal to the design with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`; a proof left undecided fails the run. It maps with `abc -g` because `abc -liberty` fails on this cell set with Yosys 0.69: yosys-abc reports that its genlib reader finds no buffer and no AND2, NAND2, OR2 or NOR2 gate, and Yosys stops with "ABC failed with status B". `tribuf` runs before `synth`, whose first pass stops at a bus with two drivers. `atlimitarcs spef` takes r and c per micrometre of each layer from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE), and `atlimitarcs sta` fails on any error or warning line of OpenSTA. OpenSTA's SDF carries no three-state disable arcs, so those arcs keep OpenSTA's own delays after the SDF is read back. The mapped netlist and the SDF at tt_027C_1v80 are committed in `designs/samples/` and compared with the ones just built by signoff's rebuilt check.
+`atlimitarcs techmap` writes a Yosys techmap from the functions recognised in the cells' transistor netlists, never from their names: `$_NOT_` onto the inverter of least input capacitance, `$_NAND_` onto the three-input NAND with its spare input tied to 1, `$_AOI3_` onto the a21oi, `$_MUX_` onto the mux and `$_TBUF_` onto the ebufn behind an inverter, each with the pins that its truth table gives. The flow (`flows/map.tcl`, `yosys -c`) runs `proc`, `tribuf`, `synth`, `abc -g NAND,AOI3,MUX` and the techmap (a library without an a21oi or a mux is mapped with the gates that it has, for example `abc -g NAND,MUX`), and proves the result equal to the design with `equiv_make`, `equiv_simple`, `equiv_induct` and `equiv_status -assert`; a proof left undecided fails the run. The bus has two driver groups with an enable each, so the proof assumes the design's own condition that no two drivers are on at once (`tribuf -formal` states it, `chformal -assert2assume` makes it an assumption). It maps with `abc -g` because `abc -liberty` fails on this cell set with Yosys 0.69: yosys-abc reports that its genlib reader finds no buffer and no AND2, NAND2, OR2 or NOR2 gate, and Yosys stops with "ABC failed with status B". `tribuf` runs before `synth`, whose first pass stops at a bus with two drivers. `atlimitarcs spef` takes r and c per micrometre of each layer from the kit's technology LEF (RPERSQ over the width, CPERSQDIST times the width plus twice EDGECAPACITANCE), and `atlimitarcs sta` fails on any error or warning line of OpenSTA. OpenSTA's SDF carries no three-state disable arcs, so those arcs keep OpenSTA's own delays after the SDF is read back. OpenSTA writes a conditional arc's unconditional IOPATH after its COND entries and, reading that order back, gives every state the unconditional value; the flow then writes the SDF again with the unconditional entry first (`doc/paths.rst`). Timed paths are therefore taken from the Liberty and the SPEF (`atlimitarcs paths`), never from an SDF. The mapped netlist and the SDF at tt_027C_1v80 are committed in `designs/samples/` and compared with the ones just built by signoff's rebuilt check.
 
 ## Tools and packages
 
