@@ -136,8 +136,8 @@ and 80% crossings of every cell input and the charge out of every cell output.
 The step rule path_3 keeps ngspice's own reltol of 1e-3 with a trtol of 3 and a largest step of the larger
 of the smallest slew of the path and a half of the input ramp. Against path_reference (reltol 1e-5, trtol
 0.2, steps of at most about 2 ps), the path delays at tt_027C_1v80 moved by at most 0.095% and no pin's
-50% crossing by more than 0.96 ps, while the deck took 11.2 s of ngspice against 140.6 s (``python
-doc/runs/path_step.py tt_027C_1v80``, 2026-12-21 00:18 UTC).
+50% crossing by more than 0.96 ps, while the deck took 15.7 s of ngspice against 155.4 s (``python
+doc/runs/path_step.py tt_027C_1v80``, 2026-12-21 00:33 UTC).
 
 Figure and stage check
 ----------------------
@@ -156,8 +156,9 @@ the path deck within the arc bound (5% or 2 ps), or the command fails.
 Results
 -------
 
-``atlimitarcs paths --corner CORNER`` at each corner, 2026-12-21 00:22 UTC, from the libraries of
-``make lib`` and the netlists of ``make map`` of the same code. Times are in ps.
+``atlimitarcs paths --corner CORNER`` at each corner, 2026-12-21 00:31 UTC, from the libraries of
+``make lib`` and the netlists of ``make map`` of the same code. Times are in ps. The ngspice seconds were
+taken on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -250,23 +251,23 @@ Results
    * - tt_027C_1v80
      - 6.84
      - 218.9 against 213.3 ps (+2.64%)
-     - 11.7 and 0.4
+     - 18.3 and 0.5
    * - ss_n40C_1v60
      - 4.30
      - 395.2 against 396.9 ps (-0.42%)
-     - 12.9 and 0.5
+     - 14.8 and 0.5
    * - ss_027C_1v60
      - 4.93
      - 351.0 against 351.9 ps (-0.26%)
-     - 16.1 and 0.3
+     - 17.6 and 0.6
    * - ss_125C_1v60
      - 5.40
      - 307.3 against 307.2 ps (+0.03%)
-     - 14.2 and 0.5
+     - 12.1 and 0.5
 
 The enable path rising is the worst edge at every corner, and its stage table puts the error in the
 inverter ``_108_`` that drives the TE_B pins of the five sum drivers. Each stage of that edge was run alone
-at tt_027C_1v80 (``python doc/runs/path_stages.py tt_027C_1v80``, 2026-12-21 00:21 UTC):
+at tt_027C_1v80 (``python doc/runs/path_stages.py tt_027C_1v80``, 2026-12-21 00:32 UTC):
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +305,7 @@ IOPATH of the same ports is timed with its side pins held by case analysis, befo
 it. OpenSTA writes the unconditional IOPATH after the COND entries, and reading that order back gives
 every state the unconditional value: at tt_027C_1v80 the B1 to Y arc of ``_065_`` under A1=0 A2=0 rises
 in 68.1 ps before the read and in 100.4 ps after it (the commands of ``make map`` for tt_027C_1v80,
-2026-12-21 00:03 UTC). Where the values are lost, the flow writes the SDF again with each unconditional
+2026-12-21 00:31 UTC). Where the values are lost, the flow writes the SDF again with each unconditional
 entry ahead of its COND entries, reads that file back and requires the arc's delays to agree with those
 before the read within the SDF's rounding (0.2 ps). It then gives 68.2 ps. The SDF that the map flow reads
 back, and that ``designs/samples/`` holds, is the rewritten one. A library without conditional arcs (the

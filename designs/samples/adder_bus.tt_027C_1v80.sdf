@@ -15,16 +15,16 @@
    (ABSOLUTE
     (INTERCONNECT a[3] _054_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[3] _079_/A (0.0001::0.0001) (0.0001::0.0001))
-    (INTERCONNECT a[3] _105_/A (0.0001::0.0001) (0.0001::0.0001))
+    (INTERCONNECT a[3] _103_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[2] _047_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[2] _056_/A (0.0001::0.0001) (0.0001::0.0001))
-    (INTERCONNECT a[2] _104_/A (0.0001::0.0001) (0.0001::0.0001))
+    (INTERCONNECT a[2] _102_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[1] _049_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[1] _058_/A (0.0001::0.0001) (0.0001::0.0001))
-    (INTERCONNECT a[1] _103_/A (0.0001::0.0001) (0.0001::0.0001))
+    (INTERCONNECT a[1] _101_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[0] _051_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT a[0] _059_/A (0.0001::0.0001) (0.0001::0.0001))
-    (INTERCONNECT a[0] _102_/A (0.0001::0.0001) (0.0001::0.0001))
+    (INTERCONNECT a[0] _100_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT b[3] _055_/A (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT b[3] _079_/B (0.0001::0.0001) (0.0001::0.0001))
     (INTERCONNECT b[2] _048_/A (0.0001::0.0001) (0.0001::0.0001))
@@ -36,7 +36,8 @@
     (INTERCONNECT carry_in _053_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT carry_in _064_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT carry_in _065_/A1 (0.0001::0.0001) (0.0001::0.0001))
-    (INTERCONNECT en _108_/A (0.0002::0.0002) (0.0002::0.0002))
+    (INTERCONNECT en_sum _108_/A (0.0002::0.0002) (0.0002::0.0002))
+    (INTERCONNECT en_a _107_/A (0.0002::0.0002) (0.0002::0.0002))
     (INTERCONNECT _047_/Y _073_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _048_/Y _073_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _049_/Y _067_/A (0.0000::0.0000) (0.0000::0.0000))
@@ -73,58 +74,57 @@
     (INTERCONNECT _071_/Y _072_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _071_/Y _076_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _071_/Y _077_/A1 (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _072_/Y _087_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _072_/Y _088_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _073_/Y _074_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _073_/Y _077_/A2 (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _074_/Y _075_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _074_/Y _087_/B (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _074_/Y _088_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _075_/Y _076_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _076_/Y _078_/B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _076_/Y _088_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _076_/Y _089_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _077_/Y _084_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _078_/Y _083_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _079_/Y _081_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _079_/Y _090_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _079_/Y _087_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _080_/Y _081_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _081_/Y _082_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _081_/Y _084_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _082_/Y _083_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _083_/Y _085_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _083_/Y _090_/B (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _083_/Y _087_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _084_/Y _085_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _085_/Y _086_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _086_/Y _100_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _087_/Y _088_/B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _088_/Y _089_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _089_/Y _099_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _090_/Y _101_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _086_/Y _098_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _087_/Y _099_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _088_/Y _089_/B (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _089_/Y _090_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _090_/Y _097_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _091_/Y _092_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _092_/Y _093_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _093_/Y _098_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _093_/Y _106_/A (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _094_/Y _095_/B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _095_/Y _096_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _096_/Y _097_/A (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _097_/Z y[0] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _098_/Z y[1] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _099_/Z y[2] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _100_/Z y[3] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _101_/Z y[4] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _102_/Z y[0] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _103_/Z y[1] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _104_/Z y[2] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _105_/Z y[3] (0.0007::0.0007) (0.0007::0.0007))
-    (INTERCONNECT _106_/Z y[4] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _096_/Y _105_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _097_/Z y[2] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _098_/Z y[3] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _099_/Z y[4] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _100_/Z y[0] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _101_/Z y[1] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _102_/Z y[2] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _103_/Z y[3] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _104_/Z y[4] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _105_/Z y[0] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _106_/Z y[1] (0.0007::0.0007) (0.0007::0.0007))
+    (INTERCONNECT _107_/Y _100_/TE_B (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _107_/Y _101_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _107_/Y _102_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _107_/Y _103_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _107_/Y _104_/TE_B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _107_/Y _105_/TE_B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _107_/Y _106_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _108_/Y _097_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _108_/Y _098_/TE_B (0.0000::0.0000) (0.0000::0.0000))
     (INTERCONNECT _108_/Y _099_/TE_B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _108_/Y _100_/TE_B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _108_/Y _101_/TE_B (0.0000::0.0000) (0.0000::0.0000))
-    (INTERCONNECT _108_/Y _107_/A (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _108_/Y _105_/TE_B (0.0000::0.0000) (0.0000::0.0000))
+    (INTERCONNECT _108_/Y _106_/TE_B (0.0000::0.0000) (0.0000::0.0000))
    )
   )
  )
@@ -309,13 +309,13 @@
    (ABSOLUTE
     (IOPATH A1 Y (0.1304::0.1304) (0.0788::0.0788))
     (IOPATH A2 Y (0.1423::0.1424) (0.0756::0.0781))
+    (IOPATH B1 Y (0.0996::0.1003) (0.0344::0.0345))
     (COND A1 == 1'b1 && A2 == 1'b0
      (IOPATH B1 Y (0.0996::0.1003) (0.0344::0.0345)))
     (COND A1 == 1'b0 && A2 == 1'b1
      (IOPATH B1 Y (0.0834::0.0841) (0.0343::0.0343)))
     (COND A1 == 1'b0 && A2 == 1'b0
      (IOPATH B1 Y (0.0674::0.0681) (0.0340::0.0340)))
-    (IOPATH B1 Y (0.0996::0.1003) (0.0344::0.0345))
    )
   )
  )
@@ -439,13 +439,13 @@
    (ABSOLUTE
     (IOPATH A1 Y (0.1205::0.1207) (0.0752::0.0780))
     (IOPATH A2 Y (0.1265::0.1266) (0.0681::0.0704))
+    (IOPATH B1 Y (0.0852::0.0859) (0.0299::0.0299))
     (COND A1 == 1'b1 && A2 == 1'b0
      (IOPATH B1 Y (0.0852::0.0859) (0.0299::0.0299)))
     (COND A1 == 1'b0 && A2 == 1'b1
      (IOPATH B1 Y (0.0690::0.0698) (0.0296::0.0297)))
     (COND A1 == 1'b0 && A2 == 1'b0
      (IOPATH B1 Y (0.0575::0.0583) (0.0293::0.0294)))
-    (IOPATH B1 Y (0.0852::0.0859) (0.0299::0.0299))
    )
   )
  )
@@ -549,6 +549,17 @@
   (INSTANCE _087_)
   (DELAY
    (ABSOLUTE
+    (IOPATH A Y (0.0816::0.0822) (0.0719::0.0743))
+    (IOPATH B Y (0.0918::0.0919) (0.0805::0.0830))
+    (IOPATH C Y (0.0000::0.0000))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "ala_nand3_1")
+  (INSTANCE _088_)
+  (DELAY
+   (ABSOLUTE
     (IOPATH A Y (0.0606::0.0613) (0.0628::0.0628))
     (IOPATH B Y (0.0923::0.0939) (0.0808::0.0828))
     (IOPATH C Y (0.0000::0.0000))
@@ -557,7 +568,7 @@
  )
  (CELL
   (CELLTYPE "ala_nand3_1")
-  (INSTANCE _088_)
+  (INSTANCE _089_)
   (DELAY
    (ABSOLUTE
     (IOPATH A Y (0.0802::0.0834) (0.0722::0.0737))
@@ -568,21 +579,10 @@
  )
  (CELL
   (CELLTYPE "ala_inv_1")
-  (INSTANCE _089_)
-  (DELAY
-   (ABSOLUTE
-    (IOPATH A Y (0.0617::0.0633) (0.0362::0.0382))
-   )
-  )
- )
- (CELL
-  (CELLTYPE "ala_nand3_1")
   (INSTANCE _090_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.0816::0.0822) (0.0719::0.0743))
-    (IOPATH B Y (0.0918::0.0919) (0.0805::0.0830))
-    (IOPATH C Y (0.0000::0.0000))
+    (IOPATH A Y (0.0617::0.0633) (0.0362::0.0382))
    )
   )
  )
@@ -653,8 +653,8 @@
   (INSTANCE _097_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2190::0.2191) (0.1493::0.1501))
-    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
+    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -664,7 +664,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
-    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -673,8 +673,8 @@
   (INSTANCE _099_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
-    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
+    (IOPATH A Z (0.2231::0.2257) (0.1646::0.1658))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -683,8 +683,8 @@
   (INSTANCE _100_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
-    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -693,8 +693,8 @@
   (INSTANCE _101_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2231::0.2257) (0.1646::0.1658))
-    (IOPATH TE_B Z (0.2215::0.2215) (0.1614::0.1614))
+    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -704,7 +704,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
-    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -714,7 +714,7 @@
   (DELAY
    (ABSOLUTE
     (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
-    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -723,8 +723,8 @@
   (INSTANCE _104_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
-    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
+    (IOPATH A Z (0.0000::0.0000))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -733,8 +733,8 @@
   (INSTANCE _105_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.2349::0.2349) (0.1841::0.1841))
-    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
+    (IOPATH A Z (0.2190::0.2191) (0.1493::0.1501))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -743,8 +743,8 @@
   (INSTANCE _106_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Z (0.0000::0.0000))
-    (IOPATH TE_B Z (0.2271::0.2271) (0.1668::0.1668))
+    (IOPATH A Z (0.2190::0.2191) (0.1494::0.1501))
+    (IOPATH TE_B Z (0.2185::0.2185) (0.1584::0.1584))
    )
   )
  )
@@ -753,7 +753,7 @@
   (INSTANCE _107_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.1857::0.1857) (0.1405::0.1405))
+    (IOPATH A Y (0.1899::0.1899) (0.1018::0.1018))
    )
   )
  )
@@ -762,7 +762,7 @@
   (INSTANCE _108_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.2051::0.2051) (0.1086::0.1086))
+    (IOPATH A Y (0.1899::0.1899) (0.1018::0.1018))
    )
   )
  )
