@@ -144,6 +144,16 @@ def sensitised_unchecked(mapped, path):
     return good
 
 
+def test_spef_without_a_net_refused_by_opensta(mapped, timed, wires, tmp_path):
+    edges = timed[0]
+    text = wires.read_text()
+    start = text.index("*D_NET _046_ ")
+    short = tmp_path / "short.spef"
+    short.write_text(text[:start] + text[text.index("*END", start) + len("*END"):])
+    with pytest.raises(paths.PathsError, match="short.spef: drivers without parasitics"):
+        paths.run_opensta(LIBERTY, NETLIST, short, edges, tmp_path)
+
+
 def test_unsensitised_vector_refused_by_opensta(mapped, wires, tmp_path):
     edges = sensitised_unchecked(mapped, CASES / "unsensitised.paths")
     with pytest.raises(paths.PathsError, match=r"path worst \(.*unsensitised.paths:2\): OpenSTA finds no path from "

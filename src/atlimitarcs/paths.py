@@ -351,6 +351,10 @@ def run_opensta(liberty_path, netlist, parasitics, edges, folder, design=DESIGN,
     stripped = [line.strip() for line in lines]
     if DONE not in stripped:
         raise PathsError(f"sta stopped before the end of its script (no '{DONE}' line)")
+    try:
+        sta._drivers(lines)
+    except sta.StaError as error:
+        raise PathsError(f"{parasitics}: {error}")
 
     def section(title):
         if title not in stripped or f"{title} done" not in stripped:
