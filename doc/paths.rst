@@ -116,8 +116,9 @@ Path deck
 * a pin tied to a constant goes to its rail, so the spare input of each ala_nand3_1 is on VPWR and the A of
   the operand group's driver for ``y[4]`` on VGND,
 * each net of the SPEF is its RC network, a capacitor to ground for every ``*CAP`` entry and a resistor
-  for every ``*RES`` entry; a net of the netlist that the SPEF lacks, a ``*D_NET`` that the netlist
-  lacks and a net whose connections differ are refused,
+  for every ``*RES`` entry,
+* a net of the netlist that the SPEF lacks, a ``*D_NET`` that the netlist lacks and a net whose
+  connections differ are refused,
 * every input port has a PWL source, and every output port the load of the OpenSTA script,
 * a 0 V source in series with the output of every cell on a reported path measures the charge that the
   cell delivers into its net,
