@@ -169,16 +169,6 @@ of whole timed paths and signoff's arcs check.
      - high
      - The stand-in check (``three_state_check.py``) runs one hand-written template a three-state arc and edge, which names the output's starting level and the input edge, and finds the edge from the truth table, apart from the table code (``doc/three_state_check.rst``).
      - The ``[[fault]]`` entries swapped_enable_edge and swapped_disable_edge with ``fails = "spec:three_state_tables"``, ``tests/test_faults.py``, and ``tests/test_three_state_check.py`` (the template for each group type and table, the edge in both polarities of the enable).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 25 8 30 32
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - covered by
    * - R21
      - With one enable for both driver groups of the adder's bus, the sum driver of y[4] turned on one inverter stage before the other driver let go, and the two drove the bus against each other: 357.8 ps in ngspice against 181.0 ps with the other driver released early (-49%), which is what OpenSTA's enable arc assumes.
      - high
