@@ -57,14 +57,25 @@ def test_temperature_must_lie_above_the_corners(temp):
 
 def test_150_is_marked(tmp_path):
     result = subprocess.run([sys.executable, "-m", "atlimitarcs", "limits", "--cells", "ala_inv_1",
-                             "--corners", "tt_027C_1v80", "--temp", "150", "--jobs", "4", "--out", str(tmp_path)],
+                             "--corners", "tt_027C_1v80", "--temp", "150", "--jobs", "4", "--out", str(tmp_path),
+                             "--wire", "met1:swcnt"],
                             cwd=ROOT, capture_output=True, text=True,
                             env={**__import__("os").environ, "ATLIMITARCS_CACHE": str(tmp_path / "cache")})
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
+    wires = [line for line in lines if "met1:swcnt" in line]
+    lines = [line for line in lines if line not in wires]
     hot = [line for line in lines if line.startswith("ala_inv_1    ss_150C_1v60") or "trend of the ss corners" in line]
     assert len(hot) == 2 and all(line.endswith(limits_command.MARK) for line in hot)
     cold = [line for line in lines if "ss_125C_1v60" in line]
     assert len(cold) == 1 and limits_command.MARK not in cold[0]
     written = (tmp_path / "limits" / "ss_150C_1v60.txt").read_text().splitlines()
     assert written and all(limits_command.MARK in line for line in written)
+
+    # the line's inputs and the longest wire of every corner, those at 150 C marked
+    assert [line.endswith(limits_command.MARK) for line in wires if not line.startswith("ala_inv_1")] == \
+        [False] * 4 + [True]
+    wires = [line for line in wires if line.startswith("ala_inv_1")]
+    assert len(wires) == 5
+    assert [line.endswith(limits_command.MARK) for line in wires] == [False] * 4 + [True]
+    assert all(float(line.split()[8]) > 0 for line in wires)

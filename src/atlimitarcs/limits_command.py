@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, options, recognise, steps, tables
+from . import build, corners, driver, liberty, limits, netlist, options, recognise, spef, steps, tables, wire
 from .corners import Corner
 from .flow import drive, gather
 from .options import UsageError, budget, budget_options
@@ -115,6 +115,51 @@ def check_temperature(temp):
                          f"temperature above {HIGHEST_SIGNED_OFF:g} C is extrapolated")
 
 
+def wire_limits(state, lines, fanout, period):
+    """The longest wire of every output of one cell at one corner for each line, from the wire-mode fit
+    that starts at the output's lumped fits. Without a fanout load given, the load is four times the
+    largest input capacitance of the cell."""
+    cell, corner, setups = state["cell"], state["corner"], state["setups"]
+    if fanout is None:
+        thresholds = tables.Thresholds.from_header(liberty.read_kit_header(), corner.vdd)
+        measured = yield from tables.input_capacitance(cell, corner, thresholds, build.capacitance_window(setups),
+                                                       pins=cell.inputs)
+        fanout = wire.FANOUT * max(max(values["rise"], values["fall"]) for values in measured.values())
+    by_output = build._grouped([setup for setup in setups if setup.kind == "combinational"],
+                               lambda setup: setup.arc.output)
+    tasks = []
+    for output, group in by_output.items():
+        lumped = {label: {edge: (values["rout"], values["cout"]) for edge, values in edges.items()}
+                  for label, edges in state["limits"][output]["fits"].items()}
+        start = wire.lumped_start(lumped, group[0].pin_capacitance)
+        tasks.append(wire.output_wires(group, lines, fanout, start, period))
+    found = yield from gather(tasks)
+    return {output: {"fanout": fanout, "wires": lines, "lines": fits} for output, fits in zip(by_output, found)}
+
+
+WIRE_HEADING = "cell         corner        pin maxcap_f wire         fanout_f Rout_k  Cout_f  longest_um edge rounds"
+
+
+def wire_rows(states, found):
+    """(corner, printed row, whether the fit failed) of every output and line."""
+    lines = []
+    for state, outputs in zip(states, found):
+        for output, entry in outputs.items():
+            for line, fitted in zip(entry["wires"], entry["lines"]):
+                name = f"{line.layer}:{line.material}"
+                text = (f"{state['cell'].name:<12} {state['corner'].name:<13} {output:<3} "
+                        f"{state['limits'][output]['max_capacitance'] * 1e15:8.2f} {name:<12} "
+                        f"{entry['fanout'] * 1e15:8.2f} ")
+                if isinstance(fitted, wire.WireError):
+                    text += f"no wire-mode fit: {fitted}"
+                else:
+                    chosen = fitted.longest
+                    text += (f"{chosen['rout'] / 1e3:7.3f} {chosen['cout'] * 1e15:6.2f} {chosen['length'] * 1e6:11.2f} "
+                             f"{chosen['edge']:<4} {len(fitted.rounds)}")
+                lines.append((state["corner"], text, isinstance(fitted, wire.WireError)))
+    return lines
+
+
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs limits",
                                      description="print the driver model and the load limits of each output")
@@ -128,9 +173,15 @@ def run(argv):
                              "trend of the three ss corners to it")
     parser.add_argument("--out", type=Path, default=Path("build"))
     budget_options(parser)
+    wire.wire_options(parser)
     args = parser.parse_args(argv)
     try:
         chosen_budget = budget(args)
+        choices, bundle, fanout = None, None, None
+        if args.wire is not None:
+            layers = spef.read_layers(spef.kit_tech_lef())
+            choices = wire.choices(args.wire, layers)
+            bundle, fanout = wire.bundle_inputs(args), wire.fanout_load(args)
         options.chosen(args.cells, "--cells", "cell")
         if args.corners is not None:
             options.chosen(args.corners, "--corners", "corner")
@@ -146,6 +197,10 @@ def run(argv):
             extra = Corner(f"ss_{args.temp:03.0f}C_1v60", base.process, base.vdd, args.temp)
             chosen.append(extra)
             options.writable(args.out / "limits", "--out")
+        wire_lines = {}
+        if choices is not None:
+            wire_lines = {corner.name: [wire.line_at(choice, corner, bundle, layers) for choice in choices]
+                          for corner in chosen}
         cells = []
         for name in args.cells:
             subckt = netlist.read(args.cells_dir / f"{name}.spice", cell=name)
@@ -161,9 +216,13 @@ def run(argv):
                                                       header) for corner in chosen}
         delays = drive(pool, gather(delays_at_limit(state, slews[state["corner"].name]) for state in states))
         table = rows(zip(states, delays), slews, header)
+        wires = []
+        if wire_lines:
+            wires = drive(pool, gather(wire_limits(state, wire_lines[state["corner"].name], fanout,
+                                                   chosen_budget.period) for state in states))
     except (UsageError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
-            limits.LimitsError, LimitsCommandError, steps.StepError) as error:
+            limits.LimitsError, LimitsCommandError, steps.StepError, spef.SpefError, wire.WireError) as error:
         print(f"atlimitarcs limits: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -195,7 +254,20 @@ def run(argv):
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text("\n".join(lines) + "\n")
         print(f"{MARK}: wrote {target}")
+    if wires:
+        print(f"longest wire at {driver.ETA:g} T of equation (3) with s = 1, from the wire-mode fit")
+        for corner in chosen:
+            for line in wire_lines[corner.name]:
+                print(f"  {corner.name}: {line.describe()}" + (f"  {MARK}" if corner is extra else ""))
+        print(WIRE_HEADING)
+        failed = 0
+        for corner, text, failure in wire_rows(states, wires):
+            print(text + (f"  {MARK}" if corner is extra else ""))
+            failed += failure
     print(pool.report_line("limits"))
+    if wires and failed:
+        print(f"atlimitarcs limits: no wire-mode fit for {failed} outputs and lines, printed above", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -38,6 +38,7 @@ class Layer:
     rpersq: float
     cpersqdist: float
     edge_capacitance: float
+    thickness: float | None = None
 
     @property
     def ohms_per_um(self):
@@ -82,7 +83,7 @@ def read_layers(path):
         elif layer is not None:
             key = {("WIDTH",): "WIDTH", ("RESISTANCE", "RPERSQ"): "RPERSQ",
                    ("CAPACITANCE", "CPERSQDIST"): "CPERSQDIST",
-                   ("EDGECAPACITANCE",): "EDGECAPACITANCE"}.get(tuple(words[:-1]))
+                   ("EDGECAPACITANCE",): "EDGECAPACITANCE", ("THICKNESS",): "THICKNESS"}.get(tuple(words[:-1]))
             if key:
                 wanted[key] = words[-1]
 
@@ -103,7 +104,16 @@ def read_layers(path):
             raise SpefError(f"{path}: routing layer {name} has a value that is not a number: {values}")
         if not all(number > 0 for number in numbers):
             raise SpefError(f"{path}: routing layer {name} has a value that is not positive: {values}")
-        routing[name] = Layer(name, *numbers)
+        thickness = None
+        if "THICKNESS" in values:
+            try:
+                thickness = float(values["THICKNESS"])
+            except ValueError:
+                raise SpefError(f"{path}: routing layer {name} has a THICKNESS that is not a number: "
+                                f"{values['THICKNESS']!r}")
+            if not thickness > 0:
+                raise SpefError(f"{path}: routing layer {name} has a THICKNESS that is not positive: {thickness:g}")
+        routing[name] = Layer(name, *numbers, thickness)
     if not routing:
         raise SpefError(f"{path}: no routing layer with resistance and capacitance")
     return routing

@@ -7,8 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import build, corners, driver, liberty, limits, netlist, options, recognise, steps, tables
-from . import three_state_check
+from . import build, corners, driver, liberty, limits, netlist, options, recognise, spef, steps, tables
+from . import three_state_check, wire
 from .flow import drive, gather
 from .options import UsageError
 from .pool import Pool, PoolError, SimulationError
@@ -17,6 +17,8 @@ BUDGET_NAMES = ("period", "current_density", "wire_width")
 FIGURES = ("three_state_tables",)
 # the budget is written with full float precision, so only rounding in the option's text may differ
 BUDGET_TOLERANCE = 1e-9
+# the lines whose wire-mode fit the bench checks: the kit's met1 and a bundle in its place
+BENCH_WIRE = "met1:metal,met1:swcnt"
 
 
 class VerifyError(Exception):
@@ -106,6 +108,7 @@ def run(argv):
     parser.add_argument("--at-most", type=float, default=None,
                         help="with --only: exit 1 when the figure exceeds this bound")
     options.budget_options(parser)
+    wire.wire_options(parser, BENCH_WIRE)
     args = parser.parse_args(argv)
     if not args.corner:
         print("atlimitarcs verify: no corner (--corner or $SIGNOFF_CORNER)", file=sys.stderr)
@@ -133,9 +136,10 @@ def verified(args, folder):
         options.pool_folders(pool)
         header = liberty.read_kit_header()
         corner = corners.load(args.limits, [args.corner])[0]
+        lines, fanout = wire_lines(args, corner)
         limit = float(header["default_max_transition"]) * header["time_scale"]
         thresholds = tables.Thresholds.from_header(header, corner.vdd)
-        tasks, names, three_state_tasks = [], [], []
+        tasks, names, three_state_tasks, wire_tasks = [], [], [], []
         for name in args.cells:
             results = args.built / "cells" / corner.name / f"{name}.json"
             same_budget(results, written_budget(results), args)
@@ -150,12 +154,16 @@ def verified(args, folder):
                 for setup in group:
                     setup.pin_capacitance = own
                 tasks.append(checked(group, fits, maximum, binding, budget, limit))
+                wire_tasks.append(wire_checked(group, fits, own, fanout or written_fanout(results), lines, budget,
+                                               limit))
                 names.append(f"{name} {output}")
             if any(cell.three_state.get(output) for output in cell.outputs):
                 outputs = three_state_check.read_results(results, cell, corner, header)
                 three_state_tasks.append(three_state_check.check_outputs(outputs, cell, corner, thresholds))
-        outcome = drive(pool, gather(tasks + three_state_tasks))
-        figures, three_state = outcome[:len(tasks)], outcome[len(tasks):]
+        outcome = drive(pool, gather(tasks + three_state_tasks + wire_tasks))
+        figures, three_state = outcome[:len(tasks)], outcome[len(tasks):len(outcome) - len(wire_tasks)]
+        wire_figures = wire_report(corner, names, pool, lines, outcome[len(outcome) - len(wire_tasks):]) \
+            if wire_tasks else []
 
         # a run whose cells have no three-state output prints no three-state figure
         three_state_lines = []
@@ -165,7 +173,8 @@ def verified(args, folder):
             three_state_lines = three_state_check.report(corner, three_state, seconds)
     except (UsageError, VerifyError, PoolError, SimulationError, corners.CornerError, liberty.LibertyError,
             netlist.NetlistError, recognise.RecognitionError, tables.TablesError, driver.DriverError,
-            limits.LimitsError, steps.StepError, three_state_check.ThreeStateError) as error:
+            limits.LimitsError, steps.StepError, three_state_check.ThreeStateError, spef.SpefError,
+            wire.WireError) as error:
         print(f"atlimitarcs verify: {error}", file=sys.stderr)
         return 1
     except OSError as error:
@@ -184,6 +193,8 @@ def verified(args, folder):
         print(f"limits_confirmed = {max(figure[2] for figure in figures):.6g}")
     for line in three_state_lines:
         print(line)
+    for line in wire_figures:
+        print(line)
     if args.at_most is not None:
         figure = three_state_check.worst(entry["worst"] for result in three_state
                                          for entry in result["tables"])["ratio"]
@@ -199,6 +210,66 @@ def checked(group, fits, maximum, binding, budget, limit):
     searched = build.searched_setups(group)
     yield from tables.load_search(searched, limit)
     return (yield from verify_output(group, fits, maximum, binding, budget))
+
+
+def wire_lines(args, corner):
+    """The lines of --wire at the corner and the fanout load of --fanout-load, checked before any run."""
+    layers = spef.read_layers(spef.kit_tech_lef())
+    choices = wire.choices(args.wire, layers)
+    bundle = wire.bundle_inputs(args)
+    return [wire.line_at(choice, corner, bundle, layers) for choice in choices], wire.fanout_load(args)
+
+
+def written_fanout(path):
+    """Four times the largest input capacitance that the build wrote for the cell, in F."""
+    try:
+        pins = json.loads(Path(path).read_text())["pins"]
+        largest = max(pin["capacitance"] for pin in pins if pin["direction"] == "input")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise VerifyError(f"{path}: no input capacitance for the fanout load ({error!r})")
+    if not largest > 0:
+        raise VerifyError(f"{path}: the largest input capacitance {largest!r} pF is no load")
+    return wire.FANOUT * largest * 1e-12
+
+
+def wire_checked(group, fits, own, fanout, lines, budget, limit):
+    """The wire-mode fit of one output on every line from its written lumped fits, and equation (3) with it
+    against the transistors at lengths the fit never saw."""
+    searched = build.searched_setups(group)
+    yield from tables.load_search(searched, limit)
+    found = yield from wire.output_wires(group, lines, fanout, wire.lumped_start(fits, own), budget.period,
+                                         check=True)
+    return found
+
+
+def wire_report(corner, names, pool, lines, found):
+    """The printed lines of the wire checks: each line's inputs, each output's longest wire and check, the
+    transients and seconds that they took, and wire_unseen."""
+    failed = [f"{name}: {entry}" for name, fitted in zip(names, found) for entry in fitted
+              if isinstance(entry, wire.WireError)]
+    if failed:
+        raise VerifyError(f"no wire-mode fit for {len(failed)} outputs and lines: " + "; ".join(failed))
+    printed = [f"# {corner.name} {line.describe()}" for line in lines]
+    worst = None
+    for name, fitted in zip(names, found):
+        for entry in fitted:
+            unseen, chosen = entry.unseen, entry.longest
+            printed.append(f"# {corner.name} {name} {entry.wire.layer}:{entry.wire.material}: longest wire "
+                           f"{chosen['length'] * 1e6:.2f} um into {entry.load * 1e15:.2f} fF ({chosen['edge']}, "
+                           f"Rout {chosen['rout'] / 1e3:.3f} kohm, Cout {chosen['cout'] * 1e15:.2f} fF, "
+                           f"{len(entry.rounds)} rounds), wire_unseen {unseen['ratio']:.3f} at "
+                           f"{unseen['length'] * 1e6:.4g} um {unseen['edge']} ({unseen['model'] * 1e12:.1f} ps "
+                           f"against {unseen['measured'] * 1e12:.1f} ps)")
+            worst = unseen["ratio"] if worst is None else max(worst, unseen["ratio"])
+    if worst is None:
+        raise VerifyError("no output was checked on a wire")
+
+    # a wire deck serves every line of one state, so its seconds are counted by the deck's label
+    transients = sum(entry.transients for fitted in found for entry in fitted)
+    seconds = sum(value for label, value in pool.seconds_by_label.items() if label.endswith(" wire"))
+    printed.append(f"# {corner.name} wire checks: {transients} transients, {seconds:.1f} s of ngspice")
+    printed.append(f"wire_unseen = {worst:.6g}")
+    return printed
 
 
 if __name__ == "__main__":

@@ -34,7 +34,8 @@ For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one ce
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
 | `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
 | `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
-| `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed, and runs every table of a three-state output against hand-written decks at the index less the pin capacitance and prints three_state_tables (`doc/three_state_check.rst`); the sign-off runs it at every corner. It refuses a budget other than the one that the library was built with. It reads the result of every cell of `--cells` (by default all six) at that corner from `build/cells/CORNER/`, so the corner's whole library must be built first (`make lib CORNERS=X`) |
+| `atlimitarcs limits --wire LAYER:MATERIAL[,...] [--tube-diameter NM] [--metallic-share S] [--mean-free-path UM] [--fanout-load FF]` | adds, per output and corner, the longest wire of the layer that meets 0.9 T into the fanout load by equation (3), from Rout and Cout fitted again on the cell's transistors driving that line, beside max_capacitance; the material is `metal` (the kit's own, r from the LEF and the layer's resistor model at the corner's temperature) or `swcnt` (a bundle of the same cross-section, tube diameter default 1 nm, metallic share default 1/3, mean free path default 1.27 um at 300 K); the fanout load defaults to four times the largest input capacitance of the cell (`doc/limits.rst`) |
+| `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed, and runs every table of a three-state output against hand-written decks at the index less the pin capacitance and prints three_state_tables (`doc/three_state_check.rst`), and fits every output again on met1 of the kit's metal and of a SWCNT bundle (`--wire`, default `met1:metal,met1:swcnt`, with the options of `limits`) and prints wire_unseen, the worst error of equation (3) at the longest wire and at two lengths that the fit never used; the sign-off runs it at every corner. It refuses a budget other than the one that the library was built with. It reads the result of every cell of `--cells` (by default all six) at that corner from `build/cells/CORNER/`, so the corner's whole library must be built first (`make lib CORNERS=X`) |
 | `atlimitarcs compare [--built build/kitref]` | prints, per kit reference cell and corner, the median and worst error against the kit's own tables at the kit's index points, and the median of each side state |
 | `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
 | `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
