@@ -13,11 +13,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR ?= $(CURDIR)/build/pip-cache
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
-.PHONY: lib kitref map test signoff check bench clean
+.PHONY: lib kitref map test signoff check bench bench-dask clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -e '.[test]'
+	$(VENV)/bin/pip install --quiet -e '.[test,dask]'
 	touch $@
 
 lib: $(VENV)/installed
@@ -66,6 +66,12 @@ bench: $(VENV)/installed
 	    --out build/bench/$$corner $(JOBS_FLAG) > build/bench/$$corner.log 2>&1 || { cat build/bench/$$corner.log; exit 1; }; \
 	  echo "bench $$corner: $$(grep -E '^lib .* cache hits$$' build/bench/$$corner.log)"; \
 	done
+
+# the same cells through the local pool and through local Dask clusters of 1, 2 and 4 workers, all on the
+# same cores, each from an empty cache of its own
+BENCH_CORNER ?= tt_027C_1v80
+bench-dask: $(VENV)/installed
+	python -m atlimitarcs.scaling --cells $(CELLS) --corner $(BENCH_CORNER) --out build/bench-dask
 
 # the sign-off judges a build made from an empty cache
 check: test

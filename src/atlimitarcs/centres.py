@@ -79,11 +79,14 @@ def run(argv):
     parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
+    options.scheduler_option(parser)
     args = parser.parse_args(argv)
+    pool = None
     try:
         options.chosen(args.cells, "--cells", "cell")
         options.chosen(args.corners, "--corners", "corner")
         options.jobs(args.jobs)
+        options.scheduler(args)
         header = liberty.read_kit_header()
         work = []
         for corner in corners.load(corners.LIMITS, args.corners):
@@ -91,7 +94,7 @@ def run(argv):
                 subckt = netlist.read(args.cells_dir / f"{name}.spice", cell=name)
                 netlist.check_sizes(subckt, corner.process)
                 work.append((recognise.recognise(subckt), corner, built_result(args.built, corner, name)))
-        pool = Pool(jobs=args.jobs)
+        pool = Pool(jobs=args.jobs, scheduler=args.scheduler)
         options.pool_folders(pool)
         for cell, corner, result in work:
             for line in centre_errors(pool, cell, corner, header, result):
@@ -103,6 +106,9 @@ def run(argv):
     except OSError as error:
         print(f"atlimitarcs centres: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
     print(pool.report_line("centres"))
     return 0
 

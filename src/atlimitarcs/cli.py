@@ -37,6 +37,7 @@ def lib_parser():
     parser.add_argument("--out", type=Path, default=Path("build"))
     parser.add_argument("--limits", type=Path, default=corners.LIMITS)
     parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: all cores)")
+    options.scheduler_option(parser)
     parser.add_argument("--library", default="atlimitarcs", help="library name, written as NAME__CORNER")
     parser.add_argument("--lib-folder", default="lib",
                         help="folder of the libraries under --out ('' puts OUT/CORNER/NAME__CORNER.lib)")
@@ -88,6 +89,7 @@ def lib_options(argv):
     if args.pending is not None and not args.keep_going:
         raise UsageError("--pending needs --keep-going, without which any part left out stops the run")
     options.jobs(args.jobs)
+    options.scheduler(args)
     budget(args)
     return args
 
@@ -101,11 +103,12 @@ def check_cells(names, cells_dir, chosen):
 
 
 def lib(argv):
+    pool = None
     try:
         args = lib_options(argv)
         check_cells(args.cells, args.cells_dir, corners.load(args.limits, args.corners))
         options.writable(args.out, "--out")
-        pool = Pool(jobs=args.jobs, progress=Progress())
+        pool = Pool(jobs=args.jobs, progress=Progress(), scheduler=args.scheduler)
         options.pool_folders(pool)
         library = build.Library(args.library, args.lib_folder, args.kit_index, not args.unconditional_only)
         build.run(pool, args.cells, args.corners, args.cells_dir, args.out, args.limits,
@@ -119,6 +122,9 @@ def lib(argv):
     except OSError as error:
         print(f"atlimitarcs lib: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
     return 0
 
 

@@ -123,18 +123,21 @@ def run(argv):
                         help="default: every corner of the limits file")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
+    options.scheduler_option(parser)
     parser.add_argument("--temp", type=float, default=None,
                         help="also simulate ss at 1.60 V and this temperature, above 125 C, and extend the "
                              "trend of the three ss corners to it")
     parser.add_argument("--out", type=Path, default=Path("build"))
     budget_options(parser)
     args = parser.parse_args(argv)
+    pool = None
     try:
         chosen_budget = budget(args)
         options.chosen(args.cells, "--cells", "cell")
         if args.corners is not None:
             options.chosen(args.corners, "--corners", "corner")
         options.jobs(args.jobs)
+        options.scheduler(args)
         check_temperature(args.temp)
         header = liberty.read_kit_header()
         chosen = corners.load(corners.LIMITS, args.corners)
@@ -152,7 +155,7 @@ def run(argv):
             for process in sorted({corner.process for corner in chosen}):
                 netlist.check_sizes(subckt, process)
             cells.append(recognise.recognise(subckt))
-        pool = Pool(jobs=args.jobs)
+        pool = Pool(jobs=args.jobs, scheduler=args.scheduler)
         options.pool_folders(pool)
         pairs = [(cell, corner) for corner in chosen for cell in cells]
         states = drive(pool, gather(build.characterise_limits(cell, corner, header, chosen_budget, lambda text: None)
@@ -169,6 +172,9 @@ def run(argv):
     except OSError as error:
         print(f"atlimitarcs limits: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
 
     print(f"period {chosen_budget.period * 1e9:g} ns, J w = {chosen_budget.current * 1e3:g} mA")
     print(HEADING)

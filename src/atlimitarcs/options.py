@@ -34,6 +34,18 @@ def jobs(value):
     return value
 
 
+def scheduler_option(parser):
+    parser.add_argument("--scheduler", default=None, metavar="ADDRESS",
+                        help="run the decks on the workers of the Dask scheduler at ADDRESS (tcp://HOST:8786)")
+
+
+def scheduler(args):
+    """--scheduler, which leaves the count of runs at once to the cluster's workers."""
+    if args.scheduler is not None and args.jobs is not None:
+        raise UsageError("--jobs and --scheduler exclude each other: the scheduler's workers set the runs at once")
+    return args.scheduler
+
+
 def positive(value, option):
     if value is not None and not (value > 0 and math.isfinite(value)):
         raise UsageError(f"{option} must be a positive number, not {value:g}")

@@ -1,3 +1,4 @@
+import asyncio
 import fcntl
 import functools
 import hashlib
@@ -6,6 +7,8 @@ import math
 import os
 import queue
 import re
+import shutil
+import socket
 import subprocess
 import tempfile
 import time
@@ -19,6 +22,11 @@ PARSER_VERSION = "1"
 # a deck spends about 0.4 s reading the kit's models before its first point, so one deck holds up to 64 points
 CHUNK = 64
 LOG_LINES = 20
+# a deck whose task raises on a worker is run again this many times; a deck whose worker dies is run again by the
+# scheduler, up to its own count (distributed.scheduler.allowed-failures)
+RETRIES = 2
+# the only wait that is bounded by time: how long a scheduler may take to answer before the run is refused
+CONNECT_SECONDS = 5
 
 MARKER = re.compile(r"^\s*@@point\s+(\d+)\s*$")
 PROGRESS = re.compile(r"^\s*Reference value")
@@ -105,6 +113,80 @@ def value_digest(results, log):
     """SHA-256 of a cache entry's value, so an entry whose value was changed after it was written is found."""
     text = json.dumps({"results": results, "log": log}, sort_keys=True, separators=(",", ":"))
     return hashlib.sha256(text.encode()).hexdigest()
+
+
+def run_remote(text, spiceinit, includes):
+    """Run one deck on a Dask worker in a run folder of its own, and return the run with what the cache key
+    assumes of the worker: its ngspice version line and the digest of every included file."""
+    from distributed import get_worker
+
+    worker = get_worker()
+    folder = Path(tempfile.mkdtemp(prefix="atlimitarcs-", dir=worker.local_directory))
+    try:
+        (folder / ".spiceinit").write_text(spiceinit)
+        run = run_deck(folder, text)
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
+    digests = {}
+    for path in includes:
+        try:
+            digests[path] = file_digest(path)
+        except OSError:
+            digests[path] = None
+    return {"worker": worker.address, "ngspice": ngspice_version(), "digests": digests, "run": run}
+
+
+def same_setup(job, answer):
+    """Refuse a worker whose ngspice or included files differ from those that the cache key was made with."""
+    if answer["ngspice"] != ngspice_version():
+        raise PoolError(f"worker {answer['worker']} runs {answer['ngspice']!r}, not {ngspice_version()!r}")
+    for path in job.includes:
+        resolved = str(Path(path).resolve())
+        found = answer["digests"].get(resolved)
+        if found is None:
+            raise PoolError(f"worker {answer['worker']} cannot read {resolved}; the kit must be at the same "
+                            f"path on every machine")
+        if found != file_digest(Path(resolved)):
+            raise PoolError(f"worker {answer['worker']} holds another {resolved} than this machine")
+
+
+def connect(address):
+    """A client of the Dask scheduler at address. Anything short of a scheduler that answers is a PoolError
+    of one line."""
+    try:
+        import distributed
+        from distributed.comm import parse_address, parse_host_port
+    except ImportError:
+        raise PoolError(f"--scheduler {address} needs Dask: install the package with its dask extra "
+                        f"(pip install -e '.[dask]')")
+    try:
+        scheme, location = parse_address(address)
+        if scheme == "tcp":
+            host, port = parse_host_port(location)
+    except (ValueError, TypeError):
+        raise PoolError(f"--scheduler {address} is not a scheduler address such as tcp://HOST:8786")
+
+    # a refused connection is told at once; Dask itself would try again until its timeout
+    if scheme == "tcp":
+        try:
+            socket.create_connection((host, port), timeout=CONNECT_SECONDS).close()
+        except OSError as error:
+            raise PoolError(f"no Dask scheduler at {address}: {error.strerror or error}")
+
+    # Dask bounds the connect but not the handshake after it, so the whole greeting is bounded here
+    async def greet():
+        comm = await asyncio.wait_for(distributed.comm.connect(address, timeout=CONNECT_SECONDS), CONNECT_SECONDS)
+        await comm.close()
+
+    try:
+        asyncio.run(greet())
+        client = distributed.Client(address, timeout=CONNECT_SECONDS, set_as_default=False)
+    except (OSError, asyncio.TimeoutError, ValueError):
+        raise PoolError(f"no Dask scheduler answered at {address} within {CONNECT_SECONDS} s")
+    if not client.nthreads():
+        client.close()
+        raise PoolError(f"the Dask scheduler at {address} has no workers")
+    return client
 
 
 def render(job, indices):
@@ -217,7 +299,9 @@ def first_incomplete(job, indices, results):
 
 
 class Pool:
-    def __init__(self, jobs=None, cache=None, run_root=None, spiceinit=None, progress=None):
+    def __init__(self, jobs=None, cache=None, run_root=None, spiceinit=None, progress=None, scheduler=None):
+        if scheduler is not None and jobs is not None:
+            raise PoolError("jobs and a scheduler exclude each other: the scheduler's workers run the decks")
         if jobs is None:
             jobs = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
         if jobs < 1:
@@ -230,6 +314,19 @@ class Pool:
         self.stats = {"decks": 0, "transients": 0, "cache_hits": 0, "ngspice_seconds": 0.0, "wall_seconds": 0.0}
         self.started = time.monotonic()
         self.seconds_by_label = {}
+        self.scheduler = scheduler
+        self.client = connect(scheduler) if scheduler is not None else None
+
+    def close(self):
+        if self.client is not None:
+            self.client.close()
+            self.client = None
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
     def key(self, job, point):
         digest = hashlib.sha256()
@@ -347,9 +444,14 @@ class Pool:
                 if self.progress is not None:
                     self.progress.plan(job.group, len(indices))
 
-        decks = split(missing, self.workers)
-        if decks:
-            self._simulate(jobs, keys, decks, results)
+        if self.client is not None:
+            decks = split(missing, max(1, sum(self.client.nthreads().values())))
+            if decks:
+                self._simulate_on_cluster(jobs, keys, decks, results)
+        else:
+            decks = split(missing, self.workers)
+            if decks:
+                self._simulate(jobs, keys, decks, results)
 
         # duplicates take the result of their first occurrence
         for job_index, job in enumerate(jobs):
@@ -400,24 +502,12 @@ class Pool:
                         for future in done:
                             if future.cancelled():
                                 continue
-                            deck = decks[futures[future]]
                             seconds, outcome, error = future.result()
-                            self.stats["decks"] += 1
-                            self.stats["transients"] += len(deck.indices)
-                            self.stats["ngspice_seconds"] += seconds
-                            label = jobs[deck.job].label
-                            self.seconds_by_label[label] = self.seconds_by_label.get(label, 0.0) + seconds
-                            if self.progress is not None:
-                                self.progress.finish(jobs[deck.job].group, len(deck.indices))
+                            self._take(jobs, keys, decks[futures[future]], seconds, outcome, results)
                             if error is not None:
                                 failures.append((futures[future], error))
                                 for other in pending:
                                     other.cancel()
-                                continue
-                            values, logs = outcome
-                            for index in deck.indices:
-                                self._store(keys[deck.job][index], values[index], logs[index])
-                                results[deck.job][index] = values[index]
                 except BaseException:
                     for other in pending:
                         other.cancel()
@@ -429,3 +519,51 @@ class Pool:
         # the earliest failed deck, whatever order the workers finished in
         if failures:
             raise min(failures, key=lambda item: item[0])[1]
+
+    def _take(self, jobs, keys, deck, seconds, outcome, results):
+        """Count a finished deck and cache its points, unless it failed."""
+        self.stats["decks"] += 1
+        self.stats["transients"] += len(deck.indices)
+        self.stats["ngspice_seconds"] += seconds
+        label = jobs[deck.job].label
+        self.seconds_by_label[label] = self.seconds_by_label.get(label, 0.0) + seconds
+        if self.progress is not None:
+            self.progress.finish(jobs[deck.job].group, len(deck.indices))
+        if outcome is None:
+            return
+        values, logs = outcome
+        for index in deck.indices:
+            self._store(keys[deck.job][index], values[index], logs[index])
+            results[deck.job][index] = values[index]
+
+    def _simulate_on_cluster(self, jobs, keys, decks, results):
+        from distributed import as_completed
+
+        futures = {}
+        for number, deck in enumerate(decks):
+            job = jobs[deck.job]
+            includes = [str(Path(path).resolve()) for path in job.includes]
+            future = self.client.submit(run_remote, render(job, deck.indices), self.spiceinit, includes,
+                                        pure=False, retries=RETRIES)
+            futures[future] = number
+
+        # the first failed deck stops the run, and the decks still queued are cancelled
+        try:
+            for future in as_completed(futures, loop=self.client.loop):
+                deck = decks[futures[future]]
+                job = jobs[deck.job]
+                try:
+                    answer = future.result()
+                except Exception as error:
+                    reason = str(error).splitlines()[0] if str(error) else type(error).__name__
+                    raise PoolError(f"{job.label}: a deck failed on the cluster at {self.scheduler}: {reason}")
+                same_setup(job, answer)
+                returncode, stdout, stderr, seconds = answer["run"]
+                try:
+                    outcome = check(job, deck.indices, returncode, stdout, stderr)
+                except SimulationError:
+                    self._take(jobs, keys, deck, seconds, None, results)
+                    raise
+                self._take(jobs, keys, deck, seconds, outcome, results)
+        finally:
+            self.client.cancel([future for future in futures if not future.done()])

@@ -71,11 +71,17 @@ def arcs(pool, cells, chosen, header, limit=None, slew_top=None):
     return result
 
 
-def measure(arcs_, rule, jobs, folder, keys=Arc.keys):
+def own_pool(jobs, folder, scheduler=None):
+    """A pool on an empty cache of its own. With a scheduler the cluster's workers set the runs at once."""
+    return Pool(jobs=None if scheduler else jobs, cache=Path(folder) / "cache", run_root=Path(folder) / "run",
+                scheduler=scheduler)
+
+
+def measure(arcs_, rule, jobs, folder, keys=Arc.keys, scheduler=None):
     """Table values of every point under one rule, on an empty cache of its own."""
-    pool = Pool(jobs=jobs, cache=Path(folder) / "cache", run_root=Path(folder) / "run")
     asked = [(arc, setup) for arc in arcs_ for setup in arc.setups]
-    results = pool.run([tables.job(setup, keys(arc), rule=rule) for arc, setup in asked])
+    with own_pool(jobs, folder, scheduler) as pool:
+        results = pool.run([tables.job(setup, keys(arc), rule=rule) for arc, setup in asked])
     values = {}
     for (arc, setup), measured in zip(asked, results):
         for key, point in zip(keys(arc), measured):
@@ -83,9 +89,8 @@ def measure(arcs_, rule, jobs, folder, keys=Arc.keys):
     return values, pool.stats["ngspice_seconds"], pool.stats["transients"]
 
 
-def floor(arcs_, jobs, folder):
+def floor(arcs_, jobs, folder, scheduler=None):
     """ngspice seconds of the same decks with the transients left out: start-up and the stimulus of a point."""
-    pool = Pool(jobs=jobs, cache=Path(folder) / "cache", run_root=Path(folder) / "run")
     asked = []
     for arc in arcs_:
         for setup in arc.setups:
@@ -96,7 +101,8 @@ def floor(arcs_, jobs, folder):
                     raise StudyError(f"{setup.label}: a table point has no step rule line")
                 points.append(Point(lines.split("\n* step rule ")[0] + '\necho "stimulus = 1"', ["stimulus"]))
             asked.append(Job(setup.fixed, points, setup.includes, setup.label))
-    pool.run(asked)
+    with own_pool(jobs, folder, scheduler) as pool:
+        pool.run(asked)
     return pool.stats["ngspice_seconds"]
 
 
@@ -151,24 +157,26 @@ def where(result):
 
 
 def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, reference="reference",
-          slew_top=None):
+          slew_top=None, scheduler=None):
     reference_rule = steps.rule(reference)
     folder = Path(folder)
-    search_pool = Pool(jobs=jobs, cache=folder / "search" / "cache", run_root=folder / "search" / "run")
-    arcs_ = arcs(search_pool, cells, chosen, header, limit, slew_top)
+    with own_pool(jobs, folder / "search", scheduler) as search_pool:
+        arcs_ = arcs(search_pool, cells, chosen, header, limit, slew_top)
     points = sum(len(arc.keys()) * len(arc.setups) for arc in arcs_)
     log(f"{len(arcs_)} arcs, {points} points, load search ngspice {search_pool.stats['ngspice_seconds']:.1f} s")
     for arc in arcs_:
         log(f"  {arc.label}: top load {arc.loads[-1] * 1e15:.2f} fF")
 
-    reference, seconds, transients = measure(arcs_, reference_rule, jobs, folder / reference_rule.name)
+    reference, seconds, transients = measure(arcs_, reference_rule, jobs, folder / reference_rule.name,
+                                             scheduler=scheduler)
     log(f"{reference_rule.name}: ngspice {seconds:.1f} s over {transients} transients")
     summary = [{"rule": reference_rule.name, "seconds": seconds, "transients": transients, "failure": None,
                 "delay": worst(reference, reference, DELAYS), "slew": worst(reference, reference, SLEWS)}]
 
     # the reference at half its step, on the corners of every table
     finer_rule = halved(reference_rule)
-    finer, finer_seconds, _ = measure(arcs_, finer_rule, jobs, folder / finer_rule.name, keys=Arc.corners)
+    finer, finer_seconds, _ = measure(arcs_, finer_rule, jobs, folder / finer_rule.name, keys=Arc.corners,
+                                      scheduler=scheduler)
     subset = {key: reference[key] for key in finer}
     settled = worst(subset, finer, DELAYS + SLEWS)
     settled["seconds"] = finer_seconds
@@ -177,7 +185,7 @@ def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, ref
 
     for rule in rules:
         try:
-            values, seconds, transients = measure(arcs_, rule, jobs, folder / rule.name)
+            values, seconds, transients = measure(arcs_, rule, jobs, folder / rule.name, scheduler=scheduler)
         except (SimulationError, steps.StepError, tables.TablesError) as error:
             log(f"{rule.name}: failed: {error}")
             summary.append({"rule": rule.name, "failure": str(error).splitlines()[0]})
@@ -187,7 +195,7 @@ def study(cells, chosen, header, jobs, rules, folder, log=print, limit=None, ref
         log(f"{rule.name}: ngspice {seconds:.1f} s, delay {line['delay']['share']:.3f}, "
             f"slew {line['slew']['share']:.3f} of the bound")
         summary.append(line)
-    floor_seconds = floor(arcs_, jobs, folder / "floor")
+    floor_seconds = floor(arcs_, jobs, folder / "floor", scheduler)
     log(f"decks without transients: ngspice {floor_seconds:.1f} s")
     return {"arcs": arcs_, "points": points, "summary": summary, "settled": settled, "floor": floor_seconds}
 
@@ -247,6 +255,7 @@ def write_csv(path, summary):
 # the cells and corners of the run that chose the rule in use
 STUDIED_CELLS = ["ala_inv_1", "ala_inv_4", "ala_nand3_1"]
 STUDIED_CORNERS = ["tt_027C_1v80", "ss_125C_1v60"]
+STUDY_JOBS = 4
 
 
 def run(argv):
@@ -255,7 +264,8 @@ def run(argv):
     parser.add_argument("--cells", type=options.names, default=STUDIED_CELLS, help="comma-separated cell names")
     parser.add_argument("--corners", type=options.names, default=STUDIED_CORNERS,
                         help="comma-separated corner names")
-    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default 4)")
+    options.scheduler_option(parser)
     parser.add_argument("--out", type=Path, default=Path("build/study"), help="folder for the report")
     parser.add_argument("--limit", type=float, default=None,
                         help="output transition in ns at the top load (default: the kit header's 1.5 ns)")
@@ -269,6 +279,7 @@ def run(argv):
         options.chosen(args.cells, "--cells", "cell")
         options.chosen(args.corners, "--corners", "corner")
         options.jobs(args.jobs)
+        options.scheduler(args)
         options.positive(args.limit, "--limit")
         options.positive(args.slew_limit, "--slew-limit")
         steps.rule(args.reference)
@@ -285,8 +296,8 @@ def run(argv):
         limit = args.limit * 1e-9 if args.limit is not None else None
         slew_top = args.slew_limit * 1e-9 if args.slew_limit is not None else None
         with tempfile.TemporaryDirectory(prefix="atlimitarcs-study-") as folder:
-            outcome = study(cells, chosen, header, args.jobs, rules, folder, limit=limit, reference=args.reference,
-                            slew_top=slew_top)
+            outcome = study(cells, chosen, header, args.jobs or STUDY_JOBS, rules, folder, limit=limit,
+                            reference=args.reference, slew_top=slew_top, scheduler=args.scheduler)
     except (StudyError, UsageError, PoolError, SimulationError, steps.StepError, tables.TablesError,
             corners.CornerError, liberty.LibertyError, netlist.NetlistError, recognise.RecognitionError) as error:
         print(f"atlimitarcs study: {error}", file=sys.stderr)

@@ -94,6 +94,7 @@ def run(argv):
     parser.add_argument("--built", type=Path, default=Path("build"), help="the --out folder of the lib run")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
+    options.scheduler_option(parser)
     options.budget_options(parser)
     args = parser.parse_args(argv)
     if not args.corner:
@@ -111,11 +112,14 @@ def run(argv):
 
 
 def verified(args, folder):
+    pool = None
     try:
         options.chosen(args.cells, "--cells", "cell")
         options.jobs(args.jobs)
+        options.scheduler(args)
         budget = options.budget(args)
-        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run")
+        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run",
+                    scheduler=args.scheduler)
         options.pool_folders(pool)
         header = liberty.read_kit_header()
         corner = corners.load(corners.LIMITS, [args.corner])[0]
@@ -155,6 +159,9 @@ def verified(args, folder):
     except OSError as error:
         print(f"atlimitarcs verify: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
 
     for name, (unseen, played, excess) in zip(names, figures):
         print(f"# {corner.name} {name}: fit_unseen {unseen:.3f}, playback {played:.3f}, "
