@@ -16,4 +16,5 @@ and pin capacitances at every corner of the specification, and writes one Libert
    kitref
    kit_inv1
    time_step
+   dask
    design_review

@@ -8,16 +8,17 @@ The findings of the design review, each with the test or run that covers it, are
 
 `PDK_ROOT` must name the folder that holds `sky130A`, for example `PDK_ROOT=/opt/pdk` for a kit in `/opt/pdk/sky130A`. The tools of the table under "Tools and packages" must be on `PATH`.
 
-Every `make` target makes the virtual environment `.venv` first, when it is missing or older than `pyproject.toml`, and installs the package into it with its test dependencies. `make .venv/installed` makes the environment alone. The `atlimitarcs` command is installed in `.venv/bin`, which a fresh shell does not have on its `PATH`, so the command is run as `.venv/bin/atlimitarcs` or after `. .venv/bin/activate`. The `make` targets put `.venv/bin` on their own `PATH`.
+Every `make` target makes the virtual environment `.venv` first, when it is missing or older than `pyproject.toml`, and installs the package into it with its test dependencies and its `dask` extra. `make .venv/installed` makes the environment alone. The `atlimitarcs` command is installed in `.venv/bin`, which a fresh shell does not have on its `PATH`, so the command is run as `.venv/bin/atlimitarcs` or after `. .venv/bin/activate`. The `make` targets put `.venv/bin` on their own `PATH`.
 
 The commands are run from the top of the clone, because the cells, the limits file and the build folder are found relative to it (`cells/`, `signoff/atlimitarcs.limits.toml`, `build/`).
 
 | make variable | default | used by |
 |---|---|---|
-| `CELLS` | the six own cells, comma-separated | `lib`, `bench` |
+| `CELLS` | the six own cells, comma-separated | `lib`, `bench`, `bench-dask` |
 | `CORNERS` | the four corners of the limits file, comma-separated | `lib`, `map`, `bench` |
 | `JOBS` | empty, so every core | `lib`, `kitref`, `bench` (as `--jobs`) |
 | `KITREF_CELLS`, `KITREF_CORNERS` | the six kit cells and the four kit corners | `kitref`, `map` |
+| `BENCH_CORNER` | tt_027C_1v80 | `bench-dask` |
 
 For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one cell at one corner with two ngspice runs at once.
 
@@ -31,8 +32,9 @@ For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one ce
 | `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ss_100C_1v60; a cell that its confirmation refuses, or an arc whose table misses, is left out, and the run fails unless each such part has its row in `signoff/pending` |
 | `make map` | maps `designs/adder_bus.v` onto every library written (each own corner and each built corner of the kit reference library), proves the mapped netlist equal to the design, writes its wires (`designs/adder_bus.wires`) as SPEF and has OpenSTA read the library, netlist and SPEF, write SDF and read it back, all in `build/map/LIBRARY/` |
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
+| `make bench-dask` | builds the cells at `BENCH_CORNER` through the local pool with four jobs and through local Dask clusters of one, two and four workers, all pinned to the same four cores and each from an empty cache, prints the wall time, ngspice seconds, decks and transients of each run and fails unless the four libraries are equal below the header line (`doc/dask.rst`); it is not part of `make check` |
 | `atlimitarcs arcs FILE [--cell NAME] [--expect VERILOG]` | prints each output's function and three_state and each arc's sense and side states; with `--expect` it exits 1 and prints "function differs" when the Verilog model disagrees |
-| `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
+| `atlimitarcs lib [--cells A,B] [--corners X,Y] [--jobs N \| --scheduler ADDRESS]` | characterises the named cells and corners and assembles the libraries; other cells' results in `build/cells/CORNER/` are kept, so one cell can be rebuilt alone |
 | `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
 | `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed, and runs every table of a three-state output against hand-written decks at the index less the pin capacitance and prints three_state_tables (`doc/three_state_check.rst`); the sign-off runs it at every corner. It refuses a budget other than the one that the library was built with. It reads the result of every cell of `--cells` (by default all six) at that corner from `build/cells/CORNER/`, so the corner's whole library must be built first (`make lib CORNERS=X`) |
 | `atlimitarcs compare [--built build/kitref]` | prints, per kit reference cell and corner, the median and worst error against the kit's own tables at the kit's index points, and the median of each side state |
@@ -61,7 +63,31 @@ The corners come from `signoff/atlimitarcs.limits.toml`, the specification's loc
 | `signoff` | the project's sign-off |
 | the sky130A kit in `$PDK_ROOT` | device models, `libs.tech/combined/spinit` and the hd library header |
 
-The Python dependencies are sympy and liberty-parser, and pytest for the tests, all from PyPI. The least-squares fit of the driver model is written out in Python and needs no numpy. The architecture also names Dask for a distributed scheduler. That option is not built yet, so Dask is not installed and was not looked up.
+The Python dependencies are sympy and liberty-parser, pytest and psutil for the tests, and dask and distributed for `--scheduler` (the package's `dask` extra, `pip install -e '.[dask]'`), all from PyPI. The Makefile installs the extra, so the Dask tests run in `make check` and fail when Dask is missing. The least-squares fit of the driver model is written out in Python and needs no numpy.
+
+## Running on a Dask cluster
+
+`lib`, `limits`, `verify`, `centres` and `study` take `--scheduler tcp://HOST:8786` in place of `--jobs`. The command then looks up the cache on its own machine as before and hands every deck that the cache lacks to the scheduler as one task, and the workers run those decks with ngspice. Only the machine that runs the command reads and writes the cache. The workers need the same clone with its `.venv` (the task is the package's own function), the same ngspice, and the kit at the same path, because the decks name the kit's model files by their full paths. A worker whose ngspice version line or whose copy of an included file differs from the command's machine stops the run with one line that names the worker.
+
+Keep the clone, `PDK_ROOT` and `ATLIMITARCS_CACHE` at the same paths on every machine. With the cache in a shared folder, a command started on any of the machines reuses what the others simulated. On the scheduler's machine:
+
+```
+.venv/bin/dask scheduler --port 8786
+```
+
+On each worker machine, from the top of the clone, with N worker processes (at most one per core):
+
+```
+PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://HOST:8786 --nthreads 1 --nworkers N
+```
+
+`--nthreads 1` makes each worker process run one ngspice at a time, the count that a local `--jobs` gives. Then, on any of the machines:
+
+```
+PDK_ROOT=/opt/pdk ATLIMITARCS_CACHE=/shared/atlimitarcs-cache .venv/bin/atlimitarcs lib --scheduler tcp://HOST:8786
+```
+
+A worker that dies loses only the deck that it was running, which the scheduler runs again on another worker. A scheduler that does not answer within 5 s, an address where nothing listens and a scheduler without workers each stop the command with one line and exit status 1 before any simulation. The design, the retry counts and the scaling run are in `doc/dask.rst`.
 
 ## Sign-off
 
