@@ -22,8 +22,8 @@ PARSER_VERSION = "1"
 # a deck spends about 0.4 s reading the kit's models before its first point, so one deck holds up to 64 points
 CHUNK = 64
 LOG_LINES = 20
-# a deck whose task raises on a worker is run again this many times; a deck whose worker dies is run again by the
-# scheduler, up to its own count (distributed.scheduler.allowed-failures)
+# a deck whose task raises on a worker runs again this many times, and one whose worker dies runs again by the
+# scheduler's own count (distributed.scheduler.allowed-failures)
 RETRIES = 2
 # the only wait that is bounded by time: how long a scheduler may take to answer before the run is refused
 CONNECT_SECONDS = 5
@@ -144,8 +144,8 @@ def same_setup(job, answer):
         resolved = str(Path(path).resolve())
         found = answer["digests"].get(resolved)
         if found is None:
-            raise PoolError(f"worker {answer['worker']} cannot read {resolved}; the kit must be at the same "
-                            f"path on every machine")
+            raise PoolError(f"worker {answer['worker']} cannot read {resolved}, and the kit must be at the "
+                            f"same path on every machine")
         if found != file_digest(Path(resolved)):
             raise PoolError(f"worker {answer['worker']} holds another {resolved} than this machine")
 
@@ -166,7 +166,7 @@ def connect(address):
     except (ValueError, TypeError):
         raise PoolError(f"--scheduler {address} is not a scheduler address such as tcp://HOST:8786")
 
-    # a refused connection is told at once; Dask itself would try again until its timeout
+    # a refused connection is reported at once, where Dask would try again until its timeout
     if scheme == "tcp":
         try:
             socket.create_connection((host, port), timeout=CONNECT_SECONDS).close()
