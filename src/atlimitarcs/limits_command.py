@@ -168,6 +168,7 @@ def run(argv):
                         help="default: every corner of the limits file")
     parser.add_argument("--cells-dir", type=Path, default=Path("cells"))
     parser.add_argument("--jobs", type=int, default=None)
+    options.scheduler_option(parser)
     parser.add_argument("--temp", type=float, default=None,
                         help="also simulate ss at 1.60 V and this temperature, above 125 C, and extend the "
                              "trend of the three ss corners to it")
@@ -175,6 +176,7 @@ def run(argv):
     budget_options(parser)
     wire.wire_options(parser)
     args = parser.parse_args(argv)
+    pool = None
     try:
         chosen_budget = budget(args)
         choices, bundle, fanout = None, None, None
@@ -186,6 +188,7 @@ def run(argv):
         if args.corners is not None:
             options.chosen(args.corners, "--corners", "corner")
         options.jobs(args.jobs)
+        options.scheduler(args)
         check_temperature(args.temp)
         header = liberty.read_kit_header()
         chosen = corners.load(corners.LIMITS, args.corners)
@@ -207,7 +210,7 @@ def run(argv):
             for process in sorted({corner.process for corner in chosen}):
                 netlist.check_sizes(subckt, process)
             cells.append(recognise.recognise(subckt))
-        pool = Pool(jobs=args.jobs)
+        pool = Pool(jobs=args.jobs, scheduler=args.scheduler)
         options.pool_folders(pool)
         pairs = [(cell, corner) for corner in chosen for cell in cells]
         states = drive(pool, gather(build.characterise_limits(cell, corner, header, chosen_budget, lambda text: None)
@@ -228,6 +231,9 @@ def run(argv):
     except OSError as error:
         print(f"atlimitarcs limits: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
 
     print(f"period {chosen_budget.period * 1e9:g} ns, J w = {chosen_budget.current * 1e3:g} mA")
     print(HEADING)

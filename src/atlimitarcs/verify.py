@@ -107,6 +107,7 @@ def run(argv):
                         help="print this figure alone, for a library whose other figures are judged elsewhere")
     parser.add_argument("--at-most", type=float, default=None,
                         help="with --only: exit 1 when the figure exceeds this bound")
+    options.scheduler_option(parser)
     options.budget_options(parser)
     wire.wire_options(parser, BENCH_WIRE)
     args = parser.parse_args(argv)
@@ -128,11 +129,14 @@ def run(argv):
 
 
 def verified(args, folder):
+    pool = None
     try:
         options.chosen(args.cells, "--cells", "cell")
         options.jobs(args.jobs)
+        options.scheduler(args)
         budget = options.budget(args)
-        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run")
+        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run",
+                    scheduler=args.scheduler)
         options.pool_folders(pool)
         header = liberty.read_kit_header()
         corner = corners.load(args.limits, [args.corner])[0]
@@ -180,6 +184,9 @@ def verified(args, folder):
     except OSError as error:
         print(f"atlimitarcs verify: {options.file_error(error)}", file=sys.stderr)
         return 1
+    finally:
+        if pool is not None:
+            pool.close()
 
     if args.only == "three_state_tables" and not three_state_lines:
         print(f"atlimitarcs verify: no cell of --cells has a three-state output", file=sys.stderr)
