@@ -267,8 +267,8 @@ taken on a machine shared with other runs.
      - 12.1 and 0.5
 
 In CI the sign-off runs the bench at the four corners beside the verify bench. On two cores (``taskset
--c 6,7 signoff run signoff/atlimitarcs.toml --only spec`` in a clean clone after ``make check`` had built
-it, 2026-12-21 02:21 and 02:25 UTC) the spec check took 222 s with the paths bench and 156 s with the bench
+-c 6,7 signoff run signoff/atlimitarcs.toml --only spec`` in a clean clone on the build of its CI run,
+2026-12-21 02:21 and 02:25 UTC) the spec check took 222 s with the paths bench and 156 s with the bench
 left out.
 
 The enable path rising is the worst edge at every corner, and its stage table puts the error in the
