@@ -120,7 +120,9 @@ disable arc was left out at every corner.
 The medians at the typical corners fell because a21oi_1 came back and ebufn_1's Z tables now place the
 index less the pin capacitance. ss_100C_1v60 still misses the 10% median, so that corner is left out of
 the signed-off reference library (``signoff/kitref.toml`` gives it no lib) and stands in
-``signoff/pending`` with its median. inv_1 is the furthest cell at both slow corners. Its rising edge is
+``signoff/pending`` with its median. ``make kitref`` builds only the corners that the sign-off judges,
+so the corner that misses is built on request (``make kitref KITREF_CORNERS=ss_100C_1v60``), as it was
+for the figures above. inv_1 is the furthest cell at both slow corners. Its rising edge is
 slower than the kit's, and :doc:`kit_inv1` shows with runs that about half of that gap comes from the
 stress parameters (sa, sb, sd) that the kit's CDL gives its devices and the extracted netlist lacks.
 

@@ -118,7 +118,7 @@ def run(argv):
         print("atlimitarcs verify: --at-most needs --only", file=sys.stderr)
         return 2
 
-    # a private cache, so that every figure comes from runs made here; a folder of its own goes afterwards
+    # a run folder of its own, which goes afterwards
     own_folder = not os.environ.get("SIGNOFF_DIR")
     folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="atlimitarcs-verify-"))
     try:
@@ -135,7 +135,9 @@ def verified(args, folder):
         options.jobs(args.jobs)
         options.scheduler(args)
         budget = options.budget(args)
-        pool = Pool(jobs=args.jobs, cache=folder / "verify-cache", run_root=folder / "verify-run",
+        # a cache of its own beside the built results, apart from the build's, so that every figure comes from
+        # runs of verify's own decks while a second verify of the same build, a fault's among them, reuses them
+        pool = Pool(jobs=args.jobs, cache=args.built / "verify-cache", run_root=folder / "verify-run",
                     scheduler=args.scheduler)
         options.pool_folders(pool)
         header = liberty.read_kit_header()

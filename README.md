@@ -17,7 +17,7 @@ The commands are run from the top of the clone, because the cells, the limits fi
 | `CELLS` | the six own cells, comma-separated | `lib`, `bench`, `bench-dask` |
 | `CORNERS` | the four corners of the limits file, comma-separated | `lib`, `map`, `bench` |
 | `JOBS` | empty, so every core | `lib`, `kitref`, `bench` (as `--jobs`) |
-| `KITREF_CELLS`, `KITREF_CORNERS` | the six kit cells and the four kit corners | `kitref`, `map` |
+| `KITREF_CELLS`, `KITREF_CORNERS` | the six kit cells and the three kit corners that the sign-off judges | `kitref`, `map` |
 | `BENCH_CORNER` | tt_027C_1v80 | `bench-dask` |
 
 For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one cell at one corner with two ngspice runs at once.
@@ -29,7 +29,7 @@ For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one ce
 | `make lib` | characterises the own cells (`cells/`) at every corner of the specification and writes `build/lib/CORNER/atlimitarcs__CORNER.lib` |
 | `make test` | runs the tests alone (`python -m pytest -q`) |
 | `make check` | runs the tests, rebuilds every library and the kit reference library from an empty cache and runs both sign-offs |
-| `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, tt_100C_1v80, ss_n40C_1v60 and ss_100C_1v60; a cell that its confirmation refuses, or an arc whose table misses, is left out, and the run fails unless each such part has its row in `signoff/pending`; it then holds ebufn_1's three-state tables to the arc bound at each corner (`atlimitarcs verify --only three_state_tables --at-most 1`), in place of signoff's arcs check on those items, which loads Z with the whole index (the 'tool:' rows of `signoff/pending`) |
+| `make kitref` | extracts the kit's inv_1, inv_4, nand3_1, a21oi_1, mux2_1 and ebufn_1 from their layouts (`signoff extract signoff/kitref.toml`) and characterises them by the same flow into `build/kitref/CORNER/kitref__CORNER.lib` at tt_025C_1v80, tt_100C_1v80 and ss_n40C_1v60, the corners that the sign-off judges (`make kitref KITREF_CORNERS=ss_100C_1v60` builds the corner that misses the kit median, for a study); a cell that its confirmation refuses, or an arc whose table misses, is left out, and the run fails unless each such part has its row in `signoff/pending`; it then holds ebufn_1's three-state tables to the arc bound at each corner (`atlimitarcs verify --only three_state_tables --at-most 1`), in place of signoff's arcs check on those items, which loads Z with the whole index (the 'tool:' rows of `signoff/pending`) |
 | `make map` | maps `designs/adder_bus.v` onto every library written (each own corner and each built corner of the kit reference library), proves the mapped netlist equal to the design, writes its wires (`designs/adder_bus.wires`) as SPEF and has OpenSTA read the library, netlist and SPEF, write SDF and read it back, all in `build/map/LIBRARY/`; one conditional arc is timed before and after the read (`doc/paths.rst`) |
 | `make bench` | builds the cells at each corner from an empty cache of its own and prints the transients, decks, ngspice seconds and wall seconds of each corner |
 | `make bench-dask` | builds the cells at `BENCH_CORNER` through the local pool with four jobs and through local Dask clusters of one, two and four workers, all pinned to the same four cores and each from an empty cache, prints the wall time, ngspice seconds, decks and transients of each run and fails unless the four libraries are equal below the header line (`doc/dask.rst`); it is not part of `make check` |
