@@ -85,6 +85,24 @@ def characterise_limits(cell, corner, header, budget, log=print):
     log(f"{cell.name} {corner.name}: confirmed {len(cell.arcs)} arcs over {confirmed.segments} segments, "
         f"{confirmed.held_line()}")
 
+    setups, owned, top_load = yield from sized_setups(cell, corner, thresholds, limit)
+    by_output = _grouped(setups, lambda setup: setup.arc.output)
+    found = yield from gather(limits_module.output_limits(group, top_load[output], budget)
+                              for output, group in by_output.items())
+    outputs = dict(zip(by_output, found))
+    for output, result in outputs.items():
+        log(f"{cell.name} {corner.name} {output}: max_capacitance {result['max_capacitance'] * 1e15:.4g} fF "
+            f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
+    held = confirmed.excursion.report() if confirmed.excursion else None
+    return {"cell": cell, "corner": corner, "setups": setups, "segments": confirmed.segments,
+            "held_excursion": held, "top_load": top_load, "limits": outputs, "owned": owned,
+            "budget": {"period": budget.period * 1e9, "current_density": budget.current_density * 1e-3,
+                       "wire_width": budget.wire_width * 1e6}}
+
+
+def sized_setups(cell, corner, thresholds, limit):
+    """The arcs' setups with the pin capacitance of each three-state output and the expected transition and
+    delay that the load search leaves, and the top load of each output."""
     setups = tables.setups(cell, corner, thresholds)
 
     # a three-state output's own capacitance is part of every load of its index, so it is measured first
@@ -105,18 +123,7 @@ def characterise_limits(cell, corner, header, budget, log=print):
         for setup in group:
             if setup not in searched[output]:
                 setup.estimate, setup.delay_estimate = slowest, longest
-
-    found = yield from gather(limits_module.output_limits(group, top_load[output], budget)
-                              for output, group in by_output.items())
-    outputs = dict(zip(by_output, found))
-    for output, result in outputs.items():
-        log(f"{cell.name} {corner.name} {output}: max_capacitance {result['max_capacitance'] * 1e15:.4g} fF "
-            f"({result['binding']} binds), transition there {result['transition'] * 1e9:.4g} ns")
-    held = confirmed.excursion.report() if confirmed.excursion else None
-    return {"cell": cell, "corner": corner, "setups": setups, "segments": confirmed.segments,
-            "held_excursion": held, "top_load": top_load, "limits": outputs, "owned": owned,
-            "budget": {"period": budget.period * 1e9, "current_density": budget.current_density * 1e-3,
-                       "wire_width": budget.wire_width * 1e6}}
+    return setups, owned, top_load
 
 
 def pin_capacitance(measured):
@@ -143,6 +150,14 @@ def corner_transition(found, header):
     return largest
 
 
+def kit_first_index(corner_name, cell_name, header, own):
+    """Slews and loads in seconds and farads from the kit's index values of a cell, the loads that an output
+    of pin capacitance own can see."""
+    kit_slews, kit_loads = kit.kit_cell_index(corner_name, cell_name)
+    return ([value * header["time_scale"] for value in kit_slews],
+            tables.loads_above_pin([value * header["cap_scale"] for value in kit_loads], own))
+
+
 def characterise(state, header, max_transition, log=print, library=Library()):
     cell, corner, setups = state["cell"], state["corner"], state["setups"]
     thresholds = tables.Thresholds.from_header(header, corner.vdd)
@@ -153,10 +168,7 @@ def characterise(state, header, max_transition, log=print, library=Library()):
     own = {output: setups_of[0].pin_capacitance
            for output, setups_of in _grouped(setups, lambda setup: setup.arc.output).items()}
     if library.kit_index:
-        kit_slews, kit_loads = kit.kit_cell_index(corner.name, cell.name)
-        first = {output: ([value * time_scale for value in kit_slews],
-                          tables.loads_above_pin([value * cap_scale for value in kit_loads], own[output]))
-                 for output in maximum}
+        first = {output: kit_first_index(corner.name, cell.name, header, own[output]) for output in maximum}
     else:
         first = {output: (tables.first_slews(max_transition), tables.first_loads(maximum[output], own[output]))
                  for output in maximum}

@@ -19,7 +19,8 @@ commands:
   study    compare step rules against tight-tolerance reference runs
   centres  simulate the cell centres of built tables and compare them with the judge
   verify   simulate the written driver models, load limits and three-state tables again, for the sign-off
-  compare  compare the kit reference library with the kit's tables at the kit's index points
+  compare  compare the kit reference library with the kit's tables at the kit's index points; --models binned
+           compares the combined and the binned model sets there
   techmap  write a Yosys techmap from the recognised functions and map designs/adder_bus.v with it
   spef     write the wires of a mapped netlist as SPEF from the kit's technology LEF
   sta      read a library, a mapped netlist and its SPEF in OpenSTA, write SDF and read it back
@@ -134,6 +135,12 @@ def main(argv=None):
         print(USAGE, end="", file=sys.stderr)
         if argv:
             print(f"atlimitarcs: unknown command {argv[0]!r}", file=sys.stderr)
+        return 2
+
+    # every command but compare writes what the sign-off reads, which it simulates with the combined set
+    if argv[0] != "compare" and any(word == "--models" or word.startswith("--models=") for word in argv[1:]):
+        print(f"atlimitarcs {argv[0]}: --models is an option of compare only; the sign-off simulates the "
+              f"combined set, so every other command characterises with it", file=sys.stderr)
         return 2
     return commands[argv[0]](argv[1:])
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import corners, kit, options, tables
+from . import corners, kit, liberty, model_compare, netlist, options, recognise, tables
 from .options import UsageError
+from .pool import PoolError, SimulationError
 
 KIT_LIMITS = Path("signoff/kitref.limits.toml")
 
@@ -107,17 +108,34 @@ def compare_cell(result, corner_name):
 def run(argv):
     parser = argparse.ArgumentParser(prog="atlimitarcs compare",
                                      description="compare a reference library with the kit's tables at the "
-                                                 "kit's own index points")
+                                                 "kit's own index points, or, with --models binned, the kit "
+                                                 "cells under the combined and the binned model sets")
     parser.add_argument("--built", type=Path, default=Path("build/kitref"))
-    parser.add_argument("--corners", type=options.names,
-                        default=["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ss_100C_1v60"])
-    parser.add_argument("--limits", type=Path, default=KIT_LIMITS,
-                        help="limits file of the reference library, whose corners --corners names")
+    parser.add_argument("--corners", type=options.names, default=None,
+                        help="comma-separated corner names (default: the kit reference corners, or with "
+                             "--models the corners " + ",".join(model_compare.DEFAULT_CORNERS) + ")")
+    parser.add_argument("--limits", type=Path, default=None,
+                        help=f"limits file whose corners --corners names (default {KIT_LIMITS}, or with --models "
+                             f"the comparison's own list of kit corners)")
+    parser.add_argument("--models", default=None,
+                        help="binned: characterise the kit cells at the kit's index points under the combined "
+                             "and the binned set of libs.tech/ngspice, for the comparison only")
+    parser.add_argument("--cells", type=options.names, default=model_compare.KIT_CELLS,
+                        help="with --models, comma-separated kit cell names")
+    parser.add_argument("--cells-dir", type=Path, default=Path("build/extracted"),
+                        help="with --models, the folder of the extracted kit cells")
+    parser.add_argument("--folder", type=Path, default=Path("build/models"),
+                        help="with --models, the folder of the comparison's cache and runs")
+    parser.add_argument("--jobs", type=int, default=None, help="with --models, ngspice runs at once")
     args = parser.parse_args(argv)
     try:
-        options.chosen(args.corners, "--corners", "corner")
-        corners.load(args.limits, args.corners)
-        for corner_name in args.corners:
+        if args.models is not None:
+            model_compare.run(args)
+            return 0
+        corner_names = args.corners or ["tt_025C_1v80", "tt_100C_1v80", "ss_n40C_1v60", "ss_100C_1v60"]
+        options.chosen(corner_names, "--corners", "corner")
+        corners.load(args.limits or KIT_LIMITS, corner_names)
+        for corner_name in corner_names:
             files = sorted((args.built / "cells" / corner_name).glob("*.json"))
             if not files:
                 raise CompareError(f"{args.built / 'cells' / corner_name}: no cell results")
@@ -140,8 +158,13 @@ def run(argv):
                 raise CompareError(f"{corner_name}: no cell of the library to compare")
             print(f"{corner_name}: median {statistics.median(pooled) * 100:.1f}% over {len(pooled)} points of the "
                   f"kit's index")
-    except (CompareError, UsageError, corners.CornerError, kit.KitError, OSError, ValueError, KeyError) as error:
+    except (CompareError, UsageError, corners.CornerError, kit.KitError, netlist.NetlistError,
+            recognise.RecognitionError, tables.TablesError, PoolError, SimulationError, liberty.LibertyError,
+            ValueError, KeyError) as error:
         print(f"atlimitarcs compare: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"atlimitarcs compare: {options.file_error(error)}", file=sys.stderr)
         return 1
     return 0
 

@@ -23,6 +23,10 @@ SECTION = re.compile(r"^\.lib\s+(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 # the kit's model files set .option scale=1.0u, so a netlist's sizes are micrometres and the bins metres
 BIN_SCALE = 1e6
 
+# libs.tech folder of each model set: characterisation and the sign-off simulate the combined set, and the
+# binned set of libs.tech/ngspice is read by the model comparison of atlimitarcs compare only
+MODEL_SETS = {"combined": "combined", "binned": "ngspice"}
+
 
 class CornerError(Exception):
     pass
@@ -34,6 +38,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    models: str = "combined"
 
 
 def load(path=LIMITS, names=None):
@@ -83,13 +88,28 @@ def pdk_root():
     return Path(root)
 
 
+def models_dir(models="combined"):
+    if models not in MODEL_SETS:
+        raise CornerError(f"unknown model set {models!r} (known: {', '.join(sorted(MODEL_SETS))})")
+    return pdk_root() / "sky130A" / "libs.tech" / MODEL_SETS[models]
+
+
 def combined_dir():
-    return pdk_root() / "sky130A" / "libs.tech" / "combined"
+    return models_dir("combined")
 
 
-def model_section(process):
-    """The .param and .include lines of the kit's combined library section for a process."""
-    return _model_section(combined_dir(), process)
+def model_section(process, models="combined"):
+    """The .param and .include lines of the kit's library section for a process, of the combined set unless
+    another is named."""
+    return _model_section(models_dir(models), process)
+
+
+def model_files(process, models="combined"):
+    """The files whose contents key a deck's results. The combined section's own files hold the models. The
+    binned section's files hold little but further includes, so every file of its tree is taken."""
+    if models == "combined":
+        return list(model_section(process)[1])
+    return [path for path, _ in _section_files(models_dir(models), process)]
 
 
 @functools.cache

@@ -13,9 +13,9 @@ def number(value):
 
 
 def models(corner):
-    params, includes = corners.model_section(corner.process)
+    params, includes = corners.model_section(corner.process, corner.models)
     lines = list(params) + [f".include {path}" for path in includes]
-    return "\n".join(lines), list(includes)
+    return "\n".join(lines), corners.model_files(corner.process, corner.models)
 
 
 def netlist(subckt):
