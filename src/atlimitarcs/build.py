@@ -100,7 +100,7 @@ def characterise_limits(cell, corner, header, budget, log=print):
                        "wire_width": budget.wire_width * 1e6}}
 
 
-def sized_setups(cell, corner, thresholds, limit):
+def sized_setups(cell, corner, thresholds, limit, guesses=tables.PROBE_GUESSES):
     """The arcs' setups with the pin capacitance of each three-state output and the expected transition and
     delay that the load search leaves, and the top load of each output."""
     setups = tables.setups(cell, corner, thresholds)
@@ -113,7 +113,7 @@ def sized_setups(cell, corner, thresholds, limit):
 
     by_output = _grouped(setups, lambda setup: setup.arc.output)
     searched = {output: searched_setups(group) for output, group in by_output.items()}
-    searches = yield from gather(tables.load_search(group, limit) for group in searched.values())
+    searches = yield from gather(tables.load_search(group, limit, guesses) for group in searched.values())
     top_load = {output: found for output, (found, _) in zip(searched, searches)}
 
     # a three-state arc takes the output's slowest expected transition from the searched arcs

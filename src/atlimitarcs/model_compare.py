@@ -21,6 +21,10 @@ SLOW = "ss_100C_1v60"
 # corner's index, whose kit table is interpolated there and never extrapolated
 POSITIONS = ((1, 2), (1, 5), (4, 2), (4, 5))
 
+# the build's first load probe expects a 0.1 ns output transition, a window that the binned set's
+# mux2_1 outlasts at ss_n40C_1v60 (a 0.68 ns fall at 1 fF), so both sets take 1 ns at either probe
+GUESSES = (1.0e-9, 1.0e-9)
+
 # folders that the sign-off reads or that the characterisation caches into
 SIGNED_OFF = ("build/lib", "build/kitref", "build/cache", "build/extracted", "signoff")
 
@@ -64,23 +68,30 @@ def same_spinit():
 
 
 def ratio_points(cell_name, header, positions=POSITIONS):
-    """The (slew, load) of each position in the slow corner's kit index of a cell, in seconds and farads."""
+    """The (slew, load) of each position in the slow corner's kit index of a cell, in seconds and farads,
+    each inside the span of the typical corner's index."""
     slews, loads = build.kit_first_index(SLOW, cell_name, header, 0.0)
     try:
-        return [(slews[i], loads[j]) for i, j in positions]
+        points = [(slews[i], loads[j]) for i, j in positions]
     except IndexError:
         raise compare.CompareError(f"{cell_name}: a ratio position {positions} lies outside the kit's "
                                    f"{len(slews)} by {len(loads)} index at {SLOW}")
+    base_slews, base_loads = build.kit_first_index(BASE, cell_name, header, 0.0)
+    for slew, load in points:
+        if not (base_slews[0] <= slew <= base_slews[-1] and base_loads[0] <= load <= base_loads[-1]):
+            raise compare.CompareError(f"{cell_name}: the ratio point {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF "
+                                       f"lies outside the kit's index at {BASE}")
+    return points
 
 
 def measure(cell, corner, header, extra=(), grid=True):
     """Every table of every arc at the kit's index points of the corner, and the first arc at the extra
     (slew, load) points, each the slowest over the side states as the reference library writes it. The
-    setups are sized as the build sizes them, so a point's deck is the one that the build runs there.
+    setups are sized by the build's load search, from longer first guesses (GUESSES).
     Returns the arcs, each arc's index and {arc: {(slew, load): {table: seconds}}}."""
     thresholds = tables.Thresholds.from_header(header, corner.vdd)
     limit = float(header["default_max_transition"]) * header["time_scale"]
-    setups, _, _ = yield from build.sized_setups(cell, corner, thresholds, limit)
+    setups, _, _ = yield from build.sized_setups(cell, corner, thresholds, limit, GUESSES)
 
     groups = build._grouped(setups, lambda setup: arc_key(setup.arc))
     arcs, grids, asked = {}, {}, []
@@ -96,13 +107,21 @@ def measure(cell, corner, header, extra=(), grid=True):
             asked += [(key, setup, points) for setup in group]
     results = yield [tables.job(setup, points) for _, setup, points in asked]
 
+    found = [(key, point, tables.assign(setup, values))
+             for (key, setup, points), measured in zip(asked, results)
+             for point, values in zip(points, measured)]
+    return arcs, grids, slowest(found)
+
+
+def slowest(found):
+    """The largest value of each table at each point of an arc over its side states, from (arc, point,
+    {table: value}) entries: {arc: {point: {table: value}}}."""
     values = {}
-    for (key, setup, points), measured in zip(asked, results):
-        for point, found in zip(points, measured):
-            entry = values.setdefault(key, {}).setdefault(point, {})
-            for name, value in tables.assign(setup, found).items():
-                entry[name] = max(entry.get(name, value), value)
-    return arcs, grids, values
+    for key, point, measured in found:
+        entry = values.setdefault(key, {}).setdefault(point, {})
+        for name, value in measured.items():
+            entry[name] = max(entry.get(name, value), value)
+    return values
 
 
 def library_result(cell_name, arcs, grids, values, header):

@@ -17,6 +17,7 @@ BOUND_FRACTION = 0.05
 BOUND_TIME = 2e-12
 SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.002
+PROBE_GUESSES = (0.1e-9, 1.0e-9)
 SETTLE_TOLERANCE = 0.01
 # a level that must have settled is read this long before the transient's end, whatever the step rule
 SETTLE_MARGIN = 1e-12
@@ -168,13 +169,18 @@ def fixed_deck(cell, input_pin, state, corner, loads, title, start=0, extra=()):
     return text, includes + [cell.subckt.path]
 
 
+def corner_label(corner):
+    """A corner's name in a label and a deck's title, with the model set where that is not the combined one."""
+    return corner.name if corner.models == "combined" else f"{corner.name} {corner.models}"
+
+
 def setups(cell, corner, thresholds):
     result = []
     for arc in cell.arcs:
         if arc.kind not in ARC_KINDS:
             raise TablesError(f"{cell.name}: {arc.kind} arcs are not characterised")
         for state, levels in zip(arc.states, arc.levels):
-            label = f"{cell.name} {corner.name} {arc.input}->{arc.output}"
+            label = f"{cell.name} {corner_label(corner)} {arc.input}->{arc.output}"
             if arc.kind != "combinational":
                 label += f" {arc.kind.replace('three_state_', '')}"
             condition = " ".join(f"{pin}={value}" for pin, value in state.items())
@@ -581,11 +587,11 @@ def midpoints(values):
     return [(a + b) / 2 for a, b in zip(values, values[1:])]
 
 
-def load_search(group, limit):
-    """Load at which the slower output edge reaches the transition limit, at the first slew."""
+def load_search(group, limit, guesses=PROBE_GUESSES):
+    """Load at which the slower output edge reaches the transition limit, at the first slew. guesses are
+    the expected output transitions that size the windows of the two first probes."""
     own = _own_capacitance(group)
     probes = (own + 1e-15, own + 30e-15)
-    guesses = (0.1e-9, 1.0e-9)
     results = yield [Job(setup.fixed, [point(setup, FIRST_SLEW, load, guess)
                                        for load, guess in zip(probes, guesses)],
                          setup.includes, setup.label, setup.corner.name) for setup in group]
@@ -821,7 +827,7 @@ def input_capacitance(cell, corner, thresholds, estimate=CAPACITANCE_ESTIMATE, p
     measured_pins = list(cell.inputs) + three_state_outputs(cell) if pins is None else list(pins)
     for pin in measured_pins:
         for state in _capacitance_states(cell, pin):
-            label = f"{cell.name} {corner.name} capacitance {pin}"
+            label = f"{cell.name} {corner_label(corner)} capacitance {pin}"
             condition = " ".join(f"{name}={value}" for name, value in state.items())
             if condition:
                 label += f" [{condition}]"
