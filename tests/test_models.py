@@ -1,9 +1,10 @@
 import dataclasses
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from atlimitarcs import cli, compare, corners, decks, liberty, model_compare, netlist, recognise, tables
+from atlimitarcs import cli, compare, corners, decks, liberty, model_compare, netlist, pending, recognise, tables
 from atlimitarcs.flow import drive, gather
 from atlimitarcs.pool import Pool
 
@@ -204,6 +205,18 @@ def test_the_ratio_of_inv_1_at_one_point_is_the_quotient_of_two_direct_runs(tmp_
     for row in rows:
         for models in model_compare.SETS:
             quotient = direct[(models, SLOW.name)][row["table"]] / direct[(models, TYPICAL.name)][row["table"]]
-            assert row[models] == pytest.approx(quotient, rel=0.01), (models, row["table"])
+            assert row[models] == pytest.approx(quotient, rel=1e-3), (models, row["table"])
     falls = {models: next(row[models] for row in rows if row["table"] == "cell_fall") for models in model_compare.SETS}
     assert falls["binned"] != pytest.approx(falls["combined"], rel=0.05)
+
+
+# the kit median as an accuracy gate
+
+def test_every_locked_kit_corner_is_signed_off_or_listed_and_none_is_unlike_kit():
+    configuration = (ROOT / "signoff" / "kitref.toml").read_text()
+    assert "unlike_kit" not in configuration
+    with_lib = {entry["name"] for entry in tomllib.loads(configuration).get("corner", []) if entry.get("lib")}
+    listed = {key for _, key, _ in pending.read(ROOT / "signoff" / "pending")}
+    for corner in corners.load(ROOT / "signoff" / "kitref.limits.toml"):
+        left_out = pending.corner_key("kitref", corner.name) in listed
+        assert (corner.name in with_lib) != left_out, corner.name

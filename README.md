@@ -36,6 +36,7 @@ For example `make lib CELLS=ala_inv_1 CORNERS=tt_027C_1v80 JOBS=2` builds one ce
 | `atlimitarcs limits [--cells A,B] [--corners X,Y] [--temp 150]` | prints Rout, Cout, C_time, C_rms, max_capacitance, the limit that binds, the transition at max_capacitance and the delay there at the largest index slew, per output and corner; `--temp` adds ss at 1.60 V and that temperature, marked "extrapolated beyond 125 C", beside the trend of the three ss corners |
 | `atlimitarcs verify [--corner X]` | simulates the written driver models and load limits again and prints fit_unseen, playback and limits_confirmed, and runs every table of a three-state output against hand-written decks at the index less the pin capacitance and prints three_state_tables (`doc/three_state_check.rst`); the sign-off runs it at every corner. It refuses a budget other than the one that the library was built with. It reads the result of every cell of `--cells` (by default all six) at that corner from `build/cells/CORNER/`, so the corner's whole library must be built first (`make lib CORNERS=X`) |
 | `atlimitarcs compare [--built build/kitref]` | prints, per kit reference cell and corner, the median and worst error against the kit's own tables at the kit's index points, and the median of each side state |
+| `atlimitarcs compare --models binned [--corners X,Y] [--jobs N]` | runs the extracted kit cells (`build/extracted/`) at the kit's index points under the combined set and under the binned set of `libs.tech/ngspice`, and prints each set's median error against the kit's tables per cell and corner, then the ratio of ss_100C_1v60 to tt_025C_1v80 of each cell's first arc at four index points beside the kit's own ratio (`doc/kitref.rst`, Model sets). It writes no library, keeps its runs and cache in `build/models/`, and takes its corners, ff_n40C_1v95 among them, from `src/atlimitarcs/model_corners.toml`; every other command refuses `--models` |
 | `atlimitarcs study [--cells A,B] [--corners X,Y]` | runs the time-step study of `doc/time_step.rst` again, for new device models or a new ngspice |
 | `atlimitarcs centres --cells A,B --corners X,Y` | simulates every cell centre of the built tables, which the probes leave out, and prints the worst error beside the judge's estimate |
 
