@@ -236,7 +236,7 @@ library and nothing that the sign-off reads, and every other command refuses ``-
 
 The command places each section's ``.param`` and ``.include`` lines in the deck as the flow places the
 combined ones. Read this way, one inv_1 deck of a single transient at ss_100C_1v60 (``ngspice -b`` on
-2026-12-21 at 01:14 UTC) spent 6.7 s reading the binned models against 0.6 s for the combined ones, and
+2026-12-21 at 01:14 UTC) took 6.7 s under the binned models against 0.6 s under the combined ones, and
 32 s and 10 s when the same sections were loaded with ``.lib``. The pool writes the combined set's
 ``spinit`` as every run folder's ``.spiceinit``. The ``spinit`` of ``libs.tech/ngspice`` sets the same two
 options (``ngbehavior=hsa`` and ``ng_nomodcheck``) and differs only in its comment lines, so it serves the
@@ -315,12 +315,12 @@ ngspice and 1845 s of wall time. Median error at the kit's index points, combine
      - 19.4%, 8.3%
 
 Every median pools 2702 points, 2697 at ff_n40C_1v95, where five kit values under 2 ps are left out. The
-combined set's medians equal those of the reference library at the kit's index points under Results, per
-cell and per corner, so the command measures at those points what the library holds. The binned set's
-median lies between 7.1% and 8.9% at all five corners. The combined set's grows from 6.1% at the typical
-corners to 12.3% at ss_100C_1v60 and 19.4% at ff_n40C_1v95. At the typical corners the two sets are as far
-from the kit as each other, the binned set nearer for mux2_1 and nand3_1 and further for inv_1, inv_4 and
-ebufn_1. Away from them only the binned set keeps its error.
+combined set's medians equal those of the reference library at the kit's index points under Results to
+the digit given, per cell and per corner, so the command measures at those points what the library
+holds. The binned set's median lies between 7.1% and 8.9% at all five corners. The combined set's grows
+from 6.1 and 7.2% at the typical corners to 12.3% at ss_100C_1v60 and 19.4% at ff_n40C_1v95. At the
+typical corners the two sets lie about as far from the kit, the binned set nearer for mux2_1 and nand3_1
+and further for inv_1, inv_4 and ebufn_1. Away from them the binned set's error stays where it was.
 
 The same run gives the ratio of each cell's first arc at ss_100C_1v60 to tt_025C_1v80, at four points of
 the kit's ss_100C_1v60 index (slew index 1 and 4, load index 2 and 5, counted from 0). Each set's ratio
@@ -747,17 +747,18 @@ delay ratios fall 5.4 to 14.8% short on rising outputs and 15.5 to 35.2% short o
 misses are inv_1's rising edge (about +10% at three of its points) and the cell_fall of both inverters at
 the 0.63 ns slew and the small load (+16.3% and +22.6%), where the delay is a small part of the input ramp.
 
-The kit's slow and fast tables therefore scale from its typical ones as the binned set does, and the
-combined set's ss corner slows down less, most of all on falling outputs. This is the gap of 13 to 22% on
+The kit's ss_100C_1v60 tables therefore scale from its typical ones as the binned set does, and the
+combined set's ss corner slows down less, most of all on falling outputs. The medians at ff_n40C_1v95
+point the same way. This is the gap of 13 to 22% on
 the slow falls in the signed errors above, and it keeps ss_100C_1v60 above the 10% median (11.5% in
 signoff's check, 12.3% at the kit's index points) and ff_n40C_1v95 at 19.4%. An earlier run (``python
 doc/runs/kit_models.py 1 tt_025C_1v80,ss_n40C_1v60,ss_100C_1v60
 sky130_fd_sc_hd__inv_1,sky130_fd_sc_hd__inv_4,sky130_fd_sc_hd__nand3_1``, 2026-12-20, 12:07 to 12:27 UTC)
 judged the sets by the absolute error of three cells at one point and, with the binned set's tt falls 10
 to 13% fast there, concluded that neither set lay behind the kit's tables. Over the whole index of six
-cells the binned set's error at tt_025C_1v80 is that of the combined set, and it stays nearly the same at
-every corner, so that conclusion does not hold for the kit's corners. Neither set reproduces the typical
-tables exactly.
+cells the binned set's error at tt_025C_1v80 is about that of the combined set (7.4% against 7.2%), and it
+stays nearly the same at every corner, so that conclusion does not hold for the kit's corners. Neither
+set reproduces the typical tables exactly.
 
 The reference library stays on the combined set, because the sign-off simulates it. The kit median is an
 accuracy gate. A corner whose median misses has no lib in ``signoff/kitref.toml``, which is the signed-off
@@ -765,7 +766,6 @@ library, and stands in ``signoff/pending`` with its median and cause, and no cor
 ``unlike_kit``. ``make kitref`` still builds ss_100C_1v60 into ``build/kitref/``, because its median is
 measured on that build and ``make map`` maps the adder onto it, and the sign-off reads no file of it. A
 library characterised with the binned set is never written.
-
 
 Side states against the kit's single group
 ------------------------------------------
