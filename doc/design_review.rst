@@ -164,6 +164,11 @@ of whole timed paths and signoff's arcs check.
      - high
      - The chosen definition reads the first departure of the pulled output, which the window does not move once it holds the departure. Every disable transient runs on for at least 1.5 ns after the input edge.
      - ``tests/test_tristate.py::test_doubled_window_moves_no_disable_point``: doubling the window moves no point of either ebufn_1 by more than a tenth of the bound, both edges (the charge definition's 1 to Z transitions, which move by 0.17 and 0.34, stand as listed misses), and the window column of the run in ``doc/measurement.rst``.
+   * - R22
+     - ala_inv_1 at ss_125C_1v60, fitted on lumped loads (Rout 14.13 kohm over 3.55 to 71.1 fF), put 331 um of li1 and 5 fF at 720.0 ps by equation (3) against 624.4 ps on a 20-segment line (+15.3%), while an ideal step behind the same Rout and Cout agreed within 0.7 to 3.6%. The LEF's r is that of one temperature.
+     - high
+     - ``--wire LAYER:MATERIAL`` on ``limits`` and ``verify``: Rout and Cout fitted again on the cell's transistors driving 20 pi sections at three lengths from zero to the longest wire, weighted by each delay, until the longest wire moves by less than 1%. The metal's r follows the kit's tc1 and tc2 of the layer's resistor model (met1 1.3048 times at 125 C). The longest wire meets 0.9 T into four times the cell's largest input capacitance (``doc/limits.rst``). On li1 of the metal, ala_a21oi_1, ala_inv_4 and ala_mux2_1 have no wire-mode fit, which the command names.
+     - The spec row wire_unseen of ``atlimitarcs verify`` on met1 of the metal and of a SWCNT bundle at every corner (0.597 to 0.915 in the runs of 2026-12-21 02:05 UTC), and ``tests/test_wire.py`` (the lumped fit missing the transistors on li1 where the wire-mode fit meets them, the hand values of met1's r at 125 C, equation (3) of one wire and at zero length, the longest wire just inside and just outside 0.9 T).
    * - R24
      - A swap of rise and fall planted in the three-state assignment of the table code would be repeated by a stand-in check that measured through the same set-up, so nothing would fail.
      - high
