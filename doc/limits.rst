@@ -49,7 +49,8 @@ Checks
 ------
 
 The sign-off bench ``atlimitarcs verify`` takes the written Rout, Cout and max_capacitance of every
-output and simulates them again on an empty cache of its own at every corner.
+output and simulates them again at every corner, with a cache of its own beside the built results
+(``build/verify-cache``), apart from the build's.
 
 .. list-table::
    :header-rows: 1
