@@ -150,7 +150,7 @@ once with its window and once with the window doubled. The ratio is the worst bi
 slew axis at the index midpoints over the arc bound (5% or 2 ps), for the delay and the transition. The
 largest step is the largest change of the delay between neighbouring slews, named by the slew at its
 lower end. The pairs give the change of the delay over each pair, and the window column the largest move
-of the delay or the transition with the window doubled, over the bound. Run with PDK_ROOT=/opt/pdk from
+of the delay or the transition with the window doubled, over the bound. Run from
 23:52:20 to 23:52:49 UTC on 2026-12-20 on an empty cache (612 transients, 45.9 s of ngspice):
 
 .. list-table::

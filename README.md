@@ -6,7 +6,7 @@ The findings of the design review, each with the test or run that covers it, are
 
 ## Setup
 
-`PDK_ROOT` must name the folder that holds `sky130A`, for example `PDK_ROOT=/opt/pdk` for a kit in `/opt/pdk/sky130A`. The tools of the table under "Tools and packages" must be on `PATH`.
+`PDK_ROOT` must name the folder that holds `sky130A`, for example `PDK_ROOT=$HOME/pdk` for a kit in `$HOME/pdk/sky130A`. The tools of the table under "Tools and packages" must be on `PATH`.
 
 Every `make` target makes the virtual environment `.venv` first, when it is missing or older than `pyproject.toml`, and installs the package into it with its test dependencies and its `dask` extra. `make .venv/installed` makes the environment alone. The `atlimitarcs` command is installed in `.venv/bin`, which a fresh shell does not have on its `PATH`, so the command is run as `.venv/bin/atlimitarcs` or after `. .venv/bin/activate`. The `make` targets put `.venv/bin` on their own `PATH`.
 
@@ -81,13 +81,13 @@ Keep the clone, `PDK_ROOT` and `ATLIMITARCS_CACHE` at the same paths on every ma
 On each worker machine, from the top of the clone, with N worker processes (at most one per core):
 
 ```
-PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://HOST:8786 --nthreads 1 --nworkers N
+PDK_ROOT=$HOME/pdk .venv/bin/dask worker tcp://HOST:8786 --nthreads 1 --nworkers N
 ```
 
 `--nthreads 1` makes each worker process run one ngspice at a time, the count that a local `--jobs` gives. Then, on any of the machines:
 
 ```
-PDK_ROOT=/opt/pdk ATLIMITARCS_CACHE=/shared/atlimitarcs-cache .venv/bin/atlimitarcs lib --scheduler tcp://HOST:8786
+PDK_ROOT=$HOME/pdk ATLIMITARCS_CACHE=/shared/atlimitarcs-cache .venv/bin/atlimitarcs lib --scheduler tcp://HOST:8786
 ```
 
 A worker that dies loses only the deck that it was running, which the scheduler runs again on another worker. A scheduler that does not answer within 5 s, an address where nothing listens and a scheduler without workers each stop the command with one line and exit status 1 before any simulation. The design, the retry counts and the scaling run are in `doc/dask.rst`.
