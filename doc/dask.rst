@@ -69,8 +69,9 @@ Tests
 -----
 
 ``tests/test_dask.py`` starts a local cluster on 127.0.0.1 with two worker processes of one thread
-each, the dashboard off, and stops it at the end of the module. The tests take about 40 s, of which the
-two builds of ala_inv_1 at tt_027C_1v80 take about 30 s.
+each, the dashboard off, and stops it at the end of the module. ``pytest tests/test_dask.py`` took
+52.7 s under Python 3.13 on 2026-12-21 between 00:40 and 00:43 UTC, and the two builds of ala_inv_1 at
+tt_027C_1v80 (the local pool's and the cluster's) take about 30 s of it.
 
 .. list-table::
    :header-rows: 1
