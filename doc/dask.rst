@@ -2,8 +2,8 @@ Dask scheduler
 ==============
 
 The job pool can hand its decks to Dask's distributed scheduler instead of running them on threads of
-its own machine. ``lib``, ``limits``, ``verify``, ``centres`` and ``study`` take ``--scheduler
-tcp://HOST:8786`` in place of ``--jobs``. The pool looks up the cache as it does for a local run and cuts
+its own machine. ``lib``, ``limits``, ``verify``, ``centres``, ``study``, ``compare --models binned`` and
+``paths`` take ``--scheduler tcp://HOST:8786`` in place of ``--jobs``. The pool looks up the cache as it does for a local run and cuts
 the points that the cache lacks into decks by the same rule, with the total of the workers' threads as
 the count of runs at once. Each deck becomes one task. The task (``pool.run_remote``) writes the deck
 and the ``.spiceinit`` into a run folder of its own under the worker's local directory, runs ngspice
@@ -96,8 +96,9 @@ tt_027C_1v80 (the local pool's and the cluster's) take about 30 s of it.
      - a closed port on 127.0.0.1 and a socket that accepts and never answers each give exactly one line on
        standard error, Dask's own logging included, and exit status 1. The second test sets the bound to
        1 s so that it waits no longer
-   * - test_every_command_refuses_jobs_beside_a_scheduler, test_every_command_refuses_an_address_without_a_scheduler
-     - each of the five commands takes the option and refuses it with one line
+   * - test_every_command_refuses_jobs_beside_a_scheduler, test_every_command_refuses_an_address_without_a_scheduler, test_paths_takes_a_scheduler
+     - every command that runs the pool takes the option, the six with ``--jobs`` refuse both together with
+       one line, and lib, limits, verify and study refuse a closed port with one line
 
 Scaling run
 -----------

@@ -12,7 +12,7 @@ import psutil
 import pytest
 from distributed import Client, LocalCluster
 
-from atlimitarcs import cli, pool
+from atlimitarcs import cli, paths, pool
 from atlimitarcs.pool import Job, Pool, PoolError, SimulationError
 from test_pool import FIXED, MEASURE, SPICEINIT, hand_delay, rc_job, rc_point
 
@@ -241,13 +241,15 @@ COMMANDS = {
     "verify": ["--corner", CORNER, "--cells", CELL],
     "study": ["--cells", CELL, "--corners", CORNER],
     "centres": ["--cells", CELL, "--corners", CORNER],
+    "compare": ["--models", "binned", "--cells", "sky130_fd_sc_hd__inv_1"],
 }
 
 
 @pytest.mark.parametrize("command", sorted(COMMANDS))
 def test_every_command_refuses_jobs_beside_a_scheduler(tmp_path, capfd, command):
-    options = ["--built" if command in ("verify", "centres") else "--out", str(tmp_path)]
-    argv = [command, *COMMANDS[command], *options, "--scheduler", "tcp://127.0.0.1:8786", "--jobs", "2"]
+    options = {"verify": "--built", "centres": "--built", "compare": "--folder"}.get(command, "--out")
+    argv = [command, *COMMANDS[command], options, str(tmp_path), "--scheduler", "tcp://127.0.0.1:8786",
+            "--jobs", "2"]
     assert cli.main(argv) == 1
     assert capfd.readouterr().err.splitlines() == [
         f"atlimitarcs {command}: --jobs and --scheduler exclude each other: the scheduler's workers set the runs "
@@ -264,3 +266,8 @@ def test_every_command_refuses_an_address_without_a_scheduler(tmp_path, capfd, m
     assert cli.main([command, *COMMANDS[command], *options, "--scheduler", address]) == 1
     assert capfd.readouterr().err.splitlines() == [
         f"atlimitarcs {command}: no Dask scheduler at {address}: Connection refused"]
+
+
+def test_paths_takes_a_scheduler():
+    args = paths.parser().parse_args(["--corner", CORNER, "--scheduler", "tcp://127.0.0.1:8786"])
+    assert args.scheduler == "tcp://127.0.0.1:8786"

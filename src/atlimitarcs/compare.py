@@ -127,6 +127,7 @@ def run(argv):
     parser.add_argument("--folder", type=Path, default=Path("build/models"),
                         help="with --models, the folder of the comparison's cache and runs")
     parser.add_argument("--jobs", type=int, default=None, help="with --models, ngspice runs at once")
+    options.scheduler_option(parser)
     args = parser.parse_args(argv)
     try:
         if args.models is not None:

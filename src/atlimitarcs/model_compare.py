@@ -201,6 +201,7 @@ def run(args):
     options.chosen(corner_names, "--corners", "corner")
     options.chosen(args.cells, "--cells", "cell")
     options.jobs(args.jobs)
+    options.scheduler(args)
     for needed in (BASE, SLOW):
         if needed not in corner_names:
             raise UsageError(f"the ratio study divides {SLOW} by {BASE}, so --corners must name {needed}")
@@ -212,14 +213,13 @@ def run(args):
     cells = [recognise.recognise(netlist.read(Path(args.cells_dir) / f"{name}.spice", cell=name))
              for name in args.cells]
     points = {cell.name: ratio_points(cell.name, header) for cell in cells}
-    pool = Pool(jobs=args.jobs, cache=folder / "cache", run_root=folder / "run")
-    options.pool_folders(pool)
-
-    asked = [(models, corner, cell) for models in SETS for corner in chosen for cell in cells]
-    found = drive(pool, gather(
-        measure(cell, dataclasses.replace(corner, models=models), header,
-                points[cell.name] if corner.name == BASE else ())
-        for models, corner, cell in asked))
+    with Pool(jobs=args.jobs, cache=folder / "cache", run_root=folder / "run", scheduler=args.scheduler) as pool:
+        options.pool_folders(pool)
+        asked = [(models, corner, cell) for models in SETS for corner in chosen for cell in cells]
+        found = drive(pool, gather(
+            measure(cell, dataclasses.replace(corner, models=models), header,
+                    points[cell.name] if corner.name == BASE else ())
+            for models, corner, cell in asked))
     measured = {}
     for (models, corner, cell), (arcs, grids, values) in zip(asked, found):
         measured.setdefault(models, {}).setdefault(corner.name, {})[cell.name] = (arcs, grids, values)

@@ -624,6 +624,7 @@ def parser():
     arguments.add_argument("--load", type=float, default=0.01, help="on each output in pF (default %(default)g)")
     arguments.add_argument("--step-rule", default=STEP_RULE, help="step rule of the decks (default %(default)s)")
     arguments.add_argument("--script", type=Path, default=SCRIPT)
+    options.scheduler_option(arguments)
     return arguments
 
 
@@ -734,20 +735,21 @@ def paths_report(args, corner, built, rule, folder):
 
     # one deck for every vector, then one single-cell run
     label = f"paths {corner.name}"
-    pool = Pool(jobs=1, cache=folder / "paths-cache", run_root=folder / "paths-run")
-    options.pool_folders(pool)
-    results, vectors = simulate(prepared, rule, pool, label)
-    chosen = worst(results)
-    path_seconds = pool.seconds_by_label.get(label, 0.0)
+    with Pool(jobs=None if args.scheduler else 1, cache=folder / "paths-cache", run_root=folder / "paths-run",
+              scheduler=args.scheduler) as pool:
+        options.pool_folders(pool)
+        results, vectors = simulate(prepared, rule, pool, label)
+        chosen = worst(results)
 
-    # the last stage of the worst edge alone, at the slew and load that it met in the path deck
-    deck, row, slew, external, sides = stage_check(chosen, logic, corner, thresholds)
-    stage = row["stage"]
-    try:
-        values = pool.run([deck.job()])[0][0]
-        single = deck.value(values, "delay")
-    except three_state_check.ThreeStateError as error:
-        raise PathsError(f"the single-cell run of {stage.instance}: {error}")
+        # the last stage of the worst edge alone, at the slew and load that it met in the path deck
+        deck, row, slew, external, sides = stage_check(chosen, logic, corner, thresholds)
+        stage = row["stage"]
+        try:
+            values = pool.run([deck.job()])[0][0]
+            single = deck.value(values, "delay")
+        except three_state_check.ThreeStateError as error:
+            raise PathsError(f"the single-cell run of {stage.instance}: {error}")
+    path_seconds = pool.seconds_by_label.get(label, 0.0)
     in_path = row["cell_spice"]
     stage_error = (single - in_path) / in_path * 100
     bound = max(tables.BOUND_FRACTION * abs(in_path), tables.BOUND_TIME)

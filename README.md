@@ -70,7 +70,7 @@ The Python dependencies are sympy and liberty-parser, pytest and psutil for the 
 
 ## Running on a Dask cluster
 
-`lib`, `limits`, `verify`, `centres` and `study` take `--scheduler tcp://HOST:8786` in place of `--jobs`. The command then looks up the cache on its own machine as before and hands every deck that the cache lacks to the scheduler as one task, and the workers run those decks with ngspice. Only the machine that runs the command reads and writes the cache. The workers need the same clone with its `.venv` (the task is the package's own function), the same ngspice, and the kit at the same path, because the decks name the kit's model files by their full paths. A worker whose ngspice version line or whose copy of an included file differs from the command's machine stops the run with one line that names the worker.
+`lib`, `limits`, `verify`, `centres`, `study`, `compare --models binned` and `paths` take `--scheduler tcp://HOST:8786` in place of `--jobs`. The command then looks up the cache on its own machine as before and hands every deck that the cache lacks to the scheduler as one task, and the workers run those decks with ngspice. Only the machine that runs the command reads and writes the cache. The workers need the same clone with its `.venv` (the task is the package's own function), the same ngspice, and the kit at the same path, because the decks name the kit's model files by their full paths. A worker whose ngspice version line or whose copy of an included file differs from the command's machine stops the run with one line that names the worker.
 
 Keep the clone, `PDK_ROOT` and `ATLIMITARCS_CACHE` at the same paths on every machine. With the cache in a shared folder, a command started on any of the machines reuses what the others simulated. On the scheduler's machine:
 
