@@ -1,17 +1,17 @@
 Dask scheduler
 ==============
 
-The job pool can hand its decks to Dask's distributed scheduler instead of running them on threads of
-its own machine. ``lib``, ``limits``, ``verify``, ``centres``, ``study``, ``compare --models binned`` and
-``paths`` take ``--scheduler tcp://HOST:8786`` in place of ``--jobs``. The pool looks up the cache as it does for a local run and cuts
-the points that the cache lacks into decks by the same rule, with the total of the workers' threads as
-the count of runs at once. Each deck becomes one task. The task (``pool.run_remote``) writes the deck
-and the ``.spiceinit`` into a run folder of its own under the worker's local directory, runs ngspice
-there on one thread, deletes the folder and returns the exit status, the output and the ngspice
-seconds. The pool checks each returned run as it checks a local one and writes the cache entries itself,
-so no worker reads or writes the cache and a failed run is never cached. Workers are started with one
-thread each (``dask worker --nthreads 1``), so a worker process runs one ngspice at a time. The setup of
-a scheduler and its workers on several machines is in the README.
+The job pool can hand its decks to Dask's distributed scheduler instead of running them on threads of its
+own machine. ``lib``, ``limits``, ``verify``, ``centres``, ``study``, ``compare --models binned`` and
+``paths`` take ``--scheduler tcp://HOST:8786`` in place of ``--jobs``. The pool looks up the cache as it
+does for a local run and cuts the points that the cache lacks into decks by the same rule, with the total
+of the workers' threads as the count of runs at once. Each deck becomes one task. The task
+(``pool.run_remote``) writes the deck and the ``.spiceinit`` into a run folder of its own under the
+worker's local directory, runs ngspice there on one thread, deletes the folder and returns the exit
+status, the output and the ngspice seconds. The pool checks each returned run as it checks a local one
+and writes the cache entries itself, so no worker reads or writes the cache and a failed run is never
+cached. Workers are started with one thread each (``dask worker --nthreads 1``), so a worker process runs
+one ngspice at a time. The setup of a scheduler and its workers on several machines is in the README.
 
 Worker checks
 -------------
