@@ -155,7 +155,9 @@ ala_ebufn_1.
 
 The Verilog models carry ``specify`` delays at tt_027C_1v80 with a 0.1 ns input slew into 5 fF, the
 slowest state of each combinational arc, rounded to 1 ps. ``tests/test_specify.py`` simulates each of
-them again. The TE_B arcs of ala_ebufn_1 are not in its ``specify`` block.
+them again. The ``specify`` block of ala_ebufn_1 also holds its TE_B entries: the enable delays for
+Z to 1 and Z to 0, the disable delays for 0 to Z and 1 to Z, and the enable delays again for 0 to 1
+and 1 to 0, which the pin cannot cause alone.
 
 Confirmation
 ------------
